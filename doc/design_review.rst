@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan went through one design review before any layout, and a second set of cases came from a later reading of the plan. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 32 30 25
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - blocking
+     - OpenROAD-flow-scripts stops in buffer_ports, repair_design and clock tree synthesis on a library with no buffer, and the platform overrides our site.
+     - The block is placed and routed by a plain OpenROAD script with no resizer and no clock tree.
+     - Not built yet. The routed block is ``plan:block:release1``.
+   * - 2
+     - blocking
+     - A one-site tap has no room for a contacted Activ, and a tap at a row end breaks NW.e1 and TGO.a.
+     - ocx_tap is four sites, symmetric, and serves as tap and end cap. Activ keeps TGO.a from the top and bottom edges, and ties and PFETs keep NW.c1 and NW.e1 below the top edge.
+     - The drc and abutment checks of ``signoff run signoff/ocelx.toml`` on ocx_tap, ocx_inv_x1 and ocx_c2_x1.
+   * - 3
+     - blocking
+     - A bare gap in a placed row breaks NW.c1, TGO.a, NW.b and TGO.e.
+     - ocx_fill_x1 and ocx_fill_x2 fill every gap.
+     - Not built yet. The fill cells are ``plan:cell:ocx_fill_x1`` and ``plan:cell:ocx_fill_x2``.
+   * - 4
+     - blocking
+     - On ocx_c2r_x1 a lone RN pull-up loses against the A = B = 1 stack, a lone series NMOS cannot raise a held node, and Liberty lacks the RN rise arc and the right recovery edges.
+     - RN gates a PMOS pull-up and an NMOS in series with every pull-down path. Liberty gets the clear arc, the RN to Q rise arc, recovery and removal against falling A and B, and leakage conditions on pins and Q only.
+     - Not built yet. The cell is ``plan:cell:ocx_c2r_x1``.
+   * - 5
+     - serious
+     - A weak feedback keeper of L = 1 um cannot be flipped by two series minimum PMOS.
+     - Release 1 C-elements keep their state through conditional feedback from Q, in series with the inputs.
+     - Not built yet. The write bench is ``plan:bench:write_margin``.
+   * - 6
+     - serious
+     - The kit reports Metal2 to Metal5 and Via2 to Via4 rules from loops, so a plain lookup misses M2.b, and the kit's two sources disagree on rules we don't use.
+     - The rule test takes names from the output() calls of the main decks and of the maximal deck, expands the loops, and compares only the rules the table holds.
+     - ``tests/test_rules.py``, with cases for M2.b, NW.f1 and V2.b.
+   * - 7
+     - serious
+     - With the ntap Cont dropped, the maximal deck still counts the tie for LU.a, and the tap's own lvs sees no device.
+     - The fault expects lvs of the routed block, with the tap GDS remade and the block streamed again.
+     - Not built yet. The fault is ``plan:fault:ntap_contact_dropped``.
+   * - 8
+     - serious
+     - A datasheet writer that reads the sign-off report cannot run in a fresh build.
+     - Datasheets come from Liberty, LEF, CDL and our own bench results only.
+     - Not built yet. The datasheets are ``plan:view:datasheets``.
+   * - 9
+     - blocking
+     - Large constraint grids and faults that rebuild everything break the 60 minute budget on two cores.
+     - Constraint tables are 3 x 3, one ngspice process runs a whole table with a 50 ps step, and a fault rebuilds only what its patch touches.
+     - Not built yet. The step test and the timed run are ``plan:test:time_step`` and ``plan:doc:ci_budget``.
+   * - 10
+     - minor
+     - A pending row under the configuration's name that covers nothing failing is itself a failure.
+     - Parts not built yet use the project's own key ``plan:``, and ``ocelx:`` rows cover failing items only.
+     - Every ``signoff run signoff/ocelx.toml``, which ends in SIGNOFF OPEN with these rows.
+   * - 11
+     - minor
+     - A 0.16 um Metal1 wire on the track beside a 0.48 um rail breaks M1.e.
+     - Pins stay off tracks 1 and 11, and the template says so.
+     - ``tests/test_template.py`` (pin wires on pin tracks) and the drc check of every cell.
+   * - 12
+     - minor
+     - lvs wants the LEF's pin order to match the CDL, and nothing tied them together.
+     - ocelx/lef.py takes its pin order from the CDL's .SUBCKT line.
+     - ``tests/test_lef.py`` and the lvs port_order items of the sign-off.
+   * - 13
+     - minor
+     - Nothing defined drive x1.
+     - x1 is the smallest stage with a transition of at most 1.0 ns at ss into four x1 inputs plus 5 fF.
+     - Not built yet. The drive bench is ``plan:bench:drive``.
+   * - 14
+     - serious
+     - A FIFO whose latches never close still passes the token count when the receiver acknowledges at once, because each token ripples through before the next arrives.
+     - The fifo bench withholds Aout until the input side stalls with the FIFO full and neighbouring tokens different, then drains and compares all 16, and repeats with the data inverted.
+     - Found by reasoning on the plan, not simulated. Not built yet, ``plan:case:fifo_never_closes``.
+   * - 15
+     - serious
+     - A short RN pulse on ocx_c2r_x1 with Q = 1, one input high and a heavy load can end while Q is still high, so the feedback path pulls x back and the reset is lost. Recovery and removal against A and B cannot see this.
+     - Liberty gets a min_pulse_width for RN low, found by bisection with Q = 1, A and B unequal in both orders and the largest table load.
+     - Found by reasoning on the plan, not simulated. Not built yet, ``plan:case:c2r_reset_pulse``.
+   * - 16
+     - serious
+     - A controller that deadlocks, including the planted Rin and Aout swap, makes no out-of-order transition, so hsctl_protocol counts zero violations.
+     - The hsctl bench requires a fixed number of complete four-phase cycles on both sides and counts each missing transition as a violation.
+     - Found by reasoning on the plan, not simulated. Not built yet, ``plan:case:hsctl_stall``.

@@ -1,0 +1,53 @@
+"""Muller C-elements with conditional feedback from Q.
+
+The storage node x is pulled by the mirror network of the majority
+function, x = !(A.B + Q.(A + B)), and Q = !x. The feedback devices are in
+series with the inputs, so they never fight the stack.
+"""
+
+from ocelx.primitives import TEMPLATE, Canvas, Stack
+
+
+def ocx_c2_x1():
+    canvas = Canvas("ocx_c2_x1", 12)
+    canvas.row_strip()
+
+    # B2 A2 Q A1 B1 drive x, then the output inverter
+    stack = Stack(
+        canvas,
+        gates=["B", "A", "Q", "A", "B", "x"],
+        nmos=["n1", "VSS", "n1", "x", None, "VSS", "Q"],
+        pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"],
+    )
+    low = TEMPLATE.nmos_wiring_track
+    high = TEMPLATE.pmos_wiring_track
+
+    # Parallel pair nodes
+    for index in (0, 2):
+        stack.to_track("n", index, low)
+        stack.to_track("p", index, high)
+    canvas.wire(low, stack.diffusion_x[0], stack.diffusion_x[2], "n1")
+    canvas.wire(high, stack.diffusion_x[0], stack.diffusion_x[2], "p1")
+
+    # Storage node to the output inverter. The inputs and Q cross x in
+    # Metal1, so x itself goes over them on one Metal2 jumper.
+    stack.to_track("n", 3, low + 1)
+    stack.to_track("p", 3, high - 1)
+    canvas.jumper(stack.diffusion_x[3], low + 1, high - 1, "x")
+    stack.gate_contact(5, low + 1)
+    canvas.wire(low + 1, stack.diffusion_x[3], stack.gate_x[5], "x")
+
+    # Inputs
+    for gate_index in (1, 3):
+        stack.gate_contact(gate_index, low + 2)
+    canvas.wire(low + 2, stack.gate_x[1], stack.gate_x[3], "A")
+    for gate_index in (0, 4):
+        stack.gate_contact(gate_index, low + 3)
+    canvas.wire(low + 3, stack.gate_x[0], stack.gate_x[4], "B")
+
+    # Output and its feedback gate
+    stack.through(6)
+    stack.gate_contact(2, low + 4)
+    canvas.wire(low + 4, stack.gate_x[2], stack.diffusion_x[6], "Q")
+
+    return canvas.finish(["A", "B", "Q", "VDD", "VSS"])

@@ -1,0 +1,280 @@
+"""Drawing primitives: the row strip, hv transistor stacks, ties and wiring.
+
+A Canvas is one cell on the row template. Cells place a Stack of shared-
+diffusion gates, connect its contacts with straps, wires on the template's
+tracks and Metal2 jumpers, and finish with pins. Every size below is a rule
+from the table or a template number.
+"""
+
+import math
+
+import gdstk
+
+from ocelx import rules as rule_table
+from ocelx import template as row_template
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+METALS = ("Metal1", "Metal2")
+
+RULES = rule_table.load()
+TEMPLATE = row_template.derive(RULES)
+
+
+class DrawingError(ValueError):
+    pass
+
+
+def on_grid(value):
+    steps = value / TEMPLATE.grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise DrawingError(f"{value} um is off the {TEMPLATE.grid} um grid")
+    return round(round(steps) * TEMPLATE.grid, 4)
+
+
+class Canvas:
+    """One cell of a whole number of sites, with its shapes tagged by net."""
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.sites = sites
+        self.width = TEMPLATE.width(sites)
+        self.height = TEMPLATE.row_height
+        self.cell = gdstk.Cell(name)
+        self.metal = []
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((on_grid(x0), on_grid(x1)))
+        y0, y1 = sorted((on_grid(y0), on_grid(y1)))
+        layer_number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+        if layer in METALS:
+            self.metal.append((layer, (x0, y0, x1, y1), net))
+
+    def track_y(self, track):
+        return TEMPLATE.track_y(track)
+
+    # Row strip
+    def row_strip(self, psd_holes=()):
+        half_rail = TEMPLATE.rail_width / 2
+        self.box("ThickGateOx", 0, 0, self.width, self.height)
+        self.box("NWell", 0, TEMPLATE.nwell_edge, self.width, self.height)
+        strip = gdstk.rectangle((0, TEMPLATE.psd_edge), (self.width, self.height))
+        holes = [gdstk.rectangle(*hole) for hole in psd_holes]
+        layer_number, datatype = LAYERS["pSD"]
+        for polygon in gdstk.boolean(strip, holes, "not", layer=layer_number, datatype=datatype):
+            self.cell.add(polygon)
+        self.box("Metal1", 0, -half_rail, self.width, half_rail, net="VSS")
+        self.box("Metal1", 0, self.height - half_rail, self.width, self.height + half_rail, net="VDD")
+        self.box("prBoundary", 0, 0, self.width, self.height)
+
+    # Wiring
+    def contact_pad(self, x, y, net):
+        """Cont with Metal1 end caps left and right, so straps may leave up or down."""
+        half = RULES.Cnt_a / 2
+        self.box("Cont", x - half, y - half, x + half, y + half)
+        self.box("Metal1", x - half - RULES.M1_c1, y - half, x + half + RULES.M1_c1, y + half, net)
+
+    def poly_contact(self, x, track, net):
+        y = self.track_y(track)
+        half = RULES.Cnt_a / 2
+        self.box("GatPoly", x - half - RULES.Cnt_d, y - half - RULES.Cnt_d,
+                 x + half + RULES.Cnt_d, y + half + RULES.Cnt_d)
+        self.contact_pad(x, y, net)
+
+    def wire(self, track, x_from, x_to, net):
+        """Metal1 along a track, reaching past both end columns by a contact end cap."""
+        y = self.track_y(track)
+        reach = RULES.Cnt_a / 2 + RULES.M1_c1
+        self.box("Metal1", min(x_from, x_to) - reach, y - RULES.M1_a / 2,
+                 max(x_from, x_to) + reach, y + RULES.M1_a / 2, net)
+
+    def strap(self, x, y_from, y_to, net):
+        half = RULES.M1_a / 2
+        self.box("Metal1", x - half, min(y_from, y_to), x + half, max(y_from, y_to), net)
+
+    def via1(self, x, y, net):
+        half = RULES.V1_a / 2
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        self.box("Metal1", x - half - RULES.V1_c1, y - half - RULES.V1_c,
+                 x + half + RULES.V1_c1, y + half + RULES.V1_c, net)
+
+    def jumper(self, x, track_from, track_to, net):
+        """Vertical Metal2 between two tracks, with a Via1 at each end."""
+        y_low, y_high = sorted((self.track_y(track_from), self.track_y(track_to)))
+        half = RULES.V1_a / 2
+        self.via1(x, y_low, net)
+        self.via1(x, y_high, net)
+        self.box("Metal2", x - half - RULES.M2_c, y_low - half - RULES.M2_c1,
+                 x + half + RULES.M2_c, y_high + half + RULES.M2_c1, net)
+
+    # Ties
+    def tie(self, kind, x):
+        """An ntap1 (kind "n", to VDD) or ptap1 (kind "p", to VSS) centred at x."""
+        band = TEMPLATE.ntap_band if kind == "n" else TEMPLATE.ptap_band
+        net = "VDD" if kind == "n" else "VSS"
+        half = TEMPLATE.min_width / 2
+        self.box("Activ", x - half, band[0], x + half, band[1])
+        heights = contact_column(band[0], band[1])
+        for y in heights:
+            self.contact_pad(x, y, net)
+        rail = self.height if kind == "n" else 0
+        self.strap(x, min(heights) - RULES.Cnt_a / 2, rail, net)
+        self.strap(x, max(heights) + RULES.Cnt_a / 2, rail, net)
+        if kind == "p":
+            grow = max(RULES.pSD_c1, RULES.Cnt_g2 - RULES.Cnt_c)
+            self.box("pSD", x - half - grow, band[0] - grow, x + half + grow, band[1] + grow)
+            return None
+        grow = max(RULES.pSD_d1, RULES.Cnt_g1 - RULES.Cnt_c)
+        return ((x - half - grow, band[0] - grow), (x + half + grow, band[1] + grow))
+
+    # Pins
+    def finish(self, pins):
+        """Copy each pin net's metal to the pin layer and label it once."""
+        for net in pins:
+            shapes = [(layer, box) for layer, box, shape_net in self.metal if shape_net == net]
+            if not shapes:
+                raise DrawingError(f"{self.name}: pin {net} has no metal")
+            for layer, (x0, y0, x1, y1) in shapes:
+                self.box(layer + ".pin", x0, y0, x1, y1)
+            layer, (x0, y0, x1, y1) = label_shape(net, shapes, self.width)
+            if net in ("VDD", "VSS"):
+                point = (self.width / 2, self.height if net == "VDD" else 0)
+            else:
+                point = ((x0 + x1) / 2, (y0 + y1) / 2)
+            layer_number, datatype = LAYERS[layer + ".text"]
+            self.cell.add(gdstk.Label(net, point, layer=layer_number, texttype=datatype))
+        return self.cell
+
+
+def label_shape(net, shapes, width):
+    """The net's largest Metal1 shape, where its label goes."""
+    metal1 = [shape for shape in shapes if shape[0] == "Metal1"] or shapes
+    return max(metal1, key=lambda shape: (shape[1][2] - shape[1][0]) * (shape[1][3] - shape[1][1]))
+
+
+def contact_column(low, high):
+    """Centres of as many Cont as fit between low and high with Activ enclosure."""
+    room = high - low - 2 * RULES.Cnt_c
+    count = math.floor(round((room + RULES.Cnt_b) / (RULES.Cnt_a + RULES.Cnt_b), 6))
+    if count < 1:
+        raise DrawingError(f"no Cont fits between {low} and {high}")
+    span = count * RULES.Cnt_a + (count - 1) * RULES.Cnt_b
+    first = on_grid(round((low + high) / 2 - span / 2 + RULES.Cnt_a / 2, 4))
+    return [round(first + index * (RULES.Cnt_a + RULES.Cnt_b), 4) for index in range(count)]
+
+
+class Stack:
+    """A row of hv gates over one NMOS and one PMOS diffusion strip.
+
+    gates names the net of each gate, left to right. nmos and pmos name the
+    net of each diffusion, one more than the gates; None is an internal node
+    of a series pair, which gets no contact.
+    """
+
+    def __init__(self, canvas, gates, nmos, pmos, nmos_width=None, pmos_width=None):
+        if not (len(nmos) == len(pmos) == len(gates) + 1):
+            raise DrawingError(f"{canvas.name}: a stack needs one more diffusion than gates")
+        if None in (nmos[0], nmos[-1], pmos[0], pmos[-1]):
+            raise DrawingError(f"{canvas.name}: the end diffusions need contacts")
+        self.canvas = canvas
+        self.gates, self.nmos, self.pmos = gates, nmos, pmos
+        self.nmos_width = nmos_width or TEMPLATE.min_width
+        self.pmos_width = pmos_width or TEMPLATE.min_width
+        self.nmos_y = (TEMPLATE.nmos_band[0], round(TEMPLATE.nmos_band[0] + self.nmos_width, 4))
+        self.pmos_y = (round(TEMPLATE.pmos_band[1] - self.pmos_width, 4), TEMPLATE.pmos_band[1])
+        if self.nmos_y[1] > TEMPLATE.nmos_band[1] or self.pmos_y[0] < TEMPLATE.pmos_band[0]:
+            raise DrawingError(f"{canvas.name}: device wider than its band")
+        self.place()
+        self.draw()
+
+    def place(self):
+        length = TEMPLATE.gate_length
+        spaces = [
+            TEMPLATE.contacted_gate_space if (self.nmos[index] or self.pmos[index])
+            else TEMPLATE.plain_gate_space
+            for index in range(1, len(self.gates))
+        ]
+        total = 2 * TEMPLATE.end_extension + len(self.gates) * length + sum(spaces)
+        left = on_grid(math.floor(round((self.canvas.width - total) / 2 / TEMPLATE.grid, 6))
+                       * TEMPLATE.grid)
+        if left < TEMPLATE.side_margin or self.canvas.width - left - total < TEMPLATE.side_margin - 1e-9:
+            raise DrawingError(f"{self.canvas.name}: stack of {total:.3f} um does not fit")
+        self.activ_x = (left, round(left + total, 4))
+
+        self.gate_x = []
+        self.diffusion_x = [round(left + RULES.Cnt_c + RULES.Cnt_a / 2, 4)]
+        edge = left + TEMPLATE.end_extension
+        for index in range(len(self.gates)):
+            self.gate_x.append(round(edge + length / 2, 4))
+            edge += length
+            if index < len(spaces):
+                self.diffusion_x.append(round(edge + spaces[index] / 2, 4))
+                edge += spaces[index]
+        self.diffusion_x.append(round(self.activ_x[1] - RULES.Cnt_c - RULES.Cnt_a / 2, 4))
+
+    def draw(self):
+        canvas = self.canvas
+        canvas.box("Activ", self.activ_x[0], self.nmos_y[0], self.activ_x[1], self.nmos_y[1])
+        canvas.box("Activ", self.activ_x[0], self.pmos_y[0], self.activ_x[1], self.pmos_y[1])
+        for x in self.gate_x:
+            half = TEMPLATE.gate_length / 2
+            canvas.box("GatPoly", x - half, self.nmos_y[0] - RULES.Gat_c,
+                       x + half, self.pmos_y[1] + RULES.Gat_c)
+
+        self.contacts = {}
+        for side, nets, band in (("n", self.nmos, self.nmos_y), ("p", self.pmos, self.pmos_y)):
+            heights = contact_column(*band)
+            for index, net in enumerate(nets):
+                if net is None:
+                    continue
+                x = self.diffusion_x[index]
+                for y in heights:
+                    canvas.contact_pad(x, y, net)
+                low = min(heights) - RULES.Cnt_a / 2
+                high = max(heights) + RULES.Cnt_a / 2
+                canvas.strap(x, low, high, net)
+                self.contacts[side, index] = (low, high)
+                if net == "VSS":
+                    canvas.strap(x, 0, high, net)
+                elif net == "VDD":
+                    canvas.strap(x, low, canvas.height, net)
+
+    # Connections
+    def to_track(self, side, index, track):
+        """Strap a diffusion contact to a track."""
+        net = (self.nmos if side == "n" else self.pmos)[index]
+        low, high = self.contacts[side, index]
+        y = self.canvas.track_y(track)
+        self.canvas.strap(self.diffusion_x[index], min(low, y - RULES.M1_a / 2),
+                          max(high, y + RULES.M1_a / 2), net)
+
+    def through(self, index):
+        """Strap the NMOS and PMOS contacts of one diffusion column together."""
+        net = self.nmos[index]
+        if self.pmos[index] != net:
+            raise DrawingError(f"{self.canvas.name}: column {index} joins {net} to {self.pmos[index]}")
+        self.canvas.strap(self.diffusion_x[index], self.contacts["n", index][0],
+                          self.contacts["p", index][1], net)
+
+    def gate_contact(self, index, track):
+        x = self.gate_x[index]
+        y = self.canvas.track_y(track)
+        clearance = RULES.Cnt_e + RULES.Cnt_a / 2
+        if y - clearance < self.nmos_y[1] - 1e-9 or y + clearance > self.pmos_y[0] + 1e-9:
+            raise DrawingError(f"{self.canvas.name}: gate contact on track {track} breaks Cnt.e")
+        self.canvas.poly_contact(x, track, self.gates[index])
