@@ -132,9 +132,10 @@ class Canvas:
         heights = contact_column(band[0], band[1])
         for y in heights:
             self.contact_pad(x, y, net)
-        rail = self.height if kind == "n" else 0
-        self.strap(x, min(heights) - RULES.Cnt_a / 2, rail, net)
-        self.strap(x, max(heights) + RULES.Cnt_a / 2, rail, net)
+        if kind == "n":
+            self.strap(x, min(heights) - RULES.Cnt_a / 2, self.height, net)
+        else:
+            self.strap(x, max(heights) + RULES.Cnt_a / 2, 0, net)
         if kind == "p":
             grow = max(RULES.pSD_c1, RULES.Cnt_g2 - RULES.Cnt_c)
             self.box("pSD", x - half - grow, band[0] - grow, x + half + grow, band[1] + grow)
@@ -186,7 +187,7 @@ class Stack:
     of a series pair, which gets no contact.
     """
 
-    def __init__(self, canvas, gates, nmos, pmos, nmos_width=None, pmos_width=None):
+    def __init__(self, canvas, gates, nmos, pmos, nmos_width=None, pmos_width=None, on_track=None):
         if not (len(nmos) == len(pmos) == len(gates) + 1):
             raise DrawingError(f"{canvas.name}: a stack needs one more diffusion than gates")
         if None in (nmos[0], nmos[-1], pmos[0], pmos[-1]):
@@ -199,10 +200,11 @@ class Stack:
         self.pmos_y = (round(TEMPLATE.pmos_band[1] - self.pmos_width, 4), TEMPLATE.pmos_band[1])
         if self.nmos_y[1] > TEMPLATE.nmos_band[1] or self.pmos_y[0] < TEMPLATE.pmos_band[0]:
             raise DrawingError(f"{canvas.name}: device wider than its band")
-        self.place()
+        self.place(on_track)
         self.draw()
 
-    def place(self):
+    def place(self, on_track):
+        """Centre the stack, or put diffusion column on_track on the nearest vertical track."""
         length = TEMPLATE.gate_length
         spaces = [
             TEMPLATE.contacted_gate_space if (self.nmos[index] or self.pmos[index])
@@ -210,22 +212,35 @@ class Stack:
             for index in range(1, len(self.gates))
         ]
         total = 2 * TEMPLATE.end_extension + len(self.gates) * length + sum(spaces)
-        left = on_grid(math.floor(round((self.canvas.width - total) / 2 / TEMPLATE.grid, 6))
-                       * TEMPLATE.grid)
-        if left < TEMPLATE.side_margin or self.canvas.width - left - total < TEMPLATE.side_margin - 1e-9:
-            raise DrawingError(f"{self.canvas.name}: stack of {total:.3f} um does not fit")
-        self.activ_x = (left, round(left + total, 4))
 
-        self.gate_x = []
-        self.diffusion_x = [round(left + RULES.Cnt_c + RULES.Cnt_a / 2, 4)]
-        edge = left + TEMPLATE.end_extension
+        gates, diffusions = [], [RULES.Cnt_c + RULES.Cnt_a / 2]
+        edge = TEMPLATE.end_extension
         for index in range(len(self.gates)):
-            self.gate_x.append(round(edge + length / 2, 4))
+            gates.append(edge + length / 2)
             edge += length
             if index < len(spaces):
-                self.diffusion_x.append(round(edge + spaces[index] / 2, 4))
+                diffusions.append(edge + spaces[index] / 2)
                 edge += spaces[index]
-        self.diffusion_x.append(round(self.activ_x[1] - RULES.Cnt_c - RULES.Cnt_a / 2, 4))
+        diffusions.append(total - RULES.Cnt_c - RULES.Cnt_a / 2)
+
+        lowest = TEMPLATE.side_margin
+        highest = self.canvas.width - TEMPLATE.side_margin - total
+        centred = (self.canvas.width - total) / 2
+        if on_track is None:
+            choices = [math.floor(round(centred / TEMPLATE.grid, 6)) * TEMPLATE.grid]
+        else:
+            choices = sorted(
+                (TEMPLATE.track_x(track) - diffusions[on_track]
+                 for track in range(self.canvas.sites)),
+                key=lambda left: abs(left - centred))
+        fitting = [left for left in choices if lowest - 1e-9 <= left <= highest + 1e-9]
+        if not fitting:
+            raise DrawingError(f"{self.canvas.name}: stack of {total:.3f} um does not fit")
+        left = on_grid(round(fitting[0], 4))
+
+        self.activ_x = (left, round(left + total, 4))
+        self.gate_x = [round(left + x, 4) for x in gates]
+        self.diffusion_x = [round(left + x, 4) for x in diffusions]
 
     def draw(self):
         canvas = self.canvas

@@ -43,6 +43,7 @@ class Template:
     vertical_pitch: float
     vertical_pitch_min: float
     site_width: float
+    vertical_track_offset: float
     row_tracks: int
     row_height: float
     rail_width: float
@@ -66,6 +67,9 @@ class Template:
 
     def track_y(self, track):
         return round(track * self.horizontal_pitch, 4)
+
+    def track_x(self, track):
+        return round(self.vertical_track_offset + track * self.vertical_pitch, 4)
 
     def width(self, sites):
         return round(sites * self.site_width, 4)
@@ -144,6 +148,7 @@ def derive(rules=None):
         vertical_pitch=vertical_pitch,
         vertical_pitch_min=vertical_min,
         site_width=vertical_pitch,
+        vertical_track_offset=round(vertical_pitch / 2, 4),
         row_tracks=ROW_TRACKS,
         row_height=row_height,
         rail_width=RAIL_WIDTH,

@@ -33,6 +33,7 @@ def expected(derived):
         "Horizontal track pitch": [derived.horizontal_pitch],
         "Vertical track pitch": [derived.vertical_pitch],
         "Site width": [derived.site_width],
+        "Vertical track offset": [derived.vertical_track_offset],
         "Row height": [derived.row_height],
         "Rail width": [derived.rail_width],
         "Pin tracks": [min(derived.pin_tracks), max(derived.pin_tracks)],

@@ -18,6 +18,7 @@ def ocx_c2_x1():
         gates=["B", "A", "Q", "A", "B", "x"],
         nmos=["n1", "VSS", "n1", "x", None, "VSS", "Q"],
         pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"],
+        on_track=3,
     )
     low = TEMPLATE.nmos_wiring_track
     high = TEMPLATE.pmos_wiring_track

@@ -10,6 +10,7 @@ Every Ocelx cell is drawn on one row template. The template fixes the routing gr
 | Horizontal track pitch | 0.42 um | the kit's Metal1 routing pitch, above the rule minimum of V1.a + 2 V1.c + M1.b = 0.39 um (a Via1 landing across a wire, then a space) |
 | Vertical track pitch | 0.48 um | the kit's Metal2 routing pitch, above the rule minimum of V1.a + 2 V1.c1 + M1.b = 0.47 um (two Via1 on neighbouring tracks, each with Metal1 end caps) |
 | Site width | 0.48 um | one vertical track |
+| Vertical track offset | 0.24 um | half a site, so a vertical track runs through the middle of every site |
 | Row height | 5.04 um | 12 horizontal tracks |
 | Rail width | 0.48 um | chosen, one site wide and centred on the cell edge |
 | Pin tracks | 2 to 10 | a 0.16 um wire on track 1 or 11 is 0.10 um from a rail, and M1.e needs 0.22 um beside a wire over 0.3 um wide |
@@ -42,7 +43,7 @@ A bare gap between placed cells would break NW.b, TGO.e, NW.c1 and TGO.a, so eve
 
 Cells are stacks of thick-oxide gates (sg13_hv_nmos and sg13_hv_pmos) over one NMOS and one PMOS diffusion strip. The NMOS strip sits on the bottom of its band and the PMOS strip on the top of its band, which leaves tracks 3 to 8 between them for gate contacts and wires. Every Cont and Via1 gets Metal1 end caps on its left and right sides, so straps may leave a contact upwards or downwards.
 
-Pins are Metal1 on tracks 2 to 10. Nothing in a cell sits on track 1 or 11, beside the rails. A cell uses Metal2 only for a short vertical jumper where one net must pass over the Metal1 of other nets. In ocx_c2_x1 the storage node x crosses the A, B and Q wires this way.
+Pins are Metal1 on tracks 2 to 10. Nothing in a cell sits on track 1 or 11, beside the rails. A cell uses Metal2 only for a short vertical jumper where one net must pass over the Metal1 of other nets. In ocx_c2_x1 the storage node x crosses the A, B and Q wires this way, and the stack is shifted so that the jumper lies on a vertical track and blocks only that one.
 
 ## Taps
 
