@@ -132,14 +132,12 @@ class Canvas:
         heights = contact_column(band[0], band[1])
         for y in heights:
             self.contact_pad(x, y, net)
-        if kind == "n":
-            self.strap(x, min(heights) - RULES.Cnt_a / 2, self.height, net)
-        else:
-            self.strap(x, max(heights) + RULES.Cnt_a / 2, 0, net)
         if kind == "p":
+            self.strap(x, max(heights) + RULES.Cnt_a / 2, 0, net)
             grow = max(RULES.pSD_c1, RULES.Cnt_g2 - RULES.Cnt_c)
             self.box("pSD", x - half - grow, band[0] - grow, x + half + grow, band[1] + grow)
             return None
+        self.strap(x, min(heights) - RULES.Cnt_a / 2, self.height, net)
         grow = max(RULES.pSD_d1, RULES.Cnt_g1 - RULES.Cnt_c)
         return ((x - half - grow, band[0] - grow), (x + half + grow, band[1] + grow))
 

@@ -8,7 +8,7 @@ import pytest
 from ocelx import rules, template
 from ocelx.cells import CELLS
 from ocelx.lef import pin_groups
-from ocelx.primitives import RULES, TEMPLATE
+from ocelx.primitives import LAYERS, RULES, TEMPLATE
 
 DOC = Path(__file__).resolve().parents[1] / "doc" / "template.md"
 NUMBER = r"-?\d+(?:\.\d+)?"
@@ -128,3 +128,13 @@ def test_pin_wires_sit_on_pin_tracks():
                 if layer == "Metal1" and x1 - x0 > pad + 1e-9 and x1 - x0 > y1 - y0:
                     track = round((y0 + y1) / 2 / TEMPLATE.horizontal_pitch, 6)
                     assert track in TEMPLATE.pin_tracks, f"{name}: {pin} wire on track {track}"
+
+
+def test_metal2_sits_on_vertical_tracks():
+    for name, generate in CELLS.items():
+        number, datatype = LAYERS["Metal2"]
+        for polygon in generate().polygons:
+            if (polygon.layer, polygon.datatype) == (number, datatype):
+                middle = (min(x for x, _ in polygon.points) + max(x for x, _ in polygon.points)) / 2
+                track = (middle - TEMPLATE.vertical_track_offset) / TEMPLATE.vertical_pitch
+                assert abs(track - round(track)) < 1e-6, f"{name}: Metal2 at x = {middle}"
