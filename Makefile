@@ -3,7 +3,7 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := ocx_inv_x1 ocx_tap ocx_c2_x1
+CELLS := ocx_inv_x1 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1
 GENERATOR := $(wildcard ocelx/*.py ocelx/cells/*.py) ocelx/rules.toml
 
 .PHONY: all gds lef views check clean

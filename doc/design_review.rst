@@ -26,12 +26,12 @@ The plan went through one design review before any layout, and a second set of c
      - blocking
      - A bare gap in a placed row breaks NW.c1, TGO.a, NW.b and TGO.e.
      - ocx_fill_x1 and ocx_fill_x2 fill every gap.
-     - Not built yet. The fill cells are ``plan:cell:ocx_fill_x1`` and ``plan:cell:ocx_fill_x2``.
+     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``, which reports 105 side-by-side junctions among the seven row cells with no violation. A placed block with real gaps is not built yet (``plan:block:release1``).
    * - 4
      - blocking
      - On ocx_c2r_x1 a lone RN pull-up loses against the A = B = 1 stack, a lone series NMOS cannot raise a held node, and Liberty lacks the RN rise arc and the right recovery edges.
      - RN gates a PMOS pull-up and an NMOS in series with every pull-down path. Liberty gets the clear arc, the RN to Q rise arc, recovery and removal against falling A and B, and leakage conditions on pins and Q only.
-     - Not built yet. The cell is ``plan:cell:ocx_c2r_x1``.
+     - ocx_c2r_x1 is drawn with both reset devices and passes drc, lvs and abutment, and the c2r_reset_swapped fault is caught by its lvs. The Liberty arcs and leakage conditions wait for characterisation (``plan:view:liberty``), so signoff logic, liberty and arcs do not cover this row yet.
    * - 5
      - serious
      - A weak feedback keeper of L = 1 um cannot be flipped by two series minimum PMOS.

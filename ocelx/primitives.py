@@ -177,15 +177,38 @@ def contact_column(low, high):
     return [round(first + index * (RULES.Cnt_a + RULES.Cnt_b), 4) for index in range(count)]
 
 
+def stack_offsets(gates, nmos, pmos):
+    """Gate and diffusion column centres from a stack's left end, and its length."""
+    length = TEMPLATE.gate_length
+    spaces = [
+        TEMPLATE.contacted_gate_space if (nmos[index] or pmos[index]) else TEMPLATE.plain_gate_space
+        for index in range(1, len(gates))
+    ]
+    total = 2 * TEMPLATE.end_extension + len(gates) * length + sum(spaces)
+
+    gate_x, diffusion_x = [], [RULES.Cnt_c + RULES.Cnt_a / 2]
+    edge = TEMPLATE.end_extension
+    for index in range(len(gates)):
+        gate_x.append(edge + length / 2)
+        edge += length
+        if index < len(spaces):
+            diffusion_x.append(edge + spaces[index] / 2)
+            edge += spaces[index]
+    diffusion_x.append(total - RULES.Cnt_c - RULES.Cnt_a / 2)
+    return gate_x, diffusion_x, round(total, 4)
+
+
 class Stack:
     """A row of hv gates over one NMOS and one PMOS diffusion strip.
 
-    gates names the net of each gate, left to right. nmos and pmos name the
-    net of each diffusion, one more than the gates; None is an internal node
-    of a series pair, which gets no contact.
+    gates names the net of each gate, left to right, or a pair (NMOS net,
+    PMOS net) for a gate that is cut between the strips. nmos and pmos name
+    the net of each diffusion, one more than the gates; None is an internal
+    node of a series pair, which gets no contact.
     """
 
-    def __init__(self, canvas, gates, nmos, pmos, nmos_width=None, pmos_width=None, on_track=None):
+    def __init__(self, canvas, gates, nmos, pmos, nmos_width=None, pmos_width=None,
+                 on_track=None, left=None):
         if not (len(nmos) == len(pmos) == len(gates) + 1):
             raise DrawingError(f"{canvas.name}: a stack needs one more diffusion than gates")
         if None in (nmos[0], nmos[-1], pmos[0], pmos[-1]):
@@ -198,33 +221,18 @@ class Stack:
         self.pmos_y = (round(TEMPLATE.pmos_band[1] - self.pmos_width, 4), TEMPLATE.pmos_band[1])
         if self.nmos_y[1] > TEMPLATE.nmos_band[1] or self.pmos_y[0] < TEMPLATE.pmos_band[0]:
             raise DrawingError(f"{canvas.name}: device wider than its band")
-        self.place(on_track)
+        self.place(on_track, left)
         self.draw()
 
-    def place(self, on_track):
-        """Centre the stack, or put diffusion column on_track on the nearest vertical track."""
-        length = TEMPLATE.gate_length
-        spaces = [
-            TEMPLATE.contacted_gate_space if (self.nmos[index] or self.pmos[index])
-            else TEMPLATE.plain_gate_space
-            for index in range(1, len(self.gates))
-        ]
-        total = 2 * TEMPLATE.end_extension + len(self.gates) * length + sum(spaces)
-
-        gates, diffusions = [], [RULES.Cnt_c + RULES.Cnt_a / 2]
-        edge = TEMPLATE.end_extension
-        for index in range(len(self.gates)):
-            gates.append(edge + length / 2)
-            edge += length
-            if index < len(spaces):
-                diffusions.append(edge + spaces[index] / 2)
-                edge += spaces[index]
-        diffusions.append(total - RULES.Cnt_c - RULES.Cnt_a / 2)
-
+    def place(self, on_track, left):
+        """Centre the stack, put it at left, or put column on_track on the nearest vertical track."""
+        gates, diffusions, total = stack_offsets(self.gates, self.nmos, self.pmos)
         lowest = TEMPLATE.side_margin
         highest = self.canvas.width - TEMPLATE.side_margin - total
         centred = (self.canvas.width - total) / 2
-        if on_track is None:
+        if left is not None:
+            choices = [left]
+        elif on_track is None:
             choices = [math.floor(round(centred / TEMPLATE.grid, 6)) * TEMPLATE.grid]
         else:
             choices = sorted(
@@ -244,10 +252,19 @@ class Stack:
         canvas = self.canvas
         canvas.box("Activ", self.activ_x[0], self.nmos_y[0], self.activ_x[1], self.nmos_y[1])
         canvas.box("Activ", self.activ_x[0], self.pmos_y[0], self.activ_x[1], self.pmos_y[1])
-        for x in self.gate_x:
-            half = TEMPLATE.gate_length / 2
-            canvas.box("GatPoly", x - half, self.nmos_y[0] - RULES.Gat_c,
-                       x + half, self.pmos_y[1] + RULES.Gat_c)
+
+        # Gates, whole or cut between the strips
+        self.poly = {}
+        for index, (x, net) in enumerate(zip(self.gate_x, self.gates)):
+            bottom = self.nmos_y[0] - RULES.Gat_c
+            top = self.pmos_y[1] + RULES.Gat_c
+            if isinstance(net, tuple):
+                self.poly[index, "n"] = (bottom, self.nmos_y[1] + RULES.Gat_c)
+                self.poly[index, "p"] = (self.pmos_y[0] - RULES.Gat_c, top)
+            else:
+                self.poly[index, None] = (bottom, top)
+        for (index, _), (bottom, top) in self.poly.items():
+            self.draw_gate(index, bottom, top)
 
         self.contacts = {}
         for side, nets, band in (("n", self.nmos, self.nmos_y), ("p", self.pmos, self.pmos_y)):
@@ -267,6 +284,11 @@ class Stack:
                 elif net == "VDD":
                     canvas.strap(x, low, canvas.height, net)
 
+    def draw_gate(self, index, bottom, top):
+        half = TEMPLATE.gate_length / 2
+        x = self.gate_x[index]
+        self.canvas.box("GatPoly", x - half, bottom, x + half, top)
+
     # Connections
     def to_track(self, side, index, track):
         """Strap a diffusion contact to a track."""
@@ -284,10 +306,44 @@ class Stack:
         self.canvas.strap(self.diffusion_x[index], self.contacts["n", index][0],
                           self.contacts["p", index][1], net)
 
-    def gate_contact(self, index, track):
+    def gate_contact(self, index, track, side=None):
+        """Contact a gate on a track. A cut gate names the side whose part is contacted."""
         x = self.gate_x[index]
         y = self.canvas.track_y(track)
         clearance = RULES.Cnt_e + RULES.Cnt_a / 2
         if y - clearance < self.nmos_y[1] - 1e-9 or y + clearance > self.pmos_y[0] + 1e-9:
             raise DrawingError(f"{self.canvas.name}: gate contact on track {track} breaks Cnt.e")
-        self.canvas.poly_contact(x, track, self.gates[index])
+        cut = isinstance(self.gates[index], tuple)
+        if cut != (side is not None):
+            raise DrawingError(f"{self.canvas.name}: gate {index} needs a side only where it is cut")
+        if not cut:
+            self.canvas.poly_contact(x, track, self.gates[index])
+            return
+
+        # Stretch the contacted part of a cut gate to its contact
+        pad = RULES.Cnt_a / 2 + RULES.Cnt_d
+        bottom, top = self.poly[index, side]
+        bottom, top = min(bottom, y - pad), max(top, y + pad)
+        other = self.poly[index, "p" if side == "n" else "n"]
+        space = other[0] - top if side == "n" else bottom - other[1]
+        if space < RULES.Gat_b - 1e-9:
+            raise DrawingError(f"{self.canvas.name}: the parts of gate {index} break Gat.b")
+        self.poly[index, side] = (bottom, top)
+        self.draw_gate(index, bottom, top)
+        self.canvas.poly_contact(x, track, self.gates[index][0 if side == "n" else 1])
+
+
+def stacks(canvas, *islands):
+    """Stacks side by side on separate diffusion, a diffusion break apart, centred in the cell.
+
+    Each island is a dict of Stack arguments. A break is needed where no
+    single diffusion order serves both networks.
+    """
+    lengths = [stack_offsets(island["gates"], island["nmos"], island["pmos"])[2] for island in islands]
+    total = sum(lengths) + (len(islands) - 1) * TEMPLATE.diffusion_break
+    left = math.floor(round((canvas.width - total) / 2 / TEMPLATE.grid, 6)) * TEMPLATE.grid
+    placed = []
+    for island, length in zip(islands, lengths):
+        placed.append(Stack(canvas, left=round(left, 4), **island))
+        left += length + TEMPLATE.diffusion_break
+    return placed

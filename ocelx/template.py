@@ -62,6 +62,7 @@ class Template:
     end_extension: float
     contacted_gate_space: float
     plain_gate_space: float
+    diffusion_break: float
     tap_sites: int
     tap_pitch_max: float
 
@@ -134,6 +135,7 @@ def derive(rules=None):
     end_extension = round(max(rules.Act_c, rules.Cnt_f + rules.Cnt_a + rules.Cnt_c), 4)
     contacted_gate_space = round(2 * rules.Cnt_f + rules.Cnt_a, 4)
     plain_gate_space = round(max(rules.Gat_b, rules.Gat_b1), 4)
+    diffusion_break = round(max(rules.Act_b, rules.M1_b - 2 * rules.Cnt_c + 2 * rules.M1_c1), 4)
     side_margin = snap_up(max(rules.Act_b, rules.M1_b, rules.Gat_b, rules.M2_b) / 2)
 
     # Tap cell and tap spacing
@@ -167,6 +169,7 @@ def derive(rules=None):
         end_extension=end_extension,
         contacted_gate_space=contacted_gate_space,
         plain_gate_space=plain_gate_space,
+        diffusion_break=diffusion_break,
         tap_sites=tap_sites,
         tap_pitch_max=tap_pitch_max,
     )

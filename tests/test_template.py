@@ -51,6 +51,7 @@ def expected(derived):
         "End extension": [derived.end_extension],
         "Contacted gate space": [derived.contacted_gate_space],
         "Plain gate space": [derived.plain_gate_space],
+        "Diffusion break": [derived.diffusion_break],
         "Tap width": [derived.tap_sites],
         "Tap spacing": [derived.tap_pitch_max],
     }

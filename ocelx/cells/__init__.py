@@ -1,12 +1,16 @@
 """Cell generators by name."""
 
-from ocelx.cells import celement, inv, tap
+from ocelx.cells import celement, fill, inv, tap, tie
 
 CELLS = {
     "ocx_inv_x1": inv.ocx_inv_x1,
     "ocx_tap": tap.ocx_tap,
+    "ocx_tie": tie.ocx_tie,
+    "ocx_fill_x1": fill.ocx_fill_x1,
+    "ocx_fill_x2": fill.ocx_fill_x2,
     "ocx_c2_x1": celement.ocx_c2_x1,
+    "ocx_c2r_x1": celement.ocx_c2r_x1,
 }
 
 # LEF classes other than CORE
-CLASSES = {"ocx_tap": "CORE WELLTAP"}
+CLASSES = {"ocx_tap": "CORE WELLTAP", "ocx_fill_x1": "CORE SPACER", "ocx_fill_x2": "CORE SPACER"}

@@ -5,7 +5,7 @@ function, x = !(A.B + Q.(A + B)), and Q = !x. The feedback devices are in
 series with the inputs, so they never fight the stack.
 """
 
-from ocelx.primitives import TEMPLATE, Canvas, Stack
+from ocelx.primitives import TEMPLATE, Canvas, Stack, stacks
 
 
 def ocx_c2_x1():
@@ -52,3 +52,57 @@ def ocx_c2_x1():
     canvas.wire(low + 4, stack.gate_x[2], stack.diffusion_x[6], "Q")
 
     return canvas.finish(["A", "B", "Q", "VDD", "VSS"])
+
+
+def ocx_c2r_x1():
+    canvas = Canvas("ocx_c2r_x1", 14)
+    canvas.row_strip()
+
+    # The reset pair sits on its own diffusion left of the C-element. Its NMOS
+    # joins x to y, the top of the pull-down network, and its PMOS pulls x up
+    # while RN is low.
+    reset, stack = stacks(
+        canvas,
+        dict(gates=["RN"], nmos=["x", "y"], pmos=["x", "VDD"]),
+        dict(gates=["B", "A", "Q", "A", "B", "x"],
+             nmos=["n1", "VSS", "n1", "y", None, "VSS", "Q"],
+             pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"]),
+    )
+    low = TEMPLATE.nmos_wiring_track
+    high = TEMPLATE.pmos_wiring_track
+
+    # Parallel pair nodes
+    for index in (0, 2):
+        stack.to_track("n", index, low)
+        stack.to_track("p", index, high)
+    canvas.wire(low, stack.diffusion_x[0], stack.diffusion_x[2], "n1")
+    canvas.wire(high, stack.diffusion_x[0], stack.diffusion_x[2], "p1")
+
+    # Network top to the reset NMOS, under the inputs
+    stack.to_track("n", 3, low + 1)
+    reset.to_track("n", 1, low + 1)
+    canvas.wire(low + 1, reset.diffusion_x[1], stack.diffusion_x[3], "y")
+
+    # Storage node over the inputs to the output inverter. x leaves the
+    # C-element only on the PMOS side, so no Metal2 is needed here.
+    reset.through(0)
+    stack.to_track("p", 3, high - 1)
+    stack.gate_contact(5, high - 1)
+    canvas.wire(high - 1, reset.diffusion_x[0], stack.gate_x[5], "x")
+
+    # Inputs
+    for gate_index in (1, 3):
+        stack.gate_contact(gate_index, low + 2)
+    canvas.wire(low + 2, stack.gate_x[1], stack.gate_x[3], "A")
+    for gate_index in (0, 4):
+        stack.gate_contact(gate_index, low + 3)
+    canvas.wire(low + 3, stack.gate_x[0], stack.gate_x[4], "B")
+    reset.gate_contact(0, high - 2)
+    canvas.wire(high - 2, reset.gate_x[0], stack.diffusion_x[0], "RN")
+
+    # Output and its feedback gate
+    stack.through(6)
+    stack.gate_contact(2, low + 4)
+    canvas.wire(low + 4, stack.gate_x[2], stack.diffusion_x[6], "Q")
+
+    return canvas.finish(["A", "B", "RN", "Q", "VDD", "VSS"])

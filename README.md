@@ -26,13 +26,17 @@ Only a `signoff run signoff/ocelx.toml` whose last line reads `SIGNOFF PASS` is 
 
 ## Cells
 
-| Cell | Function | Sites | Area |
-|---|---|---|---|
-| ocx_inv_x1 | Y = !A | 3 | 7.26 um2 |
-| ocx_c2_x1 | Q = C(A, B) | 12 | 29.03 um2 |
-| ocx_tap | NWell and substrate ties, also the row end cap | 4 | 9.68 um2 |
+| Cell | Function | Sites | Devices | Area |
+|---|---|---|---|---|
+| ocx_inv_x1 | Y = !A | 3 | 2 | 7.26 um2 |
+| ocx_tie | HI = 1, LO = 0 | 3 | 2 | 7.26 um2 |
+| ocx_c2_x1 | Q = C(A, B) | 12 | 12 | 29.03 um2 |
+| ocx_c2r_x1 | Q = C(A, B), RN low forces Q = 0 | 14 | 14 | 33.87 um2 |
+| ocx_tap | NWell and substrate ties, also the row end cap | 4 | 0 | 9.68 um2 |
+| ocx_fill_x1 | fill for a one-site gap | 1 | 0 | 2.42 um2 |
+| ocx_fill_x2 | fill for a two-site gap | 2 | 0 | 4.84 um2 |
 
-Areas are the lvs figures of `signoff run signoff/ocelx.toml`.
+Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`. The reset of ocx_c2r_x1 is described in doc/cells/ocx_c2r_x1.md.
 
 ## Layout of the repository
 
@@ -43,6 +47,6 @@ Areas are the lvs figures of `signoff run signoff/ocelx.toml`.
 | lef/ | LEF abstracts and the site, generated and committed |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with cases/ written here and faults/ for the sign-off |
-| doc/ | the row template and the design review table |
+| doc/ | the row template, the design review table and the cell notes |
 
 After a change to the generator, run `make views` to copy the rebuilt LEF over the committed files. The sign-off fails while the two differ.

@@ -28,6 +28,7 @@ Every Ocelx cell is drawn on one row template. The template fixes the routing gr
 | End extension | 0.34 um | Cnt.f + Cnt.a + Cnt.c, which is more than Act.c |
 | Contacted gate space | 0.38 um | Cnt.f + Cnt.a + Cnt.f |
 | Plain gate space | 0.25 um | Gat.b1, between the gates of a series pair with no contact |
+| Diffusion break | 0.21 um | Act.b between two stacks in one cell, which also keeps M1.b between their end contact pads |
 | Tap width | 4 sites | NW.e1 + 0.30 + NW.e1 = 1.54 um, rounded up to whole sites |
 | Tap spacing | 39.84 um | 2 x min(LU.a, LU.b) = 40 um, rounded down to whole sites |
 
@@ -37,11 +38,13 @@ The VSS rail runs along the bottom edge and the VDD rail along the top edge, eac
 
 The sign-off checks one row on its own, where NWell and ThickGateOx end at the top and bottom edges. That is why the bands keep their distance from those edges (NW.c1 and NW.e1 at the top, TGO.c at the bottom). Along a row the strip is continuous, so a cell only keeps half of each spacing rule (the side margin) from its left and right edges.
 
-A bare gap between placed cells would break NW.b, TGO.e, NW.c1 and TGO.a, so every gap in a placed row must be filled with fill cells.
+A bare gap between placed cells would break NW.b, TGO.e, NW.c1 and TGO.a, so every gap in a placed row must be filled with fill cells. ocx_fill_x1 and ocx_fill_x2 are the row strip of one and two sites, with no device. On its own, ocx_fill_x1 breaks NW.a and TGO.f, because its NWell and ThickGateOx are one site wide. It is clean beside other cells, and a placer only puts it into a gap between them.
 
 ## Devices and wiring
 
 Cells are stacks of thick-oxide gates (sg13_hv_nmos and sg13_hv_pmos) over one NMOS and one PMOS diffusion strip. The NMOS strip sits on the bottom of its band and the PMOS strip on the top of its band, which leaves tracks 3 to 8 between them for gate contacts and wires. Every Cont and Via1 gets Metal1 end caps on its left and right sides, so straps may leave a contact upwards or downwards.
+
+A gate normally runs across both strips. It may instead be cut between them, so that its NMOS and PMOS parts take different nets, and each part is then contacted on its own track with Gat.b between the parts. ocx_tie is drawn this way. Where no single order of diffusions serves both networks, a cell puts a second stack on its own diffusion, one diffusion break to the side. ocx_c2r_x1 does so with its reset pair.
 
 Pins are Metal1 on tracks 2 to 10. Nothing in a cell sits on track 1 or 11, beside the rails. A cell uses Metal2 only for a short vertical jumper where one net must pass over the Metal1 of other nets. In ocx_c2_x1 the storage node x crosses the A, B and Q wires this way, and the stack is shifted so that the jumper lies on a vertical track and blocks only that one.
 
