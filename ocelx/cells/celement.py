@@ -8,6 +8,30 @@ series with the inputs, so they never fight the stack.
 from ocelx.primitives import TEMPLATE, Canvas, Stack, stacks
 
 
+def wire_c_element(canvas, stack):
+    """Pair nodes, inputs and output of a stack B A Q A B x, named by its gates."""
+    low = TEMPLATE.nmos_wiring_track
+    high = TEMPLATE.pmos_wiring_track
+
+    # Parallel pair nodes
+    for index in (0, 2):
+        stack.to_track("n", index, low)
+        stack.to_track("p", index, high)
+    canvas.wire(low, stack.diffusion_x[0], stack.diffusion_x[2], stack.nmos[0])
+    canvas.wire(high, stack.diffusion_x[0], stack.diffusion_x[2], stack.pmos[0])
+
+    # Inputs
+    for first, second, track in ((1, 3, low + 2), (0, 4, low + 3)):
+        stack.gate_contact(first, track)
+        stack.gate_contact(second, track)
+        canvas.wire(track, stack.gate_x[first], stack.gate_x[second], stack.gates[first])
+
+    # Output and its feedback gate
+    stack.through(6)
+    stack.gate_contact(2, low + 4)
+    canvas.wire(low + 4, stack.gate_x[2], stack.diffusion_x[6], stack.gates[2])
+
+
 def ocx_c2_x1():
     canvas = Canvas("ocx_c2_x1", 12)
     canvas.row_strip()
@@ -20,15 +44,9 @@ def ocx_c2_x1():
         pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"],
         on_track=3,
     )
+    wire_c_element(canvas, stack)
     low = TEMPLATE.nmos_wiring_track
     high = TEMPLATE.pmos_wiring_track
-
-    # Parallel pair nodes
-    for index in (0, 2):
-        stack.to_track("n", index, low)
-        stack.to_track("p", index, high)
-    canvas.wire(low, stack.diffusion_x[0], stack.diffusion_x[2], "n1")
-    canvas.wire(high, stack.diffusion_x[0], stack.diffusion_x[2], "p1")
 
     # Storage node to the output inverter. The inputs and Q cross x in
     # Metal1, so x itself goes over them on one Metal2 jumper.
@@ -37,19 +55,6 @@ def ocx_c2_x1():
     canvas.jumper(stack.diffusion_x[3], low + 1, high - 1, "x")
     stack.gate_contact(5, low + 1)
     canvas.wire(low + 1, stack.diffusion_x[3], stack.gate_x[5], "x")
-
-    # Inputs
-    for gate_index in (1, 3):
-        stack.gate_contact(gate_index, low + 2)
-    canvas.wire(low + 2, stack.gate_x[1], stack.gate_x[3], "A")
-    for gate_index in (0, 4):
-        stack.gate_contact(gate_index, low + 3)
-    canvas.wire(low + 3, stack.gate_x[0], stack.gate_x[4], "B")
-
-    # Output and its feedback gate
-    stack.through(6)
-    stack.gate_contact(2, low + 4)
-    canvas.wire(low + 4, stack.gate_x[2], stack.diffusion_x[6], "Q")
 
     return canvas.finish(["A", "B", "Q", "VDD", "VSS"])
 
@@ -68,15 +73,9 @@ def ocx_c2r_x1():
              nmos=["n1", "VSS", "n1", "y", None, "VSS", "Q"],
              pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"]),
     )
+    wire_c_element(canvas, stack)
     low = TEMPLATE.nmos_wiring_track
     high = TEMPLATE.pmos_wiring_track
-
-    # Parallel pair nodes
-    for index in (0, 2):
-        stack.to_track("n", index, low)
-        stack.to_track("p", index, high)
-    canvas.wire(low, stack.diffusion_x[0], stack.diffusion_x[2], "n1")
-    canvas.wire(high, stack.diffusion_x[0], stack.diffusion_x[2], "p1")
 
     # Network top to the reset NMOS, under the inputs
     stack.to_track("n", 3, low + 1)
@@ -90,19 +89,8 @@ def ocx_c2r_x1():
     stack.gate_contact(5, high - 1)
     canvas.wire(high - 1, reset.diffusion_x[0], stack.gate_x[5], "x")
 
-    # Inputs
-    for gate_index in (1, 3):
-        stack.gate_contact(gate_index, low + 2)
-    canvas.wire(low + 2, stack.gate_x[1], stack.gate_x[3], "A")
-    for gate_index in (0, 4):
-        stack.gate_contact(gate_index, low + 3)
-    canvas.wire(low + 3, stack.gate_x[0], stack.gate_x[4], "B")
+    # Reset input
     reset.gate_contact(0, high - 2)
-    canvas.wire(high - 2, reset.gate_x[0], stack.diffusion_x[0], "RN")
-
-    # Output and its feedback gate
-    stack.through(6)
-    stack.gate_contact(2, low + 4)
-    canvas.wire(low + 4, stack.gate_x[2], stack.diffusion_x[6], "Q")
+    canvas.wire(high - 2, reset.gate_x[0], stack.diffusion_x[0], reset.gates[0])
 
     return canvas.finish(["A", "B", "RN", "Q", "VDD", "VSS"])
