@@ -62,7 +62,9 @@ def test_stacks_are_a_break_apart_and_centred():
         dict(gates=["Y"], nmos=["VSS", "Z"], pmos=["VDD", "Z"]),
     )
     assert second.activ_x[0] - first.activ_x[1] == pytest.approx(TEMPLATE.diffusion_break)
-    assert first.activ_x[0] - canvas.width + second.activ_x[1] == pytest.approx(0, abs=TEMPLATE.grid)
+    left_margin = first.activ_x[0]
+    right_margin = canvas.width - second.activ_x[1]
+    assert left_margin == pytest.approx(right_margin, abs=TEMPLATE.grid)
 
 
 def test_stacks_that_do_not_fit_fail():
