@@ -177,6 +177,11 @@ def contact_column(low, high):
     return [round(first + index * (RULES.Cnt_a + RULES.Cnt_b), 4) for index in range(count)]
 
 
+def centred_left(canvas, length):
+    """Left end of a length centred in the cell, rounded down to the grid."""
+    return math.floor(round((canvas.width - length) / 2 / TEMPLATE.grid, 6)) * TEMPLATE.grid
+
+
 def stack_offsets(gates, nmos, pmos):
     """Gate and diffusion column centres from a stack's left end, and its length."""
     length = TEMPLATE.gate_length
@@ -233,7 +238,7 @@ class Stack:
         if left is not None:
             choices = [left]
         elif on_track is None:
-            choices = [math.floor(round(centred / TEMPLATE.grid, 6)) * TEMPLATE.grid]
+            choices = [centred_left(self.canvas, total)]
         else:
             choices = sorted(
                 (TEMPLATE.track_x(track) - diffusions[on_track]
@@ -341,7 +346,7 @@ def stacks(canvas, *islands):
     """
     lengths = [stack_offsets(island["gates"], island["nmos"], island["pmos"])[2] for island in islands]
     total = sum(lengths) + (len(islands) - 1) * TEMPLATE.diffusion_break
-    left = math.floor(round((canvas.width - total) / 2 / TEMPLATE.grid, 6)) * TEMPLATE.grid
+    left = centred_left(canvas, total)
     placed = []
     for island, length in zip(islands, lengths):
         placed.append(Stack(canvas, left=round(left, 4), **island))

@@ -10,18 +10,18 @@ def ocx_tie():
     # The gate is cut between the strips. HI turns on the NMOS that pulls LO
     # down, and LO turns on the PMOS that pulls HI up, so no gate sits on a rail.
     stack = Stack(canvas, gates=[("HI", "LO")], nmos=["VSS", "LO"], pmos=["HI", "VDD"])
-    high_track = TEMPLATE.nmos_wiring_track + 2
-    low_track = TEMPLATE.pmos_wiring_track - 2
+    hi_track = TEMPLATE.nmos_wiring_track + 2
+    lo_track = TEMPLATE.pmos_wiring_track - 2
     gate = stack.gate_x[0]
 
     # HI from the PMOS drain down to the lower gate part
-    stack.to_track("p", 0, high_track)
-    stack.gate_contact(0, high_track, side="n")
-    canvas.wire(high_track, stack.diffusion_x[0], gate, "HI")
+    stack.to_track("p", 0, hi_track)
+    stack.gate_contact(0, hi_track, side="n")
+    canvas.wire(hi_track, stack.diffusion_x[0], gate, "HI")
 
     # LO from the NMOS drain up to the upper gate part
-    stack.to_track("n", 1, low_track)
-    stack.gate_contact(0, low_track, side="p")
-    canvas.wire(low_track, gate, stack.diffusion_x[1], "LO")
+    stack.to_track("n", 1, lo_track)
+    stack.gate_contact(0, lo_track, side="p")
+    canvas.wire(lo_track, gate, stack.diffusion_x[1], "LO")
 
     return canvas.finish(["HI", "LO", "VDD", "VSS"])
