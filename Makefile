@@ -1,14 +1,23 @@
-# Ocelx build: `make` draws every cell and view, `make check` runs the tests
-# and the sign-off.
+# Ocelx build: `make` draws and characterises every cell and writes every view,
+# `make check` runs the tests and the sign-off. Jobs run on every core.
+
+MAKEFLAGS += --jobs=$(shell nproc)
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := ocx_inv_x1 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1
 GENERATOR := $(wildcard ocelx/*.py ocelx/cells/*.py) ocelx/rules.toml
+CHARACTERISER := $(wildcard ocelx/characterise/*.py)
+TIMED := ocx_inv_x1 ocx_c2_x1 ocx_c2r_x1
+TABLES := ocx_inv_x1.A ocx_c2_x1.A ocx_c2_x1.B ocx_c2r_x1.A ocx_c2r_x1.B ocx_c2r_x1.RN
+CONSTRAINTS := ocx_c2r_x1.recovery_A ocx_c2r_x1.removal_A ocx_c2r_x1.recovery_B ocx_c2r_x1.removal_B
+LEAKAGE := $(TIMED:%=%.leakage) ocx_tie.leakage
+CORNERS := tt ss
+LIBERTY := build/liberty/ocelx_tt_3p30V_25C.lib build/liberty/ocelx_ss_3p00V_125C.lib
 
-.PHONY: all gds lef views check clean
+.PHONY: all gds lef extracted liberty verilog reports views check clean
 
-all: gds lef
+all: gds lef liberty verilog
 
 $(VENV)/done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -30,13 +39,55 @@ build/lef/ocelx_site.lef: $(GENERATOR) | $(VENV)/done
 build/lef/%.lef: build/gds/%.gds cells/%.cdl
 	$(PYTHON) -m ocelx lef $* --out build/lef
 
-# Copy rebuilt abstracts over the committed ones
-views: lef
+# Extracted netlists, which the characteriser simulates
+extracted: $(TIMED:%=build/extracted/%.spice) build/extracted/ocx_tie.spice
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract signoff/ocelx.toml $*
+
+# Characterisation, one ngspice process a table
+JOBS := $(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE),build/char/$(corner)/$(job).json))
+
+define corner_rules
+build/char/$(1)/%.json: $$(CHARACTERISER) signoff/ocelx.limits.toml | $$(VENV)/done
+	$$(PYTHON) -m ocelx.characterise $$(if $$(filter $$*,$$(LEAKAGE)),leakage,$$(if $$(filter $$*,$$(CONSTRAINTS)),constraint,table)) $$* $(1)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+$(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE),$(eval build/char/$(corner)/$(job).json: build/extracted/$(firstword $(subst ., ,$(job))).spice)))
+
+liberty: $(LIBERTY)
+
+build/liberty/ocelx_tt_3p30V_25C.lib: $(filter build/char/tt/%,$(JOBS)) $(CELLS:%=lef/%.lef)
+	$(PYTHON) -m ocelx.characterise liberty tt --out $@
+
+build/liberty/ocelx_ss_3p00V_125C.lib: $(filter build/char/ss/%,$(JOBS)) $(CELLS:%=lef/%.lef)
+	$(PYTHON) -m ocelx.characterise liberty ss --out $@
+
+# Verilog models, with delays from the tt Liberty
+verilog: build/verilog/ocelx.v
+
+build/verilog/ocelx.v: build/liberty/ocelx_tt_3p30V_25C.lib ocelx/verilog.py ocelx/libertyfile.py
+	$(PYTHON) -m ocelx.verilog $< --out $@
+
+# Leakage report beside the kit's inverter
+reports: doc/reports/leakage.md
+
+build/extracted/sg13g2_inv_1.spice:
+	signoff extract signoff/ocelx.toml sg13g2_inv_1
+
+doc/reports/leakage.md: benches/leakage.py benches/leakage_report.py build/extracted/ocx_inv_x1.spice build/extracted/sg13g2_inv_1.spice | $(VENV)/done
+	$(PYTHON) -m benches.leakage_report
+
+# Copy rebuilt views over the committed ones
+views: lef liberty verilog
 	cp build/lef/*.lef lef/
+	cp $(LIBERTY) lib/
+	cp build/verilog/ocelx.v verilog/
 
 check: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/ocelx.toml
 
 clean:
-	rm -rf build/gds build/lef build/signoff
+	rm -rf build/gds build/lef build/extracted build/char build/liberty build/verilog build/signoff

@@ -31,12 +31,12 @@ The plan went through one design review before any layout, and a second set of c
      - blocking
      - On ocx_c2r_x1 a lone RN pull-up loses against the A = B = 1 stack, a lone series NMOS cannot raise a held node, and Liberty lacks the RN rise arc and the right recovery edges.
      - RN gates a PMOS pull-up and an NMOS in series with every pull-down path. Liberty gets the clear arc, the RN to Q rise arc, recovery and removal against falling A and B, and leakage conditions on pins and Q only.
-     - ocx_c2r_x1 is drawn with both reset devices and passes drc, lvs and abutment, and the c2r_reset_swapped fault is caught by its lvs. The Liberty arcs and leakage conditions wait for characterisation (``plan:view:liberty``), so signoff logic, liberty and arcs do not cover this row yet.
+     - The logic, liberty and arcs checks of ``signoff run signoff/ocelx.toml`` pass on ocx_c2r_x1 at tt and ss. They cover the clear arc, the RN rise arc when A and B, recovery and removal against falling A and B (the cell works at the table value and is disturbed 30 % short of it), and leakage conditions on pins and Q. The c2r_reset_swapped fault is caught by lvs, and c2r_reset_swapped_views, which swaps RN and A in the CDL too, by logic.
    * - 5
      - serious
      - A weak feedback keeper of L = 1 um cannot be flipped by two series minimum PMOS.
      - Release 1 C-elements keep their state through conditional feedback from Q, in series with the inputs.
-     - Not built yet. The write bench is ``plan:bench:write_margin``.
+     - ``tests/test_write.py`` runs benches/write.py on the extracted ocx_c2_x1 and ocx_c2r_x1 at ss, at 125 °C and −40 °C, into four ocx_inv_x1 inputs and 5 fF. Every write completes, the slowest in 1.11 ns hot and 0.80 ns cold.
    * - 6
      - serious
      - The kit reports Metal2 to Metal5 and Via2 to Via4 rules from loops, so a plain lookup misses M2.b, and the kit's two sources disagree on rules we don't use.
@@ -55,8 +55,8 @@ The plan went through one design review before any layout, and a second set of c
    * - 9
      - blocking
      - Large constraint grids and faults that rebuild everything break the 60 minute budget on two cores.
-     - Constraint tables are 3 x 3, one ngspice process runs a whole table with a 50 ps step, and a fault rebuilds only what its patch touches.
-     - Not built yet. The step test and the timed run are ``plan:test:time_step`` and ``plan:doc:ci_budget``.
+     - Constraint tables are 3 x 3, one ngspice process runs a whole table with a 20 ps maximum step (the planned 50 ps proved too coarse), and a fault rebuilds only what its patch touches.
+     - ``tests/test_characterise.py`` compares the middle point of ocx_c2_x1 at tt with a 10 ps step. A 50 ps step misses the 0.5 ps by 1.1 ps, so the tables run at 20 ps, which stays within 0.25 ps, and the 50 ps case is listed as ``plan:miss:time_step_50ps``. The timed two-core run is still ``plan:doc:ci_budget``.
    * - 10
      - minor
      - A pending row under the configuration's name that covers nothing failing is itself a failure.
@@ -76,7 +76,7 @@ The plan went through one design review before any layout, and a second set of c
      - minor
      - Nothing defined drive x1.
      - x1 is the smallest stage with a transition of at most 1.0 ns at ss into four x1 inputs plus 5 fF.
-     - Not built yet. The drive bench is ``plan:bench:drive``.
+     - ``tests/test_drive.py`` runs benches/drive.py on the extracted cells at ss. Every falling output meets 1.0 ns, but the rising outputs take 1.17 ns on ocx_inv_x1, 1.34 ns on ocx_c2_x1 and 1.36 ns on ocx_c2r_x1, which stand as ``plan:miss:x1_drive_ss`` for the sizing study.
    * - 14
      - serious
      - A FIFO whose latches never close still passes the token count when the receiver acknowledges at once, because each token ripples through before the next arrives.

@@ -1,0 +1,220 @@
+"""DC leakage of each legal state of the release 1 cells, from ngspice operating points.
+
+Every state of a cell gets its own instance, supply and input sources in one deck, so one
+.op solves them all. Stored states are set with .nodeset on Q and x, and each output is
+checked afterwards against the state that was meant.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+from ocelx.characterise import spice
+
+FOLDER = spice.ROOT / "build" / "benches" / "leakage"
+TOLERANCE = 0.02
+
+# The tie cell leaks nothing that the models see, and the .op leaves a few 1e-17 W of
+# rounding in its supply current, so figures agree when they lie this close in pW.
+FLOOR = 0.001
+
+C_ELEMENT = [
+    {"A": 0, "B": 0, "Q": 0},
+    {"A": 1, "B": 1, "Q": 1},
+    {"A": 0, "B": 1, "Q": 0},
+    {"A": 0, "B": 1, "Q": 1},
+    {"A": 1, "B": 0, "Q": 0},
+    {"A": 1, "B": 0, "Q": 1},
+]
+
+STATES = {
+    "ocx_inv_x1": [{"A": 0}, {"A": 1}],
+    "ocx_tie": [{}],
+    "ocx_c2_x1": C_ELEMENT,
+    "ocx_c2r_x1": [dict(state, RN=1) for state in C_ELEMENT] + [
+        {"A": 0, "B": 0, "RN": 0, "Q": 0},
+        {"A": 0, "B": 1, "RN": 0, "Q": 0},
+        {"A": 1, "B": 0, "RN": 0, "Q": 0},
+        {"A": 1, "B": 1, "RN": 0, "Q": 0},
+    ],
+}
+
+# Output levels that each state must settle to
+OUTPUTS = {
+    "ocx_inv_x1": lambda state: {"Y": 1 - state["A"]},
+    "sg13g2_inv_1": lambda state: {"Y": 1 - state["A"]},
+    "ocx_tie": lambda state: {"HI": 1, "LO": 0},
+    "ocx_c2_x1": lambda state: {"Q": state["Q"]},
+    "ocx_c2r_x1": lambda state: {"Q": state["Q"]},
+}
+
+LITERAL = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def key(state):
+    return tuple(sorted(state.items()))
+
+
+def inputs(cell):
+    return sorted({name for state in STATES[cell] for name in state} - {"Q"})
+
+
+def parse_when(text, cell):
+    """The one state that a Liberty `when` names: every input and Q, each possibly negated."""
+    if cell not in STATES:
+        raise BenchError(f"{cell}: no legal states in the bench")
+    names = set(inputs(cell)) | ({"Q"} if any("Q" in state for state in STATES[cell]) else set())
+    state = {}
+    terms = [term.strip() for term in text.split("&")] if text.strip() else []
+    for term in terms:
+        match = LITERAL.fullmatch(term)
+        if not match:
+            raise BenchError(f"{cell}: cannot read {term!r} in when {text!r}")
+        negated, name = match.groups()
+        if name not in names:
+            raise BenchError(f"{cell}: when {text!r} names {name}, which is no input nor Q")
+        if name in state:
+            raise BenchError(f"{cell}: when {text!r} names {name} twice")
+        state[name] = 0 if negated else 1
+    if set(state) != names:
+        missing = ", ".join(sorted(names - set(state)))
+        raise BenchError(f"{cell}: when {text!r} leaves out {missing}, so it names no single state")
+    return state
+
+
+def within(liberty, measured, tolerance=TOLERANCE):
+    return abs(liberty - measured) <= max(tolerance * abs(measured), FLOOR)
+
+
+def liberty_groups(cell):
+    """The (when, value) pairs of a Liberty cell group's leakage.
+
+    A cell without inputs has one state, which Liberty gives as cell_leakage_power alone.
+    """
+    groups = [(group.attributes.get("when", ""), group.number("value")) for group in cell.children("leakage_power")]
+    if not groups and STATES.get(cell.name) == [{}] and "cell_leakage_power" in cell.attributes:
+        groups = [("", cell.number("cell_leakage_power"))]
+    return groups
+
+
+def compare(cell, groups, measured):
+    """Faults of a cell's Liberty leakage, as (when, value) pairs, against the bench's figures by state."""
+    faults, figures = [], {}
+    for text, value in groups:
+        try:
+            state = key(parse_when(text, cell))
+        except BenchError as error:
+            faults.append(str(error))
+            continue
+        if state in figures:
+            faults.append(f"state {when(dict(state))} given twice")
+        figures[state] = value
+    faults += [f"missing state {when(dict(state))}" for state in measured if state not in figures]
+    faults += [f"state {when(dict(state))} is not legal" for state in figures if state not in measured]
+    for state, value in figures.items():
+        if state in measured and not within(value, measured[state]):
+            faults.append(f"{when(dict(state))}: Liberty {value:g} pW, bench {measured[state]:.4g} pW")
+    return faults
+
+
+def instance(number, cell, netlist, state, vdd):
+    """Lines of one cell in one state, with its own supply and input sources, and the power expression."""
+    names = spice.ports(netlist, cell)
+    net = {port: f"{port.lower()}_{number}" for port in names}
+    net["VSS"] = "0"
+    lines = [f"x{number} " + " ".join(net[port] for port in names) + f" {cell}", f"vvdd_{number} {net['VDD']} 0 {vdd:g}"]
+    power = [f"{vdd:g} * i(vvdd_{number})"]
+    for pin, level in state.items():
+        if pin == "Q":
+            lines.append(f".nodeset v({net['Q']})={level * vdd:g} v(x{number}.x)={(1 - level) * vdd:g}")
+        else:
+            lines.append(f"v{pin.lower()}_{number} {net[pin]} 0 {level * vdd:g}")
+            power.append(f"{level * vdd:g} * i(v{pin.lower()}_{number})")
+    outputs = {pin: net[pin] for pin in OUTPUTS[cell](state)}
+    return lines, "-(" + " + ".join(power) + ")", outputs
+
+
+def deck(corner, cases, libraries=()):
+    """One .op deck for cases of (cell, netlist, state, vdd)."""
+    netlists = sorted({str(netlist) for _, netlist, _, _ in cases})
+    lines = [f"* leakage at {corner.name}", *libraries, spice.header(corner, netlists=netlists).rstrip()]
+    lines.append(".option itl1=1000 itl2=200")
+    control = [".control", "set num_threads=1", "op"]
+    for number, (cell, netlist, state, vdd) in enumerate(cases):
+        circuit, power, outputs = instance(number, cell, netlist, state, vdd)
+        lines += circuit
+        control.append(f"let power_{number} = {power}")
+        control.append(f"print power_{number}")
+        for pin, node in outputs.items():
+            control.append(f"let level_{number}_{pin.lower()} = v({node})")
+            control.append(f"print level_{number}_{pin.lower()}")
+    control += ["quit", ".endc"]
+    return "\n".join(lines + control + [".end"]) + "\n"
+
+
+def parse(log, cases):
+    """Power in pW of each case, after checking every output against its rail."""
+
+    # When no stepping converges, ngspice quietly takes the end of a transient as the
+    # operating point, with capacitor currents in every supply.
+    if "transient op" in log.lower():
+        raise BenchError("the .op did not converge and ngspice fell back to a transient")
+
+    values = {}
+    for name, text in PRINTED.findall(log):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            values[name] = math.nan
+        if not math.isfinite(values[name]):
+            raise BenchError(f"unreadable value {text!r} for {name}")
+    powers = []
+    for number, (cell, _, state, vdd) in enumerate(cases):
+        for pin, level in OUTPUTS[cell](state).items():
+            name = f"level_{number}_{pin.lower()}"
+            if name not in values:
+                raise BenchError(f"{cell} {state}: no {name} in the ngspice output")
+            if abs(values[name] - level * vdd) > 0.1 * vdd:
+                raise BenchError(f"{cell} {state}: {pin} settled at {values[name]:.4g} V, not {level * vdd:g} V")
+        if f"power_{number}" not in values:
+            raise BenchError(f"{cell} {state}: no power_{number} in the ngspice output")
+        power = values[f"power_{number}"] * 1e12
+        if power < -FLOOR:
+            raise BenchError(f"{cell} {state}: the sources take {-power:.4g} pW, a cell cannot deliver power")
+        powers.append(power)
+    return powers
+
+
+def simulate(corner, cases, name, libraries=()):
+    log = spice.run(deck(corner, cases, libraries), FOLDER / corner.name, name)
+    return parse(log, cases)
+
+
+def measure(cell, corner_name):
+    """Leakage in pW of every legal state of a cell at a corner, keyed by state."""
+    corner = spice.corners()[corner_name]
+    netlist = spice.extracted(cell)
+    cases = [(cell, netlist, state, corner.vdd) for state in STATES[cell]]
+    powers = simulate(corner, cases, cell)
+    return {key(state): power for state, power in zip(STATES[cell], powers)}
+
+
+def when(state):
+    return " & ".join(("" if level else "!") + name for name, level in state.items()) or "(none)"
+
+
+def main():
+    for corner_name in spice.corners():
+        for cell in STATES:
+            for state, power in zip(STATES[cell], measure(cell, corner_name).values()):
+                print(f"{corner_name} {cell} {when(state)}: {power:.4f} pW")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+"""python -m ocelx.characterise table|constraint|leakage|liberty ..."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from ocelx.characterise import constraint, leakage, liberty, table
+from ocelx.characterise.arcs import CELLS
+from ocelx.characterise.spice import SpiceError
+
+
+def save(result, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m ocelx.characterise")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("table", "constraint", "leakage"):
+        command = commands.add_parser(name)
+        command.add_argument("job", help="CELL.TABLE, CELL.KIND_RELATED or CELL.leakage")
+        command.add_argument("corner")
+        command.add_argument("--out", type=Path, default=Path("build/char"))
+    command = commands.add_parser("liberty")
+    command.add_argument("corner")
+    command.add_argument("--results", type=Path, default=Path("build/char"))
+    command.add_argument("--lef", type=Path, default=Path("lef"))
+    command.add_argument("--out", type=Path, required=True)
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.command == "liberty":
+            liberty.write(options.corner, options.results / options.corner, options.lef, options.out)
+            return 0
+        cell, _, name = options.job.partition(".")
+        folder = options.out / options.corner
+        run = folder / options.job
+        if options.command == "table":
+            result = table.characterise(cell, name, options.corner, run)
+        elif options.command == "leakage":
+            result = leakage.characterise(cell, options.corner, run)
+        else:
+            kind, _, related = name.partition("_")
+            index = [(check.kind, check.related) for check in CELLS[cell].constraints].index((kind, related))
+            result = constraint.characterise(cell, index, options.corner, run)
+        save(result, folder / f"{options.job}.json")
+    except (SpiceError, KeyError, ValueError) as error:
+        print(f"python -m ocelx.characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

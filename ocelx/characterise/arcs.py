@@ -1,0 +1,121 @@
+"""What the characteriser measures on each cell: pins, logic, and the edge sequences of its tables.
+
+A table runs one transient per grid point. Its sequence starts from the given input levels and
+steps through input edges, each followed by a settling window. Edges with a label are measured
+at the point's input slew, and the others are set-up edges with a fixed slew. Every window ends
+with the output checked against the cell's logic, so a sequence that reaches the wrong state fails.
+"""
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Edge:
+    pin: str
+    level: int
+    measured: bool = False
+
+
+@dataclass(frozen=True)
+class Sequence:
+    start: dict
+    edges: tuple
+
+
+@dataclass(frozen=True)
+class Constraint:
+    kind: str            # recovery or removal
+    pin: str             # constrained pin, which rises
+    related: str         # related pin, which falls
+    hold: dict           # the other inputs, held throughout
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    function: dict = field(default_factory=dict)     # output -> Liberty function
+    statetable: tuple = ()                           # rows of (inputs, next state)
+    tables: dict = field(default_factory=dict)       # table name -> Sequence
+    constraints: tuple = ()
+
+    def next_state(self, levels, state):
+        """Q after the inputs settle at levels, from the state before."""
+        for pattern, result in self.statetable:
+            if all(mark == "-" or int(mark == "H") == levels[pin] for pin, mark in zip(self.inputs, pattern)):
+                return state if result == "N" else int(result == "H")
+        raise ValueError(f"{self.name}: no statetable row for {levels}")
+
+    def output(self, levels, state):
+        if self.statetable:
+            return self.next_state(levels, state)
+        expression = self.function[self.outputs[0]]
+        if expression == "!A":
+            return 1 - levels["A"]
+        raise ValueError(f"{self.name}: cannot evaluate {expression}")
+
+    def legal_states(self):
+        """Every input combination with each Q it can hold, as (levels, Q)."""
+        states = []
+        for number in range(2 ** len(self.inputs)):
+            levels = {pin: (number >> (len(self.inputs) - 1 - index)) & 1 for index, pin in enumerate(self.inputs)}
+            reachable = sorted({self.output(levels, state) for state in (0, 1)})
+            states += [(levels, q) for q in reachable]
+        return states
+
+
+def c_element_sequence(pin, other, hold=None):
+    """Q rises from pin with other already high, and falls from pin with other already low."""
+    hold = dict(hold or {})
+    start = {pin: 0, other: 0, **hold}
+    return Sequence(start, (
+        Edge(other, 1), Edge(pin, 1, True),
+        Edge(other, 0), Edge(pin, 0, True),
+    ))
+
+
+# Q falls from each of the three Q = 1 states, and rises when RN is released with A = B = 1
+RESET_SEQUENCE = Sequence({"A": 0, "B": 0, "RN": 1}, (
+    Edge("A", 1), Edge("B", 1), Edge("B", 0),
+    Edge("RN", 0, True), Edge("RN", 1),
+    Edge("B", 1),
+    Edge("RN", 0, True), Edge("RN", 1, True),
+    Edge("A", 0),
+    Edge("RN", 0, True), Edge("RN", 1),
+    Edge("B", 0),
+))
+
+C2_TABLE = (("L L", "L"), ("H H", "H"), ("L H", "N"), ("H L", "N"))
+C2R_TABLE = (("- - L", "L"), ("L L H", "L"), ("H H H", "H"), ("L H H", "N"), ("H L H", "N"))
+
+CELLS = {
+    "ocx_inv_x1": Cell(
+        "ocx_inv_x1", ("A",), ("Y",), function={"Y": "!A"},
+        tables={"A": Sequence({"A": 0}, (Edge("A", 1, True), Edge("A", 0, True)))},
+    ),
+    "ocx_c2_x1": Cell(
+        "ocx_c2_x1", ("A", "B"), ("Q",),
+        statetable=tuple((tuple(row.split()), result) for row, result in C2_TABLE),
+        tables={"A": c_element_sequence("A", "B"), "B": c_element_sequence("B", "A")},
+    ),
+    "ocx_c2r_x1": Cell(
+        "ocx_c2r_x1", ("A", "B", "RN"), ("Q",),
+        statetable=tuple((tuple(row.split()), result) for row, result in C2R_TABLE),
+        tables={
+            "A": c_element_sequence("A", "B", {"RN": 1}),
+            "B": c_element_sequence("B", "A", {"RN": 1}),
+            "RN": RESET_SEQUENCE,
+        },
+        constraints=(
+            Constraint("recovery", "RN", "A", {"B": 1}),
+            Constraint("removal", "RN", "A", {"B": 1}),
+            Constraint("recovery", "RN", "B", {"A": 1}),
+            Constraint("removal", "RN", "B", {"A": 1}),
+        ),
+    ),
+}
+
+# Cells without timing: constant outputs, or no logic at all
+CONSTANTS = {"ocx_tie": {"HI": 1, "LO": 0}}
+NO_LOGIC = ("ocx_tap", "ocx_fill_x1", "ocx_fill_x2")

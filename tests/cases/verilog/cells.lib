@@ -1,0 +1,200 @@
+/* Liberty case for tests/test_verilog.py. Each table's middle entry differs
+   from its other entries and from every other table's middle. Transition,
+   power and capacitance data are left out because the writer reads none. */
+library (ocelx_case) {
+  time_unit : "1ns";
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  lu_table_template (delay_3x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  cell (ocx_inv_x1) {
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_3x5) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.004, 0.008, 0.016, 0.032");
+          values ("0.11, 0.12, 0.13, 0.14, 0.15", "0.21, 0.22, 0.23, 0.24, 0.25", "0.31, 0.32, 0.33, 0.34, 0.35");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.16, 0.17, 0.18", "0.26, 0.27, 0.28", "0.36, 0.37, 0.38");
+        }
+      }
+    }
+  }
+  cell (ocx_tie) {
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }
+  cell (ocx_tap) {
+    dont_use : true;
+  }
+  cell (ocx_c2_x1) {
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               H H : - : H, \
+               L H : - : N, \
+               H L : - : N";
+    }
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.41, 0.42, 0.43", "0.51, 0.52, 0.53", "0.61, 0.62, 0.63");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.32, 0.33, 0.34", "0.42, 0.43, 0.44", "0.52, 0.53, 0.54");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.51, 0.52, 0.53", "0.61, 0.62, 0.63", "0.71, 0.72, 0.73");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.36, 0.37, 0.38", "0.46, 0.47, 0.48", "0.56, 0.57, 0.58");
+        }
+      }
+    }
+  }
+  cell (ocx_c2r_x1) {
+    statetable ("A B RN", "IQ") {
+      table : "- - L : - : L, \
+               L L H : - : L, \
+               H H H : - : H, \
+               L H H : - : N, \
+               H L H : - : N";
+    }
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (RN) {
+      direction : input;
+      min_pulse_width_low : 0.9;
+      timing () {
+        related_pin : "A";
+        timing_type : recovery_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.24, 0.25, 0.26", "0.34, 0.35, 0.36", "0.44, 0.45, 0.46");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_type : recovery_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.25, 0.26, 0.27", "0.35, 0.36, 0.37", "0.45, 0.46, 0.47");
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_type : removal_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.04, 0.05, 0.06", "0.14, 0.15, 0.16", "0.24, 0.25, 0.26");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_type : removal_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.05, 0.06, 0.07", "0.15, 0.16, 0.17", "0.25, 0.26, 0.27");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.43, 0.44, 0.45", "0.53, 0.54, 0.55", "0.63, 0.64, 0.65");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.33, 0.34, 0.35", "0.43, 0.44, 0.45", "0.53, 0.54, 0.55");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.53, 0.54, 0.55", "0.63, 0.64, 0.65", "0.73, 0.74, 0.75");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.37, 0.38, 0.39", "0.47, 0.48, 0.49", "0.57, 0.58, 0.59");
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_type : clear;
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.30, 0.31, 0.32", "0.40, 0.41, 0.42", "0.50, 0.51, 0.52");
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        when : "A & B";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.46, 0.47, 0.48", "0.56, 0.57, 0.58", "0.66, 0.67, 0.68");
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,145 @@
+"""Drive of the x1 outputs at ss, and the drive bench's own judging."""
+
+import functools
+import math
+
+import pytest
+
+from benches import drive
+from ocelx.characterise import measure, spice
+
+CASES = spice.ROOT / "tests" / "cases" / "drive"
+VDD = 3.0
+MISS = pytest.mark.xfail(strict=True, raises=drive.DriveError, reason="listed miss plan:miss:x1_drive_ss")
+
+
+def canned(name, ramp=1.25e-9, stuck=False):
+    """Ideal waveforms of a cell's steps, the output switching in a straight ramp of the given length."""
+    cell = drive.CELLS[name]
+    points = drive.waveforms(cell)
+    output, level = [(0.0, cell.first)], cell.first
+    for index, (_, _, after) in enumerate(cell.steps):
+        if after != level and not stuck:
+            begin = index * drive.WINDOW + drive.LEAD + drive.EDGE / 2
+            output += [(begin, level), (begin + ramp, after)]
+            level = after
+    points[cell.output] = output
+    end = max(drive.stop(cell), output[-1][0])
+
+    times = sorted({time for corners in points.values() for time, _ in corners} | {end})
+    columns = {"time": times}
+    for pin, corners in points.items():
+        xs = [time for time, _ in corners] + [end]
+        ys = [level * VDD for _, level in corners] + [corners[-1][1] * VDD]
+        columns[f"v({pin.lower()})"] = [measure.value_at(xs, ys, time) for time in times]
+    return columns
+
+
+def edge(transition, rising=True):
+    return drive.Edge("A rise", rising, transition, 0.5e-9)
+
+
+@functools.cache
+def measured(name):
+    return drive.measure_cell(name)
+
+
+# Extracted cells on ngspice
+
+@pytest.mark.parametrize("name, rising", [
+    pytest.param("ocx_inv_x1", True, marks=MISS),
+    ("ocx_inv_x1", False),
+    pytest.param("ocx_c2_x1", True, marks=MISS),
+    ("ocx_c2_x1", False),
+    pytest.param("ocx_c2r_x1", True, marks=MISS),
+    ("ocx_c2r_x1", False),
+])
+def test_x1_output_meets_drive_at_ss(name, rising):
+    drive.check(measured(name), rising)
+
+
+def test_every_switching_step_gives_an_edge():
+    assert [len(measured(name)) for name in drive.CELLS] == [2, 4, 10]
+
+
+def test_deck_runs_one_thread_with_the_step_limit():
+    text = drive.deck("ocx_c2r_x1", spice.corners()["ss"])
+    assert "set num_threads=1" in text
+    assert f" 0 {drive.STEP}\n" in text
+    assert text.count(" ocx_inv_x1\n") == drive.FANOUT
+    assert "Xcell a b rn q vdd 0 ocx_c2r_x1" in text
+
+
+# Judging
+
+def test_transition_just_past_limit_fails():
+    columns = canned("ocx_inv_x1", ramp=1.001e-9 / 0.8)
+    for rising in (True, False):
+        with pytest.raises(drive.DriveError):
+            drive.check(drive.edges(columns, "ocx_inv_x1", VDD), rising)
+
+
+def test_transition_just_under_limit_passes():
+    columns = canned("ocx_inv_x1", ramp=0.999e-9 / 0.8)
+    for rising in (True, False):
+        found = drive.check(drive.edges(columns, "ocx_inv_x1", VDD), rising)
+        assert math.isclose(found.transition, 0.999e-9, rel_tol=1e-6)
+
+
+def test_every_arc_of_the_c_element_is_measured():
+    found = drive.edges(canned("ocx_c2r_x1"), "ocx_c2r_x1", VDD)
+    assert [item.arc for item in found if not item.rising][-3:] == [
+        "RN fall, A = 1, B = 1", "RN fall, A = 1, B = 0", "RN fall, A = 0, B = 1",
+    ]
+    assert all(math.isclose(item.transition, 1.0e-9, rel_tol=1e-6) for item in found)
+
+
+@pytest.mark.parametrize("order", [(0.9e-9, 1.1e-9), (1.1e-9, 0.9e-9)])
+def test_worst_is_the_slowest_in_either_order(order):
+    found = [edge(order[0]), edge(2.0e-9, rising=False), edge(order[1])]
+    assert drive.worst(found, True).transition == 1.1e-9
+    assert drive.worst(found, False).transition == 2.0e-9
+    with pytest.raises(drive.DriveError, match="1.100 ns"):
+        drive.check(found, True)
+
+
+def test_no_edge_of_a_sense_fails():
+    with pytest.raises(measure.MeasureError):
+        drive.worst([edge(0.5e-9, rising=False)], True)
+
+
+def test_output_off_its_starting_rail_fails():
+    columns = canned("ocx_inv_x1")
+    columns["v(y)"] = [VDD - value for value in columns["v(y)"]]
+    with pytest.raises(measure.MeasureError):
+        drive.edges(columns, "ocx_inv_x1", VDD)
+
+
+def test_missing_output_column_fails():
+    columns = canned("ocx_inv_x1")
+    del columns["v(y)"]
+    with pytest.raises(measure.MeasureError, match="v\\(y\\)"):
+        drive.edges(columns, "ocx_inv_x1", VDD)
+
+
+def test_output_that_is_not_a_number_fails():
+    columns = canned("ocx_inv_x1")
+    columns["v(y)"][-1] = math.nan
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        drive.edges(columns, "ocx_inv_x1", VDD)
+
+
+def test_missing_simulation_output_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        drive.edges(spice.read_columns(tmp_path / drive.WAVES), "ocx_inv_x1", VDD)
+
+
+def test_empty_simulation_output_fails(tmp_path):
+    (tmp_path / drive.WAVES).write_text("")
+    with pytest.raises(spice.SpiceError):
+        drive.edges(spice.read_columns(tmp_path / drive.WAVES), "ocx_inv_x1", VDD)
+
+
+def test_truncated_simulation_output_fails():
+    with pytest.raises(spice.SpiceError):
+        drive.edges(spice.read_columns(CASES / "truncated.txt"), "ocx_inv_x1", VDD)

@@ -7,11 +7,11 @@ Ocelx is a 3.3 V cell library for asynchronous control logic on IHP SG13G2. Its 
 On a fresh machine, from a clone of this repository:
 
 ```
-make          # draws every cell and writes every view under build/
+make          # draws every cell, characterises it and writes every view under build/
 make check    # runs the tests, then the whole sign-off
 ```
 
-`make` creates a Python virtual environment in build/venv with gdstk and pytest from PyPI. CI runs `.ci/run`, which installs the system packages it needs and then calls `make check`.
+`make` creates a Python virtual environment in build/venv with gdstk and pytest from PyPI, and runs as many jobs as the machine has cores. CI runs `.ci/run`, which installs the system packages it needs and then calls `make check`.
 
 ## Needed tools
 
@@ -19,8 +19,10 @@ make check    # runs the tests, then the whole sign-off
 |---|---|
 | Python 3.11 or newer, with venv | the generator and its tests |
 | GNU make, patch | the build, and the planted faults of the sign-off |
-| IHP SG13G2 kit under `$PDK_ROOT` | design rules, devices and decks |
-| `signoff` | the project's sign-off, which runs KLayout, Magic and Netgen |
+| IHP SG13G2 kit under `$PDK_ROOT` | design rules, devices, models and decks |
+| ngspice | characterisation and the benches |
+| Icarus Verilog | the test of the Verilog models |
+| `signoff` | the project's sign-off, which runs KLayout, Magic, Netgen, ngspice, OpenSTA and Yosys, and extracts the netlists that we characterise |
 
 Only a `signoff run signoff/ocelx.toml` whose last line reads `SIGNOFF PASS` is signed off. Until then, `signoff/pending` lists every figure not met and every planned part not built, and CI prints it.
 
@@ -38,15 +40,27 @@ Only a `signoff run signoff/ocelx.toml` whose last line reads `SIGNOFF PASS` is 
 
 Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`. The reset of ocx_c2r_x1 is described in doc/cells/ocx_c2r_x1.md.
 
+## Views
+
+| View | Path | Made by |
+|---|---|---|
+| Schematic | cells/CELL.cdl | hand |
+| LEF | lef/CELL.lef, lef/ocelx_site.lef | ocelx/lef.py |
+| Liberty, tt and ss | lib/ocelx_tt_3p30V_25C.lib, lib/ocelx_ss_3p00V_125C.lib | ocelx/characterise, on the extracted cells (doc/characterisation.md) |
+| Verilog | verilog/ocelx.v | ocelx/verilog.py, with specify delays from the tt Liberty |
+
+The leakage of ocx_inv_x1 beside the kit's sg13g2_inv_1 is in doc/reports/leakage.md, written by `make reports`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ocelx/ | rule table, template, primitives, cell generators, LEF writer |
+| ocelx/ | rule table, template, primitives, cell generators, LEF and Verilog writers, characteriser |
 | cells/ | hand-written CDL of every cell |
-| lef/ | LEF abstracts and the site, generated and committed |
+| lef/, lib/, verilog/ | LEF abstracts and the site, Liberty and Verilog, generated and committed |
+| benches/ | our own ngspice benches: DC leakage, drive and write |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with cases/ written here and faults/ for the sign-off |
-| doc/ | the row template, the design review table and the cell notes |
+| doc/ | the row template, characterisation, the design review table, cell notes and reports |
 
-After a change to the generator, run `make views` to copy the rebuilt LEF over the committed files. The sign-off fails while the two differ.
+After a change to the generator or the characteriser, run `make views` to copy the rebuilt LEF, Liberty and Verilog over the committed files. The sign-off fails while they differ.

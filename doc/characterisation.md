@@ -1,0 +1,84 @@
+# Characterisation
+
+Every timed cell is simulated on the netlist that `signoff extract` writes (build/extracted/CELL.spice), with the kit's thick-oxide models through cornerMOShv. The corners come from the specification's limits file, so the characteriser and the sign-off always agree on them.
+
+| Corner | Models | VDD | Temperature | Liberty |
+|---|---|---|---|---|
+| tt | mos_tt | 3.3 V | 25 °C | lib/ocelx_tt_3p30V_25C.lib |
+| ss | mos_ss | 3.0 V | 125 °C | lib/ocelx_ss_3p00V_125C.lib |
+
+`make -j liberty` runs it. Each table is one make target and one ngspice process on one thread, in its own folder under build/char/CORNER/, and writes a JSON file beside that folder. `python -m ocelx.characterise liberty CORNER` then collects the files of a corner into one Liberty file, and `make views` copies both files into lib/. The sign-off compares lib/ with build/liberty/ on every run.
+
+## Tables
+
+Delay and slew tables are 7 x 7, indexed by input slew and output load. The axes are chosen for 3.3 V hv cells, where an x1 output into four x1 inputs and 5 fF of wire rises in about 1 ns at ss. The middle point (0.4 ns, 8 fF) sits close to that load.
+
+| Axis | Points |
+|---|---|
+| Input slew (ns) | 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2 |
+| Output load (pF) | 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064 |
+| Constraint slews, both pins (ns) | 0.1, 0.4, 1.6 |
+
+Delay runs from 50 % of the input to 50 % of the output, and slew is the 10 to 90 % time. The input is a straight ramp whose 10 to 90 % time is the slew, so it takes 1.25 times the slew from rail to rail. This is also the sign-off's default driver, so both see the same edge.
+
+A table runs one transient per grid point. The transient walks through a fixed sequence of input edges. Set-up edges have a 0.1 ns slew, and the measured edges take the point's slew. Each edge is followed by a window of 3 ns plus twice the ramp plus 0.2 ns per fF of load, and at the end of every window the output must be within 5 % of VDD of the level that the cell's logic gives. A sequence that leaves the cell in the wrong state therefore stops the table rather than measuring the wrong edge.
+
+| Cell | Table | Measured edges |
+|---|---|---|
+| ocx_inv_x1 | A | A rises, A falls |
+| ocx_c2_x1 | A, B | Q rises with the other input already high, Q falls with it already low |
+| ocx_c2r_x1 | A, B | as ocx_c2_x1, with RN high |
+| ocx_c2r_x1 | RN | Q falls from each of the three Q = 1 states, and rises when RN is released with A = B = 1 |
+
+Where an arc has several side states, every table point takes the slowest delay and the slowest slew among them. For example the clear arc of ocx_c2r_x1 takes the worst of A = 1, B = 0 and A = 0, B = 1 and A = B = 1.
+
+## Liberty
+
+C-elements are described by a statetable on their inputs with the internal node IQ, and Q has `state_function : "IQ"`. Arcs from A and B are positive-unate. On ocx_c2r_x1, RN has a `clear` arc for Q falling and a second arc with `when : "A & B"` for Q rising on release. Recovery and removal of RN are `recovery_falling` and `removal_falling` against A and against B. ocx_tie has the constant functions 1 and 0. ocx_tap and the fill cells have only their area and power pins, with `dont_use`, because they have no logic.
+
+Each output pin carries `internal_power` per related pin, taken from the supply energy of the same transients. For a rising output we subtract the load's C·V², and for a falling output the supply energy is all internal. Leakage over a window is at most a few aJ and is not subtracted. At small loads the falling edge of the inverter comes out slightly negative, because the rising input pushes charge back into VDD through the PMOS gate overlap and the wiring. The sign-off compares rise plus fall energy, which is positive.
+
+Input pin capacitance is the charge that the input source delivers over its edge, divided by VDD, at the middle table point. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and `capacitance` the greater of the two.
+
+## Constraints
+
+Recovery and removal are found by bisection inside one ngspice process per table. RN is held low with A = B = 1, so Q = 0. RN is then released while A (or B) falls, and the unknown is the time between their 50 % crossings. Released well before the fall, Q rises and stays high. Released well after it, Q stays low. Recovery is the least lead of RN for which Q ends above 90 % of VDD, and removal the least lag for which Q never passes 10 %. The bracket is ±2 ns, and both ends are simulated first, so that a bracket that does not hold the boundary fails the table. Twelve halvings give a resolution of about 1 ps. The output load is 8 fF, the middle of the delay table.
+
+Removal comes out negative (about −0.2 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
+
+## Leakage
+
+Leakage is the total power that all sources deliver at a DC operating point, at every legal combination of inputs and stored state. The stored state is set with `.nodeset` on Q and on the internal node x. After each point the output must sit within 10 % of VDD of its intended rail, and a point where ngspice falls back to a transient operating point fails. `when` names only pins and Q, never IQ. `cell_leakage_power` is the mean over the states.
+
+| Cell | States |
+|---|---|
+| ocx_inv_x1 | 2 |
+| ocx_tie | 1 |
+| ocx_c2_x1 | 6 (A = B with Q equal to them, and A ≠ B with either Q) |
+| ocx_c2r_x1 | 10 (the six of ocx_c2_x1 with RN high, and RN low with Q = 0 for each A, B) |
+
+Both devices of ocx_tie are on, so it has no path from VDD to VSS except junctions at zero bias. Its figure is below the solver's resolution, a few 1e-17 W of either sign, and is written as 0.
+
+A separate bench, benches/leakage.py, keeps its own list of states, solves them with one `.op` per corner, and tests/test_leakage.py holds every leakage_power figure of both Liberty files within 2 % of it.
+
+## Maximum step
+
+The tables run with a 20 ps maximum step, not the 50 ps that the plan budgets. At the middle point of ocx_c2_x1 at tt, 50 ps moves the rise and fall delays by 1.6 and 0.5 ps and the slews by 1.5 and 7.2 ps from a 10 ps step, and at 1 fF the slews move by up to 15 ps, which is more than the sign-off's 5 %. With 20 ps the delays stay within 0.25 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
+
+ngspice 45 stops with "Timestep too small" when the time from one breakpoint to the next is a whole number of maximum steps. Every window and the first edge are therefore 0.37 ps longer than a whole picosecond, and the constraint bracket is offset by the same amount.
+
+## Results at tt
+
+From `make -j liberty` at the commit that adds this page, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point.
+
+| Cell | Input capacitance | Delay, Q or Y rise | Delay, Q or Y fall | Worst leakage state | Leakage |
+|---|---|---|---|---|---|
+| ocx_inv_x1 | A 2.03 fF | 0.332 ns | 0.159 ns | A | 0.266 pW |
+| ocx_c2_x1 | A 4.24 fF, B 4.43 fF | 0.461 ns (A), 0.435 ns (B) | 0.528 ns (A), 0.497 ns (B) | A & !B & Q | 0.685 pW |
+| ocx_c2r_x1 | A 4.39 fF, B 4.52 fF, RN 2.43 fF | 0.558 ns (A), 0.535 ns (B), 0.530 ns (RN) | 0.642 ns (A), 0.609 ns (B), 0.392 ns (RN) | A & !B & RN & Q | 0.951 pW |
+
+Recovery of RN at the middle constraint point is 0.275 ns against A and 0.258 ns against B, and removal is −0.221 and −0.202 ns.
+
+## Checks of the measurements
+
+tests/test_characterise.py tests the crossing, transition and delay code just past each threshold, the worst-of picks in both orders, and missing, empty and garbled simulator output. Two hand figures check the physics on one point of ocx_inv_x1 (0.4 ns, 64 fF, tt). The pin capacitance must lie within 0.8 to 1.25 of the gate oxide capacitance of both devices (W·L·εox/tox from the kit's hv model cards) plus the extracted wiring on A, with its coupling to Y counted twice. The supply energy of the rising output must lie between 1.0 and 1.15 times C·V² of the load.
