@@ -23,6 +23,13 @@ class Sequence:
 
 
 @dataclass(frozen=True)
+class Arc:
+    outputs: tuple = ("rise", "fall")
+    timing_type: str = ""
+    when: str = ""
+
+
+@dataclass(frozen=True)
 class Constraint:
     kind: str            # recovery or removal
     pin: str             # constrained pin, which rises
@@ -38,6 +45,8 @@ class Cell:
     function: dict = field(default_factory=dict)     # output -> Liberty function
     statetable: tuple = ()                           # rows of (inputs, next state)
     tables: dict = field(default_factory=dict)       # table name -> Sequence
+    sense: str = "positive_unate"
+    arcs: dict = field(default_factory=dict)         # table name -> Liberty timing groups, if not one
     constraints: tuple = ()
 
     def next_state(self, levels, state):
@@ -93,6 +102,7 @@ CELLS = {
     "ocx_inv_x1": Cell(
         "ocx_inv_x1", ("A",), ("Y",), function={"Y": "!A"},
         tables={"A": Sequence({"A": 0}, (Edge("A", 1, True), Edge("A", 0, True)))},
+        sense="negative_unate",
     ),
     "ocx_c2_x1": Cell(
         "ocx_c2_x1", ("A", "B"), ("Q",),
@@ -107,6 +117,7 @@ CELLS = {
             "B": c_element_sequence("B", "A", {"RN": 1}),
             "RN": RESET_SEQUENCE,
         },
+        arcs={"RN": (Arc(("fall",), timing_type="clear"), Arc(("rise",), when="A & B"))},
         constraints=(
             Constraint("recovery", "RN", "A", {"B": 1}),
             Constraint("removal", "RN", "A", {"B": 1}),

@@ -47,7 +47,7 @@ def deck(cell, constraint, corner, netlist, slews=SLEWS, load=LOAD, iterations=I
     lines += [".control", "set num_threads=1", f"let swing = {corner.vdd}"]
     lines += [f"let {name} = 0" for name in ("works", "low_works", "high_works", "low", "high", "middle")]
 
-    # Recovery: shift is the lead of RN over the fall. Removal: the lag, so the fall moves first.
+    # The shift is how far RN leads the fall for recovery, and how far it trails the fall for removal
     sign = 1 if constraint.kind == "recovery" else -1
     judge = (f"meas tran qend find v({output}) at={stop - 1e-10:.10g}", "let works = qend gt 0.9 * swing") \
         if constraint.kind == "recovery" else \

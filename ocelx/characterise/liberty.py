@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from ocelx.characterise import constraint, table
-from ocelx.characterise.arcs import CELLS, CONSTANTS, NO_LOGIC
+from ocelx.characterise.arcs import CELLS, CONSTANTS, NO_LOGIC, Arc
 from ocelx.characterise.spice import SpiceError
 
 ORDER = ("ocx_inv_x1", "ocx_tie", "ocx_tap", "ocx_fill_x1", "ocx_fill_x2", "ocx_c2_x1", "ocx_c2r_x1")
@@ -140,9 +140,13 @@ def leakage_groups(states):
     return text
 
 
-def timing_group(result, pin, sense, outputs, extra=""):
-    text = f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_sense : {sense};\n{extra}"
-    for output in outputs:
+def timing_group(result, pin, sense, arc):
+    text = f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_sense : {sense};\n"
+    if arc.timing_type:
+        text += f"        timing_type : {arc.timing_type};\n"
+    if arc.when:
+        text += f"        when : \"{arc.when}\";\n"
+    for output in arc.outputs:
         for kind, field in ((f"cell_{output}", "delay"), (f"{output}_transition", "transition")):
             text += lookup(kind, "delay_7x7", grid(result, pin, output, field), 8, table.SLEWS, table.LOADS)
     return text + "      }\n"
@@ -173,7 +177,7 @@ def logic_cell(cell, folder, lef_folder):
         text += (f"    pin ({pin}) {{\n      direction : input;\n{RAILS}"
                  f"      capacitance : {max(rise, fall):.6f};\n"
                  f"      rise_capacitance : {rise:.6f};\n      fall_capacitance : {fall:.6f};\n")
-        for index, check in enumerate(description.constraints):
+        for check in description.constraints:
             if check.pin != pin:
                 continue
             found = load(folder, f"{cell}.{check.kind}_{check.related}")
@@ -193,12 +197,8 @@ def logic_cell(cell, folder, lef_folder):
     else:
         text += f"      function : \"{description.function[output]}\";\n"
     for name, result in results.items():
-        if cell == "ocx_c2r_x1" and name == "RN":
-            text += timing_group(result, "RN", "positive_unate", ["fall"], "        timing_type : clear;\n")
-            text += timing_group(result, "RN", "positive_unate", ["rise"], "        when : \"A & B\";\n")
-        else:
-            sense = "positive_unate" if description.statetable else "negative_unate"
-            text += timing_group(result, name, sense, ["rise", "fall"])
+        for arc in description.arcs.get(name, (Arc(),)):
+            text += timing_group(result, name, description.sense, arc)
         text += power_group(result, name, ["rise", "fall"])
     return text + "    }\n  }\n"
 

@@ -132,6 +132,8 @@ def characterise(cell, table, corner_name, folder, points=None, max_step=MAX_STE
     netlist = spice.extracted(cell)
     text = deck(cell, table, corner, points, netlist, max_step)
     folder = Path(folder)
+    for stale in folder.glob("p*_*.txt"):
+        stale.unlink()
     spice.run(text, folder, "table")
     results = {}
     for name, (slew, load) in points.items():
