@@ -7,7 +7,7 @@ Every timed cell is simulated on the netlist that `signoff extract` writes (buil
 | tt | mos_tt | 3.3 V | 25 °C | lib/ocelx_tt_3p30V_25C.lib |
 | ss | mos_ss | 3.0 V | 125 °C | lib/ocelx_ss_3p00V_125C.lib |
 
-`make -j liberty` runs it. Each table is one make target and one ngspice process on one thread, in its own folder under build/char/CORNER/, and writes a JSON file beside that folder. `python -m ocelx.characterise liberty CORNER` then collects the files of a corner into one Liberty file, and `make views` copies both files into lib/. The sign-off compares lib/ with build/liberty/ on every run.
+`make liberty` runs it, with one job per core. Each table is one make target and one ngspice process on one thread, in its own folder under build/char/CORNER/, and writes a JSON file beside that folder. `python -m ocelx.characterise liberty CORNER` then collects the files of a corner into one Liberty file, and `make views` copies both files into lib/. The sign-off compares lib/ with build/liberty/ on every run.
 
 ## Tables
 
@@ -63,13 +63,13 @@ A separate bench, benches/leakage.py, keeps its own list of states, solves them 
 
 ## Maximum step
 
-The tables run with a 20 ps maximum step, not the 50 ps that the plan budgets. At the middle point of ocx_c2_x1 at tt, 50 ps moves the rise and fall delays by 1.6 and 0.5 ps and the slews by 1.5 and 7.2 ps from a 10 ps step, and at 1 fF the slews move by up to 15 ps, which is more than the sign-off's 5 %. With 20 ps the delays stay within 0.25 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
+The tables run with a 20 ps maximum step, not the 50 ps that Ocelx architecture budgets in its section Characterisation. At the middle point of ocx_c2_x1 at tt, 50 ps moves the rise and fall delays by 1.6 and 0.5 ps and the slews by 1.5 and 7.2 ps from a 10 ps step. At 1 fF the slews move by up to 15 ps from a 2 ps step, about 10 %, where the sign-off's arcs check allows 5 %. With 20 ps the delays stay within 0.25 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
 
 ngspice 45 stops with "Timestep too small" when the time from one breakpoint to the next is a whole number of maximum steps. Every window and the first edge are therefore 0.37 ps longer than a whole picosecond, and the constraint bracket is offset by the same amount.
 
 ## Results at tt
 
-From `make -j liberty` at the commit that adds this page, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point.
+From `make liberty` at the commit that adds this page, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point.
 
 | Cell | Input capacitance | Delay, Q or Y rise | Delay, Q or Y fall | Worst leakage state | Leakage |
 |---|---|---|---|---|---|
