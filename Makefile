@@ -5,6 +5,7 @@ MAKEFLAGS += --jobs=$(shell nproc)
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CELLS := ocx_inv_x1 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1
 GENERATOR := $(wildcard ocelx/*.py ocelx/cells/*.py) ocelx/rules.toml
 CHARACTERISER := $(wildcard ocelx/characterise/*.py)
@@ -15,9 +16,9 @@ LEAKAGE := $(TIMED:%=%.leakage) ocx_tie.leakage
 CORNERS := tt ss
 LIBERTY := build/liberty/ocelx_tt_3p30V_25C.lib build/liberty/ocelx_ss_3p00V_125C.lib
 
-.PHONY: all gds lef extracted liberty verilog reports views check clean
+.PHONY: all gds lef extracted liberty verilog block reports views check clean
 
-all: gds lef liberty verilog
+all: gds lef liberty verilog block
 
 $(VENV)/done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -70,6 +71,18 @@ verilog: build/verilog/ocelx.v
 build/verilog/ocelx.v: build/liberty/ocelx_tt_3p30V_25C.lib ocelx/verilog.py ocelx/libertyfile.py
 	$(PYTHON) -m ocelx.verilog $< --out $@
 
+# Routed block. The stream depends on the cell layouts, and the place and route on the
+# committed LEF only, so `make -o build/block/6_final.def block` streams new cells into the
+# same placement.
+block: build/block/6_final.gds
+
+build/block/6_final.def build/block/6_final.odb &: block/flow.tcl block/checks.tcl block/ocelx_pipe.v lef/*.lef lib/ocelx_tt_3p30V_25C.lib
+	mkdir -p build/block
+	openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
+
+build/block/6_final.gds: build/block/6_final.def block/stream.py $(CELLS:%=build/gds/%.gds)
+	$(KLAYOUT_PYTHON) block/stream.py build/block/6_final.def $@
+
 # Leakage report beside the kit's inverter
 reports: doc/reports/leakage.md
 
@@ -90,4 +103,4 @@ check: all
 	signoff run signoff/ocelx.toml
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/char build/liberty build/verilog build/signoff
+	rm -rf build/gds build/lef build/extracted build/char build/liberty build/verilog build/block build/signoff

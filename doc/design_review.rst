@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one design review before any layout, and a second set of cases came from a later reading of the plan. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, and a third from a review of the plan's changes after the first landing. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan went through one design review before any layout, and a second set of c
      - blocking
      - OpenROAD-flow-scripts stops in buffer_ports, repair_design and clock tree synthesis on a library with no buffer, and the platform overrides our site.
      - The block is placed and routed by a plain OpenROAD script with no resizer and no clock tree.
-     - Not built yet. The routed block is ``plan:block:release1``.
+     - ``make block`` runs block/flow.tcl in OpenROAD and streams the result with block/stream.py. The routed check of ``signoff run signoff/ocelx.toml`` passes on it, with every row cell used, 104 devices matched by lvs and no drc violation.
    * - 2
      - blocking
      - A one-site tap has no room for a contacted Activ, and a tap at a row end breaks NW.e1 and TGO.a.
@@ -26,7 +26,7 @@ The plan went through one design review before any layout, and a second set of c
      - blocking
      - A bare gap in a placed row breaks NW.c1, TGO.a, NW.b and TGO.e.
      - ocx_fill_x1 and ocx_fill_x2 fill every gap.
-     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``, which reports 105 side-by-side junctions among the seven row cells with no violation. A placed block with real gaps is not built yet (``plan:block:release1``).
+     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``. In the routed block, filler_placement closes every gap with 277 ocx_fill_x2 and 6 ocx_fill_x1, and the routed check's drc finds no violation.
    * - 4
      - blocking
      - On ocx_c2r_x1 a lone RN pull-up loses against the A = B = 1 stack, a lone series NMOS cannot raise a held node, and Liberty lacks the RN rise arc and the right recovery edges.
@@ -46,7 +46,7 @@ The plan went through one design review before any layout, and a second set of c
      - serious
      - With the ntap Cont dropped, the maximal deck still counts the tie for LU.a, and the tap's own lvs sees no device.
      - The fault expects lvs of the routed block, with the tap GDS remade and the block streamed again.
-     - Not built yet. The fault is ``plan:fault:ntap_contact_dropped``.
+     - The ntap_contact_dropped fault remakes the cell layouts and streams the block again into the same placement (``make -o build/block/6_final.def block``). The faults check of ``signoff run signoff/ocelx.toml`` sees it caught by the routed block's lvs, which finds the PMOS bodies of 50 devices on two wells that no longer reach VDD.
    * - 8
      - serious
      - A datasheet writer that reads the sign-off report cannot run in a fresh build.
@@ -92,3 +92,23 @@ The plan went through one design review before any layout, and a second set of c
      - A controller that deadlocks, including the planted Rin and Aout swap, makes no out-of-order transition, so hsctl_protocol counts zero violations.
      - The hsctl bench requires a fixed number of complete four-phase cycles on both sides and counts each missing transition as a violation.
      - Found by reasoning on the plan, not simulated. Not built yet, ``plan:case:hsctl_stall``.
+   * - 17
+     - serious
+     - The drive of x1 was screened on a schematic inverter, while the extracted ocx_c2_x1 rises in 1.34 ns into four extracted ocx_inv_x1 inputs and 5 fF at ss.
+     - x1 is judged on the extracted cell at its slowest side state, with a 0.5 ns input transition, into four ocx_inv_x1 inputs plus 5 fF.
+     - ``tests/test_drive.py`` runs that bench on the extracted cells, and its misses stand as ``plan:miss:x1_drive_ss``. The sizing study's screen is not built yet (``plan:study:sizing``).
+   * - 18
+     - serious
+     - With A = B = 1 an RN pulse that resets the other Q = 1 states leaves only a runt on Q, and the pulse width depends on the load.
+     - The RN min_pulse_width is found over all three Q = 1 states at the largest table load, and a pulse works only if Q reaches 10 % of VDD and then settles as the function says.
+     - Not built yet, ``plan:case:c2r_reset_pulse``.
+   * - 19
+     - blocking
+     - A flow that ends in write_db leaves the stream without its DEF, so no block GDS is made and the ntap fault's build crashes.
+     - block/flow.tcl writes the DEF after detailed_route, and the stream and the fault's build read it.
+     - ``make block``, and the ntap_contact_dropped entry of the faults check, which streams from that DEF and is caught by the routed check.
+   * - 20
+     - minor
+     - tapcell places taps in a checkerboard, so a distance of 39.84 um leaves inner rows with gaps of about 78 um, and a narrow block gets no inner tap.
+     - The flow asks tapcell for 19.92 um, on rows of 251 sites (120.48 um).
+     - ``make block`` places 15 taps and 6 end caps. Tap origins lie at most 19.2, 38.4 and 19.2 um apart in the three rows, and the routed check's drc, which holds LU.a, finds no violation.

@@ -1,0 +1,33 @@
+// Release 1 block: a four-phase Muller pipeline with a fork and a join, and spare cells.
+//
+// s1 takes requests on rin and acknowledges them on ain. It forks to s2a and s2b, whose
+// outputs meet in the join j, and s3 passes the request on to rout. Every stage but the join
+// resets to 0 through rn, and the join needs no reset because both its inputs are then 0.
+
+module ocelx_pipe (rn, rin, ain, rout, aout);
+  input rn, rin, aout;
+  output ain, rout;
+
+  wire s1, s2a, s2b, j, j_n, s3_n, aout_n;
+  wire hi, lo;
+
+  // Pipeline
+  ocx_c2r_x1 u_s1 (.A(rin), .B(j_n), .RN(rn), .Q(s1));
+  ocx_c2r_x1 u_s2a (.A(s1), .B(s3_n), .RN(rn), .Q(s2a));
+  ocx_c2r_x1 u_s2b (.A(s1), .B(s3_n), .RN(rn), .Q(s2b));
+  ocx_c2_x1 u_join (.A(s2a), .B(s2b), .Q(j));
+  ocx_c2r_x1 u_s3 (.A(j), .B(aout_n), .RN(rn), .Q(rout));
+
+  // Acknowledges
+  ocx_inv_x1 u_join_n (.A(j), .Y(j_n));
+  ocx_inv_x1 u_s3_n (.A(rout), .Y(s3_n));
+  ocx_inv_x1 u_aout_n (.A(aout), .Y(aout_n));
+
+  assign ain = s1;
+
+  // Spare cells for later fixes, with their inputs held by the tie
+  ocx_tie u_tie (.HI(hi), .LO(lo));
+  ocx_c2r_x1 u_spare_c2r (.A(lo), .B(lo), .RN(hi), .Q());
+  ocx_c2_x1 u_spare_c2 (.A(lo), .B(lo), .Q());
+  ocx_inv_x1 u_spare_inv (.A(lo), .Y());
+endmodule

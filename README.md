@@ -22,6 +22,9 @@ make check    # runs the tests, then the whole sign-off
 | IHP SG13G2 kit under `$PDK_ROOT` | design rules, devices, models and decks |
 | ngspice | characterisation and the benches |
 | Icarus Verilog | the test of the Verilog models |
+| OpenROAD, and OpenROAD-flow-scripts under `$FLOW_HOME` | the routed block, with the kit's technology LEF and layer map from the flow's platform |
+| Tcl | the test of the block flow's gates |
+| KLayout's Python module, from `$PYTHON_EXE` or python3 | the block's stream to GDS |
 | `signoff` | the project's sign-off, which runs KLayout, Magic, Netgen, ngspice, OpenSTA and Yosys, and extracts the netlists that we characterise |
 
 Only a `signoff run signoff/ocelx.toml` whose last line reads `SIGNOFF PASS` is signed off. Until then, `signoff/pending` lists every figure not met and every planned part not built, and CI prints it.
@@ -51,6 +54,10 @@ Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`.
 
 The leakage of ocx_inv_x1 beside the kit's sg13g2_inv_1 is in doc/reports/leakage.md, written by `make reports`.
 
+## Routed block
+
+`make block` places and routes a small four-phase pipeline (block/ocelx_pipe.v) that uses every row cell, with a plain OpenROAD script (block/flow.tcl), and streams it to build/block/6_final.gds with KLayout (block/stream.py). The sign-off's routed check runs drc and lvs on that GDS. The figures are in doc/reports/block.md.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -59,6 +66,7 @@ The leakage of ocx_inv_x1 beside the kit's sg13g2_inv_1 is in doc/reports/leakag
 | cells/ | hand-written CDL of every cell |
 | lef/, lib/, verilog/ | LEF abstracts and the site, Liberty and Verilog, generated and committed |
 | benches/ | our own ngspice benches: DC leakage, drive and write |
+| block/ | the routed block: netlist, flow, stream and gate-level testbench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with cases/ written here and faults/ for the sign-off |
 | doc/ | the row template, characterisation, the design review table, cell notes and reports |
