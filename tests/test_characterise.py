@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from ocelx.characterise import constraint, leakage, liberty, measure, spice, table
+from ocelx.characterise import bisect, leakage, liberty, measure, spice, table
 from ocelx.characterise.arcs import CELLS
 
 VDD = 3.3
@@ -107,14 +107,19 @@ def test_garbled_output_fails(tmp_path):
 
 
 def test_bisection_output_is_checked():
-    good = "".join(f"p{i}_{j} 0 1 1.0e-10 1.005e-10\n" for i in range(3) for j in range(3))
-    assert constraint.boundaries(good, 3, "case")["p1_1"] == pytest.approx(0.1005)
+    names = [f"p{i}_{j}" for i in range(3) for j in range(3)]
+    good = "".join(f"{name} 0 1 1.0e-10 1.005e-10\n" for name in names)
+    assert bisect.boundaries(good, names, "case")["p1_1"] == pytest.approx(1.005e-10)
     with pytest.raises(spice.SpiceError):
-        constraint.boundaries(good.replace("p2_2 0 1", "p2_2 1 1"), 3, "case")
+        bisect.boundaries(good.replace("p2_2 0 1", "p2_2 1 1"), names, "case")
     with pytest.raises(spice.SpiceError):
-        constraint.boundaries(good.replace("p2_2 0 1 1.0e-10 1.005e-10\n", ""), 3, "case")
+        bisect.boundaries(good.replace("p2_2 0 1", "p2_2 0 0"), names, "case")
     with pytest.raises(spice.SpiceError):
-        constraint.boundaries(good + "p0_0 0 1 garbled\n", 3, "case")
+        bisect.boundaries(good.replace("p2_2 0 1 1.0e-10 1.005e-10\n", ""), names, "case")
+    with pytest.raises(spice.SpiceError):
+        bisect.boundaries(good + "p0_0 0 1 garbled\n", names, "case")
+    with pytest.raises(spice.SpiceError):
+        bisect.boundaries(good.replace("1.005e-10", "nonsense"), names, "case")
 
 
 def test_leakage_output_is_checked():

@@ -6,10 +6,9 @@ and stays high. Released well after it, Q stays low. Recovery is the least lead 
 for which Q ends above 90 % of VDD, and removal the least lag for which Q never passes 10 %.
 """
 
-import re
 from pathlib import Path
 
-from ocelx.characterise import spice
+from ocelx.characterise import bisect, spice
 from ocelx.characterise.arcs import CELLS
 from ocelx.characterise.table import MAX_STEP, OFFSET, RAMP, SETUP_SLEW, finish, window
 
@@ -17,7 +16,6 @@ SLEWS = (0.1, 0.4, 1.6)
 LOAD = 0.008
 ITERATIONS = 12
 BRACKET = (-2e-9 + OFFSET, 2e-9 + OFFSET)
-RESULT = re.compile(r"^(p\d_\d) (\S+) (\S+) (\S+) (\S+)$")
 
 
 def deck(cell, constraint, corner, netlist, slews=SLEWS, load=LOAD, iterations=ITERATIONS):
@@ -43,9 +41,7 @@ def deck(cell, constraint, corner, netlist, slews=SLEWS, load=LOAD, iterations=I
         lines.append(f"V{name} {name.lower()} 0 PWL({wave})")
     lines.append(f"X1 {' '.join(port.lower() for port in spice.ports(netlist, cell))} {cell}")
     lines.append(f"CL {output} 0 {{cload}}")
-    # Vectors made before the first transient live in the const plot and outlast destroy
-    lines += [".control", "set num_threads=1", f"let swing = {corner.vdd}"]
-    lines += [f"let {name} = 0" for name in ("works", "low_works", "high_works", "low", "high", "middle")]
+    lines += [".control", "set num_threads=1", f"let swing = {corner.vdd}", *bisect.SETUP]
 
     # The shift is how far RN leads the fall for recovery, and how far it trails the fall for removal
     sign = 1 if constraint.kind == "recovery" else -1
@@ -59,35 +55,11 @@ def deck(cell, constraint, corner, netlist, slews=SLEWS, load=LOAD, iterations=I
 
     for i, pin_slew in enumerate(slews):
         for j, related_slew in enumerate(slews):
-            name = f"p{i}_{j}"
             lines += [f"alterparam rpin={RAMP * pin_slew * 1e-9:.10g}",
                       f"alterparam rrelated={RAMP * related_slew * 1e-9:.10g}"]
-            lines += trial(f"{BRACKET[0]:.10g}") + ["let low_works = works", "destroy all"]
-            lines += trial(f"{BRACKET[1]:.10g}") + ["let high_works = works", "destroy all"]
-            lines += [f"let low = {BRACKET[0]:.10g}", f"let high = {BRACKET[1]:.10g}", f"repeat {iterations}",
-                      "let middle = (low + high) / 2"]
-            lines += [line.replace(f"{sign}*middle", f"{sign}*$&middle") for line in trial("middle")]
-            lines += ["if works", "let high = middle", "else", "let low = middle", "end", "destroy all", "end",
-                      f"echo {name} $&low_works $&high_works $&low $&high >> result.txt"]
+            lines += bisect.search(f"p{i}_{j}", BRACKET, iterations, trial)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def boundaries(text, size, what):
-    """Boundary in ns at each point of the bisection's output, checking that each bracket held."""
-    values = {}
-    for line in text.splitlines():
-        match = RESULT.match(line.strip())
-        if not match:
-            raise spice.SpiceError(f"{what}: unreadable bisection line {line!r}")
-        name, low_works, high_works, _, high = match.groups()
-        if float(low_works) != 0 or float(high_works) != 1:
-            raise spice.SpiceError(f"{what} {name}: the bracket does not hold the boundary")
-        values[name] = float(high) * 1e9
-    expected = {f"p{i}_{j}" for i in range(size) for j in range(size)}
-    if set(values) != expected:
-        raise spice.SpiceError(f"{what}: points {sorted(expected - set(values))} missing")
-    return values
 
 
 def characterise(cell, index, corner_name, folder, slews=SLEWS):
@@ -101,7 +73,9 @@ def characterise(cell, index, corner_name, folder, slews=SLEWS):
     spice.run(deck(cell, constraint, corner, netlist, slews), folder, "constraint")
     if not result_file.is_file():
         raise spice.SpiceError(f"{result_file}: the bisection wrote nothing")
-    values = boundaries(result_file.read_text(), len(slews), f"{cell} {constraint.kind}")
+    names = [f"p{i}_{j}" for i in range(len(slews)) for j in range(len(slews))]
+    found = bisect.boundaries(result_file.read_text(), names, f"{cell} {constraint.kind}")
+    values = {name: value * 1e9 for name, value in found.items()}
     return {
         "cell": cell, "kind": constraint.kind, "pin": constraint.pin, "related": constraint.related,
         "corner": corner_name, "slews": list(slews), "load": LOAD, "values": values,
