@@ -12,6 +12,7 @@ CHARACTERISER := $(wildcard ocelx/characterise/*.py)
 TIMED := ocx_inv_x1 ocx_c2_x1 ocx_c2r_x1
 TABLES := ocx_inv_x1.A ocx_c2_x1.A ocx_c2_x1.B ocx_c2r_x1.A ocx_c2r_x1.B ocx_c2r_x1.RN
 CONSTRAINTS := ocx_c2r_x1.recovery_A ocx_c2r_x1.removal_A ocx_c2r_x1.recovery_B ocx_c2r_x1.removal_B
+PULSES := ocx_c2r_x1.pulse_RN
 LEAKAGE := $(TIMED:%=%.leakage) ocx_tie.leakage
 CORNERS := tt ss
 LIBERTY := build/liberty/ocelx_tt_3p30V_25C.lib build/liberty/ocelx_ss_3p00V_125C.lib
@@ -47,15 +48,15 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/ocelx.toml $*
 
 # Characterisation, one ngspice process a table
-JOBS := $(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE),build/char/$(corner)/$(job).json))
+JOBS := $(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE) $(PULSES),build/char/$(corner)/$(job).json))
 
 define corner_rules
 build/char/$(1)/%.json: $$(CHARACTERISER) signoff/ocelx.limits.toml | $$(VENV)/done
-	$$(PYTHON) -m ocelx.characterise $$(if $$(filter $$*,$$(LEAKAGE)),leakage,$$(if $$(filter $$*,$$(CONSTRAINTS)),constraint,table)) $$* $(1)
+	$$(PYTHON) -m ocelx.characterise $$(if $$(filter $$*,$$(LEAKAGE)),leakage,$$(if $$(filter $$*,$$(CONSTRAINTS)),constraint,$$(if $$(filter $$*,$$(PULSES)),pulse,table))) $$* $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
-$(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE),$(eval build/char/$(corner)/$(job).json: build/extracted/$(firstword $(subst ., ,$(job))).spice)))
+$(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE) $(PULSES),$(eval build/char/$(corner)/$(job).json: build/extracted/$(firstword $(subst ., ,$(job))).spice)))
 
 liberty: $(LIBERTY)
 

@@ -85,8 +85,8 @@ The plan went through one design review before any layout. A second set of cases
    * - 15
      - serious
      - A short RN pulse on ocx_c2r_x1 with Q = 1, one input high and a heavy load can end while Q is still high, so the feedback path pulls x back and the reset is lost. Recovery and removal against A and B cannot see this.
-     - Liberty gets a min_pulse_width for RN low, found by bisection with Q = 1, A and B unequal in both orders and the largest table load.
-     - Found by reasoning on the plan, not simulated. Not built yet, ``plan:case:c2r_reset_pulse``.
+     - Liberty gets a min_pulse_width for RN low, found by bisection over the three Q = 1 states at the largest table load.
+     - ``make liberty`` finds 1.488 ns at tt and 2.234 ns at ss, both from A = B = 1 at 64 fF, and writes them to both Liberty files. ``tests/test_pulse.py`` runs benches/pulse.py, where a pulse 10 % longer resets from every state and one 10 % shorter fails, at both corners.
    * - 16
      - serious
      - A controller that deadlocks, including the planted Rin and Aout swap, makes no out-of-order transition, so hsctl_protocol counts zero violations.
@@ -101,7 +101,7 @@ The plan went through one design review before any layout. A second set of cases
      - serious
      - With A = B = 1 an RN pulse that resets the other Q = 1 states leaves only a runt on Q, and the pulse width depends on the load.
      - The RN min_pulse_width is found over all three Q = 1 states at the largest table load, and a pulse works only if Q reaches 10 % of VDD and then settles as the function says.
-     - Not built yet, ``plan:case:c2r_reset_pulse``.
+     - The same search and bench as row 15, at 1 fF and 64 fF. The sign-off's arcs check resets at 70 % of the figure at its lighter load, so the basis stands in ``models.differs`` of signoff/ocelx.toml and the bench holds the figure.
    * - 19
      - blocking
      - A flow that ends in write_db leaves the stream without its DEF, so no block GDS is made and the ntap fault's build crashes.

@@ -125,3 +125,11 @@ def table(group):
     index_2 = numbers(group.attributes["index_2"][0][0]) if "index_2" in group.attributes else []
     rows = [numbers(row) for row in group.attributes["values"][0]]
     return index_1, index_2, rows
+
+
+def scalar(group):
+    """The one value of a scalar table group."""
+    values = numbers(" ".join(sum(group.attributes.get("values", []), [])))
+    if len(values) != 1:
+        raise LibertyError(f"{group.kind}: a scalar table holds {len(values)} values")
+    return values[0]

@@ -19,7 +19,7 @@ PATH_TYPES = {"combinational", "clear", "preset"}
 LEVELS = {"L": "1'b0", "H": "1'b1"}
 OPPOSITE = {"L": "H", "H": "L"}
 EDGES = {"rising": "posedge", "falling": "negedge"}
-WIDTHS = {"min_pulse_width_low": "negedge", "min_pulse_width_high": "posedge"}
+WIDTHS = {"fall_constraint": "negedge", "rise_constraint": "posedge"}
 
 
 class VerilogError(ValueError):
@@ -33,6 +33,11 @@ def attribute(group, key):
 
 
 def middle(group):
+    if "index_1" not in group.attributes and group.arguments == ["scalar"]:
+        try:
+            return libertyfile.scalar(group)
+        except (libertyfile.LibertyError, ValueError) as error:
+            raise VerilogError(str(error)) from None
     try:
         index_1, index_2, rows = libertyfile.table(group)
     except (KeyError, ValueError) as error:
@@ -130,17 +135,19 @@ def specify(outputs, inputs):
     # Recovery, removal and pulse width
     for pin in inputs.values():
         for timing in pin.children("timing"):
-            kind = re.fullmatch(r"(recovery|removal)_(rising|falling)", timing.attributes.get("timing_type", ""))
             tables = timing.children("rise_constraint") + timing.children("fall_constraint")
+            if timing.attributes.get("timing_type") == "min_pulse_width" and tables:
+                if related_pins(timing, inputs) != [pin.name]:
+                    raise VerilogError(f"pin {pin.name}: a pulse width related to another pin")
+                lines += [f"    $width({WIDTHS[table.kind]} {pin.name}, {middle(table)!r});" for table in tables]
+                continue
+            kind = re.fullmatch(r"(recovery|removal)_(rising|falling)", timing.attributes.get("timing_type", ""))
             if not kind or not tables:
                 raise VerilogError(f"pin {pin.name}: constraint {timing.attributes.get('timing_type')} is not translated")
             for related in related_pins(timing, inputs):
                 for table in tables:
                     edge = "posedge" if table.kind == "rise_constraint" else "negedge"
                     lines.append(f"    ${kind[1]}({edge} {pin.name}, {EDGES[kind[2]]} {related}, {middle(table)!r});")
-        for key, edge in WIDTHS.items():
-            if key in pin.attributes:
-                lines.append(f"    $width({edge} {pin.name}, {pin.number(key)!r});")
     return lines
 
 

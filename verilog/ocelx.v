@@ -53,6 +53,7 @@ module ocx_c2r_x1 (A, B, RN, Q);
     (A => Q) = (0.55759, 0.64222);
     (B => Q) = (0.53463, 0.60872);
     (RN => Q) = (0.52957, 0.39197);
+    $width(negedge RN, 1.48838);
     $recovery(posedge RN, negedge A, 0.27478);
     $removal(posedge RN, negedge A, -0.22131);
     $recovery(posedge RN, negedge B, 0.25818);

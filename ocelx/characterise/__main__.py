@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from ocelx.characterise import constraint, leakage, liberty, table
+from ocelx.characterise import constraint, leakage, liberty, pulse, table
 from ocelx.characterise.arcs import CELLS
 from ocelx.characterise.spice import SpiceError
 
@@ -18,9 +18,9 @@ def save(result, path):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m ocelx.characterise")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("table", "constraint", "leakage"):
+    for name in ("table", "constraint", "leakage", "pulse"):
         command = commands.add_parser(name)
-        command.add_argument("job", help="CELL.TABLE, CELL.KIND_RELATED or CELL.leakage")
+        command.add_argument("job", help="CELL.TABLE, CELL.KIND_RELATED, CELL.leakage or CELL.pulse_PIN")
         command.add_argument("corner")
         command.add_argument("--out", type=Path, default=Path("build/char"))
     command = commands.add_parser("liberty")
@@ -41,6 +41,10 @@ def main(arguments=None):
             result = table.characterise(cell, name, options.corner, run)
         elif options.command == "leakage":
             result = leakage.characterise(cell, options.corner, run)
+        elif options.command == "pulse":
+            if (cell, name) != (pulse.CELL, "pulse_RN"):
+                raise ValueError(f"no pulse search for {options.job}")
+            result = pulse.characterise(options.corner, run)
         else:
             kind, _, related = name.partition("_")
             index = [(check.kind, check.related) for check in CELLS[cell].constraints].index((kind, related))

@@ -48,6 +48,7 @@ class Cell:
     sense: str = "positive_unate"
     arcs: dict = field(default_factory=dict)         # table name -> Liberty timing groups, if not one
     constraints: tuple = ()
+    pulses: tuple = ()                               # pins with a least low pulse width
 
     def next_state(self, levels, state):
         """Q after the inputs settle at levels, from the state before."""
@@ -124,6 +125,7 @@ CELLS = {
             Constraint("recovery", "RN", "B", {"A": 1}),
             Constraint("removal", "RN", "B", {"A": 1}),
         ),
+        pulses=("RN",),
     ),
 }
 

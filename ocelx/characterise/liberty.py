@@ -177,6 +177,10 @@ def logic_cell(cell, folder, lef_folder):
         text += (f"    pin ({pin}) {{\n      direction : input;\n{RAILS}"
                  f"      capacitance : {max(rise, fall):.6f};\n"
                  f"      rise_capacitance : {rise:.6f};\n      fall_capacitance : {fall:.6f};\n")
+        if pin in description.pulses:
+            width = load(folder, f"{cell}.pulse_{pin}")["min_pulse_width_low"]
+            text += (f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_type : min_pulse_width;\n"
+                     f"        fall_constraint (scalar) {{\n          values (\"{width:.5f}\");\n        }}\n      }}\n")
         for check in description.constraints:
             if check.pin != pin:
                 continue

@@ -110,7 +110,13 @@ library (ocelx_case) {
     }
     pin (RN) {
       direction : input;
-      min_pulse_width_low : 0.9;
+      timing () {
+        related_pin : "RN";
+        timing_type : min_pulse_width;
+        fall_constraint (scalar) {
+          values ("0.9");
+        }
+      }
       timing () {
         related_pin : "A";
         timing_type : recovery_falling;

@@ -46,6 +46,21 @@ Recovery and removal are found by bisection inside one ngspice process per table
 
 Removal comes out negative (about −0.2 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
 
+## RN pulse width
+
+The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ngspice process per corner, from each of the three states with Q = 1, at the smallest and the largest table load. RN has 0.1 ns edges, and the width runs between their 50 % crossings. A pulse works only if Q passes 10 % of VDD and then settles as the function says, at 0 when A and B differ and back at 1 when both are high. The bracket is 0.15 to 5 ns and twelve halvings give about 1 ps.
+
+| Corner | State before the pulse | 1 fF | 64 fF |
+|---|---|---|---|
+| tt | A = 1, B = 0 | 0.201 ns | 0.818 ns |
+| tt | A = 0, B = 1 | 0.202 ns | 0.784 ns |
+| tt | A = 1, B = 1 | 0.226 ns | 1.488 ns |
+| ss | A = 1, B = 0 | 0.304 ns | 1.192 ns |
+| ss | A = 0, B = 1 | 0.307 ns | 1.144 ns |
+| ss | A = 1, B = 1 | 0.350 ns | 2.234 ns |
+
+The width grows with the load, and Liberty's min_pulse_width has no load index. Both Liberty files therefore carry the greatest width at the largest load, 1.488 ns at tt and 2.234 ns at ss, in a `min_pulse_width` timing group on RN. The sign-off's arcs check simulates the pulse at a lighter load and finds the cell working at 70 % of that figure (1.042 ns at tt and 1.564 ns at ss, from A = 1, B = 0), so the figure is listed under `models.differs` with this basis. benches/pulse.py holds it instead. At 64 fF a pulse 10 % longer than the figure must reset from every state and one 10 % shorter must fail in at least one, at both corners, on the extracted netlist. tests/test_pulse.py runs it in CI.
+
 ## Leakage
 
 Leakage is the total power that all sources deliver at a DC operating point, at every legal combination of inputs and stored state. The stored state is set with `.nodeset` on Q and on the internal node x. After each point the output must sit within 10 % of VDD of its intended rail, and a point where ngspice falls back to a transient operating point fails. `when` names only pins and Q, never IQ. `cell_leakage_power` is the mean over the states.

@@ -55,6 +55,14 @@ RN has its own function, so it cannot be exchanged with A or B. It gates two dev
 
 A and B have the same function but not the same place. A drives the devices next to x and y in the series pairs (MP1, MN1), and B the devices next to the rails (MP2, MN2). The delays from A and from B therefore differ a little, and each input keeps its own arcs.
 
+## Reset pulse
+
+A pulse on RN with Q = 1 must last until the reset has taken. With A and B unequal, MP7 pulls x up and Q starts to fall. If RN returns high while Q is still high, the feedback pair MN3 and MN4 (or MN5) conducts again and pulls x back down, so the reset is lost. The pulse therefore has to outlast the fall of the loaded Q through the feedback threshold. With A = B = 1 the stack fires Q again as soon as RN is released, so a pulse only counts once Q has reached 10 % of VDD during it. That takes the output inverter's whole fall into the load, which makes this state the slowest at every load that we tried.
+
+The RN min_pulse_width in Liberty is the greatest width over the three states at the largest table load. doc/characterisation.md gives the widths per state and load.
+
+We kept the feedback on Q. Taking it from a lightly loaded inner node, through an inverter of its own, should make the A ≠ B widths nearly independent of the load, at the cost of two devices. That variant was reasoned about, not simulated. It cannot change the A = B = 1 width, which sets the figure, because that one is the output's fall to 10 % of VDD. That fall shortens only with a stronger output stage, which the sizing study chooses.
+
 ## Layout
 
 The cell is 14 sites wide. No single order of diffusions serves both networks together with the reset pair and the output inverter, so MN7 and MP7 sit on their own diffusion, one diffusion break to the left of the C-element. That placement also lets y leave the C-element on the NMOS side and x on the PMOS side, so unlike ocx_c2_x1 the cell needs no Metal2.
