@@ -17,7 +17,7 @@ LEAKAGE := $(TIMED:%=%.leakage) ocx_tie.leakage
 CORNERS := tt ss
 LIBERTY := build/liberty/ocelx_tt_3p30V_25C.lib build/liberty/ocelx_ss_3p00V_125C.lib
 
-.PHONY: all gds lef extracted liberty verilog block reports views check clean
+.PHONY: all gds lef extracted liberty verilog block reports sizing views check clean
 
 all: gds lef liberty verilog block
 
@@ -86,6 +86,12 @@ build/block/6_final.gds: build/block/6_final.def block/stream.py $(CELLS:%=build
 
 # Leakage report beside the kit's inverter
 reports: doc/reports/leakage.md
+
+# Sizing sweep for standby leakage. It takes every core for minutes, so neither
+# `all` nor `check` runs it.
+sizing: | $(VENV)/done extracted
+	$(PYTHON) -m benches.sizing
+	$(PYTHON) -m benches.sizing report
 
 build/extracted/sg13g2_inv_1.spice:
 	signoff extract signoff/ocelx.toml sg13g2_inv_1

@@ -8,6 +8,7 @@ step that switches it gives one edge, measured 10 to 90 % and 50 % from input to
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from ocelx.characterise import measure, spice
 
@@ -94,9 +95,10 @@ def stop(cell):
     return len(cell.steps) * WINDOW + LEAD
 
 
-def deck(name, corner, temp=None):
+def deck(name, corner, temp=None, netlist=None, load=None):
+    """The bench deck, on the cell's extracted netlist and load unless others are given."""
     cell = CELLS[name]
-    path, load = spice.extracted(name), spice.extracted(LOAD)
+    path, load = Path(netlist or spice.extracted(name)), Path(load or spice.extracted(LOAD))
     netlists = [path] if path == load else [path, load]
     output = cell.output.lower()
     lines = [f"* {name} stepped through its arcs", spice.header(corner, temp, netlists)]
@@ -128,8 +130,8 @@ def deck(name, corner, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, corner, folder, temp=None):
-    spice.run(deck(name, corner, temp), folder, "bench")
+def simulate(name, corner, folder, temp=None, netlist=None, load=None):
+    spice.run(deck(name, corner, temp, netlist, load), folder, "bench")
     return spice.read_columns(folder / WAVES)
 
 

@@ -140,11 +140,11 @@ def instance(number, cell, netlist, state, vdd):
     return lines, "-(" + " + ".join(power) + ")", outputs
 
 
-def deck(corner, cases, libraries=()):
-    """One .op deck for cases of (cell, netlist, state, vdd)."""
+def deck(corner, cases, libraries=(), gmin=None):
+    """One .op deck for cases of (cell, netlist, state, vdd), at ngspice's gmin unless one is given."""
     netlists = sorted({str(netlist) for _, netlist, _, _ in cases})
     lines = [f"* leakage at {corner.name}", *libraries, spice.header(corner, netlists=netlists).rstrip()]
-    lines.append(".option itl1=1000 itl2=200")
+    lines.append(".option itl1=1000 itl2=200" + (f" gmin={gmin:g}" if gmin else ""))
     control = [".control", "set num_threads=1", "op"]
     for number, (cell, netlist, state, vdd) in enumerate(cases):
         circuit, power, outputs = instance(number, cell, netlist, state, vdd)
@@ -191,17 +191,18 @@ def parse(log, cases):
     return powers
 
 
-def simulate(corner, cases, name, libraries=()):
-    log = spice.run(deck(corner, cases, libraries), FOLDER / corner.name, name)
+def simulate(corner, cases, name, libraries=(), folder=None, gmin=None):
+    log = spice.run(deck(corner, cases, libraries, gmin), folder or FOLDER / corner.name, name)
     return parse(log, cases)
 
 
-def measure(cell, corner_name):
-    """Leakage in pW of every legal state of a cell at a corner, keyed by state."""
-    corner = spice.corners()[corner_name]
+def measure(cell, corner, gmin=None):
+    """Leakage in pW of every legal state of a cell at a corner (a name or a Corner), keyed by state."""
+    corner = spice.corners()[corner] if isinstance(corner, str) else corner
     netlist = spice.extracted(cell)
     cases = [(cell, netlist, state, corner.vdd) for state in STATES[cell]]
-    powers = simulate(corner, cases, cell)
+    label = f"{cell}_gmin{gmin:g}" if gmin else cell
+    powers = simulate(corner, cases, label, gmin=gmin)
     return {key(state): power for state, power in zip(STATES[cell], powers)}
 
 

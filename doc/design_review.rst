@@ -26,7 +26,7 @@ The plan went through one design review before any layout. A second set of cases
      - blocking
      - A bare gap in a placed row breaks NW.c1, TGO.a, NW.b and TGO.e.
      - ocx_fill_x1 and ocx_fill_x2 fill every gap.
-     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``. In the routed block, filler_placement closes every gap with 277 ocx_fill_x2 and 6 ocx_fill_x1, and the routed check's drc finds no violation.
+     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``. In the routed block, filler_placement closes every gap with 271 ocx_fill_x2 and 4 ocx_fill_x1, and the routed check's drc finds no violation.
    * - 4
      - blocking
      - On ocx_c2r_x1 a lone RN pull-up loses against the A = B = 1 stack, a lone series NMOS cannot raise a held node, and Liberty lacks the RN rise arc and the right recovery edges.
@@ -36,7 +36,7 @@ The plan went through one design review before any layout. A second set of cases
      - serious
      - A weak feedback keeper of L = 1 um cannot be flipped by two series minimum PMOS.
      - Release 1 C-elements keep their state through conditional feedback from Q, in series with the inputs.
-     - ``tests/test_write.py`` runs benches/write.py on the extracted ocx_c2_x1 and ocx_c2r_x1 at ss, at 125 °C and −40 °C, into four ocx_inv_x1 inputs and 5 fF. Every write completes, the slowest in 1.11 ns hot and 0.80 ns cold.
+     - ``tests/test_write.py`` runs benches/write.py on the extracted ocx_c2_x1 and ocx_c2r_x1 at ss, at 125 °C and −40 °C, into four ocx_inv_x1 inputs and 5 fF. Every write completes at the sizes of the sizing study, the slowest in 1.09 ns hot and 0.77 ns cold.
    * - 6
      - serious
      - The kit reports Metal2 to Metal5 and Via2 to Via4 rules from loops, so a plain lookup misses M2.b, and the kit's two sources disagree on rules we don't use.
@@ -56,7 +56,7 @@ The plan went through one design review before any layout. A second set of cases
      - blocking
      - Large constraint grids and faults that rebuild everything break the 60 minute budget on two cores.
      - Constraint tables are 3 x 3, one ngspice process runs a whole table with a 20 ps maximum step (the planned 50 ps proved too coarse), and a fault rebuilds only what its patch touches.
-     - ``tests/test_characterise.py`` compares the middle point of ocx_c2_x1 at tt with a 10 ps step. A 50 ps step misses the 0.5 ps by 1.1 ps, so the tables run at 20 ps, which stays within 0.25 ps, and the 50 ps case is listed as ``plan:miss:time_step_50ps``. The timed two-core run is still ``plan:doc:ci_budget``.
+     - ``tests/test_characterise.py`` compares the middle point of ocx_c2_x1 at tt with a 10 ps step. A 50 ps step misses the 0.5 ps by 1.0 ps, so the tables run at 20 ps, which stays within 0.26 ps, and the 50 ps case is listed as ``plan:miss:time_step_50ps``. The timed two-core run is still ``plan:doc:ci_budget``.
    * - 10
      - minor
      - A pending row under the configuration's name that covers nothing failing is itself a failure.
@@ -76,7 +76,7 @@ The plan went through one design review before any layout. A second set of cases
      - minor
      - Nothing defined drive x1.
      - x1 is the smallest stage with a transition of at most 1.0 ns at ss into four x1 inputs plus 5 fF.
-     - ``tests/test_drive.py`` runs benches/drive.py on the extracted cells at ss. Every falling output meets 1.0 ns, but the rising outputs take 1.17 ns on ocx_inv_x1, 1.34 ns on ocx_c2_x1 and 1.36 ns on ocx_c2r_x1, which stand as ``plan:miss:x1_drive_ss`` for the sizing study.
+     - ``tests/test_drive.py`` runs benches/drive.py on the extracted cells at ss. Before the sizing study the rising outputs took 1.17 to 1.36 ns. With the sizes it chose, every output meets 1.0 ns, the slowest rise being 0.925 ns on ocx_inv_x1, 0.996 ns on ocx_c2_x1 and 0.942 ns on ocx_c2r_x1.
    * - 14
      - serious
      - A FIFO whose latches never close still passes the token count when the receiver acknowledges at once, because each token ripples through before the next arrives.
@@ -86,7 +86,7 @@ The plan went through one design review before any layout. A second set of cases
      - serious
      - A short RN pulse on ocx_c2r_x1 with Q = 1, one input high and a heavy load can end while Q is still high, so the feedback path pulls x back and the reset is lost. Recovery and removal against A and B cannot see this.
      - Liberty gets a min_pulse_width for RN low, found by bisection over the three Q = 1 states at the largest table load.
-     - ``make liberty`` finds 1.488 ns at tt and 2.234 ns at ss, both from A = B = 1 at 64 fF, and writes them to both Liberty files. ``tests/test_pulse.py`` runs benches/pulse.py, where a pulse 10 % longer resets from every state and one 10 % shorter fails, at both corners.
+     - ``make liberty`` finds 1.286 ns at tt and 1.966 ns at ss, both from A = B = 1 at 64 fF, and writes them to both Liberty files. ``tests/test_pulse.py`` runs benches/pulse.py, where a pulse 10 % longer resets from every state and one 10 % shorter fails, at both corners.
    * - 16
      - serious
      - A controller that deadlocks, including the planted Rin and Aout swap, makes no out-of-order transition, so hsctl_protocol counts zero violations.
@@ -96,7 +96,7 @@ The plan went through one design review before any layout. A second set of cases
      - serious
      - The drive of x1 was screened on a schematic inverter, while the extracted ocx_c2_x1 rises in 1.34 ns into four extracted ocx_inv_x1 inputs and 5 fF at ss.
      - x1 is judged on the extracted cell at its slowest side state, with a 0.5 ns input transition, into four ocx_inv_x1 inputs plus 5 fF.
-     - ``tests/test_drive.py`` runs that bench on the extracted cells, and its misses stand as ``plan:miss:x1_drive_ss``. The sizing study's screen is not built yet (``plan:study:sizing``).
+     - benches/sizing.py generates and extracts every point of the sizing sweep and screens it on that bench, with each inverter point loading itself and the C-elements driving four of the chosen inverter. ``tests/test_drive.py`` runs the bench on the cells as chosen.
    * - 18
      - serious
      - With A = B = 1 an RN pulse that resets the other Q = 1 states leaves only a runt on Q, and the pulse width depends on the load.

@@ -6,14 +6,16 @@ from pathlib import Path
 
 import gdstk
 
-from ocelx.cells import CELLS
-
 
 def write_gds(names, folder):
-    folder.mkdir(parents=True, exist_ok=True)
+    """Draw every cell first, so that a cell that cannot be drawn leaves no file behind."""
+    from ocelx.cells import CELLS
+    libraries = {}
     for name in names:
-        library = gdstk.Library("ocelx", unit=1e-6, precision=1e-9)
-        library.add(CELLS[name]())
+        libraries[name] = gdstk.Library("ocelx", unit=1e-6, precision=1e-9)
+        libraries[name].add(CELLS[name]())
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, library in libraries.items():
         library.write_gds(folder / f"{name}.gds", timestamp=None)
 
 
@@ -23,11 +25,22 @@ def main(arguments=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", type=Path)
     options = parser.parse_args(arguments)
-    names = options.cells or list(CELLS)
-    unknown = [name for name in names if name not in CELLS]
-    if unknown:
-        parser.error(f"unknown cell {' '.join(unknown)}")
 
+    # The rule and size tables are read on import, so their faults surface here
+    try:
+        from ocelx.cells import CELLS
+        names = options.cells or list(CELLS)
+        unknown = [name for name in names if name not in CELLS]
+        if unknown:
+            parser.error(f"unknown cell {' '.join(unknown)}")
+        generate(options, names)
+    except (ValueError, AttributeError, OSError) as error:
+        print(f"python -m ocelx: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def generate(options, names):
     if options.view == "gds":
         write_gds(names, options.out or Path("build/gds"))
     elif options.view == "lef":
@@ -36,7 +49,6 @@ def main(arguments=None):
     else:
         from ocelx import lef
         lef.write_site(options.out or Path("build/lef"))
-    return 0
 
 
 if __name__ == "__main__":

@@ -182,20 +182,20 @@ def centred_left(canvas, length):
     return math.floor(round((canvas.width - length) / 2 / TEMPLATE.grid, 6)) * TEMPLATE.grid
 
 
-def stack_offsets(gates, nmos, pmos):
+def stack_offsets(gates, nmos, pmos, lengths=None):
     """Gate and diffusion column centres from a stack's left end, and its length."""
-    length = TEMPLATE.gate_length
+    lengths = lengths or [TEMPLATE.gate_length] * len(gates)
     spaces = [
         TEMPLATE.contacted_gate_space if (nmos[index] or pmos[index]) else TEMPLATE.plain_gate_space
         for index in range(1, len(gates))
     ]
-    total = 2 * TEMPLATE.end_extension + len(gates) * length + sum(spaces)
+    total = 2 * TEMPLATE.end_extension + sum(lengths) + sum(spaces)
 
     gate_x, diffusion_x = [], [RULES.Cnt_c + RULES.Cnt_a / 2]
     edge = TEMPLATE.end_extension
     for index in range(len(gates)):
-        gate_x.append(edge + length / 2)
-        edge += length
+        gate_x.append(edge + lengths[index] / 2)
+        edge += lengths[index]
         if index < len(spaces):
             diffusion_x.append(edge + spaces[index] / 2)
             edge += spaces[index]
@@ -209,13 +209,17 @@ class Stack:
     gates names the net of each gate, left to right, or a pair (NMOS net,
     PMOS net) for a gate that is cut between the strips. nmos and pmos name
     the net of each diffusion, one more than the gates; None is an internal
-    node of a series pair, which gets no contact.
+    node of a series pair, which gets no contact. lengths gives each gate's
+    length, and the two widths hold for the whole of each strip.
     """
 
     def __init__(self, canvas, gates, nmos, pmos, nmos_width=None, pmos_width=None,
-                 on_track=None, left=None):
+                 on_track=None, left=None, lengths=None):
         if not (len(nmos) == len(pmos) == len(gates) + 1):
             raise DrawingError(f"{canvas.name}: a stack needs one more diffusion than gates")
+        self.lengths = list(lengths or [TEMPLATE.gate_length] * len(gates))
+        if len(self.lengths) != len(gates):
+            raise DrawingError(f"{canvas.name}: a stack needs one length for each gate")
         if None in (nmos[0], nmos[-1], pmos[0], pmos[-1]):
             raise DrawingError(f"{canvas.name}: the end diffusions need contacts")
         self.canvas = canvas
@@ -231,7 +235,7 @@ class Stack:
 
     def place(self, on_track, left):
         """Centre the stack, put it at left, or put column on_track on the nearest vertical track."""
-        gates, diffusions, total = stack_offsets(self.gates, self.nmos, self.pmos)
+        gates, diffusions, total = stack_offsets(self.gates, self.nmos, self.pmos, self.lengths)
         lowest = TEMPLATE.side_margin
         highest = self.canvas.width - TEMPLATE.side_margin - total
         centred = (self.canvas.width - total) / 2
@@ -273,7 +277,7 @@ class Stack:
 
         self.contacts = {}
         for side, nets, band in (("n", self.nmos, self.nmos_y), ("p", self.pmos, self.pmos_y)):
-            heights = contact_column(*band)
+            heights = contact_column(*self.contact_band(side, band))
             for index, net in enumerate(nets):
                 if net is None:
                     continue
@@ -289,8 +293,19 @@ class Stack:
                 elif net == "VDD":
                     canvas.strap(x, low, canvas.height, net)
 
+    def contact_band(self, side, band):
+        """The part of a strip whose contacts keep M1.b from the wiring track beside it.
+
+        A wide strip reaches under that track, so its contacts stay on the rail side.
+        """
+        if side == "n":
+            wire = self.canvas.track_y(TEMPLATE.nmos_wiring_track) - RULES.M1_a / 2
+            return band[0], min(band[1], round(wire - RULES.M1_b + RULES.Cnt_c, 4))
+        wire = self.canvas.track_y(TEMPLATE.pmos_wiring_track) + RULES.M1_a / 2
+        return max(band[0], round(wire + RULES.M1_b - RULES.Cnt_c, 4)), band[1]
+
     def draw_gate(self, index, bottom, top):
-        half = TEMPLATE.gate_length / 2
+        half = self.lengths[index] / 2
         x = self.gate_x[index]
         self.canvas.box("GatPoly", x - half, bottom, x + half, top)
 
@@ -338,17 +353,38 @@ class Stack:
         self.canvas.poly_contact(x, track, self.gates[index][0 if side == "n" else 1])
 
 
+def fitting_sites(least, *islands, on_track=None):
+    """Sites of a cell that holds the islands side by side, and never fewer than least.
+
+    With on_track, the single island also needs that column on a vertical track.
+    """
+    offsets = [stack_offsets(island["gates"], island["nmos"], island["pmos"], island.get("lengths"))
+               for island in islands]
+    total = sum(span for _, _, span in offsets) + (len(islands) - 1) * TEMPLATE.diffusion_break
+    sites = max(least, math.ceil(round((total + 2 * TEMPLATE.side_margin) / TEMPLATE.site_width, 6)))
+    if on_track is None:
+        return sites
+    column = offsets[0][1][on_track]
+    while True:
+        highest = sites * TEMPLATE.site_width - TEMPLATE.side_margin - total
+        if any(TEMPLATE.side_margin - 1e-9 <= TEMPLATE.track_x(track) - column <= highest + 1e-9
+               for track in range(sites)):
+            return sites
+        sites += 1
+
+
 def stacks(canvas, *islands):
     """Stacks side by side on separate diffusion, a diffusion break apart, centred in the cell.
 
     Each island is a dict of Stack arguments. A break is needed where no
     single diffusion order serves both networks.
     """
-    lengths = [stack_offsets(island["gates"], island["nmos"], island["pmos"])[2] for island in islands]
-    total = sum(lengths) + (len(islands) - 1) * TEMPLATE.diffusion_break
+    spans = [stack_offsets(island["gates"], island["nmos"], island["pmos"], island.get("lengths"))[2]
+             for island in islands]
+    total = sum(spans) + (len(islands) - 1) * TEMPLATE.diffusion_break
     left = centred_left(canvas, total)
     placed = []
-    for island, length in zip(islands, lengths):
+    for island, length in zip(islands, spans):
         placed.append(Stack(canvas, left=round(left, 4), **island))
         left += length + TEMPLATE.diffusion_break
     return placed

@@ -9,8 +9,9 @@ TABLE = Path(__file__).with_name("rules.toml")
 class Rules:
     """Rule values by kit name (rules["M1.b"]) or as attributes (rules.M1_b)."""
 
-    def __init__(self, entries):
+    def __init__(self, entries, path=TABLE):
         self.entries = entries
+        self.path = path
 
     def __getitem__(self, name):
         return self.entries[name]["value"]
@@ -19,7 +20,7 @@ class Rules:
         for name, entry in self.entries.items():
             if name.replace(".", "_") == attribute:
                 return entry["value"]
-        raise AttributeError(f"no rule {attribute} in the table")
+        raise AttributeError(f"{self.path}: no rule {attribute.replace('_', '.', 1)} in the table")
 
     def __iter__(self):
         return iter(self.entries)
@@ -29,11 +30,14 @@ class Rules:
 
 
 def load(path=TABLE):
-    with open(path, "rb") as table:
-        entries = tomllib.load(table)
+    try:
+        with open(path, "rb") as table:
+            entries = tomllib.load(table)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
     for name, entry in entries.items():
         if not isinstance(entry, dict) or set(entry) != {"value", "what"}:
             raise ValueError(f"{path}: rule {name} needs exactly a value and a what")
         if not isinstance(entry["value"], (int, float)) or isinstance(entry["value"], bool):
             raise ValueError(f"{path}: rule {name} has a value that is not a number")
-    return Rules(entries)
+    return Rules(entries, path)

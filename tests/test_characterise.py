@@ -4,6 +4,7 @@ import json
 
 import pytest
 
+from ocelx import sizing
 from ocelx.characterise import bisect, leakage, liberty, measure, spice, table
 from ocelx.characterise.arcs import CELLS
 
@@ -167,8 +168,10 @@ def wiring_on(netlist, net):
 
 
 def test_inverter_pin_capacitance_against_gate_oxide(inverter_point):
-    gate_area = 0.30e-6 * 0.45e-6
-    gates = EPSILON_OXIDE * gate_area * (1 / TOX_NMOS + 1 / TOX_PMOS)
+    sizes = sizing.SIZES["ocx_inv_x1"]
+    length = sizes["length"]["output"] * 1e-6
+    widths = {kind: sizes["width"][kind] * 1e-6 for kind in ("nmos", "pmos")}
+    gates = EPSILON_OXIDE * length * (widths["nmos"] / TOX_NMOS + widths["pmos"] / TOX_PMOS)
     hand = gates + wiring_on(spice.extracted("ocx_inv_x1"), "A")
     for found in inverter_point:
         assert 0.8 < found["capacitance"] * 1e-12 / hand < 1.25

@@ -10,7 +10,6 @@ from ocelx.characterise import measure, spice
 
 CASES = spice.ROOT / "tests" / "cases" / "drive"
 VDD = 3.0
-MISS = pytest.mark.xfail(strict=True, raises=drive.DriveError, reason="listed miss plan:miss:x1_drive_ss")
 
 
 def canned(name, ramp=1.25e-9, stuck=False):
@@ -47,11 +46,11 @@ def measured(name):
 # Extracted cells on ngspice
 
 @pytest.mark.parametrize("name, rising", [
-    pytest.param("ocx_inv_x1", True, marks=MISS),
+    ("ocx_inv_x1", True),
     ("ocx_inv_x1", False),
-    pytest.param("ocx_c2_x1", True, marks=MISS),
+    ("ocx_c2_x1", True),
     ("ocx_c2_x1", False),
-    pytest.param("ocx_c2r_x1", True, marks=MISS),
+    ("ocx_c2r_x1", True),
     ("ocx_c2r_x1", False),
 ])
 def test_x1_output_meets_drive_at_ss(name, rising):

@@ -193,3 +193,17 @@ def test_kit_supply_without_a_liberty_file_fails(tmp_path, corner):
 ])
 def test_reading_follows_the_ratios(ratios, text):
     assert text in leakage_report.reading(ratios)
+
+
+# gmin
+
+GMIN_CELLS = ["ocx_inv_x1", "ocx_c2_x1", "ocx_c2r_x1"]
+
+
+@pytest.mark.parametrize("corner", [spice.STANDBY, "tt"], ids=["ff", "tt"])
+@pytest.mark.parametrize("cell", GMIN_CELLS)
+def test_leakage_does_not_move_with_gmin(cell, corner):
+    default, small = leakage.measure(cell, corner, gmin=1e-12), leakage.measure(cell, corner, gmin=1e-15)
+    assert default.keys() == small.keys()
+    for state, power in default.items():
+        assert abs(small[state] - power) < 0.02 * power, state

@@ -7,7 +7,7 @@ module ocx_inv_x1 (A, Y);
   output Y;
   not (Y, A);
   specify
-    (A => Y) = (0.33174, 0.15883);
+    (A => Y) = (0.25994, 0.20018);
   endspecify
 endmodule
 
@@ -35,8 +35,8 @@ module ocx_c2_x1 (A, B, Q);
     if (A === B) state = A;
   buf (Q, state);
   specify
-    (A => Q) = (0.46147, 0.5278);
-    (B => Q) = (0.43542, 0.49732);
+    (A => Q) = (0.46631, 0.55187);
+    (B => Q) = (0.42589, 0.52169);
   endspecify
 endmodule
 
@@ -50,13 +50,13 @@ module ocx_c2r_x1 (A, B, RN, Q);
     else if (A === B) state = A;
   buf (Q, state);
   specify
-    (A => Q) = (0.55759, 0.64222);
-    (B => Q) = (0.53463, 0.60872);
-    (RN => Q) = (0.52957, 0.39197);
-    $width(negedge RN, 1.48838);
-    $recovery(posedge RN, negedge A, 0.27478);
-    $removal(posedge RN, negedge A, -0.22131);
-    $recovery(posedge RN, negedge B, 0.25818);
-    $removal(posedge RN, negedge B, -0.20178);
+    (A => Q) = (0.57817, 0.61911);
+    (B => Q) = (0.54502, 0.58753);
+    (RN => Q) = (0.51952, 0.48034);
+    $width(negedge RN, 1.2859);
+    $recovery(posedge RN, negedge A, 0.34119);
+    $removal(posedge RN, negedge A, -0.28674);
+    $recovery(posedge RN, negedge B, 0.32264);
+    $removal(posedge RN, negedge B, -0.26428);
   endspecify
 endmodule

@@ -5,7 +5,10 @@ function, x = !(A.B + Q.(A + B)), and Q = !x. The feedback devices are in
 series with the inputs, so they never fight the stack.
 """
 
-from ocelx.primitives import TEMPLATE, Canvas, Stack, stacks
+from ocelx import sizing
+from ocelx.primitives import TEMPLATE, Canvas, Stack, fitting_sites, stacks
+
+CORE = dict(gates=["B", "A", "Q", "A", "B", "x"])
 
 
 def wire_c_element(canvas, stack):
@@ -32,18 +35,18 @@ def wire_c_element(canvas, stack):
     canvas.wire(low + 4, stack.gate_x[2], stack.diffusion_x[6], stack.gates[2])
 
 
-def ocx_c2_x1():
-    canvas = Canvas("ocx_c2_x1", 12)
-    canvas.row_strip()
+def core(cell, sizes, top):
+    """Stack arguments of B2 A2 Q A1 B1 driving x, then the output inverter, with x's pull-down at top."""
+    nmos_width, pmos_width = sizing.widths(cell, sizes=sizes)
+    return dict(CORE, nmos=["n1", "VSS", "n1", top, None, "VSS", "Q"], pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"],
+                nmos_width=nmos_width, pmos_width=pmos_width, lengths=sizing.lengths(cell, CORE["gates"], sizes))
 
-    # B2 A2 Q A1 B1 drive x, then the output inverter
-    stack = Stack(
-        canvas,
-        gates=["B", "A", "Q", "A", "B", "x"],
-        nmos=["n1", "VSS", "n1", "x", None, "VSS", "Q"],
-        pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"],
-        on_track=3,
-    )
+
+def ocx_c2_x1(sizes=None):
+    island = core("ocx_c2_x1", sizes, "x")
+    canvas = Canvas("ocx_c2_x1", fitting_sites(12, island, on_track=3))
+    canvas.row_strip()
+    stack = Stack(canvas, on_track=3, **island)
     wire_c_element(canvas, stack)
     low = TEMPLATE.nmos_wiring_track
     high = TEMPLATE.pmos_wiring_track
@@ -59,20 +62,19 @@ def ocx_c2_x1():
     return canvas.finish(["A", "B", "Q", "VDD", "VSS"])
 
 
-def ocx_c2r_x1():
-    canvas = Canvas("ocx_c2r_x1", 14)
-    canvas.row_strip()
-
+def ocx_c2r_x1(sizes=None):
     # The reset pair sits on its own diffusion left of the C-element. Its NMOS
     # joins x to y, the top of the pull-down network, and its PMOS pulls x up
     # while RN is low.
-    reset, stack = stacks(
-        canvas,
-        dict(gates=["RN"], nmos=["x", "y"], pmos=["x", "VDD"]),
-        dict(gates=["B", "A", "Q", "A", "B", "x"],
-             nmos=["n1", "VSS", "n1", "y", None, "VSS", "Q"],
-             pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"]),
+    nmos_width, pmos_width = sizing.widths("ocx_c2r_x1", "reset_", sizes)
+    islands = (
+        dict(gates=["RN"], nmos=["x", "y"], pmos=["x", "VDD"], nmos_width=nmos_width, pmos_width=pmos_width,
+             lengths=sizing.lengths("ocx_c2r_x1", ["RN"], sizes)),
+        core("ocx_c2r_x1", sizes, "y"),
     )
+    canvas = Canvas("ocx_c2r_x1", fitting_sites(14, *islands))
+    canvas.row_strip()
+    reset, stack = stacks(canvas, *islands)
     wire_c_element(canvas, stack)
     low = TEMPLATE.nmos_wiring_track
     high = TEMPLATE.pmos_wiring_track

@@ -1,12 +1,16 @@
 """Inverters."""
 
-from ocelx.primitives import TEMPLATE, Canvas, Stack
+from ocelx import sizing
+from ocelx.primitives import TEMPLATE, Canvas, Stack, fitting_sites
 
 
-def ocx_inv_x1():
-    canvas = Canvas("ocx_inv_x1", 3)
+def ocx_inv_x1(sizes=None):
+    nmos_width, pmos_width = sizing.widths("ocx_inv_x1", sizes=sizes)
+    island = dict(gates=["A"], nmos=["VSS", "Y"], pmos=["VDD", "Y"], nmos_width=nmos_width, pmos_width=pmos_width,
+                  lengths=sizing.lengths("ocx_inv_x1", ["A"], sizes))
+    canvas = Canvas("ocx_inv_x1", fitting_sites(3, island))
     canvas.row_strip()
-    stack = Stack(canvas, gates=["A"], nmos=["VSS", "Y"], pmos=["VDD", "Y"])
+    stack = Stack(canvas, **island)
 
     # Output
     stack.through(1)

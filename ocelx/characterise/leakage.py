@@ -63,13 +63,14 @@ def readings(text, count, cell):
     return found
 
 
-def characterise(cell, corner_name, folder):
-    corner = spice.corners()[corner_name]
+def characterise(cell, corner_name, folder, corner=None, netlist=None):
+    """Leakage of every state at a named corner, or at a Corner given outside the limits file."""
+    corner = corner or spice.corners()[corner_name]
     folder = Path(folder)
     result_file = folder / "leakage.txt"
     if result_file.exists():
         result_file.unlink()
-    log = spice.run(deck(cell, corner, spice.extracted(cell)), folder, "leakage")
+    log = spice.run(deck(cell, corner, netlist or spice.extracted(cell)), folder, "leakage")
 
     # Without convergence ngspice quietly takes the end of a transient as the operating point
     if "transient op" in log.lower():

@@ -39,6 +39,10 @@ def corners(path=LIMITS):
     }
 
 
+# Where standby leakage is worst; a Liberty corner only after release 2
+STANDBY = Corner("ff", "mos_ff", 3.6, 125.0)
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -1,0 +1,94 @@
+"""Device sizes by role, from sizes.toml, checked against the rule table."""
+
+import re
+import tomllib
+from pathlib import Path
+
+from ocelx.primitives import RULES, TEMPLATE, DrawingError
+
+TABLE = Path(__file__).with_name("sizes.toml")
+
+# Role of each gate net, and the strip whose width a role's devices take
+ROLES = {
+    "ocx_inv_x1": {"A": "output"},
+    "ocx_tie": {"HI": "tie", "LO": "tie"},
+    "ocx_c2_x1": {"A": "input", "B": "input", "Q": "feedback", "x": "output"},
+    "ocx_c2r_x1": {"A": "input", "B": "input", "Q": "feedback", "x": "output", "RN": "reset"},
+}
+STRIPS = {"reset": "reset_"}
+
+DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b(.*)$", re.I)
+
+
+class SizeError(DrawingError):
+    pass
+
+
+def load(path=TABLE):
+    try:
+        with open(path, "rb") as table:
+            entries = tomllib.load(table)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizeError(f"{path}: {error}") from None
+    for cell, sizes in entries.items():
+        check(cell, sizes, path)
+    return entries
+
+
+def check(cell, sizes, path=TABLE):
+    """Raise on a missing role or a size below its rule, naming the file, the rule and the value."""
+    roles = set(ROLES.get(cell, {}).values())
+    lengths, widths = sizes.get("length", {}), sizes.get("width", {})
+    missing = sorted(roles - set(lengths))
+    if missing:
+        raise SizeError(f"{path}: {cell} has no length for {', '.join(missing)}")
+    strips = {f"{STRIPS.get(role, '')}{kind}" for role in roles for kind in ("nmos", "pmos")}
+    missing = sorted(strips - set(widths))
+    if missing:
+        raise SizeError(f"{path}: {cell} has no width for {', '.join(missing)}")
+    for role, value in lengths.items():
+        if not isinstance(value, (int, float)) or value < RULES.Gat_a3 - 1e-9:
+            raise SizeError(f"{path}: {cell} length {role} = {value} is under Gat.a3 ({RULES.Gat_a3})")
+    for strip, value in widths.items():
+        if not isinstance(value, (int, float)) or value < TEMPLATE.min_width - 1e-9:
+            raise SizeError(f"{path}: {cell} width {strip} = {value} is under Cnt.a + 2 Cnt.c "
+                            f"({TEMPLATE.min_width}) for a contacted strip")
+
+
+def sizes_of(cell, sizes=None):
+    entry = sizes if sizes is not None else SIZES[cell]
+    check(cell, entry)
+    return entry
+
+
+def lengths(cell, gates, sizes=None):
+    """Length of each gate of a stack, from its net's role."""
+    entry = sizes_of(cell, sizes)
+    names = [gate[0] if isinstance(gate, tuple) else gate for gate in gates]
+    return [entry["length"][ROLES[cell][name]] for name in names]
+
+
+def widths(cell, strip="", sizes=None):
+    """NMOS and PMOS widths of a strip."""
+    entry = sizes_of(cell, sizes)["width"]
+    return entry[f"{strip}nmos"], entry[f"{strip}pmos"]
+
+
+def schematic(cell, text, sizes=None):
+    """The CDL text with each device's w and l set from the sizes of its role."""
+    entry = sizes_of(cell, sizes)
+    lines = []
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            gate, model = match.group(3), match.group(6).lower()
+            role = ROLES[cell][gate]
+            strip = STRIPS.get(role, "")
+            width = entry["width"][f"{strip}{'nmos' if model.endswith('nmos') else 'pmos'}"]
+            line = re.sub(r"\bw=\S+", f"w={width:.2f}u", line)
+            line = re.sub(r"\bl=\S+", f"l={entry['length'][role]:.2f}u", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+SIZES = load()

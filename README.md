@@ -35,8 +35,8 @@ Only a `signoff run signoff/ocelx.toml` whose last line reads `SIGNOFF PASS` is 
 |---|---|---|---|---|
 | ocx_inv_x1 | Y = !A | 3 | 2 | 7.26 um2 |
 | ocx_tie | HI = 1, LO = 0 | 3 | 2 | 7.26 um2 |
-| ocx_c2_x1 | Q = C(A, B) | 12 | 12 | 29.03 um2 |
-| ocx_c2r_x1 | Q = C(A, B), RN low forces Q = 0 | 14 | 14 | 33.87 um2 |
+| ocx_c2_x1 | Q = C(A, B) | 14 | 12 | 33.87 um2 |
+| ocx_c2r_x1 | Q = C(A, B), RN low forces Q = 0 | 16 | 14 | 38.71 um2 |
 | ocx_tap | NWell and substrate ties, also the row end cap | 4 | 0 | 9.68 um2 |
 | ocx_fill_x1 | fill for a one-site gap | 1 | 0 | 2.42 um2 |
 | ocx_fill_x2 | fill for a two-site gap | 2 | 0 | 4.84 um2 |
@@ -53,6 +53,10 @@ Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`.
 | Verilog | verilog/ocelx.v | ocelx/verilog.py, with specify delays from the tt Liberty |
 
 The leakage of ocx_inv_x1 beside the kit's sg13g2_inv_1 is in doc/reports/leakage.md, written by `make reports`.
+
+## Device sizes
+
+Every device size comes from ocelx/sizes.toml, by cell and role, and the CDL carries the same values. `make sizing` sweeps the gate lengths and strip widths of ocx_inv_x1, ocx_c2_x1 and ocx_c2r_x1 on their extracted layouts and chooses the least standby leakage that still meets drive x1. It takes about 8 minutes on 8 cores, and doc/reports/sizing.md keeps the sweep and the choice.
 
 ## Routed block
 

@@ -44,7 +44,7 @@ Input pin capacitance is the charge that the input source delivers over its edge
 
 Recovery and removal are found by bisection inside one ngspice process per table. RN is held low with A = B = 1, so Q = 0. RN is then released while A (or B) falls, and the unknown is the time between their 50 % crossings. Released well before the fall, Q rises and stays high. Released well after it, Q stays low. Recovery is the least lead of RN for which Q ends above 90 % of VDD, and removal the least lag for which Q never passes 10 %. The bracket is ±2 ns, and both ends are simulated first, so that a bracket that does not hold the boundary fails the table. Twelve halvings give a resolution of about 1 ps. The output load is 8 fF, the middle of the delay table.
 
-Removal comes out negative (about −0.2 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
+Removal comes out negative (about −0.3 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
 
 ## RN pulse width
 
@@ -52,14 +52,14 @@ The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ng
 
 | Corner | State before the pulse | 1 fF | 64 fF |
 |---|---|---|---|
-| tt | A = 1, B = 0 | 0.201 ns | 0.818 ns |
-| tt | A = 0, B = 1 | 0.202 ns | 0.784 ns |
-| tt | A = 1, B = 1 | 0.226 ns | 1.488 ns |
-| ss | A = 1, B = 0 | 0.304 ns | 1.192 ns |
-| ss | A = 0, B = 1 | 0.307 ns | 1.144 ns |
-| ss | A = 1, B = 1 | 0.350 ns | 2.234 ns |
+| tt | A = 1, B = 0 | 0.279 ns | 0.722 ns |
+| tt | A = 0, B = 1 | 0.287 ns | 0.691 ns |
+| tt | A = 1, B = 1 | 0.308 ns | 1.286 ns |
+| ss | A = 1, B = 0 | 0.445 ns | 1.085 ns |
+| ss | A = 0, B = 1 | 0.455 ns | 1.050 ns |
+| ss | A = 1, B = 1 | 0.496 ns | 1.966 ns |
 
-The width grows with the load, and Liberty's min_pulse_width has no load index. Both Liberty files therefore carry the greatest width at the largest load, 1.488 ns at tt and 2.234 ns at ss, in a `min_pulse_width` timing group on RN. The sign-off's arcs check simulates the pulse at a lighter load and finds the cell working at 70 % of that figure (1.042 ns at tt and 1.564 ns at ss, from A = 1, B = 0), so the figure is listed under `models.differs` with this basis. benches/pulse.py holds it instead. At 64 fF a pulse 10 % longer than the figure must reset from every state and one 10 % shorter must fail in at least one, at both corners, on the extracted netlist. tests/test_pulse.py runs it in CI.
+The width grows with the load, and Liberty's min_pulse_width has no load index. Both Liberty files therefore carry the greatest width at the largest load, 1.286 ns at tt and 1.966 ns at ss, in a `min_pulse_width` timing group on RN. The sign-off's arcs check simulates the pulse at a lighter load and finds the cell working at 70 % of that figure (0.900 ns at tt and 1.376 ns at ss, from A = 1, B = 0, in a run with the entry taken out), so the figure is listed under `models.differs` with this basis. benches/pulse.py holds it instead. At 64 fF a pulse 10 % longer than the figure must reset from every state and one 10 % shorter must fail in at least one, at both corners, on the extracted netlist. tests/test_pulse.py runs it in CI.
 
 ## Leakage
 
@@ -78,7 +78,7 @@ A separate bench, benches/leakage.py, keeps its own list of states, solves them 
 
 ## Maximum step
 
-The tables run with a 20 ps maximum step, not the 50 ps that Ocelx architecture budgets in its section Characterisation. At the middle point of ocx_c2_x1 at tt, 50 ps moves the rise and fall delays by 1.6 and 0.5 ps and the slews by 1.5 and 7.2 ps from a 10 ps step. At 1 fF the slews move by up to 15 ps from a 2 ps step, about 10 %, where the sign-off's arcs check allows 5 %. With 20 ps the delays stay within 0.25 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
+The tables run with a 20 ps maximum step, not the 50 ps that Ocelx architecture budgets in its section Characterisation. At the middle point of ocx_c2_x1 at tt, 50 ps moves the rise and fall delays by 1.5 and 0.2 ps and the slews by 4.1 and 9.3 ps from a 10 ps step, and before the sizing study a 50 ps table missed the sign-off's 5 % on one slew at 50 ps and 4 fF. With 20 ps the delays stay within 0.26 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
 
 ngspice 45 stops with "Timestep too small" when the time from one breakpoint to the next is a whole number of maximum steps. Every window and the first edge are therefore 0.37 ps longer than a whole picosecond, and the constraint bracket is offset by the same amount.
 
@@ -88,12 +88,12 @@ From `make liberty` at the commit that adds this page, read from lib/ocelx_tt_3p
 
 | Cell | Input capacitance | Delay, Q or Y rise | Delay, Q or Y fall | Worst leakage state | Leakage |
 |---|---|---|---|---|---|
-| ocx_inv_x1 | A 2.03 fF | 0.332 ns | 0.159 ns | A | 0.266 pW |
-| ocx_c2_x1 | A 4.24 fF, B 4.43 fF | 0.461 ns (A), 0.435 ns (B) | 0.528 ns (A), 0.497 ns (B) | A & !B & Q | 0.685 pW |
-| ocx_c2r_x1 | A 4.39 fF, B 4.52 fF, RN 2.43 fF | 0.558 ns (A), 0.535 ns (B), 0.530 ns (RN) | 0.642 ns (A), 0.609 ns (B), 0.392 ns (RN) | A & !B & RN & Q | 0.951 pW |
+| ocx_inv_x1 | A 2.84 fF | 0.260 ns | 0.200 ns | A | 0.216 pW |
+| ocx_c2_x1 | A 6.92 fF, B 7.03 fF | 0.466 ns (A), 0.426 ns (B) | 0.552 ns (A), 0.522 ns (B) | A & !B & Q | 0.467 pW |
+| ocx_c2r_x1 | A 7.10 fF, B 7.16 fF, RN 2.95 fF | 0.578 ns (A), 0.545 ns (B), 0.520 ns (RN) | 0.619 ns (A), 0.588 ns (B), 0.480 ns (RN) | A & !B & RN & Q | 0.714 pW |
 
-Recovery of RN at the middle constraint point is 0.275 ns against A and 0.258 ns against B, and removal is −0.221 and −0.202 ns.
+Recovery of RN at the middle constraint point is 0.341 ns against A and 0.323 ns against B, and removal is −0.287 and −0.264 ns.
 
 ## Checks of the measurements
 
-tests/test_characterise.py tests the crossing, transition and delay code just past each threshold, the worst-of picks in both orders, and missing, empty and garbled simulator output. Two hand figures check the physics on one point of ocx_inv_x1 (0.4 ns, 64 fF, tt). The pin capacitance must lie within 0.8 to 1.25 of the gate oxide capacitance of both devices (W·L·εox/tox from the kit's hv model cards) plus the extracted wiring on A, with its coupling to Y counted twice. The supply energy of the rising output must lie between 1.0 and 1.15 times C·V² of the load.
+tests/test_characterise.py tests the crossing, transition and delay code just past each threshold, the worst-of picks in both orders, and missing, empty and garbled simulator output. Two hand figures check the physics on one point of ocx_inv_x1 (0.4 ns, 64 fF, tt). The pin capacitance must lie within 0.8 to 1.25 of the gate oxide capacitance of both devices (W·L·εox/tox from the kit's hv model cards) plus the extracted wiring on A, with its coupling to Y counted twice, at the sizes of the table. The supply energy of the rising output must lie between 1.0 and 1.15 times C·V² of the load.

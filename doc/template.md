@@ -44,6 +44,8 @@ A bare gap between placed cells would break NW.b, TGO.e, NW.c1 and TGO.a, so eve
 
 Cells are stacks of thick-oxide gates (sg13_hv_nmos and sg13_hv_pmos) over one NMOS and one PMOS diffusion strip. The NMOS strip sits on the bottom of its band and the PMOS strip on the top of its band, which leaves tracks 3 to 8 between them for gate contacts and wires. Every Cont and Via1 gets Metal1 end caps on its left and right sides, so straps may leave a contact upwards or downwards.
 
+Each cell takes its device sizes from ocelx/sizes.toml, a length for each role of gate (input, feedback, output, reset) and a width for each diffusion strip, never under the gate length and the smallest width above. A strip wider than the smallest keeps its contacts on the rail side of the wiring track's M1.b clearance, and a cell grows by whole sites when a longer stack no longer fits. The hand-written CDL carries the same sizes, and tests/test_sizes.py holds the two together.
+
 A gate normally runs across both strips. It may instead be cut between them, so that its NMOS and PMOS parts take different nets, and each part is then contacted on its own track with Gat.b between the parts. ocx_tie is drawn this way. Where no single order of diffusions serves both networks, a cell puts a second stack on its own diffusion, one diffusion break to the side. ocx_c2r_x1 does so with its reset pair.
 
 Pins are Metal1 on tracks 2 to 10. Nothing in a cell sits on track 1 or 11, beside the rails. A cell uses Metal2 only for a short vertical jumper where one net must pass over the Metal1 of other nets. In ocx_c2_x1 the storage node x crosses the A, B and Q wires this way, and the stack is shifted so that the jumper lies on a vertical track and blocks only that one.

@@ -19,8 +19,8 @@ The block is a four-phase Muller pipeline, hand-written in block/ocelx_pipe.v. I
 | Rows | 3 rows of 251 sites, 120.48 um each |
 | Core | 120.48 um x 15.12 um, corner at (4.80, 5.04) um, 1821.66 um2 |
 | Die | 130.08 um x 25.20 um |
-| Cells with logic | 12 instances, 263.69 um2, 14.5 % of the core |
-| With taps and end caps | 466.91 um2, 25.6 % of the core |
+| Cells with logic | 12 instances, 297.56 um2, 16.3 % of the core |
+| With taps and end caps | 500.77 um2, 27.5 % of the core |
 | Largest distance between tap origins | 19.2, 38.4 and 19.2 um in the three rows |
 
 | Cell | Instances |
@@ -30,8 +30,8 @@ The block is a four-phase Muller pipeline, hand-written in block/ocelx_pipe.v. I
 | ocx_inv_x1 | 4 |
 | ocx_tie | 1 |
 | ocx_tap | 21 (15 taps and 6 end caps) |
-| ocx_fill_x2 | 277 |
-| ocx_fill_x1 | 6 |
+| ocx_fill_x2 | 271 |
+| ocx_fill_x1 | 4 |
 
 ## Routing
 
@@ -39,8 +39,8 @@ Signals route on Metal2 to Metal4. Power comes in on Metal1 follow-pins of 0.48 
 
 | Figure | Value |
 |---|---|
-| Wirelength | 237 um (Metal2 106 um, Metal3 131 um) |
-| Vias | 69 |
+| Wirelength | 227 um (Metal2 124 um, Metal3 103 um) |
+| Vias | 68 |
 | Violations after detailed routing iteration 0 | 0 |
 
 The router needed one iteration. The flow stops the make if its report lists any violation, and check_placement stops it if a placement is illegal.
@@ -52,7 +52,7 @@ The router needed one iteration. The flow stops the make if its report lists any
 | read | 0.01 s |
 | floorplan, tapcell, pdn, pins | below 0.01 s each |
 | placement and fill | 0.01 s |
-| route | 2.53 s |
+| route | 1.90 s |
 | write | 0.01 s |
 | stream | 0.31 s |
 

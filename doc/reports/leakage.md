@@ -10,9 +10,9 @@ Both cells are extracted from their layouts by `signoff extract` and simulated i
 
 | Corner | Temperature (C) | ocx_inv_x1 supply (V) | sg13g2_inv_1 supply (V) | State | ocx_inv_x1 (pW) | sg13g2_inv_1 (pW) | Ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 25 | 3.30 | 1.20 | A = 0 | 0.1522 | 37.48 | 0.00406 |
-| tt | 25 | 3.30 | 1.20 | A = 1 | 0.2665 | 78.51 | 0.00339 |
-| ss | 125 | 3.00 | 1.08 | A = 0 | 13.55 | 131.9 | 0.103 |
-| ss | 125 | 3.00 | 1.08 | A = 1 | 28.1 | 475 | 0.0592 |
+| tt | 25 | 3.30 | 1.20 | A = 0 | 0.03938 | 37.48 | 0.00105 |
+| tt | 25 | 3.30 | 1.20 | A = 1 | 0.2161 | 78.51 | 0.00275 |
+| ss | 125 | 3.00 | 1.08 | A = 0 | 5.699 | 131.9 | 0.0432 |
+| ss | 125 | 3.00 | 1.08 | A = 1 | 32.38 | 475 | 0.0682 |
 
-The ratio is the leakage of ocx_inv_x1 over that of sg13g2_inv_1, each cell as drawn and without scaling by device width. ocx_inv_x1 leaks 246 to 295 times less at tt, and 9.73 to 16.9 times less at ss, than sg13g2_inv_1 in the same state.
+The ratio is the leakage of ocx_inv_x1 over that of sg13g2_inv_1, each cell as drawn and without scaling by device width. ocx_inv_x1 leaks 363 to 952 times less at tt, and 14.7 to 23.1 times less at ss, than sg13g2_inv_1 in the same state.
