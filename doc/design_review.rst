@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, and a third from a review of the plan's changes after the first landing. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,20 @@ The plan went through one design review before any layout. A second set of cases
      - tapcell places taps in a checkerboard, so a distance of 39.84 um leaves inner rows with gaps of about 78 um, and a narrow block gets no inner tap.
      - The flow asks tapcell for 19.92 um, on rows of 251 sites (120.48 um).
      - ``make block`` places 15 taps and 6 end caps. Tap origins lie at most 19.2, 38.4 and 19.2 um apart in the three rows, and the routed check's drc, which holds LU.a, finds no violation.
+   * - 21
+     - serious
+     - The sizing sweep ties the output inverter's widths to those of the input stack and the feedback devices, because they share one pair of strips, and it fixes the reset strip. A schematic run of the reviewer at ff 125 °C found ocx_c2r_x1 at 852 pW worst-state leakage with the output on strips of its own and the stack at 0.30 um, against 1238 pW for the chosen point in the same run.
+     - Not fixed. Giving the output inverter its own strips costs a diffusion break and maybe a site, which the two-site limit already binds.
+     - Not covered. The sweep's report says which roles were not swept apart, and the miss stands as ``plan:miss:sizing_roles``.
+   * - 22
+     - minor
+     - ocx_c2_x1 meets drive x1 by 4 ps (0.996 ns), so a slower input edge or wire resistance, which a capacitance-only extraction leaves out, could take it over 1.0 ns.
+     - None. The definition of x1 has no guard band, and the bench measures exactly that definition.
+     - ``tests/test_drive.py``, on the extracted cell at the definition's 0.5 ns input.
+   * - 23
+     - minor
+     - The reviewer's schematic leakage of the chosen points came out 5 to 10 % above the sweep's figures, which raised the question whether leakage and transition were taken from different netlists.
+     - None needed. Extracted devices carry pre_layout=0, which the kit's models use to shorten the gate overlap. A run of the chosen inverter's devices at ff 125 °C gave 293 pW with pre_layout=1 and 265 pW with pre_layout=0, the sweep's figure.
+     - ``tests/test_sizing.py``, which holds one point's leakage from the sweep to the characteriser on the same extracted netlist.
+
+The sizing reviewer also ran cases that held. The reset pull-up at 0.30 um still lifts x in 0.43 ns at ss, charge sharing after a reset release moved Q by at most 0.023 V, writes have no ratio to lose because the pull-up and pull-down networks are complementary, and the ss −40 °C corner is faster than ss 125 °C. Three concerns rested on facts that the reviewer did not have. ocx_tie has no off device, because both of its devices are on, so its leakage is below the solver's resolution. The PMOS strip keeps its contacts clear of the wiring track just as the NMOS strip does. The RN pulse with A = B = 1 counts as working when Q passes 10 % of VDD and then returns to 1, so its search does converge.
