@@ -17,9 +17,9 @@ LEAKAGE := $(TIMED:%=%.leakage) ocx_tie.leakage
 CORNERS := tt ss
 LIBERTY := build/liberty/ocelx_tt_3p30V_25C.lib build/liberty/ocelx_ss_3p00V_125C.lib
 
-.PHONY: all gds lef extracted liberty verilog block reports sizing views check clean
+.PHONY: all gds lef extracted liberty verilog datasheets block reports sizing views check clean
 
-all: gds lef liberty verilog block
+all: gds lef liberty verilog datasheets block
 
 $(VENV)/done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -72,6 +72,13 @@ verilog: build/verilog/ocelx.v
 build/verilog/ocelx.v: build/liberty/ocelx_tt_3p30V_25C.lib ocelx/verilog.py ocelx/libertyfile.py
 	$(PYTHON) -m ocelx.verilog $< --out $@
 
+# Datasheets, from Liberty, LEF, CDL and the layouts
+datasheets: build/datasheets/done
+
+build/datasheets/done: $(LIBERTY) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.cdl) ocelx/datasheet.py
+	$(PYTHON) -m ocelx.datasheet --out build/datasheets
+	touch $@
+
 # Routed block. The stream depends on the cell layouts, and the place and route on the
 # committed LEF only, so `make -o build/block/6_final.def block` streams new cells into the
 # same placement.
@@ -85,7 +92,7 @@ build/block/6_final.gds: build/block/6_final.def block/stream.py $(CELLS:%=build
 	$(KLAYOUT_PYTHON) block/stream.py build/block/6_final.def $@
 
 # Leakage report beside the kit's inverter
-reports: doc/reports/leakage.md
+reports: doc/reports/leakage.md doc/reports/kit_comparison.md
 
 # Sizing sweep for standby leakage. It takes every core for minutes, so neither
 # `all` nor `check` runs it.
@@ -99,15 +106,20 @@ build/extracted/sg13g2_inv_1.spice:
 doc/reports/leakage.md: benches/leakage.py benches/leakage_report.py build/extracted/ocx_inv_x1.spice build/extracted/sg13g2_inv_1.spice | $(VENV)/done
 	$(PYTHON) -m benches.leakage_report
 
+doc/reports/kit_comparison.md: benches/kit_comparison.py benches/leakage.py benches/leakage_report.py build/extracted/ocx_inv_x1.spice build/extracted/sg13g2_inv_1.spice lef/ocx_inv_x1.lef | $(VENV)/done
+	$(PYTHON) -m benches.kit_comparison
+
 # Copy rebuilt views over the committed ones
-views: lef liberty verilog
+views: lef liberty verilog datasheets
 	cp build/lef/*.lef lef/
 	cp $(LIBERTY) lib/
 	cp build/verilog/ocelx.v verilog/
+	mkdir -p doc/datasheets
+	cp build/datasheets/*.md build/datasheets/*.svg doc/datasheets/
 
 check: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/ocelx.toml
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/char build/liberty build/verilog build/block build/signoff
+	rm -rf build/gds build/lef build/extracted build/char build/liberty build/verilog build/datasheets build/block build/signoff

@@ -51,7 +51,7 @@ The plan went through one design review before any layout. A second set of cases
      - serious
      - A datasheet writer that reads the sign-off report cannot run in a fresh build.
      - Datasheets come from Liberty, LEF, CDL and our own bench results only.
-     - Not built yet. The datasheets are ``plan:view:datasheets``.
+     - ocelx/datasheet.py reads only Liberty, LEF, CDL and the layouts, and ``make`` runs it in every fresh build. The rebuilt check of ``signoff run signoff/ocelx.toml`` holds the committed pages and pictures equal to the rebuilt ones.
    * - 9
      - blocking
      - Large constraint grids and faults that rebuild everything break the 60 minute budget on two cores.

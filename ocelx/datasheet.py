@@ -1,0 +1,255 @@
+"""Datasheets of the cells, from Liberty, LEF, CDL and the layout.
+
+Run as python -m ocelx.datasheet --out FOLDER. Each cell gets CELL.md and a layout picture
+CELL.svg. Timing is read at the middle point of each table, and every section names the file
+and the command that made its figures.
+"""
+
+import argparse
+import os
+import re
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import gdstk
+
+from ocelx import libertyfile
+from ocelx.primitives import LAYERS, TEMPLATE
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = {"tt": "ocelx_tt_3p30V_25C.lib", "ss": "ocelx_ss_3p00V_125C.lib"}
+CELLS = ("ocx_inv_x1", "ocx_tie", "ocx_c2_x1", "ocx_c2r_x1", "ocx_tap", "ocx_fill_x1", "ocx_fill_x2")
+SUMMARY = {
+    "ocx_inv_x1": "Inverter, drive x1.",
+    "ocx_tie": "Tie cell with a constant high and a constant low output, so that no gate is tied to a rail.",
+    "ocx_c2_x1": "Two-input Muller C-element, drive x1. Q follows A and B when they agree and holds otherwise.",
+    "ocx_c2r_x1": "Two-input Muller C-element with an active-low reset, drive x1. RN low forces Q to 0.",
+    "ocx_tap": "NWell and substrate tie, also the end cap of every row. It has no logic.",
+    "ocx_fill_x1": "Fill for a one-site gap in a row. It has no devices.",
+    "ocx_fill_x2": "Fill for a two-site gap in a row. It has no devices.",
+}
+PICTURE_LAYERS = ("NWell", "Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+SCALE = 60
+MARKS = {"L": "0", "H": "1", "-": "any", "N": "holds"}
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# Sources
+
+def colours():
+    """Fill colour of each pictured layer, from the kit's KLayout layer properties."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no layer properties of the kit")
+    found = {}
+    for entry in ElementTree.parse(path).getroot().iter("properties"):
+        source, colour = entry.findtext("source") or "", entry.findtext("fill-color")
+        for layer in PICTURE_LAYERS:
+            if source == "{}/{}".format(*LAYERS[layer]) and colour:
+                found[layer] = colour
+    missing = [layer for layer in PICTURE_LAYERS if layer not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no colour for {', '.join(missing)}")
+    return found
+
+
+def size(lef):
+    match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text()) if lef.is_file() else None
+    if not match:
+        raise DatasheetError(f"{lef}: no SIZE")
+    return float(match.group(1)), float(match.group(2))
+
+
+def devices(cdl):
+    """Name, type, W and L of every device of a CDL subcircuit."""
+    found = []
+    for line in cdl.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("M") and len(fields) > 5:
+            values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            found.append((fields[0], fields[5], values.get("w", "?"), values.get("l", "?")))
+    return found
+
+
+def middle(group):
+    _, _, rows = libertyfile.table(group)
+    return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+def middle_index(group):
+    index_1, index_2, _ = libertyfile.table(group)
+    return index_1[len(index_1) // 2], index_2[len(index_2) // 2]
+
+
+# Sections
+
+def function(cell):
+    """Truth or state table of a cell from its Liberty group."""
+    table = cell.children("statetable")
+    if table:
+        inputs = table[0].arguments[0].split()
+        lines = ["| " + " | ".join(inputs) + " | Q |", "|" + " --- |" * (len(inputs) + 1)]
+        for row in table[0].attributes["table"].split(","):
+            pattern, _, result = (part.split() for part in row.split(":"))
+            lines.append("| " + " | ".join(MARKS[mark] for mark in pattern) + f" | {MARKS[result[0]]} |")
+        return lines
+    outputs = [pin for pin in cell.children("pin") if pin.attributes.get("direction") == "output"]
+    if not outputs:
+        return ["No logic."]
+    lines = ["| Output | Function |", "| --- | --- |"]
+    return lines + [f"| {pin.name} | {pin.attributes['function']} |" for pin in outputs]
+
+
+def pins(cell, lef):
+    lines = ["| Pin | Direction | Capacitance at tt |", "| --- | --- | --- |"]
+    for pin in cell.children("pin"):
+        capacitance = pin.attributes.get("capacitance")
+        shown = f"{float(capacitance) * 1000:.2f} fF" if capacitance else ""
+        lines.append(f"| {pin.name} | {pin.attributes['direction']} | {shown} |")
+    lines += ["| VDD | supply | |", "| VSS | ground | |"]
+    return lines
+
+
+def arcs(cells):
+    """Delay and transition of every arc at the middle table point, at each corner."""
+    rows, point = [], None
+    tt = cells["tt"]
+    for pin in tt.children("pin"):
+        for index, timing in enumerate(pin.children("timing")):
+            for edge in ("rise", "fall"):
+                if not timing.children(f"cell_{edge}"):
+                    continue
+                point = middle_index(timing.child(f"cell_{edge}"))
+                kind = timing.attributes.get("timing_type", "")
+                condition = timing.attributes.get("when", "")
+                arc = f"{timing.attributes['related_pin']} to {pin.name}" + (f", {kind}" if kind else "") + \
+                    (f", when {condition}" if condition else "")
+                cells_text = [arc, edge]
+                for corner in CORNERS:
+                    same = cells[corner].child("pin", pin.name).children("timing")[index]
+                    cells_text += [f"{middle(same.child(f'cell_{edge}')):.3f}",
+                                   f"{middle(same.child(f'{edge}_transition')):.3f}"]
+                rows.append("| " + " | ".join(cells_text) + " |")
+    if not rows:
+        return []
+    heading = ["| Arc | Output | tt delay (ns) | tt transition (ns) | ss delay (ns) | ss transition (ns) |",
+               "| --- | --- | --- | --- | --- | --- |"]
+    return [f"At an input transition of {point[0]:g} ns and a load of {point[1] * 1000:g} fF, "
+            "the middle point of the tables.", ""] + heading + rows
+
+
+def leakage(cell):
+    if "cell_leakage_power" not in cell.attributes:
+        return ["None: the cell has no transistors."]
+    groups = cell.children("leakage_power")
+    lines = [f"Mean over the states: {float(cell.attributes['cell_leakage_power']):.4g} pW."]
+    if groups:
+        lines += ["", "| State | Leakage at tt (pW) |", "| --- | --- |"]
+        lines += [f"| {group.attributes['when']} | {group.number('value'):.4g} |" for group in groups]
+    return lines
+
+
+def constraints(cells):
+    rows = []
+    for pin in cells["tt"].children("pin"):
+        for index, timing in enumerate(pin.children("timing")):
+            kind = timing.attributes.get("timing_type", "")
+            if kind not in ("recovery_falling", "removal_falling", "min_pulse_width"):
+                continue
+            figures = []
+            for corner in CORNERS:
+                same = cells[corner].child("pin", pin.name).children("timing")[index]
+                table = same.groups[0]
+                figures.append(libertyfile.scalar(table) if table.arguments == ["scalar"] else middle(table))
+            if kind == "min_pulse_width":
+                what = f"least low pulse on {pin.name}, at the largest table load"
+            else:
+                what = f"{kind.split('_')[0]} of {pin.name} rising against {timing.attributes['related_pin']} falling"
+            rows.append(f"| {what} | {figures[0]:.3f} | {figures[1]:.3f} |")
+    if not rows:
+        return []
+    return ["Recovery and removal at the middle point of their tables (0.4 ns on both pins).", "",
+            "| Constraint | tt (ns) | ss (ns) |", "| --- | --- | --- |", *rows]
+
+
+def picture(name, gds, out, palette):
+    """The cell's layout as SVG, with the pictured layers in the kit's colours."""
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: no layout")
+    source = {cell.name: cell for cell in gdstk.read_gds(gds).cells}.get(name)
+    if source is None:
+        raise DatasheetError(f"{gds}: no cell {name}")
+    keep = {LAYERS[layer]: layer for layer in PICTURE_LAYERS}
+    drawn = gdstk.Cell(name)
+    drawn.add(*[polygon for polygon in source.polygons if (polygon.layer, polygon.datatype) in keep])
+    style = {key: {"fill": palette[layer], "stroke": palette[layer], "fill-opacity": "0.45", "stroke-width": "0.5"}
+             for key, layer in keep.items()}
+    drawn.write_svg(out, scaling=SCALE, shape_style=style, background="#ffffff", pad="2%")
+
+    # gdstk names each polygon by its address in memory, which changes from run to run
+    out.write_text(re.sub(r' id="0x[0-9a-f]+"', "", out.read_text()))
+
+
+def datasheet(name, libraries, palette, builds):
+    cells = {corner: library.child("cell", name) for corner, library in libraries.items()}
+    width, height = size(builds["lef"] / f"{name}.lef")
+    parts = [f"<!-- Generated by ocelx/datasheet.py from Liberty, LEF, CDL and GDS. Edit the generator. -->",
+             "", f"# {name}", "", SUMMARY[name], "", "## Function", "", *function(cells["tt"]), "",
+             "## Pins", "", *pins(cells["tt"], builds["lef"]), "", "## Size", "",
+             f"{round(width / TEMPLATE.site_width)} sites, {width:.2f} um x {height:.2f} um, "
+             f"{width * height:.2f} um2.", ""]
+    found = devices(ROOT / "cells" / f"{name}.cdl")
+    if found:
+        parts += ["| Device | Type | W | L |", "| --- | --- | --- | --- |"]
+        parts += [f"| {device} | {kind} | {w} | {l} |" for device, kind, w, l in found]
+        parts.append("")
+    parts += [f"![Layout of {name}]({name}.svg)", "",
+              "| Layer | Colour |", "| --- | --- |", *[f"| {layer} | {palette[layer]} |" for layer in PICTURE_LAYERS], ""]
+    timing = arcs(cells)
+    if timing:
+        parts += ["## Timing", "", *timing, ""]
+    limits = constraints(cells)
+    if limits:
+        parts += ["## Constraints", "", *limits, ""]
+    parts += ["## Leakage", "", *leakage(cells["tt"]), "",
+              "## Sources", "",
+              "Timing, capacitance and leakage are from lib/ocelx_tt_3p30V_25C.lib and lib/ocelx_ss_3p00V_125C.lib, "
+              "which `make liberty` characterises from the cells that `signoff extract` extracts "
+              "(doc/characterisation.md). The size is from the LEF that ocelx/lef.py writes, the devices from "
+              "the hand-written CDL, and the picture from the layout that `python -m ocelx gds` draws.", ""]
+    return "\n".join(parts)
+
+
+def write(out, liberty_folder, lef_folder, gds_folder):
+    libraries = {}
+    for corner, file in CORNERS.items():
+        libraries[corner] = libertyfile.read(liberty_folder / file)
+    palette = colours()
+    pages = {name: datasheet(name, libraries, palette, {"lef": lef_folder}) for name in CELLS}
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in pages.items():
+        picture(name, gds_folder / f"{name}.gds", out / f"{name}.svg", palette)
+        (out / f"{name}.md").write_text(text)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m ocelx.datasheet")
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--liberty", type=Path, default=Path("build/liberty"))
+    parser.add_argument("--lef", type=Path, default=Path("build/lef"))
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"))
+    options = parser.parse_args(arguments)
+    try:
+        write(options.out, options.liberty, options.lef, options.gds)
+    except (DatasheetError, libertyfile.LibertyError, KeyError, OSError) as error:
+        print(f"python -m ocelx.datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -33,13 +33,13 @@ Only a `signoff run signoff/ocelx.toml` whose last line reads `SIGNOFF PASS` is 
 
 | Cell | Function | Sites | Devices | Area |
 |---|---|---|---|---|
-| ocx_inv_x1 | Y = !A | 3 | 2 | 7.26 um2 |
-| ocx_tie | HI = 1, LO = 0 | 3 | 2 | 7.26 um2 |
-| ocx_c2_x1 | Q = C(A, B) | 14 | 12 | 33.87 um2 |
-| ocx_c2r_x1 | Q = C(A, B), RN low forces Q = 0 | 16 | 14 | 38.71 um2 |
-| ocx_tap | NWell and substrate ties, also the row end cap | 4 | 0 | 9.68 um2 |
-| ocx_fill_x1 | fill for a one-site gap | 1 | 0 | 2.42 um2 |
-| ocx_fill_x2 | fill for a two-site gap | 2 | 0 | 4.84 um2 |
+| [ocx_inv_x1](doc/datasheets/ocx_inv_x1.md) | Y = !A | 3 | 2 | 7.26 um2 |
+| [ocx_tie](doc/datasheets/ocx_tie.md) | HI = 1, LO = 0 | 3 | 2 | 7.26 um2 |
+| [ocx_c2_x1](doc/datasheets/ocx_c2_x1.md) | Q = C(A, B) | 14 | 12 | 33.87 um2 |
+| [ocx_c2r_x1](doc/datasheets/ocx_c2r_x1.md) | Q = C(A, B), RN low forces Q = 0 | 16 | 14 | 38.71 um2 |
+| [ocx_tap](doc/datasheets/ocx_tap.md) | NWell and substrate ties, also the row end cap | 4 | 0 | 9.68 um2 |
+| [ocx_fill_x1](doc/datasheets/ocx_fill_x1.md) | fill for a one-site gap | 1 | 0 | 2.42 um2 |
+| [ocx_fill_x2](doc/datasheets/ocx_fill_x2.md) | fill for a two-site gap | 2 | 0 | 4.84 um2 |
 
 Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`. The reset of ocx_c2r_x1 is described in doc/cells/ocx_c2r_x1.md.
 
@@ -51,8 +51,9 @@ Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`.
 | LEF | lef/CELL.lef, lef/ocelx_site.lef | ocelx/lef.py |
 | Liberty, tt and ss | lib/ocelx_tt_3p30V_25C.lib, lib/ocelx_ss_3p00V_125C.lib | ocelx/characterise, on the extracted cells (doc/characterisation.md) |
 | Verilog | verilog/ocelx.v | ocelx/verilog.py, with specify delays from the tt Liberty |
+| Datasheets | doc/datasheets/CELL.md and CELL.svg | ocelx/datasheet.py |
 
-The leakage of ocx_inv_x1 beside the kit's sg13g2_inv_1 is in doc/reports/leakage.md, written by `make reports`.
+Every cell has a one-page datasheet in doc/datasheets, written by ocelx/datasheet.py from the Liberty, LEF, CDL and layout. ocx_inv_x1 stands beside the kit's sg13g2_inv_1 in doc/reports/leakage.md (leakage at both corners) and doc/reports/kit_comparison.md (area, delay, energy and leakage at tt), both written by `make reports`.
 
 ## Device sizes
 
@@ -75,4 +76,4 @@ Every device size comes from ocelx/sizes.toml, by cell and role, and the CDL car
 | tests/ | pytest, with cases/ written here and faults/ for the sign-off |
 | doc/ | the row template, characterisation, the design review table, cell notes and reports |
 
-After a change to the generator or the characteriser, run `make views` to copy the rebuilt LEF, Liberty and Verilog over the committed files. The sign-off fails while they differ.
+After a change to the generator or the characteriser, run `make views` to copy the rebuilt LEF, Liberty, Verilog and datasheets over the committed files. The sign-off fails while they differ.
