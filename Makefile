@@ -19,7 +19,7 @@ LIBERTY := build/liberty/ocelx_tt_3p30V_25C.lib build/liberty/ocelx_ss_3p00V_125
 
 .PHONY: all gds lef extracted liberty verilog datasheets block reports sizing views check clean
 
-all: gds lef liberty verilog datasheets block
+all: gds lef extracted liberty verilog datasheets block
 
 $(VENV)/done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -41,8 +41,8 @@ build/lef/ocelx_site.lef: $(GENERATOR) | $(VENV)/done
 build/lef/%.lef: build/gds/%.gds cells/%.cdl
 	$(PYTHON) -m ocelx lef $* --out build/lef
 
-# Extracted netlists, which the characteriser simulates
-extracted: $(TIMED:%=build/extracted/%.spice) build/extracted/ocx_tie.spice
+# Extracted netlists, which the characteriser simulates, and the kit's inverter for comparison
+extracted: $(TIMED:%=build/extracted/%.spice) build/extracted/ocx_tie.spice build/extracted/sg13g2_inv_1.spice
 
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/ocelx.toml $*
