@@ -56,7 +56,7 @@ The plan went through one design review before any layout. A second set of cases
      - blocking
      - Large constraint grids and faults that rebuild everything break the 60 minute budget on two cores.
      - Constraint tables are 3 x 3, one ngspice process runs a whole table with a 20 ps maximum step (the planned 50 ps proved too coarse), and a fault rebuilds only what its patch touches.
-     - ``tests/test_characterise.py`` compares the middle point of ocx_c2_x1 at tt with a 10 ps step. A 50 ps step misses the 0.5 ps by 1.0 ps, so the tables run at 20 ps, which stays within 0.26 ps, and the 50 ps case is listed as ``plan:miss:time_step_50ps``. The timed two-core run is still ``plan:doc:ci_budget``.
+     - ``tests/test_characterise.py`` compares the middle point of ocx_c2_x1 at tt with a 10 ps step. A 50 ps step misses the 0.5 ps by 1.0 ps, so the tables run at 20 ps, which stays within 0.26 ps, and the 50 ps case is listed as ``plan:miss:time_step_50ps``. doc/ci_budget.md records a timed run of ``.ci/run`` on two cores, 8 min 55 s.
    * - 10
      - minor
      - A pending row under the configuration's name that covers nothing failing is itself a failure.
