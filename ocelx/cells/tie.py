@@ -1,19 +1,18 @@
 """Tie cell with a constant high and a constant low output."""
 
 from ocelx import sizing
-from ocelx.primitives import TEMPLATE, Canvas, Stack
+from ocelx.primitives import TEMPLATE, Canvas, Stack, fitting_sites
 
 
 def ocx_tie(sizes=None):
-    canvas = Canvas("ocx_tie", 3)
-    canvas.row_strip()
-
     # The gate is cut between the strips. HI turns on the NMOS that pulls LO
     # down, and LO turns on the PMOS that pulls HI up, so no gate sits on a rail.
     nmos_width, pmos_width = sizing.widths("ocx_tie", sizes=sizes)
-    stack = Stack(canvas, gates=[("HI", "LO")], nmos=["VSS", "LO"], pmos=["HI", "VDD"],
-                  nmos_width=nmos_width, pmos_width=pmos_width,
-                  lengths=sizing.lengths("ocx_tie", [("HI", "LO")], sizes))
+    island = dict(gates=[("HI", "LO")], nmos=["VSS", "LO"], pmos=["HI", "VDD"], nmos_width=nmos_width,
+                  pmos_width=pmos_width, lengths=sizing.lengths("ocx_tie", [("HI", "LO")], sizes))
+    canvas = Canvas("ocx_tie", fitting_sites(3, island))
+    canvas.row_strip()
+    stack = Stack(canvas, **island)
     hi_track = TEMPLATE.nmos_wiring_track + 2
     lo_track = TEMPLATE.pmos_wiring_track - 2
     gate = stack.gate_x[0]
