@@ -105,12 +105,17 @@ def function(cell):
 
 
 def pins(cell, lef):
-    lines = ["| Pin | Direction | Capacitance at tt |", "| --- | --- | --- |"]
+    lines = ["| Pin | Direction | Capacitance at tt | Limit |", "| --- | --- | --- | --- |"]
     for pin in cell.children("pin"):
         capacitance = pin.attributes.get("capacitance")
         shown = f"{float(capacitance) * 1000:.2f} fF" if capacitance else ""
-        lines.append(f"| {pin.name} | {pin.attributes['direction']} | {shown} |")
-    lines += ["| VDD | supply | |", "| VSS | ground | |"]
+        limit = ""
+        if "max_transition" in pin.attributes:
+            limit = f"transition at most {pin.number('max_transition'):g} ns"
+        elif "max_capacitance" in pin.attributes:
+            limit = f"load at most {pin.number('max_capacitance') * 1000:.2f} fF"
+        lines.append(f"| {pin.name} | {pin.attributes['direction']} | {shown} | {limit} |")
+    lines += ["| VDD | supply | | |", "| VSS | ground | | |"]
     return lines
 
 
@@ -140,6 +145,41 @@ def arcs(cells):
                "| --- | --- | --- | --- | --- | --- |"]
     return [f"At an input transition of {point[0]:g} ns and a load of {point[1] * 1000:g} fF, "
             "the middle point of the tables.", ""] + heading + rows
+
+
+def energy(cells):
+    """Internal energy of every arc at the middle table point, and where a table goes negative."""
+    rows, notes = [], []
+    for pin in cells["tt"].children("pin"):
+        for index, group in enumerate(pin.children("internal_power")):
+            related = group.attributes["related_pin"]
+            tables = {}
+            for edge in ("rise", "fall"):
+                found = {corner: cells[corner].child("pin", pin.name).children("internal_power")[index]
+                         .children(f"{edge}_power") for corner in CORNERS}
+                if not found["tt"]:
+                    continue
+                tables[edge] = libertyfile.table(found["tt"][0])[2]
+                figures = [f"{middle(found[corner][0]) * 1000:.1f}" for corner in CORNERS]
+                rows.append(f"| {related} to {pin.name} | {edge} | {' | '.join(figures)} |")
+            for edge, values in tables.items():
+                negative = sum(value < 0 for row in values for value in row)
+                if not negative:
+                    continue
+                note = (f"{negative} of the {sum(map(len, values))} entries of the {edge} table from {related} "
+                        "are negative at tt. With a fast input little short-circuit current flows, and the input's "
+                        "edge pushes charge back into VDD through the gate overlap and the wiring, which the supply "
+                        "counts against this edge.")
+                if len(tables) == 2:
+                    sums = [a + b for first, second in zip(tables["rise"], tables["fall"]) for a, b in zip(first, second)]
+                    note += (" Rise plus fall is positive at every point." if min(sums) > 0 else
+                             f" Rise plus fall goes down to {min(sums) * 1000:.2f} fJ.")
+                notes.append(note)
+    if not rows:
+        return []
+    lines = ["Internal energy per output edge at the middle point of the tables, without the load's C·V².", "",
+             "| Arc | Output | tt (fJ) | ss (fJ) |", "| --- | --- | --- | --- |", *rows]
+    return lines + ["", *notes] if notes else lines
 
 
 def leakage(cell):
@@ -215,6 +255,9 @@ def datasheet(name, libraries, palette, builds):
     limits = constraints(cells)
     if limits:
         parts += ["## Constraints", "", *limits, ""]
+    power = energy(cells)
+    if power:
+        parts += ["## Internal energy", "", *power, ""]
     parts += ["## Leakage", "", *leakage(cells["tt"]), "",
               "## Sources", "",
               "Timing, capacitance and leakage are from lib/ocelx_tt_3p30V_25C.lib and lib/ocelx_ss_3p00V_125C.lib, "

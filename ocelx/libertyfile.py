@@ -101,8 +101,11 @@ def parse(text):
             into.attributes.setdefault(kind, []).append(arguments)
 
     top = Group("file", [])
-    while index < len(stream):
-        statement(top)
+    try:
+        while index < len(stream):
+            statement(top)
+    except IndexError:
+        raise LibertyError("the file ends inside a statement") from None
     if len(top.groups) != 1 or top.groups[0].kind != "library":
         raise LibertyError("expected one library group")
     return top.groups[0]

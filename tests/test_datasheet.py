@@ -69,3 +69,18 @@ def test_missing_kit_colours_stop(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.colours()
+
+
+def test_limits_and_negative_energy_are_those_of_liberty(pages):
+    text = (pages / "ocx_inv_x1.md").read_text()
+    cell = libertyfile.read(ROOT / "lib" / "ocelx_tt_3p30V_25C.lib").child("cell", "ocx_inv_x1")
+    output = cell.child("pin", "Y")
+    assert f"| Y | output |  | load at most {output.number('max_capacitance') * 1000:.2f} fF |" in text
+    assert "| A | input | " in text and "transition at most 3.2 ns |" in text
+
+    table = output.child("internal_power").child("fall_power")
+    values = [value for row in libertyfile.table(table)[2] for value in row]
+    negative = sum(value < 0 for value in values)
+    assert negative, "the inverter's fall table has no negative entry, so the note has nothing to show"
+    assert f"{negative} of the {len(values)} entries of the fall table from A are negative at tt" in text
+    assert "negative at tt" not in (pages / "ocx_c2_x1.md").read_text()

@@ -32,7 +32,7 @@ def main(arguments=None):
 
     try:
         if options.command == "liberty":
-            liberty.write(options.corner, options.results / options.corner, options.lef, options.out)
+            liberty.write(options.corner, options.results, options.lef, options.out)
             return 0
         cell, _, name = options.job.partition(".")
         folder = options.out / options.corner

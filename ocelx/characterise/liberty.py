@@ -4,7 +4,7 @@ import json
 import re
 from pathlib import Path
 
-from ocelx.characterise import constraint, table
+from ocelx.characterise import constraint, loadlimit, table
 from ocelx.characterise.arcs import CELLS, CONSTANTS, NO_LOGIC, Arc
 from ocelx.characterise.spice import SpiceError
 
@@ -140,12 +140,23 @@ def leakage_groups(states):
     return text
 
 
+def sdf_condition(when):
+    """The SDF form of a when that is a product of pins, as the kit writes it."""
+    terms = []
+    for literal in when.split("&"):
+        match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", literal)
+        if not match:
+            raise SpiceError(f"when {when!r}: only a product of pins has an SDF condition")
+        terms.append(f"{match[2]} == 1'b{0 if match[1] else 1}")
+    return " && ".join(terms)
+
+
 def timing_group(result, pin, sense, arc):
     text = f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_sense : {sense};\n"
     if arc.timing_type:
         text += f"        timing_type : {arc.timing_type};\n"
     if arc.when:
-        text += f"        when : \"{arc.when}\";\n"
+        text += f"        when : \"{arc.when}\";\n        sdf_cond : \"{sdf_condition(arc.when)}\";\n"
     for output in arc.outputs:
         for kind, field in ((f"cell_{output}", "delay"), (f"{output}_transition", "transition")):
             text += lookup(kind, "delay_7x7", grid(result, pin, output, field), 8, table.SLEWS, table.LOADS)
@@ -160,9 +171,28 @@ def power_group(result, pin, outputs):
     return text + "      }\n"
 
 
-def logic_cell(cell, folder, lef_folder):
+def output_limit(cell, results):
+    """max_capacitance of the output over every corner's transition tables, in pF."""
+    curves = []
+    for corner in sorted(results):
+        for name, result in results[corner].items():
+            for arc in CELLS[cell].arcs.get(name, (Arc(),)):
+                for output in arc.outputs:
+                    rows = grid(result, name, output, "transition")
+                    curves += [[round(value, 5) for value in row] for row in rows]
+    try:
+        return loadlimit.max_capacitance(curves, table.LOADS, max(table.SLEWS))
+    except loadlimit.LoadLimitError as error:
+        raise SpiceError(f"{cell}: {error}") from None
+
+
+def logic_cell(cell, corner, results_root, lef_folder):
+    from ocelx.characterise.spice import corners
     description = CELLS[cell]
+    folder = Path(results_root) / corner
     results = {name: load(folder, f"{cell}.{name}") for name in description.tables}
+    every_corner = {name: {table_name: load(Path(results_root) / name, f"{cell}.{table_name}")
+                           for table_name in description.tables} for name in corners()}
     text = f"  cell ({cell}) {{\n    area : {area(cell, lef_folder):.4f};\n{POWER_PINS}"
     text += leakage_groups(load(folder, f"{cell}.leakage")["states"])
     if description.statetable:
@@ -176,6 +206,7 @@ def logic_cell(cell, folder, lef_folder):
         rise, fall = capacitance(sources, pin, "rise"), capacitance(sources, pin, "fall")
         text += (f"    pin ({pin}) {{\n      direction : input;\n{RAILS}"
                  f"      capacitance : {max(rise, fall):.6f};\n"
+                 f"      max_transition : {max(table.SLEWS)};\n"
                  f"      rise_capacitance : {rise:.6f};\n      fall_capacitance : {fall:.6f};\n")
         if pin in description.pulses:
             width = load(folder, f"{cell}.pulse_{pin}")["min_pulse_width_low"]
@@ -195,7 +226,8 @@ def logic_cell(cell, folder, lef_folder):
 
     # Output, with one arc per input
     output = description.outputs[0]
-    text += f"    pin ({output}) {{\n      direction : output;\n{RAILS}"
+    text += (f"    pin ({output}) {{\n      direction : output;\n{RAILS}"
+             f"      max_capacitance : {output_limit(cell, every_corner):.5f};\n")
     if description.statetable:
         text += "      state_function : \"IQ\";\n"
     else:
@@ -219,15 +251,15 @@ def physical_cell(cell, lef_folder):
     return f"  cell ({cell}) {{\n    area : {area(cell, lef_folder):.4f};\n    dont_use : true;\n{POWER_PINS}  }}\n"
 
 
-def write(corner, folder, lef_folder, out):
+def write(corner, results_root, lef_folder, out):
     from ocelx.characterise.spice import corners
     settings = corners()[corner]
     text = header(corner, settings.vdd, settings.temp)
     for cell in ORDER:
         if cell in CELLS:
-            text += logic_cell(cell, folder, lef_folder)
+            text += logic_cell(cell, corner, results_root, lef_folder)
         elif cell in CONSTANTS:
-            text += constant_cell(cell, folder, lef_folder)
+            text += constant_cell(cell, Path(results_root) / corner, lef_folder)
         elif cell in NO_LOGIC:
             text += physical_cell(cell, lef_folder)
     text += "}\n"

@@ -36,9 +36,21 @@ Where an arc has several side states, every table point takes the slowest delay 
 
 C-elements are described by a statetable on their inputs with the internal node IQ, and Q has `state_function : "IQ"`. Arcs from A and B are positive-unate. On ocx_c2r_x1, RN has a `clear` arc for Q falling and a second arc with `when : "A & B"` for Q rising on release. Recovery and removal of RN are `recovery_falling` and `removal_falling` against A and against B. ocx_tie has the constant functions 1 and 0. ocx_tap and the fill cells have only their area and power pins, with `dont_use`, because they have no logic.
 
-Each output pin carries `internal_power` per related pin, taken from the supply energy of the same transients. For a rising output we subtract the load's C·V², and for a falling output the supply energy is all internal. Leakage over a window is at most a few aJ and is not subtracted. At small loads the falling edge of the inverter comes out slightly negative, because the rising input pushes charge back into VDD through the PMOS gate overlap and the wiring. The sign-off compares rise plus fall energy, which is positive.
+Each output pin carries `internal_power` per related pin, taken from the supply energy of the same transients. For a rising output we subtract the load's C·V², and for a falling output the supply energy is all internal. Leakage over a window is at most a few aJ and is not subtracted. The falling edge of the inverter comes out slightly negative at input slews up to about 0.8 ns (31 of the 49 entries at tt), because with a fast input little short-circuit current flows and the rising input pushes charge back into VDD through the PMOS gate overlap and the wiring. Rise plus fall is positive at every point, and that sum is what the sign-off compares. The datasheet gives the same count.
 
 Input pin capacitance is the charge that the input source delivers over its edge, divided by VDD, at the middle table point. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and `capacitance` the greater of the two.
+
+## Load and slew limits
+
+Every input pin of a timed cell has `max_transition` equal to the largest slew index, 3.2 ns. Every timed output has `max_capacitance` set to the least load at which any of its transition tables, from any related pin, at any input slew of the axis and at either corner, reaches that same 3.2 ns. The writer reads the tables as a timer does, straight lines in load between the indices, so the limit holds between rows too, and it rounds the load down to 0.01 fF. No load or slew that the limits allow therefore lies outside a table, and OpenSTA never extrapolates. Where no table reaches 3.2 ns within the load axis, the limit is the largest load index, 64 fF. Both Liberty files carry the same limits. ocx_tie has no transition, so like the kit's tie cells its outputs carry no limit.
+
+| Output | max_capacitance | Bound by |
+|---|---|---|
+| ocx_inv_x1/Y | 53.47 fF | rise from A at ss, 3.2 ns input |
+| ocx_c2_x1/Q | 62.08 fF | rise from B at ss, 3.2 ns input |
+| ocx_c2r_x1/Q | 64.00 fF | the load axis, with the slowest transition 2.99 ns (rise from B at ss) |
+
+These are the figures of `make liberty`. `python -m ocelx.characterise.loadlimit FILE...` checks a Liberty file against the rule and lists every pin that breaks it. As a second simulation, tests/test_loadlimit.py runs one transient of the extracted ocx_inv_x1 at ss with a 3.2 ns input into its limit of 53.47 fF. It gave a 3.189 ns rise, against the 3.2 ns that the tables interpolate.
 
 ## Constraints
 

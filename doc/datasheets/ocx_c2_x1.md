@@ -15,13 +15,13 @@ Two-input Muller C-element, drive x1. Q follows A and B when they agree and hold
 
 ## Pins
 
-| Pin | Direction | Capacitance at tt |
-| --- | --- | --- |
-| A | input | 6.92 fF |
-| B | input | 7.03 fF |
-| Q | output |  |
-| VDD | supply | |
-| VSS | ground | |
+| Pin | Direction | Capacitance at tt | Limit |
+| --- | --- | --- | --- |
+| A | input | 6.92 fF | transition at most 3.2 ns |
+| B | input | 7.03 fF | transition at most 3.2 ns |
+| Q | output |  | load at most 62.08 fF |
+| VDD | supply | | |
+| VSS | ground | | |
 
 ## Size
 
@@ -64,6 +64,17 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 | A to Q | fall | 0.552 | 0.274 | 0.824 | 0.419 |
 | B to Q | rise | 0.426 | 0.381 | 0.665 | 0.610 |
 | B to Q | fall | 0.522 | 0.274 | 0.793 | 0.419 |
+
+## Internal energy
+
+Internal energy per output edge at the middle point of the tables, without the load's C·V².
+
+| Arc | Output | tt (fJ) | ss (fJ) |
+| --- | --- | --- | --- |
+| A to Q | rise | 42.6 | 35.0 |
+| A to Q | fall | 113.1 | 90.6 |
+| B to Q | rise | 33.7 | 27.5 |
+| B to Q | fall | 118.8 | 94.5 |
 
 ## Leakage
 

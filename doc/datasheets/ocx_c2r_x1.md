@@ -16,14 +16,14 @@ Two-input Muller C-element with an active-low reset, drive x1. RN low forces Q t
 
 ## Pins
 
-| Pin | Direction | Capacitance at tt |
-| --- | --- | --- |
-| A | input | 7.10 fF |
-| B | input | 7.16 fF |
-| RN | input | 2.95 fF |
-| Q | output |  |
-| VDD | supply | |
-| VSS | ground | |
+| Pin | Direction | Capacitance at tt | Limit |
+| --- | --- | --- | --- |
+| A | input | 7.10 fF | transition at most 3.2 ns |
+| B | input | 7.16 fF | transition at most 3.2 ns |
+| RN | input | 2.95 fF | transition at most 3.2 ns |
+| Q | output |  | load at most 64.00 fF |
+| VDD | supply | | |
+| VSS | ground | | |
 
 ## Size
 
@@ -82,6 +82,19 @@ Recovery and removal at the middle point of their tables (0.4 ns on both pins).
 | removal of RN rising against A falling | -0.287 | -0.410 |
 | recovery of RN rising against B falling | 0.323 | 0.479 |
 | removal of RN rising against B falling | -0.264 | -0.385 |
+
+## Internal energy
+
+Internal energy per output edge at the middle point of the tables, without the load's C·V².
+
+| Arc | Output | tt (fJ) | ss (fJ) |
+| --- | --- | --- | --- |
+| A to Q | rise | 45.7 | 38.0 |
+| A to Q | fall | 131.8 | 105.5 |
+| B to Q | rise | 37.4 | 31.2 |
+| B to Q | fall | 137.0 | 109.1 |
+| RN to Q | rise | 59.7 | 48.3 |
+| RN to Q | fall | 84.3 | 67.2 |
 
 ## Leakage
 

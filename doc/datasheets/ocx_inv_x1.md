@@ -12,12 +12,12 @@ Inverter, drive x1.
 
 ## Pins
 
-| Pin | Direction | Capacitance at tt |
-| --- | --- | --- |
-| A | input | 2.84 fF |
-| Y | output |  |
-| VDD | supply | |
-| VSS | ground | |
+| Pin | Direction | Capacitance at tt | Limit |
+| --- | --- | --- | --- |
+| A | input | 2.84 fF | transition at most 3.2 ns |
+| Y | output |  | load at most 53.47 fF |
+| VDD | supply | | |
+| VSS | ground | | |
 
 ## Size
 
@@ -48,6 +48,17 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 | --- | --- | --- | --- | --- | --- |
 | A to Y | rise | 0.260 | 0.339 | 0.351 | 0.503 |
 | A to Y | fall | 0.200 | 0.272 | 0.272 | 0.357 |
+
+## Internal energy
+
+Internal energy per output edge at the middle point of the tables, without the load's C·V².
+
+| Arc | Output | tt (fJ) | ss (fJ) |
+| --- | --- | --- | --- |
+| A to Y | rise | 26.4 | 19.9 |
+| A to Y | fall | -5.1 | -5.4 |
+
+31 of the 49 entries of the fall table from A are negative at tt. With a fast input little short-circuit current flows, and the input's edge pushes charge back into VDD through the gate overlap and the wiring, which the supply counts against this edge. Rise plus fall is positive at every point.
 
 ## Leakage
 

@@ -10,10 +10,10 @@ No logic.
 
 ## Pins
 
-| Pin | Direction | Capacitance at tt |
-| --- | --- | --- |
-| VDD | supply | |
-| VSS | ground | |
+| Pin | Direction | Capacitance at tt | Limit |
+| --- | --- | --- | --- |
+| VDD | supply | | |
+| VSS | ground | | |
 
 ## Size
 

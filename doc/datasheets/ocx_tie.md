@@ -13,12 +13,12 @@ Tie cell with a constant high and a constant low output, so that no gate is tied
 
 ## Pins
 
-| Pin | Direction | Capacitance at tt |
-| --- | --- | --- |
-| HI | output |  |
-| LO | output |  |
-| VDD | supply | |
-| VSS | ground | |
+| Pin | Direction | Capacitance at tt | Limit |
+| --- | --- | --- | --- |
+| HI | output |  |  |
+| LO | output |  |  |
+| VDD | supply | | |
+| VSS | ground | | |
 
 ## Size
 
