@@ -8,7 +8,7 @@ module bench;
   parameter WAIT = 100;
   parameter RUN = 1000;
 
-  reg rn = 1'b0, rin = 1'b0, aout = 1'b0;
+  reg rn, rin, aout;
   wire ain, rout;
   integer left = 0, right = 0, violations = 0, timeouts = 0;
   reg right_done = 1'b0;
@@ -51,9 +51,9 @@ module bench;
     join
   endtask
 
-  // Protocol order
+  // Protocol order. While rin is still unknown in reset, ain may only fall to 0.
   always @(ain)
-    if (ain !== rin) begin
+    if (rin === 1'bx ? ain !== 1'b0 : ain !== rin) begin
       $display("violation: ain=%b with rin=%b at %t", ain, rin, $realtime);
       violations = violations + 1;
     end
@@ -73,9 +73,17 @@ module bench;
     report;
   end
 
-  // Reset, then the left side
+  // Reset from unknown cells with rn low first and rin and aout still unknown, then the left side
   initial begin
-    #20;
+    #1 rn = 1'b0;
+    #9;
+    if (ain !== 1'b0 || rout !== 1'b0) begin
+      $display("violation: ain=%b rout=%b in reset with rin=%b aout=%b", ain, rout, rin, aout);
+      violations = violations + 1;
+    end
+    rin = 1'b0;
+    aout = 1'b0;
+    #10;
     if (ain !== 1'b0 || rout !== 1'b0) begin
       $display("violation: ain=%b rout=%b at the end of reset", ain, rout);
       violations = violations + 1;

@@ -1,8 +1,10 @@
 """Verilog models with specify blocks, written from a Liberty file.
 
 Plain cells get a gate from the output's function, C-elements an always
-block from the statetable. Delays and timing checks come from the middle
-entry of the Liberty tables. A cell that does not fit these forms fails.
+block from the statetable that starts at X and goes to X when a timing check
+fails. Every timing group becomes its own path, a conditional one under its
+sdf_cond, and delays and timing checks come from the middle entry of the
+Liberty tables. A cell that does not fit these forms fails.
 """
 
 import argparse
@@ -16,10 +18,18 @@ from ocelx.libertyfile import LibertyError
 
 CELL_GROUPS = {"pg_pin", "leakage_power", "pin", "statetable"}
 PATH_TYPES = {"combinational", "clear", "preset"}
-LEVELS = {"L": "1'b0", "H": "1'b1"}
 OPPOSITE = {"L": "H", "H": "L"}
 EDGES = {"rising": "posedge", "falling": "negedge"}
 WIDTHS = {"fall_constraint": "negedge", "rise_constraint": "posedge"}
+SOURCE_EDGES = {
+    ("positive_unate", "rise"): "posedge",
+    ("positive_unate", "fall"): "negedge",
+    ("negative_unate", "rise"): "negedge",
+    ("negative_unate", "fall"): "posedge",
+}
+OUTPUT_LEVELS = {"rise": "1'b1", "fall": "1'b0"}
+FORCED_EDGES = {"L": "negedge", "H": "posedge"}
+ARC_OUTPUTS = {"clear": ("fall", "L"), "preset": ("rise", "H")}
 
 
 class VerilogError(ValueError):
@@ -93,14 +103,23 @@ def state_block(cell, inputs):
     if len(data) < 2 or found != expected or len(rows) != len(forcing) + len(expected):
         raise VerilogError(f"{cell.name}: statetable is not a C-element of {' '.join(data)}")
 
-    lines = ["  reg state;", "  initial state = 1'b0;", f"  always @({' or '.join(pins)})"]
-    keyword = "if"
-    for pin, (level, following) in forcing.items():
-        lines.append(f"    {keyword} ({pin} === {LEVELS[level]}) state = {LEVELS[following]};")
-        keyword = "else if"
-    equal = " && ".join(f"{first} === {second}" for first, second in zip(data, data[1:]))
-    lines.append(f"    {keyword} ({equal}) state = {data[0]};")
-    return lines, statetable.arguments[1]
+    # Next state, the first forcing row outermost. Every pin appears with one sign only, so
+    # Verilog's & and | give X exactly where an unknown input could change the state.
+    expression = f"{' & '.join(data)} | state & ({' | '.join(data)})"
+    for pin, (level, following) in reversed(forcing.items()):
+        if following == "L":
+            expression = f"{pin if level == 'L' else '~' + pin} & ({expression})"
+        else:
+            expression = f"{pin if level == 'H' else '~' + pin} | ({expression})"
+
+    lines = [
+        "  reg state, notifier;",
+        f"  always @({' or '.join(pins)})",
+        f"    state = {expression};",
+        "  always @(notifier)",
+        "    state = 1'bx;",
+    ]
+    return lines, statetable.arguments[1], forcing
 
 
 def related_pins(timing, inputs):
@@ -110,36 +129,104 @@ def related_pins(timing, inputs):
     return pins
 
 
-def specify(outputs, inputs):
+def condition(timing, related, inputs):
+    """The specify condition of a timing group, its sdf_cond checked against its when."""
+    when = timing.attributes.get("when")
+    sdf_cond = timing.attributes.get("sdf_cond")
+    if when is None and sdf_cond is None:
+        return None
+    if when is None or sdf_cond is None:
+        raise VerilogError(f"timing related to {related}: a when and an sdf_cond go together")
+
+    # Both must be the same product of pins
+    literals = {}
+    for literal in when.split("&"):
+        match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", literal)
+        if not match or match[2] in literals:
+            raise VerilogError(f"timing related to {related}: when {when!r} is not a product of pins")
+        literals[match[2]] = "0" if match[1] else "1"
+    terms = {}
+    for term in sdf_cond.split("&&"):
+        match = re.fullmatch(r"\s*(\w+)\s*==\s*1'b([01])\s*", term)
+        if not match or match[1] in terms:
+            raise VerilogError(f"timing related to {related}: sdf_cond {sdf_cond!r} is not a product of pins")
+        terms[match[1]] = match[2]
+    if terms != literals:
+        raise VerilogError(f"timing related to {related}: sdf_cond {sdf_cond!r} is not when {when!r}")
+    if not set(terms) <= set(inputs) - {related}:
+        raise VerilogError(f"timing related to {related}: sdf_cond {sdf_cond!r} names other than the other inputs")
+    return " && ".join(f"{pin} == 1'b{value}" for pin, value in terms.items())
+
+
+def paths(output, inputs, forcing):
+    """One path a timing group and related pin, edge-sensitive where the group has one table."""
     lines = []
+    edges = {}
+    sources = {}
+    for timing in output.children("timing"):
+        kind = timing.attributes.get("timing_type", "combinational")
+        if kind not in PATH_TYPES:
+            raise VerilogError(f"pin {output.name}: timing_type {kind} is not translated")
+        for pin in related_pins(timing, inputs):
+            arc = f"{pin} => {output.name}"
+            delays = {}
+            for edge in ("rise", "fall"):
+                tables = timing.children(f"cell_{edge}")
+                if len(tables) > 1:
+                    raise VerilogError(f"{arc}: more than one cell_{edge} table in a group")
+                if tables:
+                    delays[edge] = middle(tables[0])
+            if not delays:
+                raise VerilogError(f"{arc}: a timing group without cell_rise or cell_fall")
+            guard = condition(timing, pin, inputs)
 
-    # Path delays, rise and fall merged over the groups of one related pin
-    for output in outputs:
-        arcs = {}
-        for timing in output.children("timing"):
-            kind = timing.attributes.get("timing_type", "combinational")
-            if kind not in PATH_TYPES:
-                raise VerilogError(f"pin {output.name}: timing_type {kind} is not translated")
-            for pin in related_pins(timing, inputs):
-                arc = arcs.setdefault(pin, {})
-                for table, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-                    for group in timing.children(table):
-                        if edge in arc:
-                            raise VerilogError(f"{pin} => {output.name}: more than one {table} table")
-                        arc[edge] = middle(group)
-        for pin, arc in arcs.items():
-            if set(arc) != {"rise", "fall"}:
-                raise VerilogError(f"{pin} => {output.name}: no cell_rise and cell_fall pair")
-            lines.append(f"    ({pin} => {output.name}) = ({arc['rise']!r}, {arc['fall']!r});")
+            # Clear and preset must be the statetable's forcing pin, unconditional and one-sided
+            if kind in ARC_OUTPUTS:
+                edge, following = ARC_OUTPUTS[kind]
+                if set(delays) != {edge} or guard is not None:
+                    raise VerilogError(f"{arc}: a {kind} arc needs an unconditional cell_{edge} alone")
+                if forcing.get(pin, (None, None))[1] != following:
+                    raise VerilogError(f"{arc}: {pin} is not a pin that forces {following} in the statetable")
 
-    # Recovery, removal and pulse width
+            if len(delays) == 1:
+                [(edge, delay)] = delays.items()
+                source = SOURCE_EDGES.get((timing.attributes.get("timing_sense"), edge))
+                if source is None:
+                    raise VerilogError(f"{arc}: a cell_{edge} alone needs a unate timing_sense")
+                if kind in ARC_OUTPUTS and source != FORCED_EDGES[forcing[pin][0]]:
+                    raise VerilogError(f"{arc}: timing_sense disagrees with the statetable")
+                path = f"({source} {pin} => ({output.name} : {OUTPUT_LEVELS[edge]})) = {delay!r};"
+            else:
+                source = None
+                path = f"({pin} => {output.name}) = ({delays['rise']!r}, {delays['fall']!r});"
+
+            # A simulator could take either of two paths that are active at once
+            for other_guard, other_source in sources.get(pin, []):
+                if None in (source, other_source) or source == other_source:
+                    if None in (guard, other_guard) or guard == other_guard:
+                        raise VerilogError(f"{arc}: two timing groups give paths that overlap")
+            sources.setdefault(pin, []).append((guard, source))
+            edges.setdefault(pin, set()).update(delays)
+            lines.append(f"    if ({guard}) {path}" if guard else f"    {path}")
+
+    for pin, found in edges.items():
+        if found != {"rise", "fall"}:
+            raise VerilogError(f"{pin} => {output.name}: no cell_rise and cell_fall over its timing groups")
+    return lines
+
+
+def checks(inputs):
+    """Recovery and removal, merged where both are given, and pulse widths."""
+    lines = []
+    limits = {}
     for pin in inputs.values():
         for timing in pin.children("timing"):
             tables = timing.children("rise_constraint") + timing.children("fall_constraint")
             if timing.attributes.get("timing_type") == "min_pulse_width" and tables:
                 if related_pins(timing, inputs) != [pin.name]:
                     raise VerilogError(f"pin {pin.name}: a pulse width related to another pin")
-                lines += [f"    $width({WIDTHS[table.kind]} {pin.name}, {middle(table)!r});" for table in tables]
+                for table in tables:
+                    lines.append(f"    $width({WIDTHS[table.kind]} {pin.name}, {middle(table)!r}, 0, notifier);")
                 continue
             kind = re.fullmatch(r"(recovery|removal)_(rising|falling)", timing.attributes.get("timing_type", ""))
             if not kind or not tables:
@@ -147,7 +234,18 @@ def specify(outputs, inputs):
             for related in related_pins(timing, inputs):
                 for table in tables:
                     edge = "posedge" if table.kind == "rise_constraint" else "negedge"
-                    lines.append(f"    ${kind[1]}({edge} {pin.name}, {EDGES[kind[2]]} {related}, {middle(table)!r});")
+                    events = (f"{edge} {pin.name}", f"{EDGES[kind[2]]} {related}")
+                    limit = limits.setdefault(events, {})
+                    if kind[1] in limit:
+                        raise VerilogError(f"pin {pin.name}: more than one {kind[1]} against {events[1]}")
+                    limit[kind[1]] = middle(table)
+
+    for (reference, data), limit in limits.items():
+        if len(limit) == 2:
+            lines.append(f"    $recrem({reference}, {data}, {limit['recovery']!r}, {limit['removal']!r}, notifier);")
+        else:
+            [(kind, value)] = limit.items()
+            lines.append(f"    ${kind}({reference}, {data}, {value!r}, notifier);")
     return lines
 
 
@@ -169,8 +267,9 @@ def module(cell):
 
     # Logic
     node = None
+    forcing = {}
     if cell.children("statetable"):
-        block, node = state_block(cell, inputs)
+        block, node, forcing = state_block(cell, inputs)
         lines += block
     for pin in outputs:
         if ("function" in pin.attributes) == ("state_function" in pin.attributes):
@@ -183,9 +282,12 @@ def module(cell):
             lines.append(f"  buf ({pin.name}, state);")
 
     # Timing
-    paths = specify(outputs, inputs)
-    if paths:
-        lines += ["  specify", *paths, "  endspecify"]
+    timing = [line for pin in outputs for line in paths(pin, inputs, forcing)]
+    constraints = checks(inputs)
+    if constraints and node is None:
+        raise VerilogError(f"{cell.name}: timing checks on a cell without state")
+    if timing or constraints:
+        lines += ["  specify", *timing, *constraints, "  endspecify"]
     lines.append("endmodule")
     return lines
 

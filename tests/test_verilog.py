@@ -1,19 +1,21 @@
 """Verilog writer on a small Liberty case."""
 
+import itertools
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from ocelx import verilog
+from ocelx import libertyfile, verilog
 from ocelx.libertyfile import LibertyError
 
 CASE = Path(__file__).parent / "cases" / "verilog" / "cells.lib"
 
 BENCH = """`timescale 1ns / 1ps
 module bench;
-  reg A = 0, B = 0, RN = 1;
+  reg A, B, RN;
   wire Q, QR;
   ocx_c2_x1 c2 (.A(A), .B(B), .Q(Q));
   ocx_c2r_x1 c2r (.A(A), .B(B), .RN(RN), .Q(QR));
@@ -27,6 +29,8 @@ module bench;
   endtask
 
   initial begin
+    #1;
+    step(0, 0, 0, 0, 0);
     step(0, 0, 1, 0, 0);
     step(1, 0, 1, 0, 0);
     step(1, 1, 1, 1, 1);
@@ -39,6 +43,59 @@ module bench;
     step(1, 1, 0, 1, 0);
     step(1, 1, 1, 1, 1);
     step(0, 0, 0, 0, 0);
+    $display("DONE");
+  end
+endmodule
+"""
+
+
+UNKNOWN_BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg A, B, RN;
+  wire Q, QR;
+  ocx_c2_x1 c2 (.A(A), .B(B), .Q(Q));
+  ocx_c2r_x1 c2r (.A(A), .B(B), .RN(RN), .Q(QR));
+
+  task check(input q, input qr, input [8*32-1:0] name);
+    begin
+      #5;
+      if (Q === q && QR === qr) $display("PASS %0s", name);
+      else $display("FAIL %0s Q=%b QR=%b", name, Q, QR);
+    end
+  endtask
+
+  initial begin
+    c2.notifier = 1'b0;
+    c2r.notifier = 1'b0;
+    A = 1'b0; B = 1'b1; RN = 1'b1;
+    check(1'bx, 1'bx, "power-up");
+    RN = 1'b0;
+    check(1'bx, 1'b0, "reset from X");
+    A = 1'b1; RN = 1'b1;
+    check(1'b1, 1'b1, "rise");
+    A = 1'bx;
+    check(1'b1, 1'b1, "X input after 1");
+    A = 1'b0; B = 1'b0;
+    check(1'b0, 1'b0, "fall");
+    A = 1'bx; B = 1'b1;
+    check(1'bx, 1'bx, "X input after 0");
+    A = 1'b0; B = 1'b0; RN = 1'bx;
+    check(1'b0, 1'b0, "X reset with both inputs 0");
+    A = 1'b1; B = 1'b1; RN = 1'b1;
+    check(1'b1, 1'b1, "rise again");
+    RN = 1'bx;
+    check(1'b1, 1'bx, "X reset after 1");
+    A = 1'b0;
+    check(1'b1, 1'bx, "one input falls in X reset");
+    RN = 1'b1;
+    check(1'b1, 1'bx, "release holds X");
+    A = 1'b0; B = 1'b0;
+    check(1'b0, 1'b0, "fall clears X");
+    A = 1'b1; B = 1'b1;
+    check(1'b1, 1'b1, "rise before the notifier");
+    c2.notifier = ~c2.notifier;
+    c2r.notifier = ~c2r.notifier;
+    check(1'bx, 1'bx, "notifier");
     $display("DONE");
   end
 endmodule
@@ -65,18 +122,32 @@ def test_models_and_middle_entries(tmp_path):
         "assign LO = 1'b0;",
         "(A => Q) = (0.52, 0.43);",
         "(B => Q) = (0.62, 0.47);",
+        "reg state, notifier;",
+        "always @(A or B)",
+        "state = A & B | state & (A | B);",
         "always @(A or B or RN)",
-        "if (RN === 1'b0) state = 1'b0;",
-        "else if (A === B) state = A;",
-        "(RN => Q) = (0.57, 0.41);",
-        "$recovery(posedge RN, negedge A, 0.35);",
-        "$recovery(posedge RN, negedge B, 0.36);",
-        "$removal(posedge RN, negedge A, 0.15);",
-        "$removal(posedge RN, negedge B, 0.16);",
-        "$width(negedge RN, 0.9);",
+        "state = RN & (A & B | state & (A | B));",
+        "always @(notifier)",
+        "state = 1'bx;",
+        "(negedge RN => (Q : 1'b0)) = 0.41;",
+        "if (A == 1'b1 && B == 1'b1) (posedge RN => (Q : 1'b1)) = 0.57;",
+        "$recrem(posedge RN, negedge A, 0.35, 0.15, notifier);",
+        "$recrem(posedge RN, negedge B, 0.36, 0.16, notifier);",
+        "$width(negedge RN, 0.9, 0, notifier);",
     ]:
         assert line in lines
     assert "module ocx_tap ();" in lines
+    assert not any(line.startswith("initial") for line in lines)
+    assert lines.count("always @(notifier)") == 2
+
+
+def test_recovery_alone(tmp_path):
+    lines = [line.strip() for line in written(tmp_path, [
+        ('A";\n        timing_type : removal_falling', 'A";\n        timing_type : recovery_rising'),
+    ]).splitlines()]
+    assert "$recovery(posedge RN, negedge A, 0.35, notifier);" in lines
+    assert "$recovery(posedge RN, posedge A, 0.15, notifier);" in lines
+    assert "$recrem(posedge RN, negedge B, 0.36, 0.16, notifier);" in lines
 
 
 @pytest.mark.parametrize("old, new", [
@@ -86,13 +157,118 @@ def test_models_and_middle_entries(tmp_path):
     ("- - L : - : L", "- - L : - : N"),
     ("timing_type : clear;", "timing_type : three_state_enable;"),
     ('"0.16, 0.17, 0.18", ', ""),
-    ('related_pin : "RN";\n        when', 'related_pin : "A";\n        when'),
+    ('related_pin : "RN";\n        timing_sense : positive_unate;\n        when',
+     'related_pin : "A";\n        timing_sense : positive_unate;\n        when'),
     ("timing_type : recovery_falling", "timing_type : setup_falling"),
     ('time_unit : "1ns"', 'time_unit : "1ps"'),
 ])
 def test_untranslatable_liberty_fails(tmp_path, old, new):
     with pytest.raises(verilog.VerilogError):
         written(tmp_path, [(old, new)])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("sdf_cond : \"A == 1'b1 && B == 1'b1\";", "sdf_cond : \"A == 1'b1 & B\";", "is not a product of pins"),
+    ("sdf_cond : \"A == 1'b1 && B == 1'b1\";", "sdf_cond : \"A == 1'b1 && B == 1'b0\";", "is not when"),
+    ("sdf_cond : \"A == 1'b1 && B == 1'b1\";", "sdf_cond : \"A == 1'b1\";", "is not when"),
+    ("sdf_cond : \"A == 1'b1 && B == 1'b1\";", "", "a when and an sdf_cond go together"),
+    ('when : "A & B";', 'when : "A | B";', "is not a product of pins"),
+    ('when : "A & B";', "", "a when and an sdf_cond go together"),
+    ('timing_sense : positive_unate;\n        when', "when", "needs a unate timing_sense"),
+    ("positive_unate;\n        timing_type : clear", "negative_unate;\n        timing_type : clear",
+     "disagrees with the statetable"),
+    ("clear;\n        cell_fall", "preset;\n        cell_rise", "is not a pin that forces H"),
+    ('related_pin : "B";\n        cell_rise', 'related_pin : "A";\n        cell_rise', "paths that overlap"),
+    ('A";\n        timing_type : removal_falling', 'A";\n        timing_type : recovery_falling',
+     "more than one recovery"),
+    ("1'b1\";\n        cell_rise", "1'b1\";\n        rise_transition", "a timing group without cell_rise or cell_fall"),
+    ("positive_unate;\n        when : \"A & B\";\n        sdf_cond : \"A == 1'b1 && B == 1'b1\";\n        cell_rise",
+     "negative_unate;\n        when : \"A & B\";\n        sdf_cond : \"A == 1'b1 && B == 1'b1\";\n        cell_fall",
+     "no cell_rise and cell_fall over its timing groups"),
+])
+def test_conditional_and_one_sided_groups_checked(tmp_path, old, new, message):
+    with pytest.raises(verilog.VerilogError, match=message):
+        written(tmp_path, [(old, new)])
+
+
+def test_exact_next_state():
+    """Every ternary input and state against the statetable, on C-elements this case lacks."""
+    def cell(pins, rows):
+        names, table = " ".join(pins), ", ".join(rows)
+        body = " ".join(f"pin ({pin}) {{ direction : input; }}" for pin in pins)
+        text = f'library (case) {{ cell (c) {{ statetable ("{names}", "IQ") {{ table : "{table}"; }} {body} }} }}'
+        return libertyfile.parse(text).child("cell")
+
+    def data_rows(prefix, count):
+        return [f"{prefix} {' '.join(levels)} : - : {levels[0] if len(set(levels)) == 1 else 'N'}"
+                for levels in itertools.product("LH", repeat=count)]
+
+    cases = [
+        (["A", "B"], data_rows("", 2)),
+        (["A", "B", "RN"], ["- - L : - : L"] + [row.replace(" :", " H :", 1) for row in data_rows("", 2)]),
+        (["S", "RN", "A", "B", "C"], ["H - - - - : - : H", "- L - - - : - : L"] + data_rows("L H", 3)),
+        (["R", "A", "B"], ["H - - : - : L"] + data_rows("L", 2)),
+    ]
+    for pins, rows in cases:
+        lines, _, _ = verilog.state_block(cell(pins, rows), dict.fromkeys(pins))
+        expression = lines[2].split("=", 1)[1].strip().rstrip(";")
+        names = pins + ["state"]
+        for values in itertools.product((0, 1, None), repeat=len(names)):
+            known = dict(zip(names, values))
+            unknown = [name for name in names if known[name] is None]
+            results = {next_state(pins, rows, {**known, **dict(zip(unknown, fill))})
+                       for fill in itertools.product((0, 1), repeat=len(unknown))}
+            exact = results.pop() if len(results) == 1 else None
+            assert ternary(expression, known) == exact, (pins, known)
+
+
+def next_state(pins, rows, values):
+    """The statetable's next state, from its first matching row."""
+    for row in rows:
+        levels, _, following = (field.split() for field in row.split(":"))
+        if all(level == "-" or (level == "H") == bool(values[pin]) for level, pin in zip(levels, pins)):
+            return values["state"] if following == ["N"] else int(following == ["H"])
+    raise AssertionError(f"no row matches {values}")
+
+
+def ternary(expression, values):
+    """Verilog's ~, & and | on 0, 1 and None for X."""
+    tokens = re.findall(r"\w+|[&|~()]", expression)
+    position = 0
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def operand():
+        token = take()
+        if token == "~":
+            value = operand()
+            return None if value is None else 1 - value
+        if token == "(":
+            value = either()
+            take()
+            return value
+        return values[token]
+
+    def both():
+        value = operand()
+        while position < len(tokens) and tokens[position] == "&":
+            take()
+            other = operand()
+            value = 0 if 0 in (value, other) else None if None in (value, other) else 1
+        return value
+
+    def either():
+        value = both()
+        while position < len(tokens) and tokens[position] == "|":
+            take()
+            other = both()
+            value = 1 if 1 in (value, other) else None if None in (value, other) else 0
+        return value
+
+    return either()
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -103,15 +279,29 @@ def test_missing_liberty_fails(tmp_path):
     assert not (tmp_path / "cells.v").exists()
 
 
-def test_models_compile_and_hold(tmp_path):
+def simulate(tmp_path, bench):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not installed"
     cells = tmp_path / "cells.v"
     cells.write_text(written(tmp_path))
-    subprocess.run(["iverilog", "-g2005", "-o", "/dev/null", str(cells)], check=True)
-
-    bench = tmp_path / "bench.v"
-    bench.write_text(BENCH)
+    (tmp_path / "bench.v").write_text(bench)
     compiled = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2005", "-o", str(compiled), str(bench), str(cells)], check=True)
+
+    # Icarus accepts the paths with -gspecify and warns that it ignores the timing checks
+    command = ["iverilog", "-g2005", "-gspecify", "-o", str(compiled), str(tmp_path / "bench.v"), str(cells)]
+    built = subprocess.run(command, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    assert all("Timing checks are not supported" in line for line in built.stderr.splitlines()), built.stderr
     result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, check=True)
-    assert "DONE" in result.stdout and "FAIL" not in result.stdout, result.stdout
+    return result.stdout.splitlines()
+
+
+def test_models_compile_and_hold(tmp_path):
+    lines = simulate(tmp_path, BENCH)
+    assert "DONE" in lines and not any(line.startswith("FAIL") for line in lines), lines
+
+
+def test_models_show_unknown_state(tmp_path):
+    lines = simulate(tmp_path, UNKNOWN_BENCH)
+    assert "DONE" in lines and not any(line.startswith("FAIL") for line in lines), lines
+    calls = [line for line in UNKNOWN_BENCH.splitlines() if line.strip().startswith("check(")]
+    assert len([line for line in lines if line.startswith("PASS")]) == len(calls), lines

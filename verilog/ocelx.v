@@ -29,10 +29,11 @@ endmodule
 module ocx_c2_x1 (A, B, Q);
   input A, B;
   output Q;
-  reg state;
-  initial state = 1'b0;
+  reg state, notifier;
   always @(A or B)
-    if (A === B) state = A;
+    state = A & B | state & (A | B);
+  always @(notifier)
+    state = 1'bx;
   buf (Q, state);
   specify
     (A => Q) = (0.46631, 0.55187);
@@ -43,20 +44,19 @@ endmodule
 module ocx_c2r_x1 (A, B, RN, Q);
   input A, B, RN;
   output Q;
-  reg state;
-  initial state = 1'b0;
+  reg state, notifier;
   always @(A or B or RN)
-    if (RN === 1'b0) state = 1'b0;
-    else if (A === B) state = A;
+    state = RN & (A & B | state & (A | B));
+  always @(notifier)
+    state = 1'bx;
   buf (Q, state);
   specify
     (A => Q) = (0.57817, 0.61911);
     (B => Q) = (0.54502, 0.58753);
-    (RN => Q) = (0.51952, 0.48034);
-    $width(negedge RN, 1.2859);
-    $recovery(posedge RN, negedge A, 0.34119);
-    $removal(posedge RN, negedge A, -0.28674);
-    $recovery(posedge RN, negedge B, 0.32264);
-    $removal(posedge RN, negedge B, -0.26428);
+    (negedge RN => (Q : 1'b0)) = 0.48034;
+    if (A == 1'b1 && B == 1'b1) (posedge RN => (Q : 1'b1)) = 0.51952;
+    $width(negedge RN, 1.2859, 0, notifier);
+    $recrem(posedge RN, negedge A, 0.34119, -0.28674, notifier);
+    $recrem(posedge RN, negedge B, 0.32264, -0.26428, notifier);
   endspecify
 endmodule

@@ -185,6 +185,7 @@ library (ocelx_case) {
       }
       timing () {
         related_pin : "RN";
+        timing_sense : positive_unate;
         timing_type : clear;
         cell_fall (delay_3x3) {
           index_1 ("0.1, 0.4, 1.6");
@@ -194,7 +195,9 @@ library (ocelx_case) {
       }
       timing () {
         related_pin : "RN";
+        timing_sense : positive_unate;
         when : "A & B";
+        sdf_cond : "A == 1'b1 && B == 1'b1";
         cell_rise (delay_3x3) {
           index_1 ("0.1, 0.4, 1.6");
           index_2 ("0.002, 0.008, 0.032");
