@@ -7,8 +7,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CELLS := ocx_inv_x1 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1
-GENERATOR := $(wildcard ocelx/*.py ocelx/cells/*.py) ocelx/rules.toml
-CHARACTERISER := $(wildcard ocelx/characterise/*.py)
+VIEW_WRITERS := ocelx/lef.py ocelx/verilog.py ocelx/libertyfile.py ocelx/datasheet.py
+GENERATOR := $(filter-out $(VIEW_WRITERS),$(wildcard ocelx/*.py ocelx/cells/*.py)) ocelx/rules.toml ocelx/sizes.toml
+WRITER := ocelx/characterise/liberty.py ocelx/characterise/loadlimit.py
+CHARACTERISER := $(filter-out $(WRITER),$(wildcard ocelx/characterise/*.py))
 TIMED := ocx_inv_x1 ocx_c2_x1 ocx_c2r_x1
 TABLES := ocx_inv_x1.A ocx_c2_x1.A ocx_c2_x1.B ocx_c2r_x1.A ocx_c2r_x1.B ocx_c2r_x1.RN
 CONSTRAINTS := ocx_c2r_x1.recovery_A ocx_c2r_x1.removal_A ocx_c2r_x1.recovery_B ocx_c2r_x1.removal_B
@@ -33,13 +35,16 @@ build/gds/%.gds: $(GENERATOR) | $(VENV)/done
 	$(PYTHON) -m ocelx gds $* --out build/gds
 
 # Abstracts
-lef: build/lef/ocelx_site.lef $(CELLS:%=build/lef/%.lef)
+lef: build/lef/ocelx_site.lef $(CELLS:%=build/lef/%.lef) build/lef/ocelx.lef
 
-build/lef/ocelx_site.lef: $(GENERATOR) | $(VENV)/done
+build/lef/ocelx_site.lef: $(GENERATOR) ocelx/lef.py | $(VENV)/done
 	$(PYTHON) -m ocelx site --out build/lef
 
-build/lef/%.lef: build/gds/%.gds cells/%.cdl
+build/lef/%.lef: build/gds/%.gds cells/%.cdl ocelx/lef.py
 	$(PYTHON) -m ocelx lef $* --out build/lef
+
+build/lef/ocelx.lef: build/lef/ocelx_site.lef $(CELLS:%=build/lef/%.lef)
+	$(PYTHON) -m ocelx library --out build/lef
 
 # Extracted netlists, which the characteriser simulates, and the kit's inverter for comparison
 extracted: $(TIMED:%=build/extracted/%.spice) build/extracted/ocx_tie.spice build/extracted/sg13g2_inv_1.spice
@@ -60,10 +65,11 @@ $(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE) $(
 
 liberty: $(LIBERTY)
 
-build/liberty/ocelx_tt_3p30V_25C.lib: $(filter build/char/tt/%,$(JOBS)) $(CELLS:%=lef/%.lef)
+# Each corner's file needs every corner, because an output's max_capacitance holds at all of them
+build/liberty/ocelx_tt_3p30V_25C.lib: $(JOBS) $(WRITER) $(CELLS:%=lef/%.lef)
 	$(PYTHON) -m ocelx.characterise liberty tt --out $@
 
-build/liberty/ocelx_ss_3p00V_125C.lib: $(filter build/char/ss/%,$(JOBS)) $(CELLS:%=lef/%.lef)
+build/liberty/ocelx_ss_3p00V_125C.lib: $(JOBS) $(WRITER) $(CELLS:%=lef/%.lef)
 	$(PYTHON) -m ocelx.characterise liberty ss --out $@
 
 # Verilog models, with delays from the tt Liberty
@@ -81,15 +87,29 @@ build/datasheets/done: $(LIBERTY) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds
 
 # Routed block. The stream depends on the cell layouts, and the place and route on the
 # committed LEF only, so `make -o build/block/6_final.def block` streams new cells into the
-# same placement.
-block: build/block/6_final.gds
+# same placement. Another netlist of our cells routes with its own NETLIST, TOP, ROWS of
+# SITES and output folder BLOCK on the command line.
+NETLIST := block/ocelx_pipe.v
+TOP := ocelx_pipe
+ROWS := 3
+SITES := 251
+BLOCK := build/block
 
-build/block/6_final.def build/block/6_final.odb &: block/flow.tcl block/checks.tcl block/ocelx_pipe.v lef/*.lef lib/ocelx_tt_3p30V_25C.lib
-	mkdir -p build/block
-	openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -20 build/block/flow.log; exit 1; }
+block: $(BLOCK)/6_final.gds
 
-build/block/6_final.gds: build/block/6_final.def block/stream.py $(CELLS:%=build/gds/%.gds)
-	$(KLAYOUT_PYTHON) block/stream.py build/block/6_final.def $@
+# The settings file changes only when the settings do, so that new ones place and route again
+$(BLOCK)/settings: FORCE
+	@mkdir -p $(BLOCK)
+	@echo '$(NETLIST) $(TOP) $(ROWS) $(SITES)' | cmp -s - $@ || echo '$(NETLIST) $(TOP) $(ROWS) $(SITES)' > $@
+
+FORCE:
+
+$(BLOCK)/6_final.def $(BLOCK)/6_final.odb &: block/flow.tcl block/checks.tcl $(NETLIST) $(BLOCK)/settings lef/ocelx.lef lib/ocelx_tt_3p30V_25C.lib
+	NETLIST=$(NETLIST) TOP=$(TOP) ROWS=$(ROWS) SITES=$(SITES) BLOCK=$(BLOCK) \
+		openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -20 $(BLOCK)/flow.log; exit 1; }
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.def block/stream.py $(CELLS:%=build/gds/%.gds)
+	$(KLAYOUT_PYTHON) block/stream.py $(BLOCK)/6_final.def $@
 
 # Leakage report beside the kit's inverter
 reports: doc/reports/leakage.md doc/reports/kit_comparison.md

@@ -1,11 +1,18 @@
-# Place and route the release 1 block with plain OpenROAD commands
+# Place and route a netlist of our cells with plain OpenROAD commands
 #
-# There is no resizer and no clock tree: the block is asynchronous and the library has no buffer yet.
+# There is no resizer and no clock tree: the blocks are asynchronous and the library has no buffer yet.
+# The Makefile passes NETLIST, TOP, ROWS, SITES and BLOCK (the output folder) in the environment.
 
-source block/checks.tcl
+set root [file normalize [file join [file dirname [info script]] ..]]
+source $root/block/checks.tcl
+
+set netlist [require_setting NETLIST]
+set top [require_setting TOP]
+set rows [require_count ROWS]
+set sites [require_count SITES]
+set out [require_setting BLOCK]
 
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
-set out build/block
 file mkdir $out
 file delete $out/route_drc.rpt
 
@@ -18,24 +25,20 @@ proc step {name script} {
 # Libraries and netlist
 step read {
     read_lef $platform/lef/sg13g2_tech.lef
-    read_lef lef/ocelx_site.lef
-    foreach lef [lsort [glob lef/ocx_*.lef]] {
-        read_lef $lef
-    }
-    read_liberty lib/ocelx_tt_3p30V_25C.lib
-    read_verilog block/ocelx_pipe.v
-    link_design ocelx_pipe
+    read_lef $root/lef/ocelx.lef
+    read_liberty $root/lib/ocelx_tt_3p30V_25C.lib
+    read_verilog $netlist
+    link_design $top
 }
 
-# Three rows of 251 sites, with the core's corner on whole sites and whole horizontal tracks
+# ROWS rows of SITES sites, with the core's corner on whole sites and whole horizontal tracks
 set site_width 0.48
 set row_height 5.04
-set sites 251
-set rows 3
 set core_x [expr {10 * $site_width}]
 set core_y $row_height
 set core_width [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
+lassign [strap_tracks $sites] strap_pitch strap_offset
 
 step floorplan {
     initialize_floorplan -site ocelx_site \
@@ -53,6 +56,26 @@ step tapcell {
     tapcell -distance 19.92 -tapcell_master ocx_tap -endcap_master ocx_tap
 }
 
+# Room for the cells, against the sites that the taps and end caps left
+#
+# The count is exact, but detailed placement does not fill every gap between taps, so a
+# netlist within a few sites of the limit can still fail there with DPL-0036.
+step room {
+    set block [ord::get_db_block]
+    set site [[lindex [$block getRows] 0] getSite]
+    set needed 0
+    set taken 0
+    foreach instance [$block getInsts] {
+        set width [expr {[[$instance getMaster] getWidth] / [$site getWidth]}]
+        if {[$instance isPlaced]} {
+            incr taken $width
+        } else {
+            incr needed $width
+        }
+    }
+    require_room $needed [expr {$rows * $sites - $taken}]
+}
+
 step pdn {
     add_global_connection -net VDD -pin_pattern {^VDD$} -power
     add_global_connection -net VSS -pin_pattern {^VSS$} -ground
@@ -60,7 +83,9 @@ step pdn {
     set_voltage_domain -power VDD -ground VSS
     define_pdn_grid -name core -pins Metal4
     add_pdn_stripe -grid core -layer Metal1 -width 0.48 -followpins
-    add_pdn_stripe -grid core -layer Metal4 -width 1.92 -pitch 40.32 -offset 9.6
+    add_pdn_stripe -grid core -layer Metal4 -width 1.92 \
+        -pitch [format %.2f [expr {$strap_pitch * $site_width}]] \
+        -offset [format %.2f [expr {$strap_offset * $site_width}]]
     add_pdn_connect -grid core -layers {Metal1 Metal4}
     pdngen
 }

@@ -1,4 +1,4 @@
-"""python -m ocelx gds|lef|site [CELL ...]"""
+"""python -m ocelx gds|lef|site|library [CELL ...]"""
 
 import argparse
 import sys
@@ -21,7 +21,7 @@ def write_gds(names, folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m ocelx")
-    parser.add_argument("view", choices=["gds", "lef", "site"])
+    parser.add_argument("view", choices=["gds", "lef", "site", "library"])
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", type=Path)
     options = parser.parse_args(arguments)
@@ -29,6 +29,8 @@ def main(arguments=None):
     # The rule and size tables are read on import, so their faults surface here
     try:
         from ocelx.cells import CELLS
+        if options.view == "library" and options.cells:
+            parser.error("the library takes every cell")
         names = options.cells or list(CELLS)
         unknown = [name for name in names if name not in CELLS]
         if unknown:
@@ -46,9 +48,12 @@ def generate(options, names):
     elif options.view == "lef":
         from ocelx import lef
         lef.write_cells(names, options.out or Path("build/lef"))
-    else:
+    elif options.view == "site":
         from ocelx import lef
         lef.write_site(options.out or Path("build/lef"))
+    else:
+        from ocelx import lef
+        lef.write_library(names, options.out or Path("build/lef"))
 
 
 if __name__ == "__main__":

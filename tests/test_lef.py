@@ -1,10 +1,11 @@
-"""LEF writer: pin order from the CDL, pins from labelled shapes."""
+"""LEF writer: pin order from the CDL, pins from labelled shapes, and the library file."""
 
 import gdstk
 import pytest
 
 from ocelx import lef
-from ocelx.__main__ import write_gds
+from ocelx.__main__ import main, write_gds
+from ocelx.cells import CELLS
 from ocelx.primitives import LAYERS, TEMPLATE
 
 
@@ -82,3 +83,63 @@ def test_width_off_the_site_fails():
     rectangle(cell, "prBoundary", (0, 0, TEMPLATE.site_width + 0.1, TEMPLATE.row_height))
     with pytest.raises(lef.LefError, match="whole number of sites"):
         lef.macro(cell, [("A", "I")], "CORE")
+
+
+@pytest.fixture
+def cell_lefs(tmp_path):
+    write_gds(list(CELLS), tmp_path / "gds")
+    folder = tmp_path / "lef"
+    lef.write_cells(list(CELLS), folder, gds_folder=tmp_path / "gds")
+    lef.write_site(folder)
+    return folder
+
+
+def block(text, name, opening):
+    start = text.index(f"{opening} {name}\n")
+    end = text.index(f"END {name}\n", start) + len(f"END {name}\n")
+    return text[start:end]
+
+
+def test_library_holds_the_site_and_every_macro(cell_lefs):
+    lef.write_library(list(CELLS), cell_lefs)
+    text = (cell_lefs / "ocelx.lef").read_text()
+    site = (cell_lefs / "ocelx_site.lef").read_text()
+    assert block(text, lef.SITE, "SITE") == block(site, lef.SITE, "SITE")
+    for name in CELLS:
+        assert block(text, name, "MACRO") == block((cell_lefs / f"{name}.lef").read_text(), name, "MACRO")
+    macros = [line.split()[1] for line in text.splitlines() if line.startswith("MACRO ")]
+    assert macros == sorted(CELLS)
+    assert text.count("VERSION 5.8 ;") == 1 and text.count("END LIBRARY") == 1
+    assert text.endswith("END ocx_tie\n\nEND LIBRARY\n")
+
+
+def test_library_without_a_cell_lef_fails(cell_lefs):
+    (cell_lefs / "ocx_tie.lef").unlink()
+    with pytest.raises(lef.LefError, match="ocx_tie.lef: no such LEF"):
+        lef.write_library(list(CELLS), cell_lefs)
+    assert not (cell_lefs / "ocelx.lef").exists()
+
+
+def test_library_without_the_site_fails(cell_lefs):
+    (cell_lefs / "ocelx_site.lef").unlink()
+    with pytest.raises(lef.LefError, match="ocelx_site.lef: no such LEF"):
+        lef.write_library(list(CELLS), cell_lefs)
+
+
+def test_library_with_a_cut_cell_lef_fails(cell_lefs):
+    path = cell_lefs / "ocx_inv_x1.lef"
+    path.write_text(path.read_text().replace("END LIBRARY\n", ""))
+    with pytest.raises(lef.LefError, match="ocx_inv_x1.lef: does not end with END LIBRARY"):
+        lef.write_library(list(CELLS), cell_lefs)
+
+
+def test_library_with_a_foreign_header_fails(cell_lefs):
+    path = cell_lefs / "ocx_inv_x1.lef"
+    path.write_text("# Written by hand\n" + path.read_text().split("\n", 1)[1])
+    with pytest.raises(lef.LefError, match="ocx_inv_x1.lef: no ocelx/lef.py header"):
+        lef.write_library(list(CELLS), cell_lefs)
+
+
+def test_library_takes_no_cell_names():
+    with pytest.raises(SystemExit):
+        main(["library", "ocx_tap", "--out", "unused"])

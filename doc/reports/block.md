@@ -35,7 +35,7 @@ The block is a four-phase Muller pipeline, hand-written in block/ocelx_pipe.v. I
 
 ## Routing
 
-Signals route on Metal2 to Metal4. Power comes in on Metal1 follow-pins of 0.48 um, joined to Metal4 straps of 1.92 um every 40.32 um, which carry the VDD and VSS pins.
+Signals route on Metal2 to Metal4. Power comes in on Metal1 follow-pins of 0.48 um, joined to Metal4 straps of 1.92 um every 40.32 um, the pitch that block/flow.tcl takes for a core of this width, which carry the VDD and VSS pins.
 
 | Figure | Value |
 |---|---|
@@ -58,4 +58,4 @@ The router needed one iteration. The flow stops the make if its report lists any
 
 ## Sign-off
 
-The routed check of `signoff run signoff/ocelx.toml` passes on this block, with all seven row cells used as now drawn, 104 devices matched by lvs and no violation in the kit's drc. tests/test_block_sim.py runs block/bench.v on the block's netlist with the cells' Verilog models in Icarus Verilog, and counts 16 complete handshakes on each side after reset.
+The routed check of `signoff run signoff/ocelx.toml` passes on this block, with all seven row cells used as now drawn, 104 devices matched by lvs and no violation in the kit's drc. tests/test_block_sim.py runs block/bench.v on the block's netlist with the cells' Verilog models in Icarus Verilog, and counts 16 complete handshakes on each side after a reset from an unknown start. Every C-element model starts at X, and the bench holds rn low while rin and aout are still X, so a stage that rn never reaches leaves its output X and fails the bench.
