@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 29 come from the review of the release 2 plan and join this table with the release 2 cells. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -127,5 +127,40 @@ The plan went through one design review before any layout. A second set of cases
      - The reviewer's schematic leakage of the chosen points came out 5 to 10 % above the sweep's figures, which raised the question whether leakage and transition were taken from different netlists.
      - None needed. Extracted devices carry pre_layout=0, which the kit's models use to shorten the gate overlap. A run of the chosen inverter's devices at ff 125 °C gave 293 pW with pre_layout=1 and 265 pW with pre_layout=0, the sweep's figure.
      - ``tests/test_sizing.py``, which holds one point's leakage from the sweep to the characteriser on the same extracted netlist.
+   * - 30
+     - serious
+     - No output pin had max_capacitance, and OpenSTA does not apply the library's default_max_capacitance, so a 0.2 pF load on ocx_inv_x1/Y gave only a slew violation. At ss the rise of ocx_inv_x1 and ocx_c2_x1 at 64 fF took 3.28 to 3.69 ns, past the largest slew index of 3.2 ns, so the timer extrapolated.
+     - Every timed input has max_transition 3.2 ns, and every timed output max_capacitance at the least load where a transition table of either corner reaches 3.2 ns, read as the timer interpolates (53.47 fF on ocx_inv_x1/Y, 62.08 fF on ocx_c2_x1/Q, 64 fF on ocx_c2r_x1/Q).
+     - ``tests/test_loadlimit.py`` checks both Liberty files with the limit raised two steps of its precision failing, and holds the inverter's limit against one ngspice transient (3.189 ns). ``tests/test_sta_limits.py`` has OpenSTA report the capacitance violation at 0.2 pF and at 0.01 fF past the limit, and nothing at the limit.
+   * - 31
+     - serious
+     - The Verilog models started every C-element at 0 and held the state when an input was X, so the block's gate-level bench passed with RN of one stage tied high.
+     - The models start at X, follow X exactly through a next-state expression in which every pin has one sign, and a notifier on every timing check sets the state to X. Recovery and removal become one $recrem. The block bench holds rn low while rin and aout are still X.
+     - ``tests/test_verilog.py`` in Icarus (power-up X, X on one input, reset from X, the notifier) and ``tests/test_block_sim.py``, where RN of u_s2a tied high now fails the bench.
+   * - 32
+     - serious
+     - The RN rise arc of ocx_c2r_x1 had a when and no sdf_cond, and the model merged both RN arcs into one path, so write_sdf gave an unconditioned IOPATH RN Q with zero delay.
+     - Every conditional arc gets an sdf_cond, and the model gets one path a timing group, edge-sensitive where the group has one table and under its condition where it has one. The README says to set sta_preset_clear_arcs_enabled, without which the clear arc is written with zero delay.
+     - ``tests/test_sdf.py`` writes SDF with OpenSTA and requires every IOPATH to have a positive delay and a path in the models, and the conditional one its COND.
+   * - 33
+     - minor
+     - The site lived only in lef/ocelx_site.lef, and reading a cell LEF without it gave ODB-0186 and a cell with no site.
+     - lef/ocelx.lef holds the site and every macro, is written from the per-cell files, and is what the block flow reads.
+     - ``tests/test_lef.py`` and the rebuilt check of ``signoff run signoff/ocelx.toml``.
+   * - 34
+     - minor
+     - The C-element outputs have a state_function and no function, so report_power gave zero internal power unless activity was set on Q, and Yosys without -lib stopped on the missing function. The falling edge of ocx_inv_x1 has negative internal energy in 31 of 49 entries at tt, which only doc/characterisation.md explained.
+     - The README's section on OpenSTA and OpenROAD says where activity comes from and how Yosys reads the Liberty, and each datasheet gives its internal energy and counts any negative entries with the reason.
+     - ``tests/test_datasheet.py``.
+   * - 35
+     - serious
+     - block/flow.tcl fixed its netlist, top module, output folder and floorplan, ran only from the repository root, and its Metal4 straps (pitch 40.32 um, offset 9.6 um) stopped pdngen with PDN-0185 on any core narrower than 31.68 um.
+     - make passes NETLIST, TOP, ROWS, SITES and BLOCK to the flow, which finds its files from its own location. The strap pitch and offset come from the core width on whole Metal4 tracks, and stay 40.32 um and 9.6 um on our block.
+     - ``tests/test_block.py`` routes tests/cases/block/fork.v on two rows of 60 sites (28.8 um) into a folder of its own with an empty router report and a written GDS, and checks the pitch and offset for every core from 13 to 288 sites.
+   * - 36
+     - minor
+     - An over-full floorplan failed in detailed placement with DPL-0036, naming one instance.
+     - After tapcell the flow counts the sites that the cells need against the sites that the taps and end caps left, and stops with one line that gives both counts.
+     - ``tests/test_block.py``, at the limit, one site past it, with a missing count, and with fork.v on one row of 40 sites, where it needs 36 sites and 32 are left.
 
 The sizing reviewer also ran cases that held. The reset pull-up at 0.30 um still lifts x in 0.43 ns at ss, charge sharing after a reset release moved Q by at most 0.023 V, writes have no ratio to lose because the pull-up and pull-down networks are complementary, and the ss −40 °C corner is faster than ss 125 °C. Three concerns rested on facts that the reviewer did not have. ocx_tie has no off device, because both of its devices are on, so its leakage is below the solver's resolution. The PMOS strip keeps its contacts clear of the wiring track just as the NMOS strip does. The RN pulse with A = B = 1 counts as working when Q passes 10 % of VDD and then returns to 1, so its search does converge.

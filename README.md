@@ -48,12 +48,22 @@ Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`.
 | View | Path | Made by |
 |---|---|---|
 | Schematic | cells/CELL.cdl | hand |
-| LEF | lef/CELL.lef, lef/ocelx_site.lef | ocelx/lef.py |
+| LEF | lef/ocelx.lef (the site and every cell), and lef/CELL.lef and lef/ocelx_site.lef apart | ocelx/lef.py |
 | Liberty, tt and ss | lib/ocelx_tt_3p30V_25C.lib, lib/ocelx_ss_3p00V_125C.lib | ocelx/characterise, on the extracted cells (doc/characterisation.md) |
 | Verilog | verilog/ocelx.v | ocelx/verilog.py, with specify delays from the tt Liberty |
 | Datasheets | doc/datasheets/CELL.md and CELL.svg | ocelx/datasheet.py |
 
 Every cell has a one-page datasheet in doc/datasheets, written by ocelx/datasheet.py from the Liberty, LEF, CDL and layout. ocx_inv_x1 stands beside the kit's sg13g2_inv_1 in doc/reports/leakage.md (leakage at both corners) and doc/reports/kit_comparison.md (area, delay, energy and leakage at tt), both written by `make reports`.
+
+## Using the library in OpenSTA, OpenROAD and simulation
+
+Read lef/ocelx.lef for the site and every cell in one file, after the kit's technology LEF. Reading a cell's LEF without the site gives ODB-0186 and a cell with no site.
+
+In OpenSTA and OpenROAD, `set sta_preset_clear_arcs_enabled 1` before timing or writing SDF. Without it the RN to Q clear arc of ocx_c2r_x1 is not timed, and write_sdf gives it a delay of 0. Every output has a max_capacitance and every input a max_transition, and both keep the timer inside the Liberty tables (doc/characterisation.md, Load and slew limits).
+
+The outputs of the C-elements have a state_function and no function. OpenSTA therefore gives them no internal or switching power unless activity is set on Q, which should come from a VCD or SAIF of the block (read_vcd or read_saif), or from set_power_activity on the pins. Yosys must read the Liberty with `read_liberty -lib`, since it otherwise stops on the missing function of Q.
+
+Simulate verilog/ocelx.v with `iverilog -gspecify`, since without it Icarus drops the specify delays. The C-elements start at X and follow X on their inputs, and a failed recovery, removal or pulse-width check sets their state to X through a notifier. Icarus ignores timing checks and warns "Timing checks are not supported", so these limits are checked only by STA or by a simulator that runs timing checks. Icarus's $sdf_annotate needs `-ginterconnect` and `-Tmax` for an SDF from OpenSTA, and it skips COND entries, so the RN release delay keeps the model's own value.
 
 ## Device sizes
 
@@ -62,6 +72,14 @@ Every device size comes from ocelx/sizes.toml, by cell and role, and the CDL car
 ## Routed block
 
 `make block` places and routes a small four-phase pipeline (block/ocelx_pipe.v) that uses every row cell, with a plain OpenROAD script (block/flow.tcl), and streams it to build/block/6_final.gds with KLayout (block/stream.py). The sign-off's routed check runs drc and lvs on that GDS. The figures are in doc/reports/block.md.
+
+The same flow routes a netlist of our own cells. Name the netlist, its top module, the floorplan in rows and sites, and an output folder on the command line, for example
+
+```
+make block NETLIST=tests/cases/block/fork.v TOP=ocelx_fork ROWS=2 SITES=60 BLOCK=build/fork
+```
+
+A site is 0.48 um wide and a row 5.04 um high. The flow places taps and end caps, sets the Metal4 strap pitch from the core width, and writes 6_final.odb, 6_final.def, 6_final.gds, flow.log and the router's report route_drc.rpt into the output folder. It stops before placement when the cells need more sites than the taps leave, with one line that gives both counts. A netlist within a few sites of that limit can still fail in detailed placement, so leave some room.
 
 ## Layout of the repository
 
