@@ -213,8 +213,7 @@ class Stack:
     length, and the two widths hold for the whole of each strip.
     """
 
-    def __init__(self, canvas, gates, nmos, pmos, nmos_width=None, pmos_width=None,
-                 on_track=None, left=None, lengths=None):
+    def __init__(self, canvas, gates, nmos, pmos, nmos_width=None, pmos_width=None, left=None, lengths=None):
         if not (len(nmos) == len(pmos) == len(gates) + 1):
             raise DrawingError(f"{canvas.name}: a stack needs one more diffusion than gates")
         self.lengths = list(lengths or [TEMPLATE.gate_length] * len(gates))
@@ -230,28 +229,19 @@ class Stack:
         self.pmos_y = (round(TEMPLATE.pmos_band[1] - self.pmos_width, 4), TEMPLATE.pmos_band[1])
         if self.nmos_y[1] > TEMPLATE.nmos_band[1] or self.pmos_y[0] < TEMPLATE.pmos_band[0]:
             raise DrawingError(f"{canvas.name}: device wider than its band")
-        self.place(on_track, left)
+        self.place(left)
         self.draw()
 
-    def place(self, on_track, left):
-        """Centre the stack, put it at left, or put column on_track on the nearest vertical track."""
+    def place(self, left):
+        """Centre the stack, or put it at left."""
         gates, diffusions, total = stack_offsets(self.gates, self.nmos, self.pmos, self.lengths)
         lowest = TEMPLATE.side_margin
         highest = self.canvas.width - TEMPLATE.side_margin - total
-        centred = (self.canvas.width - total) / 2
-        if left is not None:
-            choices = [left]
-        elif on_track is None:
-            choices = [centred_left(self.canvas, total)]
-        else:
-            choices = sorted(
-                (TEMPLATE.track_x(track) - diffusions[on_track]
-                 for track in range(self.canvas.sites)),
-                key=lambda left: abs(left - centred))
-        fitting = [left for left in choices if lowest - 1e-9 <= left <= highest + 1e-9]
-        if not fitting:
+        if left is None:
+            left = centred_left(self.canvas, total)
+        if not lowest - 1e-9 <= left <= highest + 1e-9:
             raise DrawingError(f"{self.canvas.name}: stack of {total:.3f} um does not fit")
-        left = on_grid(round(fitting[0], 4))
+        left = on_grid(round(left, 4))
 
         self.activ_x = (left, round(left + total, 4))
         self.gate_x = [round(left + x, 4) for x in gates]
@@ -353,24 +343,12 @@ class Stack:
         self.canvas.poly_contact(x, track, self.gates[index][0 if side == "n" else 1])
 
 
-def fitting_sites(least, *islands, on_track=None):
-    """Sites of a cell that holds the islands side by side, and never fewer than least.
-
-    With on_track, the single island also needs that column on a vertical track.
-    """
+def fitting_sites(least, *islands):
+    """Sites of a cell that holds the islands side by side, and never fewer than least."""
     offsets = [stack_offsets(island["gates"], island["nmos"], island["pmos"], island.get("lengths"))
                for island in islands]
     total = sum(span for _, _, span in offsets) + (len(islands) - 1) * TEMPLATE.diffusion_break
-    sites = max(least, math.ceil(round((total + 2 * TEMPLATE.side_margin) / TEMPLATE.site_width, 6)))
-    if on_track is None:
-        return sites
-    column = offsets[0][1][on_track]
-    while True:
-        highest = sites * TEMPLATE.site_width - TEMPLATE.side_margin - total
-        if any(TEMPLATE.side_margin - 1e-9 <= TEMPLATE.track_x(track) - column <= highest + 1e-9
-               for track in range(sites)):
-            return sites
-        sites += 1
+    return max(least, math.ceil(round((total + 2 * TEMPLATE.side_margin) / TEMPLATE.site_width, 6)))
 
 
 def stacks(canvas, *islands):

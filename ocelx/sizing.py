@@ -8,14 +8,24 @@ from ocelx.primitives import RULES, TEMPLATE, DrawingError
 
 TABLE = Path(__file__).with_name("sizes.toml")
 
-# Role of each gate net, and the strip whose width a role's devices take
+# Role of each gate net
 ROLES = {
     "ocx_inv_x1": {"A": "output"},
+    "ocx_buf_x2": {"A": "input", "x": "output"},
     "ocx_tie": {"HI": "tie", "LO": "tie"},
     "ocx_c2_x1": {"A": "input", "B": "input", "Q": "feedback", "x": "output"},
     "ocx_c2r_x1": {"A": "input", "B": "input", "Q": "feedback", "x": "output", "RN": "reset"},
+    "ocx_c3_x1": {"A": "input", "B": "input", "C": "input", "Q": "feedback", "x": "output"},
 }
-STRIPS = {"reset": "reset_"}
+
+# Prefix of the strip whose widths a role's devices take, where it is not the
+# cell's first strip (nmos and pmos)
+STRIPS = {
+    "ocx_buf_x2": {"output": "output_"},
+    "ocx_c2_x1": {"output": "output_"},
+    "ocx_c2r_x1": {"output": "output_", "reset": "reset_"},
+    "ocx_c3_x1": {"output": "output_"},
+}
 
 DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b(.*)$", re.I)
 
@@ -42,7 +52,7 @@ def check(cell, sizes, path=TABLE):
     missing = sorted(roles - set(lengths))
     if missing:
         raise SizeError(f"{path}: {cell} has no length for {', '.join(missing)}")
-    strips = {f"{STRIPS.get(role, '')}{kind}" for role in roles for kind in ("nmos", "pmos")}
+    strips = {f"{strip_prefix(cell, role)}{kind}" for role in roles for kind in ("nmos", "pmos")}
     missing = sorted(strips - set(widths))
     if missing:
         raise SizeError(f"{path}: {cell} has no width for {', '.join(missing)}")
@@ -53,6 +63,10 @@ def check(cell, sizes, path=TABLE):
         if not isinstance(value, (int, float)) or value < TEMPLATE.min_width - 1e-9:
             raise SizeError(f"{path}: {cell} width {strip} = {value} is under Cnt.a + 2 Cnt.c "
                             f"({TEMPLATE.min_width}) for a contacted strip")
+
+
+def strip_prefix(cell, role):
+    return STRIPS.get(cell, {}).get(role, "")
 
 
 def sizes_of(cell, sizes=None):
@@ -68,10 +82,11 @@ def lengths(cell, gates, sizes=None):
     return [entry["length"][ROLES[cell][name]] for name in names]
 
 
-def widths(cell, strip="", sizes=None):
-    """NMOS and PMOS widths of a strip."""
+def widths(cell, role=None, sizes=None):
+    """NMOS and PMOS widths of the strips that a role's devices sit on, by default the cell's first."""
     entry = sizes_of(cell, sizes)["width"]
-    return entry[f"{strip}nmos"], entry[f"{strip}pmos"]
+    prefix = strip_prefix(cell, role)
+    return entry[f"{prefix}nmos"], entry[f"{prefix}pmos"]
 
 
 def schematic(cell, text, sizes=None):
@@ -83,12 +98,28 @@ def schematic(cell, text, sizes=None):
         if match:
             gate, model = match.group(3), match.group(6).lower()
             role = ROLES[cell][gate]
-            strip = STRIPS.get(role, "")
-            width = entry["width"][f"{strip}{'nmos' if model.endswith('nmos') else 'pmos'}"]
+            width = entry["width"][f"{strip_prefix(cell, role)}{'nmos' if model.endswith('nmos') else 'pmos'}"]
             line = re.sub(r"\bw=\S+", f"w={width:.2f}u", line)
             line = re.sub(r"\bl=\S+", f"l={entry['length'][role]:.2f}u", line)
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def reference(cell):
+    """Sizes of the cell's reference for the sizing study, every device at the least length and width."""
+    roles = set(ROLES[cell].values())
+    return {
+        "length": {role: TEMPLATE.gate_length for role in roles},
+        "width": {f"{strip_prefix(cell, role)}{kind}": TEMPLATE.min_width for role in roles for kind in ("nmos", "pmos")},
+    }
+
+
+def sites(cell, sizes=None):
+    """Width in sites of the cell drawn with these sizes."""
+    from ocelx.cells import CELLS
+
+    (left, _), (right, _) = CELLS[cell](sizes=sizes).bounding_box()
+    return round((right - left) / TEMPLATE.site_width)
 
 
 SIZES = load()

@@ -81,3 +81,8 @@ def test_width_under_a_contacted_strip_stops(package):
 def test_missing_width_stops(package):
     edit(package / "ocelx" / "sizes.toml", "reset_nmos = 0.30, ", "")
     stops(package, "sizes.toml", "reset_nmos")
+
+
+def test_missing_output_width_stops(package):
+    edit(package / "ocelx" / "sizes.toml", "output_nmos = 0.40, ", "")
+    stops(package, "sizes.toml", "ocx_c2_x1", "output_nmos")

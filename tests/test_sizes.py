@@ -25,9 +25,14 @@ def boxes(cell, layer):
     return found
 
 
+def c_element_sizes(stack=0.45, output=0.45, feedback=None, widths=(0.30, 0.30, 0.30, 0.30)):
+    nmos, pmos, output_nmos, output_pmos = widths
+    return {"length": {"input": stack, "feedback": feedback or stack, "output": output},
+            "width": {"nmos": nmos, "pmos": pmos, "output_nmos": output_nmos, "output_pmos": output_pmos}}
+
+
 def test_gate_lengths_follow_their_roles():
-    sizes = {"length": {"input": 0.50, "feedback": 0.55, "output": 0.60}, "width": {"nmos": 0.30, "pmos": 0.30}}
-    cell = CELLS["ocx_c2_x1"](sizes=sizes)
+    cell = CELLS["ocx_c2_x1"](sizes=c_element_sizes(0.50, 0.60, feedback=0.55))
     widths = sorted(width for width, height, _, _ in boxes(cell, "GatPoly") if height > 1)
     assert widths == [0.50, 0.50, 0.50, 0.50, 0.55, 0.60]
 
@@ -40,16 +45,65 @@ def test_strip_widths_follow_the_table():
     assert heights == [0.40, 0.55]
 
 
-def test_cell_grows_only_when_its_stack_needs_it():
-    def width(length):
-        sizes = {"length": {"input": length, "feedback": length, "output": length}, "width": {"nmos": 0.30, "pmos": 0.30}}
-        cell = CELLS["ocx_c2_x1"](sizes=sizes)
-        return round((cell.bounding_box()[1][0] - cell.bounding_box()[0][0]) / TEMPLATE.site_width, 4)
+def test_output_inverter_takes_its_own_strips():
+    cell = CELLS["ocx_c2_x1"](sizes=c_element_sizes(widths=(0.30, 0.40, 0.50, 0.90)))
+    strips = sorted(boxes(cell, "Activ"), key=lambda box: (box[2], box[3]))
+    assert [height for _, height, _, _ in strips] == [0.30, 0.40, 0.50, 0.90]
+    stack_end = max(x + width for width, _, x, _ in strips[:2])
+    assert min(x for _, _, x, _ in strips[2:]) - stack_end == pytest.approx(TEMPLATE.diffusion_break)
 
-    assert width(0.45) == 12
-    assert width(0.60) > 12
+
+def test_cell_grows_only_when_its_stack_needs_it():
+    assert sizing.sites("ocx_c2_x1", c_element_sizes(0.45)) == 13
+    assert sizing.sites("ocx_c2_x1", c_element_sizes(0.60)) > 13
 
 
 def test_a_length_under_the_rule_is_refused():
     with pytest.raises(sizing.SizeError, match="Gat.a3"):
         CELLS["ocx_inv_x1"](sizes={"length": {"output": 0.40}, "width": {"nmos": 0.30, "pmos": 0.30}})
+
+
+def test_a_missing_output_width_is_refused():
+    sizes = c_element_sizes()
+    del sizes["width"]["output_pmos"]
+    with pytest.raises(sizing.SizeError, match="output_pmos"):
+        CELLS["ocx_c3_x1"](sizes=sizes)
+
+
+def test_buffer_input_stage_is_the_inverter():
+    buffer, inverter = sizing.SIZES["ocx_buf_x2"], sizing.SIZES["ocx_inv_x1"]
+    assert buffer["length"]["input"] == inverter["length"]["output"]
+    assert (buffer["width"]["nmos"], buffer["width"]["pmos"]) == (inverter["width"]["nmos"], inverter["width"]["pmos"])
+
+
+@pytest.mark.parametrize("cell", sorted(sizing.ROLES))
+def test_reference_has_every_device_at_the_least_size(cell):
+    reference = sizing.reference(cell)
+    sizing.check(cell, reference)
+    assert set(reference["length"].values()) == {TEMPLATE.gate_length}
+    assert set(reference["width"].values()) == {TEMPLATE.min_width}
+
+
+@pytest.mark.parametrize("cell, sites", [("ocx_c2_x1", 13), ("ocx_c2r_x1", 16), ("ocx_c3_x1", 16)])
+def test_reference_sites(cell, sites):
+    drawn = CELLS[cell](sizes=sizing.reference(cell))
+    gates = [width for width, height, _, _ in boxes(drawn, "GatPoly") if height > 1]
+    assert set(gates) == {TEMPLATE.gate_length}
+    assert sizing.sites(cell, sizing.reference(cell)) == sites
+
+
+def test_three_input_c_element_has_sixteen_devices():
+    text = (ROOT / "cells" / "ocx_c3_x1.cdl").read_text()
+    devices = [line for line in text.splitlines() if sizing.DEVICE.match(line)]
+    assert len(devices) == 16
+    drawn = CELLS["ocx_c3_x1"]()
+    gates = [box for box in boxes(drawn, "GatPoly") if box[1] > 1]
+    assert 2 * len(gates) == 16
+
+
+def test_output_width_under_a_contacted_strip_is_refused():
+    sizes = c_element_sizes(widths=(0.30, 0.30, 0.30, 0.30))
+    CELLS["ocx_c2_x1"](sizes=sizes)
+    sizes["width"]["output_nmos"] = 0.29
+    with pytest.raises(sizing.SizeError, match="output_nmos = 0.29"):
+        CELLS["ocx_c2_x1"](sizes=sizes)

@@ -1,6 +1,6 @@
 """Cell generators by name."""
 
-from ocelx.cells import celement, fill, inv, tap, tie
+from ocelx.cells import buf, celement, fill, inv, tap, tie
 
 CELLS = {
     "ocx_inv_x1": inv.ocx_inv_x1,
@@ -10,6 +10,8 @@ CELLS = {
     "ocx_fill_x2": fill.ocx_fill_x2,
     "ocx_c2_x1": celement.ocx_c2_x1,
     "ocx_c2r_x1": celement.ocx_c2r_x1,
+    "ocx_buf_x2": buf.ocx_buf_x2,
+    "ocx_c3_x1": celement.ocx_c3_x1,
 }
 
 # LEF classes other than CORE

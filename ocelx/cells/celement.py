@@ -1,98 +1,153 @@
 """Muller C-elements with conditional feedback from Q.
 
-The storage node x is pulled by the mirror network of the majority
-function, x = !(A.B + Q.(A + B)), and Q = !x. The feedback devices are in
-series with the inputs, so they never fight the stack.
+The storage node x is pulled by a mirror network, x = !(A.B + Q.(A + B))
+with two inputs and x = !(A.B.C + Q.(A + B + C)) with three, and Q = !x.
+The feedback devices are in series with the inputs, so they never fight the
+stack. The output inverter sits on strips of its own, a diffusion break to
+the right of the stack, so that it takes its own widths.
 """
 
 from ocelx import sizing
-from ocelx.primitives import TEMPLATE, Canvas, Stack, fitting_sites, stacks
+from ocelx.primitives import RULES, TEMPLATE, Canvas, fitting_sites, stacks
 
-CORE = dict(gates=["B", "A", "Q", "A", "B", "x"])
+LOW = TEMPLATE.nmos_wiring_track
+HIGH = TEMPLATE.pmos_wiring_track
+
+# Tracks of the input wires, A first, and of the Q feedback
+INPUT_TRACKS = (LOW + 2, LOW + 3, HIGH - 2)
+FEEDBACK_TRACK = LOW + 4
 
 
-def wire_c_element(canvas, stack):
-    """Pair nodes, inputs and output of a stack B A Q A B x, named by its gates."""
-    low = TEMPLATE.nmos_wiring_track
-    high = TEMPLATE.pmos_wiring_track
+def gate_order(inputs):
+    """Gates of the stack: the parallel inputs, Q, then the series inputs, mirrored about Q."""
+    return [*reversed(inputs), "Q", *inputs]
 
-    # Parallel pair nodes
-    for index in (0, 2):
-        stack.to_track("n", index, low)
-        stack.to_track("p", index, high)
-    canvas.wire(low, stack.diffusion_x[0], stack.diffusion_x[2], stack.nmos[0])
-    canvas.wire(high, stack.diffusion_x[0], stack.diffusion_x[2], stack.pmos[0])
+
+def core(cell, inputs, sizes, top):
+    """Stack arguments of the C-element driving x, with x's pull-down at top.
+
+    Left of Q the inputs sit in parallel between n1 (p1) and the rail, right
+    of it in series from x to the rail, so both networks share every gate.
+    """
+    count = len(inputs)
+    nmos = ["n1" if (count - index) % 2 == 0 else "VSS" for index in range(count + 1)]
+    pmos = ["p1" if (count - index) % 2 == 0 else "VDD" for index in range(count + 1)]
+    nmos += [top, *[None] * (count - 1), "VSS"]
+    pmos += ["x", *[None] * (count - 1), "VDD"]
+    gates = gate_order(inputs)
+    nmos_width, pmos_width = sizing.widths(cell, "input", sizes)
+    return dict(gates=gates, nmos=nmos, pmos=pmos, nmos_width=nmos_width, pmos_width=pmos_width,
+                lengths=sizing.lengths(cell, gates, sizes))
+
+
+def output(cell, sizes):
+    """Stack arguments of the output inverter, Q at its right end."""
+    nmos_width, pmos_width = sizing.widths(cell, "output", sizes)
+    return dict(gates=["x"], nmos=["VSS", "Q"], pmos=["VDD", "Q"], nmos_width=nmos_width, pmos_width=pmos_width,
+                lengths=sizing.lengths(cell, ["x"], sizes))
+
+
+def wire_c_element(canvas, stack, inverter, inputs):
+    """Parallel nodes, inputs and the Q feedback of a stack drawn from core()."""
+    count = len(inputs)
+
+    # Parallel nodes
+    parallel = [index for index in range(count + 1) if (count - index) % 2 == 0]
+    for index in parallel:
+        stack.to_track("n", index, LOW)
+        stack.to_track("p", index, HIGH)
+    canvas.wire(LOW, stack.diffusion_x[parallel[0]], stack.diffusion_x[parallel[-1]], stack.nmos[parallel[0]])
+    canvas.wire(HIGH, stack.diffusion_x[parallel[0]], stack.diffusion_x[parallel[-1]], stack.pmos[parallel[0]])
 
     # Inputs
-    for first, second, track in ((1, 3, low + 2), (0, 4, low + 3)):
+    for number, track in enumerate(INPUT_TRACKS[:count]):
+        first, second = count - 1 - number, count + 1 + number
         stack.gate_contact(first, track)
         stack.gate_contact(second, track)
         canvas.wire(track, stack.gate_x[first], stack.gate_x[second], stack.gates[first])
 
     # Output and its feedback gate
-    stack.through(6)
-    stack.gate_contact(2, low + 4)
-    canvas.wire(low + 4, stack.gate_x[2], stack.diffusion_x[6], stack.gates[2])
+    inverter.through(1)
+    stack.gate_contact(count, FEEDBACK_TRACK)
+    canvas.wire(FEEDBACK_TRACK, stack.gate_x[count], inverter.diffusion_x[1], "Q")
 
 
-def core(cell, sizes, top):
-    """Stack arguments of B2 A2 Q A1 B1 driving x, then the output inverter, with x's pull-down at top."""
-    nmos_width, pmos_width = sizing.widths(cell, sizes=sizes)
-    return dict(CORE, nmos=["n1", "VSS", "n1", top, None, "VSS", "Q"], pmos=["p1", "VDD", "p1", "x", None, "VDD", "Q"],
-                nmos_width=nmos_width, pmos_width=pmos_width, lengths=sizing.lengths(cell, CORE["gates"], sizes))
+def drive_output(canvas, inverter, track, contact_track, start):
+    """x along a track from start to the output inverter's gate, contacted on the track beside it.
+
+    The contact sits one track nearer the middle of the row than the wire, so
+    that the inverter's strips may be wider than a contact on the wire's own
+    track would allow.
+    """
+    gate = inverter.gate_x[0]
+    canvas.wire(track, start, gate, "x")
+    inverter.gate_contact(0, contact_track)
+    canvas.strap(gate, canvas.track_y(track), canvas.track_y(contact_track), "x")
+
+
+def plain_c_element(cell, inputs, sizes):
+    islands = (core(cell, inputs, sizes, "x"), output(cell, sizes))
+    canvas = Canvas(cell, fitting_sites(1, *islands))
+    canvas.row_strip()
+    stack, inverter = stacks(canvas, *islands)
+    wire_c_element(canvas, stack, inverter, inputs)
+
+    # Storage node to the output inverter. The inputs and Q cross x in
+    # Metal1, so x itself goes over them on one Metal2 jumper, on the first
+    # vertical track between the x column and the inverter's gate that keeps
+    # M1.b from the straps at both ends. The Via1 landings are taller than
+    # the wire, and nearer to a strap they would leave a notch.
+    top = len(inputs) + 1
+    column, gate = stack.diffusion_x[top], inverter.gate_x[0]
+    clearance = RULES.V1_a / 2 + RULES.V1_c1 + RULES.M1_b + RULES.M1_a / 2
+    jumper = min(x for x in map(TEMPLATE.track_x, range(canvas.sites))
+                 if column + clearance - 1e-9 <= x <= gate - clearance + 1e-9)
+    stack.to_track("n", top, LOW + 1)
+    stack.to_track("p", top, HIGH - 1)
+    canvas.wire(HIGH - 1, column, jumper, "x")
+    canvas.jumper(jumper, LOW + 1, HIGH - 1, "x")
+    drive_output(canvas, inverter, LOW + 1, LOW + 2, column)
+
+    return canvas.finish([*inputs, "Q", "VDD", "VSS"])
 
 
 def ocx_c2_x1(sizes=None):
-    island = core("ocx_c2_x1", sizes, "x")
-    canvas = Canvas("ocx_c2_x1", fitting_sites(12, island, on_track=3))
-    canvas.row_strip()
-    stack = Stack(canvas, on_track=3, **island)
-    wire_c_element(canvas, stack)
-    low = TEMPLATE.nmos_wiring_track
-    high = TEMPLATE.pmos_wiring_track
+    return plain_c_element("ocx_c2_x1", ["A", "B"], sizes)
 
-    # Storage node to the output inverter. The inputs and Q cross x in
-    # Metal1, so x itself goes over them on one Metal2 jumper.
-    stack.to_track("n", 3, low + 1)
-    stack.to_track("p", 3, high - 1)
-    canvas.jumper(stack.diffusion_x[3], low + 1, high - 1, "x")
-    stack.gate_contact(5, low + 1)
-    canvas.wire(low + 1, stack.diffusion_x[3], stack.gate_x[5], "x")
 
-    return canvas.finish(["A", "B", "Q", "VDD", "VSS"])
+def ocx_c3_x1(sizes=None):
+    return plain_c_element("ocx_c3_x1", ["A", "B", "C"], sizes)
 
 
 def ocx_c2r_x1(sizes=None):
     # The reset pair sits on its own diffusion left of the C-element. Its NMOS
     # joins x to y, the top of the pull-down network, and its PMOS pulls x up
     # while RN is low.
-    nmos_width, pmos_width = sizing.widths("ocx_c2r_x1", "reset_", sizes)
+    nmos_width, pmos_width = sizing.widths("ocx_c2r_x1", "reset", sizes)
     islands = (
         dict(gates=["RN"], nmos=["x", "y"], pmos=["x", "VDD"], nmos_width=nmos_width, pmos_width=pmos_width,
              lengths=sizing.lengths("ocx_c2r_x1", ["RN"], sizes)),
-        core("ocx_c2r_x1", sizes, "y"),
+        core("ocx_c2r_x1", ["A", "B"], sizes, "y"),
+        output("ocx_c2r_x1", sizes),
     )
-    canvas = Canvas("ocx_c2r_x1", fitting_sites(14, *islands))
+    canvas = Canvas("ocx_c2r_x1", fitting_sites(1, *islands))
     canvas.row_strip()
-    reset, stack = stacks(canvas, *islands)
-    wire_c_element(canvas, stack)
-    low = TEMPLATE.nmos_wiring_track
-    high = TEMPLATE.pmos_wiring_track
+    reset, stack, inverter = stacks(canvas, *islands)
+    wire_c_element(canvas, stack, inverter, ["A", "B"])
 
     # Network top to the reset NMOS, under the inputs
-    stack.to_track("n", 3, low + 1)
-    reset.to_track("n", 1, low + 1)
-    canvas.wire(low + 1, reset.diffusion_x[1], stack.diffusion_x[3], "y")
+    stack.to_track("n", 3, LOW + 1)
+    reset.to_track("n", 1, LOW + 1)
+    canvas.wire(LOW + 1, reset.diffusion_x[1], stack.diffusion_x[3], "y")
 
     # Storage node over the inputs to the output inverter. x leaves the
     # C-element only on the PMOS side, so no Metal2 is needed here.
     reset.through(0)
-    stack.to_track("p", 3, high - 1)
-    stack.gate_contact(5, high - 1)
-    canvas.wire(high - 1, reset.diffusion_x[0], stack.gate_x[5], "x")
+    stack.to_track("p", 3, HIGH - 1)
+    drive_output(canvas, inverter, HIGH - 1, HIGH - 2, reset.diffusion_x[0])
 
     # Reset input
-    reset.gate_contact(0, high - 2)
-    canvas.wire(high - 2, reset.gate_x[0], stack.diffusion_x[0], reset.gates[0])
+    reset.gate_contact(0, HIGH - 2)
+    canvas.wire(HIGH - 2, reset.gate_x[0], stack.diffusion_x[0], reset.gates[0])
 
     return canvas.finish(["A", "B", "RN", "Q", "VDD", "VSS"])

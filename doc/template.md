@@ -48,7 +48,7 @@ Each cell takes its device sizes from ocelx/sizes.toml, a length for each role o
 
 A gate normally runs across both strips. It may instead be cut between them, so that its NMOS and PMOS parts take different nets, and each part is then contacted on its own track with Gat.b between the parts. ocx_tie is drawn this way. Where no single order of diffusions serves both networks, a cell puts a second stack on its own diffusion, one diffusion break to the side. ocx_c2r_x1 does so with its reset pair.
 
-Pins are Metal1 on tracks 2 to 10. Nothing in a cell sits on track 1 or 11, beside the rails. A cell uses Metal2 only for a short vertical jumper where one net must pass over the Metal1 of other nets. In ocx_c2_x1 the storage node x crosses the A, B and Q wires this way, and the stack is shifted so that the jumper lies on a vertical track and blocks only that one.
+Pins are Metal1 on tracks 2 to 10. Nothing in a cell sits on track 1 or 11, beside the rails. A cell uses Metal2 only for a short vertical jumper where one net must pass over the Metal1 of other nets. In ocx_c2_x1 and ocx_c3_x1 the storage node x crosses the input and Q wires this way, on a jumper on the first vertical track between the x column and the output inverter's gate that keeps M1.b from the straps.
 
 ## Taps
 
