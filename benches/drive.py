@@ -1,4 +1,4 @@
-"""Output transitions of the x1 cells at ss into four ocx_inv_x1 inputs and 5 fF of wire.
+"""Output transitions at ss into four ocx_inv_x1 inputs and 5 fF of wire (x1) or twice that (x2).
 
 Each cell runs through a fixed list of input steps in one transient, one step per window.
 The output must sit at its expected rail at the start and end of every window, and each
@@ -17,6 +17,9 @@ WAVES = "waves.txt"
 LOAD = "ocx_inv_x1"
 FANOUT = 4
 WIRE = 5e-15
+
+# Inverter inputs and wire by drive strength
+LOADS = {1: (FANOUT, WIRE), 2: (8, 10e-15)}
 LIMIT = 1.0e-9
 STEP = 20e-12
 
@@ -41,6 +44,7 @@ class Cell:
     start: dict
     first: int
     steps: tuple
+    drive: int = 1
 
 
 @dataclass(frozen=True)
@@ -57,6 +61,13 @@ C_ELEMENT = (
     ("B", 1, 0), ("A", 1, 1), ("B", 0, 1), ("A", 0, 0),
 )
 
+# Every input of the 3-input C-element rises and falls last, once each
+C3_ELEMENT = (
+    ("A", 1, 0), ("B", 1, 0), ("C", 1, 1), ("A", 0, 1), ("B", 0, 1), ("C", 0, 0),
+    ("A", 1, 0), ("C", 1, 0), ("B", 1, 1), ("A", 0, 1), ("C", 0, 1), ("B", 0, 0),
+    ("B", 1, 0), ("C", 1, 0), ("A", 1, 1), ("B", 0, 1), ("C", 0, 1), ("A", 0, 0),
+)
+
 # RN low in each state with Q = 1, released first with A = B = 1
 RESET = (
     ("A", 1, 0), ("B", 1, 1), ("RN", 0, 0), ("RN", 1, 1),
@@ -68,6 +79,8 @@ CELLS = {
     "ocx_inv_x1": Cell("Y", {"A": 0}, 1, (("A", 1, 0), ("A", 0, 1))),
     "ocx_c2_x1": Cell("Q", {"A": 0, "B": 0}, 0, C_ELEMENT),
     "ocx_c2r_x1": Cell("Q", {"A": 0, "B": 0, "RN": 1}, 0, C_ELEMENT + RESET),
+    "ocx_buf_x2": Cell("Y", {"A": 0}, 0, (("A", 1, 1), ("A", 0, 0)), drive=2),
+    "ocx_c3_x1": Cell("Q", {"A": 0, "B": 0, "C": 0}, 0, C3_ELEMENT),
 }
 
 
@@ -101,6 +114,7 @@ def deck(name, corner, temp=None, netlist=None, load=None):
     path, load = Path(netlist or spice.extracted(name)), Path(load or spice.extracted(LOAD))
     netlists = [path] if path == load else [path, load]
     output = cell.output.lower()
+    fanout, wire = LOADS[cell.drive]
     lines = [f"* {name} stepped through its arcs", spice.header(corner, temp, netlists)]
 
     # supply and inputs
@@ -112,9 +126,9 @@ def deck(name, corner, temp=None, netlist=None, load=None):
     # cell and load
     nets = {pin: pin.lower() for pin in [*cell.start, cell.output]}
     lines.append(instance("cell", path, dict(nets, VDD="vdd", VSS="0")))
-    for index in range(FANOUT):
+    for index in range(fanout):
         lines.append(instance(f"load{index}", load, {"A": output, "Y": f"fan{index}", "VDD": "vdd", "VSS": "0"}))
-    lines.append(f"Cwire {output} 0 {WIRE}")
+    lines.append(f"Cwire {output} 0 {wire}")
 
     vectors = " ".join(f"v({pin.lower()})" for pin in [*cell.start, cell.output])
     lines += [

@@ -1,10 +1,11 @@
-"""DC leakage of each legal state of the release 1 cells, from ngspice operating points.
+"""DC leakage of each legal state of the cells, from ngspice operating points.
 
 Every state of a cell gets its own instance, supply and input sources in one deck, so one
 .op solves them all. Stored states are set with .nodeset on Q and x, and each output is
 checked afterwards against the state that was meant.
 """
 
+import itertools
 import math
 import re
 import sys
@@ -28,8 +29,16 @@ C_ELEMENT = [
     {"A": 1, "B": 0, "Q": 1},
 ]
 
+# Q holds either level unless all three inputs agree
+C3_ELEMENT = [
+    {"A": a, "B": b, "C": c, "Q": q}
+    for a, b, c in itertools.product((0, 1), repeat=3) for q in (0, 1)
+    if len({a, b, c}) == 2 or q == a
+]
+
 STATES = {
     "ocx_inv_x1": [{"A": 0}, {"A": 1}],
+    "ocx_buf_x2": [{"A": 0}, {"A": 1}],
     "ocx_tie": [{}],
     "ocx_c2_x1": C_ELEMENT,
     "ocx_c2r_x1": [dict(state, RN=1) for state in C_ELEMENT] + [
@@ -38,15 +47,18 @@ STATES = {
         {"A": 1, "B": 0, "RN": 0, "Q": 0},
         {"A": 1, "B": 1, "RN": 0, "Q": 0},
     ],
+    "ocx_c3_x1": C3_ELEMENT,
 }
 
 # Output levels that each state must settle to
 OUTPUTS = {
     "ocx_inv_x1": lambda state: {"Y": 1 - state["A"]},
     "sg13g2_inv_1": lambda state: {"Y": 1 - state["A"]},
+    "ocx_buf_x2": lambda state: {"Y": state["A"]},
     "ocx_tie": lambda state: {"HI": 1, "LO": 0},
     "ocx_c2_x1": lambda state: {"Q": state["Q"]},
     "ocx_c2r_x1": lambda state: {"Q": state["Q"]},
+    "ocx_c3_x1": lambda state: {"Q": state["Q"]},
 }
 
 LITERAL = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")

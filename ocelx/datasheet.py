@@ -19,12 +19,15 @@ from ocelx.primitives import LAYERS, TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {"tt": "ocelx_tt_3p30V_25C.lib", "ss": "ocelx_ss_3p00V_125C.lib"}
-CELLS = ("ocx_inv_x1", "ocx_tie", "ocx_c2_x1", "ocx_c2r_x1", "ocx_tap", "ocx_fill_x1", "ocx_fill_x2")
+CELLS = ("ocx_inv_x1", "ocx_buf_x2", "ocx_tie", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_tap", "ocx_fill_x1",
+         "ocx_fill_x2")
 SUMMARY = {
     "ocx_inv_x1": "Inverter, drive x1.",
+    "ocx_buf_x2": "Buffer, drive x2. Its first stage is the size of ocx_inv_x1, so A loads a net like one x1 input.",
     "ocx_tie": "Tie cell with a constant high and a constant low output, so that no gate is tied to a rail.",
     "ocx_c2_x1": "Two-input Muller C-element, drive x1. Q follows A and B when they agree and holds otherwise.",
     "ocx_c2r_x1": "Two-input Muller C-element with an active-low reset, drive x1. RN low forces Q to 0.",
+    "ocx_c3_x1": "Three-input Muller C-element, drive x1. Q follows A, B and C when all three agree and holds otherwise.",
     "ocx_tap": "NWell and substrate tie, also the end cap of every row. It has no logic.",
     "ocx_fill_x1": "Fill for a one-site gap in a row. It has no devices.",
     "ocx_fill_x2": "Fill for a two-site gap in a row. It has no devices.",

@@ -59,10 +59,12 @@ def middle(group):
 
 
 def gate(output, function, inputs):
-    """A constant or one negation of an input, the only functions translated."""
+    """A constant, an input, or one negation of an input, the only functions translated."""
     text = function.strip()
     if text in ("0", "1"):
         return f"  assign {output} = 1'b{text};"
+    if text in inputs:
+        return f"  buf ({output}, {text});"
     match = re.fullmatch(r"!\s*(\w+)|(\w+)\s*'", text)
     if match and (match[1] or match[2]) in inputs:
         return f"  not ({output}, {match[1] or match[2]});"

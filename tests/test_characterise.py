@@ -212,7 +212,61 @@ def test_fifty_picosecond_step_within_half_a_picosecond_of_ten(tmp_path):
 def test_legal_states_of_the_c_elements():
     assert len(CELLS["ocx_c2_x1"].legal_states()) == 6
     assert len(CELLS["ocx_c2r_x1"].legal_states()) == 10
+    assert len(CELLS["ocx_c3_x1"].legal_states()) == 14
     assert leakage.condition({"A": 1, "B": 0}, 1, True) == "A & !B & Q"
+    assert leakage.condition({"A": 1, "B": 0, "C": 1}, 0, True) == "A & !B & C & !Q"
+
+
+def test_three_input_c_element_sets_only_when_all_agree():
+    cell = CELLS["ocx_c3_x1"]
+    for levels, q in cell.legal_states():
+        agreed = len(set(levels.values())) == 1
+        for state in (0, 1):
+            assert cell.next_state(levels, state) == (levels["A"] if agreed else state)
+        assert agreed or {q for other, q in cell.legal_states() if other == levels} == {0, 1}
+
+
+def test_buffer_follows_its_input():
+    cell = CELLS["ocx_buf_x2"]
+    assert [cell.output({"A": level}, 0) for level in (0, 1)] == [0, 1]
+    assert cell.sense == "positive_unate"
+    assert cell.legal_states() == [({"A": 0}, 0), ({"A": 1}, 1)]
+
+
+def test_unknown_function_fails():
+    cell = CELLS["ocx_buf_x2"]
+    garbled = type(cell)(cell.name, cell.inputs, cell.outputs, function={"Y": "A & B"})
+    with pytest.raises(ValueError, match="cannot evaluate"):
+        garbled.output({"A": 1}, 0)
+
+
+@pytest.mark.parametrize("cell, name", [(cell, name) for cell in CELLS for name in CELLS[cell].tables])
+def test_every_measured_edge_moves_the_output(cell, name):
+    """Walk each table's sequence through the logic, as measure_point does after each window."""
+    description = CELLS[cell]
+    sequence = description.tables[name]
+    levels = dict(sequence.start)
+    state = description.output(levels, 0)
+    measured = []
+    for edge in sequence.edges:
+        before = state
+        levels[edge.pin] = edge.level
+        state = description.output(levels, state)
+        if edge.measured:
+            assert state != before, (edge, levels)
+            measured.append((edge.pin, edge.level))
+    assert {pin for pin, _ in measured} == {name}
+    assert {level for _, level in measured} == {0, 1}
+
+
+def test_c3_arcs_have_the_other_inputs_at_the_new_level():
+    for pin in ("A", "B", "C"):
+        sequence = CELLS["ocx_c3_x1"].tables[pin]
+        levels = dict(sequence.start)
+        for edge in sequence.edges:
+            if edge.measured:
+                assert all(level == edge.level for other, level in levels.items() if other != pin)
+            levels[edge.pin] = edge.level
 
 
 def test_results_round_trip(tmp_path):

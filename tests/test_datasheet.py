@@ -84,3 +84,24 @@ def test_limits_and_negative_energy_are_those_of_liberty(pages):
     assert negative, "the inverter's fall table has no negative entry, so the note has nothing to show"
     assert f"{negative} of the {len(values)} entries of the fall table from A are negative at tt" in text
     assert "negative at tt" not in (pages / "ocx_c2_x1.md").read_text()
+
+
+def test_function_of_a_three_input_c_element_and_a_buffer():
+    library = libertyfile.parse("""library (case) {
+  cell (ocx_c3_x1) {
+    statetable ("A B C", "IQ") { table : "L L L : - : L, H H H : - : H, L H L : - : N"; }
+  }
+  cell (ocx_buf_x2) {
+    pin (A) { direction : input; }
+    pin (Y) { direction : output; function : "A"; }
+  }
+}""")
+    assert datasheet.function(library.child("cell", "ocx_c3_x1")) == [
+        "| A | B | C | Q |", "| --- | --- | --- | --- |",
+        "| 0 | 0 | 0 | 0 |", "| 1 | 1 | 1 | 1 |", "| 0 | 1 | 0 | holds |",
+    ]
+    assert datasheet.function(library.child("cell", "ocx_buf_x2"))[-1] == "| Y | A |"
+
+
+def test_every_cell_has_a_summary():
+    assert set(datasheet.SUMMARY) == set(datasheet.CELLS)

@@ -1,4 +1,4 @@
-"""Drive of the x1 outputs at ss, and the drive bench's own judging."""
+"""Drive of the outputs at ss, and the drive bench's own judging."""
 
 import functools
 import math
@@ -52,13 +52,24 @@ def measured(name):
     ("ocx_c2_x1", False),
     ("ocx_c2r_x1", True),
     ("ocx_c2r_x1", False),
+    ("ocx_c3_x1", True),
+    ("ocx_c3_x1", False),
 ])
 def test_x1_output_meets_drive_at_ss(name, rising):
+    assert drive.CELLS[name].drive == 1
     drive.check(measured(name), rising)
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_x2_output_meets_drive_at_ss(rising):
+    assert drive.CELLS["ocx_buf_x2"].drive == 2
+    drive.check(measured("ocx_buf_x2"), rising)
+
+
 def test_every_switching_step_gives_an_edge():
-    assert [len(measured(name)) for name in drive.CELLS] == [2, 4, 10]
+    assert {name: len(measured(name)) for name in drive.CELLS} == {
+        "ocx_inv_x1": 2, "ocx_c2_x1": 4, "ocx_c2r_x1": 10, "ocx_buf_x2": 2, "ocx_c3_x1": 6,
+    }
 
 
 def test_deck_runs_one_thread_with_the_step_limit():
@@ -67,22 +78,41 @@ def test_deck_runs_one_thread_with_the_step_limit():
     assert f" 0 {drive.STEP}\n" in text
     assert text.count(" ocx_inv_x1\n") == drive.FANOUT
     assert "Xcell a b rn q vdd 0 ocx_c2r_x1" in text
+    assert "Cwire q 0 5e-15\n" in text
+
+
+def test_x2_deck_has_twice_the_load():
+    text = drive.deck("ocx_buf_x2", spice.corners()["ss"])
+    assert text.count(" ocx_inv_x1\n") == 2 * drive.FANOUT
+    assert "Cwire y 0 1e-14\n" in text
+    assert "Xcell a y vdd 0 ocx_buf_x2" in text
 
 
 # Judging
 
-def test_transition_just_past_limit_fails():
-    columns = canned("ocx_inv_x1", ramp=1.001e-9 / 0.8)
+@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1"])
+def test_transition_just_past_limit_fails(name):
+    columns = canned(name, ramp=1.001e-9 / 0.8)
     for rising in (True, False):
         with pytest.raises(drive.DriveError):
-            drive.check(drive.edges(columns, "ocx_inv_x1", VDD), rising)
+            drive.check(drive.edges(columns, name, VDD), rising)
 
 
-def test_transition_just_under_limit_passes():
-    columns = canned("ocx_inv_x1", ramp=0.999e-9 / 0.8)
+@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1"])
+def test_transition_just_under_limit_passes(name):
+    columns = canned(name, ramp=0.999e-9 / 0.8)
     for rising in (True, False):
-        found = drive.check(drive.edges(columns, "ocx_inv_x1", VDD), rising)
+        found = drive.check(drive.edges(columns, name, VDD), rising)
         assert math.isclose(found.transition, 0.999e-9, rel_tol=1e-6)
+
+
+def test_every_input_of_the_c3_element_rises_and_falls_last():
+    found = drive.edges(canned("ocx_c3_x1"), "ocx_c3_x1", VDD)
+    assert sorted(item.arc for item in found) == [
+        "A fall, B = 0, C = 0", "A rise, B = 1, C = 1",
+        "B fall, A = 0, C = 0", "B rise, A = 1, C = 1",
+        "C fall, A = 0, B = 0", "C rise, A = 1, B = 1",
+    ]
 
 
 def test_every_arc_of_the_c_element_is_measured():

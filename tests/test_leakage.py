@@ -7,7 +7,8 @@ import pytest
 from benches import leakage, leakage_report
 from benches.leakage import BenchError, compare, key, liberty_groups, parse, parse_when, within
 from ocelx import libertyfile
-from ocelx.characterise import spice
+from ocelx.characterise import liberty, spice
+from ocelx.characterise.arcs import CELLS as CHARACTERISED
 
 LIBERTY = {"tt": "lib/ocelx_tt_3p30V_25C.lib", "ss": "lib/ocelx_ss_3p00V_125C.lib"}
 
@@ -30,6 +31,23 @@ def test_only_bench_cells_have_leakage(corner):
 def test_liberty_leakage_matches_bench(corner, cell):
     faults = compare(cell, liberty_leakage(corner).get(cell, []), leakage.measure(cell, corner))
     assert not faults, f"{cell} at {corner}: " + "; ".join(faults)
+
+
+@pytest.mark.parametrize("cell", leakage.STATES)
+@pytest.mark.parametrize("corner", LIBERTY)
+def test_characteriser_leakage_matches_bench(corner, cell):
+    """The characteriser's own results, before they reach a Liberty file."""
+    found = liberty.load(spice.ROOT / "build" / "char" / corner, f"{cell}.leakage")
+    groups = [(state["when"], state["power"]) for state in found["states"]]
+    faults = compare(cell, groups, leakage.measure(cell, corner))
+    assert not faults, f"{cell} at {corner}: " + "; ".join(faults)
+
+
+@pytest.mark.parametrize("cell", CHARACTERISED)
+def test_bench_states_are_the_characteriser_states(cell):
+    legal = sorted(key(dict(levels, Q=q) if CHARACTERISED[cell].statetable else levels)
+                   for levels, q in CHARACTERISED[cell].legal_states())
+    assert sorted(key(state) for state in leakage.STATES[cell]) == legal
 
 
 INVERTER = {key({"A": 0}): 0.1522, key({"A": 1}): 0.2664}
@@ -82,6 +100,8 @@ def test_when_names_one_state():
     assert parse_when("!A & B & Q", "ocx_c2_x1") == {"A": 0, "B": 1, "Q": 1}
     assert parse_when("RN&!Q&A&!B", "ocx_c2r_x1") == {"RN": 1, "Q": 0, "A": 1, "B": 0}
     assert parse_when("!A", "ocx_inv_x1") == {"A": 0}
+    assert parse_when("A & !B & C & Q", "ocx_c3_x1") == {"A": 1, "B": 0, "C": 1, "Q": 1}
+    assert parse_when("A", "ocx_buf_x2") == {"A": 1}
     assert parse_when("", "ocx_tie") == {}
 
 
@@ -92,6 +112,8 @@ def test_when_names_one_state():
     ("ocx_c2_x1", "A & A & B & Q"),
     ("ocx_c2_x1", "A & B & Q &"),
     ("ocx_c2_x1", "(A & B & Q)"),
+    ("ocx_c3_x1", "A & B & Q"),
+    ("ocx_buf_x2", "A & Y"),
     ("ocx_inv_x1", "A & Y"),
     ("ocx_inv_x1", ""),
     ("ocx_tie", "HI"),
@@ -197,7 +219,7 @@ def test_reading_follows_the_ratios(ratios, text):
 
 # gmin
 
-GMIN_CELLS = ["ocx_inv_x1", "ocx_c2_x1", "ocx_c2r_x1"]
+GMIN_CELLS = ["ocx_inv_x1", "ocx_buf_x2", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1"]
 
 
 @pytest.mark.parametrize("corner", [spice.STANDBY, "tt"], ids=["ff", "tt"])
@@ -207,3 +229,13 @@ def test_leakage_does_not_move_with_gmin(cell, corner):
     assert default.keys() == small.keys()
     for state, power in default.items():
         assert abs(small[state] - power) < 0.02 * power, state
+
+
+# The plan expects every storing cell at or under 0.5 nW in its worst state at ff 3.6 V 125 C
+STANDBY_GOAL = 500.0
+
+
+@pytest.mark.parametrize("cell", ["ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1"])
+def test_storing_cells_meet_the_standby_goal(cell):
+    worst = max(leakage.measure(cell, spice.STANDBY).values())
+    assert 0 < worst <= STANDBY_GOAL, f"{cell}: {worst:.1f} pW in its worst state at ff 125 C"

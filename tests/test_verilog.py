@@ -16,15 +16,17 @@ CASE = Path(__file__).parent / "cases" / "verilog" / "cells.lib"
 BENCH = """`timescale 1ns / 1ps
 module bench;
   reg A, B, RN;
-  wire Q, QR;
+  wire Q, QR, Y;
   ocx_c2_x1 c2 (.A(A), .B(B), .Q(Q));
   ocx_c2r_x1 c2r (.A(A), .B(B), .RN(RN), .Q(QR));
+  ocx_buf_x2 buffer (.A(A), .Y(Y));
 
   task step(input a, input b, input rn, input q, input qr);
     begin
       A = a; B = b; RN = rn;
       #5;
       if (Q !== q || QR !== qr) $display("FAIL A=%b B=%b RN=%b Q=%b QR=%b", A, B, RN, Q, QR);
+      if (Y !== a) $display("FAIL A=%b Y=%b", A, Y);
     end
   endtask
 
@@ -118,6 +120,8 @@ def test_models_and_middle_entries(tmp_path):
     for line in [
         "not (Y, A);",
         "(A => Y) = (0.23, 0.27);",
+        "buf (Y, A);",
+        "(A => Y) = (0.81, 0.86);",
         "assign HI = 1'b1;",
         "assign LO = 1'b0;",
         "(A => Q) = (0.52, 0.43);",
@@ -153,6 +157,7 @@ def test_recovery_alone(tmp_path):
 @pytest.mark.parametrize("old, new", [
     ('function : "!A"', 'function : "!(A & B)"'),
     ('function : "1"', 'function : "B"'),
+    ('function : "A"', 'function : "C"'),
     ("H H : - : H", "H H : - : L"),
     ("- - L : - : L", "- - L : - : N"),
     ("timing_type : clear;", "timing_type : three_state_enable;"),

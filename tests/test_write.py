@@ -6,7 +6,7 @@ from benches import drive, write
 from ocelx.characterise import measure
 from test_drive import VDD, canned
 
-WRITES = {"ocx_c2_x1": 4, "ocx_c2r_x1": 10}
+WRITES = {"ocx_c2_x1": 4, "ocx_c2r_x1": 10, "ocx_c3_x1": 6}
 
 # Longest output ramp that still reaches 90 % by the end of its window
 LATEST = (drive.WINDOW - drive.LEAD - drive.EDGE / 2) / (1 - drive.TOLERANCE)
@@ -20,19 +20,26 @@ def test_c_element_writes_at_ss(name, label):
     assert all(0 < item.delay < drive.WINDOW for item in found)
 
 
-def test_output_that_does_not_switch_fails():
+@pytest.mark.parametrize("name", write.CELLS)
+def test_output_that_does_not_switch_fails(name):
     with pytest.raises(measure.MeasureError):
-        drive.edges(canned("ocx_c2_x1", stuck=True), "ocx_c2_x1", VDD)
+        drive.edges(canned(name, stuck=True), name, VDD)
 
 
-def test_write_just_past_its_window_fails():
+# The canned ramps of ocx_c2r_x1 overlap, because its reset steps switch Q in consecutive windows
+SPACED = ("ocx_c2_x1", "ocx_c3_x1")
+
+
+@pytest.mark.parametrize("name", SPACED)
+def test_write_just_past_its_window_fails(name):
     with pytest.raises(measure.MeasureError):
-        drive.edges(canned("ocx_c2_x1", ramp=LATEST * 1.001), "ocx_c2_x1", VDD)
+        drive.edges(canned(name, ramp=LATEST * 1.001), name, VDD)
 
 
-def test_write_just_inside_its_window_passes():
-    found = drive.edges(canned("ocx_c2_x1", ramp=LATEST * 0.999), "ocx_c2_x1", VDD)
-    assert len(found) == WRITES["ocx_c2_x1"]
+@pytest.mark.parametrize("name", SPACED)
+def test_write_just_inside_its_window_passes(name):
+    found = drive.edges(canned(name, ramp=LATEST * 0.999), name, VDD)
+    assert len(found) == WRITES[name]
 
 
 def test_cold_run_overrides_only_the_temperature():

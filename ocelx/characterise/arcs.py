@@ -6,6 +6,7 @@ at the point's input slew, and the others are set-up edges with a fixed slew. Ev
 with the output checked against the cell's logic, so a sequence that reaches the wrong state fails.
 """
 
+import itertools
 from dataclasses import dataclass, field
 
 
@@ -63,6 +64,8 @@ class Cell:
         expression = self.function[self.outputs[0]]
         if expression == "!A":
             return 1 - levels["A"]
+        if expression == "A":
+            return levels["A"]
         raise ValueError(f"{self.name}: cannot evaluate {expression}")
 
     def legal_states(self):
@@ -75,14 +78,20 @@ class Cell:
         return states
 
 
-def c_element_sequence(pin, other, hold=None):
-    """Q rises from pin with other already high, and falls from pin with other already low."""
+def c_element_sequence(pin, others, hold=None):
+    """Q rises from pin with the others already high, and falls from pin with them already low."""
     hold = dict(hold or {})
-    start = {pin: 0, other: 0, **hold}
+    start = {pin: 0, **dict.fromkeys(others, 0), **hold}
     return Sequence(start, (
-        Edge(other, 1), Edge(pin, 1, True),
-        Edge(other, 0), Edge(pin, 0, True),
+        *(Edge(other, 1) for other in others), Edge(pin, 1, True),
+        *(Edge(other, 0) for other in others), Edge(pin, 0, True),
     ))
+
+
+def c_element_table(count):
+    """Statetable of a C-element of count inputs, the two rows that set Q first and then those that hold it."""
+    mixed = [levels for levels in itertools.product("LH", repeat=count) if len(set(levels)) > 1]
+    return (("L",) * count, "L"), (("H",) * count, "H"), *((levels, "N") for levels in mixed)
 
 
 # Q falls from each of the three Q = 1 states, and rises when RN is released with A = B = 1
@@ -108,14 +117,14 @@ CELLS = {
     "ocx_c2_x1": Cell(
         "ocx_c2_x1", ("A", "B"), ("Q",),
         statetable=tuple((tuple(row.split()), result) for row, result in C2_TABLE),
-        tables={"A": c_element_sequence("A", "B"), "B": c_element_sequence("B", "A")},
+        tables={"A": c_element_sequence("A", ("B",)), "B": c_element_sequence("B", ("A",))},
     ),
     "ocx_c2r_x1": Cell(
         "ocx_c2r_x1", ("A", "B", "RN"), ("Q",),
         statetable=tuple((tuple(row.split()), result) for row, result in C2R_TABLE),
         tables={
-            "A": c_element_sequence("A", "B", {"RN": 1}),
-            "B": c_element_sequence("B", "A", {"RN": 1}),
+            "A": c_element_sequence("A", ("B",), {"RN": 1}),
+            "B": c_element_sequence("B", ("A",), {"RN": 1}),
             "RN": RESET_SEQUENCE,
         },
         arcs={"RN": (Arc(("fall",), timing_type="clear"), Arc(("rise",), when="A & B"))},
@@ -126,6 +135,19 @@ CELLS = {
             Constraint("removal", "RN", "B", {"A": 1}),
         ),
         pulses=("RN",),
+    ),
+    "ocx_buf_x2": Cell(
+        "ocx_buf_x2", ("A",), ("Y",), function={"Y": "A"},
+        tables={"A": Sequence({"A": 0}, (Edge("A", 1, True), Edge("A", 0, True)))},
+    ),
+    "ocx_c3_x1": Cell(
+        "ocx_c3_x1", ("A", "B", "C"), ("Q",),
+        statetable=c_element_table(3),
+        tables={
+            "A": c_element_sequence("A", ("B", "C")),
+            "B": c_element_sequence("B", ("A", "C")),
+            "C": c_element_sequence("C", ("A", "B")),
+        },
     ),
 }
 

@@ -8,7 +8,8 @@ from ocelx.characterise import constraint, loadlimit, table
 from ocelx.characterise.arcs import CELLS, CONSTANTS, NO_LOGIC, Arc
 from ocelx.characterise.spice import SpiceError
 
-ORDER = ("ocx_inv_x1", "ocx_tie", "ocx_tap", "ocx_fill_x1", "ocx_fill_x2", "ocx_c2_x1", "ocx_c2r_x1")
+ORDER = ("ocx_inv_x1", "ocx_buf_x2", "ocx_tie", "ocx_tap", "ocx_fill_x1", "ocx_fill_x2",
+         "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1")
 
 
 def numbers(values, digits=5):

@@ -206,4 +206,27 @@ library (ocelx_case) {
       }
     }
   }
+  cell (ocx_buf_x2) {
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.70, 0.71, 0.72", "0.80, 0.81, 0.82", "0.90, 0.91, 0.92");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("0.75, 0.76, 0.77", "0.85, 0.86, 0.87", "0.95, 0.96, 0.97");
+        }
+      }
+    }
+  }
 }
