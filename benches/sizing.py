@@ -1,12 +1,15 @@
-"""Sizing sweep of the release 1 cells for the least standby leakage.
+"""Sizing sweep of the cells for the least standby leakage.
 
-Every point of a cell's grid is drawn, extracted and measured in a folder of its own under
-build/sweep: leakage of each legal state at ff 125 C and at tt, the output transition at ss
-into the drive bench's load, the write bench at ss hot and cold, and the width in sites.
-choose() takes the point of least worst-state leakage at ff among those that meet the
-drive limit, write, and grow the cell by at most two sites.
+Every point is drawn, refused from its site count when it is more than four sites wider than
+its cell's reference, and otherwise extracted and measured in a folder of its own under
+build/sweep. The C-elements go in three stages: their stacks at one output size, the output
+grid at the stack of least leakage, and the best outputs found there at the other kept stacks.
+choose() takes the point of least worst-state leakage at ff among those that meet drive, write
+and the site limit.
 """
 
+import argparse
+import copy
 import itertools
 import json
 import math
@@ -17,13 +20,15 @@ import shutil
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
 from benches import drive, leakage, write
 from ocelx import sizing
 from ocelx.cells import CELLS
-from ocelx.characterise import measure, spice
+from ocelx.characterise import bisect, measure, pulse, spice
 from ocelx.primitives import LAYERS, TEMPLATE, DrawingError
 
 ROOT = spice.ROOT
@@ -32,51 +37,183 @@ RESULTS = FOLDER / "results.json"
 REPORT = ROOT / "doc" / "reports" / "sizing.md"
 COMMAND = "build/venv/bin/python -m benches.sizing"
 
-SWEPT = ("ocx_inv_x1", "ocx_c2_x1", "ocx_c2r_x1")
-LENGTHS = (0.45, 0.50, 0.55, 0.60)
-NMOS_WIDTHS = (0.30, 0.40)
-PMOS_WIDTHS = {"ocx_inv_x1": (0.30, 0.40, 0.50, 0.60), "ocx_c2_x1": (0.30, 0.45, 0.60), "ocx_c2r_x1": (0.30, 0.45, 0.60)}
-RESET_WIDTHS = {"reset_nmos": 0.30, "reset_pmos": 0.30}
+INVERTER = "ocx_inv_x1"
+BUFFER = "ocx_buf_x2"
+C_ELEMENTS = ("ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1")
+SWEPT = (INVERTER, BUFFER, *C_ELEMENTS)
 
-# Sites of the cells before the study, and how many more the choice allows
-CURRENT = {"ocx_inv_x1": 3, "ocx_c2_x1": 12, "ocx_c2r_x1": 14}
-GROWTH = 2
+# C-elements by the length of their benches, longest first, so the pool ends evenly
+BY_LENGTH = ("ocx_c2r_x1", "ocx_c3_x1", "ocx_c2_x1")
 
-# Relative difference under which two figures tie
-TIE = 1e-9
+# Inverter, as in release 1
+INVERTER_LENGTHS = (0.45, 0.50, 0.55, 0.60)
+INVERTER_NMOS_WIDTHS = (0.30, 0.40)
+INVERTER_PMOS_WIDTHS = (0.30, 0.40, 0.50, 0.60)
+
+# C-element stacks, with input and feedback at one length, and at the least widths or at
+# those of the release 1 choice (W nmos, W pmos)
+STACK_LENGTHS = (0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00)
+STACK_WIDTHS = ((0.30, 0.30), (0.40, 0.60))
+
+# Reset pair of ocx_c2r_x1, at the stack's length or at this one
+RESET_LENGTH = 0.60
+RESET_WIDTH = 0.30
+
+# Output stages of the C-elements and of the buffer
+OUTPUT_LENGTHS = (0.45, 0.50, 0.55, 0.60)
+OUTPUT_NMOS_WIDTHS = (0.40, 0.55, 0.70)
+OUTPUT_PMOS_WIDTHS = (0.60, 0.80, 1.00)
+BUFFER_NMOS_WIDTHS = (0.40, 0.55, 0.70)
+BUFFER_PMOS_WIDTHS = (1.00, 1.15, 1.30, 1.45, 1.60)
+
+# Output of the stack stage (L, W nmos, W pmos). The output stage sweeps the output grid at
+# the best stack, and the other stacks take the best outputs found there.
+STACK_STAGE_OUTPUT = (0.60, 0.55, 0.80)
+KEPT_STACKS = 2
+KEPT_OUTPUTS = 4
+
+# Sites that a point may add to its cell's reference
+GROWTH = 4
+
+# Load of the RN pulse, the largest of the tables, which the Liberty figure is taken at
+PULSE_LOADS = pulse.PULSE_LOADS[-1:]
+
+# Relative difference under which two figures tie. Leakage figures this close differ by far
+# less than they move with gmin (under 2 %, as the leakage bench shows), so they are no real
+# difference.
+TIE = 1e-3
+
+# Lengths that the specification's "L near 0.45 um" covers
+NEAR_MINIMUM = 0.60
 
 PASS = "pass"
+
+# Point name label, size kind and key of each swept size
+FIELDS = {
+    INVERTER: (("L", "length", "output"), ("Wn", "width", "nmos"), ("Wp", "width", "pmos")),
+    BUFFER: (("Lo", "length", "output"), ("Won", "width", "output_nmos"), ("Wop", "width", "output_pmos")),
+    "c_element": (("Ls", "length", "input"), ("Lr", "length", "reset"), ("Wn", "width", "nmos"),
+                  ("Wp", "width", "pmos"), ("Lo", "length", "output"), ("Won", "width", "output_nmos"),
+                  ("Wop", "width", "output_pmos")),
+}
+OUTPUT_KEYS = (("length", "output"), ("width", "output_nmos"), ("width", "output_pmos"))
+
+
+def settings():
+    """The grid and the rule, which the results keep so that the report describes its own run."""
+    return {
+        "inverter": [INVERTER_LENGTHS, INVERTER_NMOS_WIDTHS, INVERTER_PMOS_WIDTHS],
+        "stack_lengths": STACK_LENGTHS, "stack_widths": STACK_WIDTHS,
+        "reset_length": RESET_LENGTH, "reset_width": RESET_WIDTH,
+        "output": [OUTPUT_LENGTHS, OUTPUT_NMOS_WIDTHS, OUTPUT_PMOS_WIDTHS],
+        "buffer": [OUTPUT_LENGTHS, BUFFER_NMOS_WIDTHS, BUFFER_PMOS_WIDTHS],
+        "stack_stage_output": STACK_STAGE_OUTPUT, "kept_stacks": KEPT_STACKS, "kept_outputs": KEPT_OUTPUTS,
+        "growth": GROWTH, "pulse_load": PULSE_LOADS[0],
+    }
 
 
 class SweepError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    point: str
+    sizes: dict
+    folder: Path
+    limit: int
+    stage: str = "grid"
+    load: Path | None = None
+
+
 # Grid
 
-def grid(cell):
-    """Sizes of every point of a cell's grid, by point name."""
-    points = {}
-    if cell == "ocx_inv_x1":
-        for output, nmos, pmos in itertools.product(LENGTHS, NMOS_WIDTHS, PMOS_WIDTHS[cell]):
-            points[f"L{output:.2f}_Wn{nmos:.2f}_Wp{pmos:.2f}"] = {
-                "length": {"output": output}, "width": {"nmos": nmos, "pmos": pmos}}
-        return points
-    for stack, output, nmos, pmos in itertools.product(LENGTHS, LENGTHS, NMOS_WIDTHS, PMOS_WIDTHS[cell]):
-        entry = {"length": {"input": stack, "feedback": stack, "output": output}, "width": {"nmos": nmos, "pmos": pmos}}
-        if cell == "ocx_c2r_x1":
-            entry["length"]["reset"] = stack
-            entry["width"].update(RESET_WIDTHS)
-        points[f"Ls{stack:.2f}_Lo{output:.2f}_Wn{nmos:.2f}_Wp{pmos:.2f}"] = entry
-    return points
+def fields(cell):
+    if cell in FIELDS:
+        return FIELDS[cell]
+    return tuple(field for field in FIELDS["c_element"] if field[0] != "Lr" or cell == pulse.CELL)
 
 
-def before(cell):
-    """Name of the grid point that holds the sizes before the study, every length 0.45 um and width 0.30 um."""
-    for name, entry in grid(cell).items():
-        if set(entry["length"].values()) == {LENGTHS[0]} and set(entry["width"].values()) == {NMOS_WIDTHS[0]}:
-            return name
-    raise SweepError(f"{cell}: the sizes before the study are not a point of the grid")
+def name(cell, sizes):
+    """Point name from its swept sizes. Input and feedback share Ls, which the grid always ties."""
+    return "_".join(f"{label}{sizes[kind][key]:.2f}" for label, kind, key in fields(cell))
+
+
+def named(cell, entries):
+    return {name(cell, sizes): sizes for sizes in entries}
+
+
+def inverter_grid():
+    return named(INVERTER, ({"length": {"output": length}, "width": {"nmos": nmos, "pmos": pmos}}
+                            for length, nmos, pmos in itertools.product(
+                                INVERTER_LENGTHS, INVERTER_NMOS_WIDTHS, INVERTER_PMOS_WIDTHS)))
+
+
+def with_output(sizes, output):
+    """A copy of the sizes with the output stage's length and widths replaced."""
+    entry = copy.deepcopy(sizes)
+    for (kind, key), value in zip(OUTPUT_KEYS, output, strict=True):
+        entry[kind][key] = value
+    return entry
+
+
+def buffer_grid(inverter):
+    """Output stages of ocx_buf_x2 behind an input stage of the inverter's sizes."""
+    first = {"length": {"input": inverter["length"]["output"]},
+             "width": {"nmos": inverter["width"]["nmos"], "pmos": inverter["width"]["pmos"]}}
+    return named(BUFFER, (with_output(first, output) for output in itertools.product(
+        OUTPUT_LENGTHS, BUFFER_NMOS_WIDTHS, BUFFER_PMOS_WIDTHS)))
+
+
+def stack_grid(cell):
+    """Stack points of a C-element at the stack stage's output."""
+    entries = []
+    for length, (nmos, pmos) in itertools.product(STACK_LENGTHS, STACK_WIDTHS):
+        sizes = {"length": {"input": length, "feedback": length}, "width": {"nmos": nmos, "pmos": pmos}}
+        if cell != pulse.CELL:
+            entries.append(with_output(sizes, STACK_STAGE_OUTPUT))
+            continue
+        for reset in sorted({length, RESET_LENGTH}):
+            entry = copy.deepcopy(sizes)
+            entry["length"]["reset"] = reset
+            entry["width"].update(reset_nmos=RESET_WIDTH, reset_pmos=RESET_WIDTH)
+            entries.append(with_output(entry, STACK_STAGE_OUTPUT))
+    return named(cell, entries)
+
+
+def output_grid(cell, sizes):
+    """Output points of a C-element at the stack of the given sizes."""
+    return named(cell, (with_output(sizes, output) for output in itertools.product(
+        OUTPUT_LENGTHS, OUTPUT_NMOS_WIDTHS, OUTPUT_PMOS_WIDTHS)))
+
+
+def stack_of(sizes):
+    """The sizes of a C-element point other than its output stage, as a key."""
+    return tuple(sorted((kind, key, value) for kind in ("length", "width") for key, value in sizes[kind].items()
+                        if (kind, key) not in OUTPUT_KEYS))
+
+
+def output_of(sizes):
+    return tuple(sizes[kind][key] for kind, key in OUTPUT_KEYS)
+
+
+def stack_name(cell, sizes):
+    return "_".join(f"{label}{sizes[kind][key]:.2f}" for label, kind, key in fields(cell)
+                    if (kind, key) not in OUTPUT_KEYS)
+
+
+def output_name(sizes):
+    return "_".join(f"{label}{value:.2f}" for label, value in zip(("Lo", "Won", "Wop"), output_of(sizes)))
+
+
+# Reference
+
+def reference(cell):
+    """The reference's sizes, its sites and the most sites a point may take."""
+    sizes = sizing.reference(cell)
+    count = sites(CELLS[cell](sizes=sizes))
+    return {"sizes": sizes, "sites": count, "limit": count + GROWTH}
 
 
 # Drawing and extraction
@@ -126,7 +263,8 @@ def extract(cell, folder):
 def leakages(cell, netlist, corner, folder):
     """Worst and mean leakage in pW over the legal states, and the figure of each state."""
     states = leakage.STATES[cell]
-    powers = leakage.simulate(corner, [(cell, netlist, state, corner.vdd) for state in states], "leakage", folder=folder)
+    cases = [(cell, netlist, state, corner.vdd) for state in states]
+    powers = leakage.simulate(corner, cases, "leakage", folder=folder)
     figures = {leakage.when(state): power for state, power in zip(states, powers, strict=True)}
     worst = max(figures, key=figures.get)
     return {"worst": figures[worst], "worst_state": worst, "mean": sum(powers) / len(powers), "states": figures}
@@ -135,7 +273,7 @@ def leakages(cell, netlist, corner, folder):
 def renamed(netlist, folder):
     """A copy of the point's netlist with the subcircuit named CELL_point.
 
-    The drive bench loads a C-element with an ocx_inv_x1 of another point, so the point's
+    The drive bench loads a cell with an ocx_inv_x1 of another point, so the point's
     own subcircuit needs a name of its own in the same deck.
     """
     cell = netlist.stem
@@ -149,8 +287,8 @@ def renamed(netlist, folder):
 def checked(columns, cell):
     """The bench's columns, after raising on a missing or unreadable vector."""
     bench = drive.CELLS[cell]
-    for name in ["time"] + [f"v({pin.lower()})" for pin in [*bench.start, bench.output]]:
-        drive.column(columns, name)
+    for vector in ["time"] + [f"v({pin.lower()})" for pin in [*bench.start, bench.output]]:
+        drive.column(columns, vector)
     return columns
 
 
@@ -160,123 +298,218 @@ def loads(cell, netlist, load, folder):
     An inverter point loads itself, because x1 counts four inputs of the inverter as drawn.
     """
     point = renamed(netlist, folder)
-    return point, (point if cell == "ocx_inv_x1" else load)
+    return point, (point if cell == INVERTER else load)
 
 
-def transitions(cell, netlist, folder, load=None):
-    """Slowest rising and falling output transition at ss in s, or why the output did not switch."""
+def run_bench(cell, point, load, folder, temp=None):
+    """The edges of one run of the drive bench at ss, or the reason why the output did not follow."""
     corner = spice.corners()["ss"]
-    point, load = loads(cell, netlist, load, folder)
-    columns = checked(drive.simulate(cell, corner, folder, netlist=point, load=load), cell)
+    columns = checked(drive.simulate(cell, corner, folder, temp, point, load), cell)
     try:
-        found = drive.edges(columns, cell, corner.vdd)
+        return drive.edges(columns, cell, corner.vdd), None
     except measure.MeasureError as error:
-        return {"rise": None, "fall": None, "drive": str(error)}
-    return {"rise": drive.worst(found, True).transition, "fall": drive.worst(found, False).transition, "drive": None}
-
-
-def writes(cell, netlist, folder, load=None):
-    """PASS or the reason of the failure, for each temperature of the write bench.
-
-    We judge the edges here rather than in write.writes, so that a missing vector fails the
-    point while an output that does not reach its rail fails only the write.
-    """
-    corner = spice.corners()["ss"]
-    results = {}
-    for label, temp in write.TEMPERATURES.items():
-        columns = checked(drive.simulate(cell, corner, folder / f"write_{label}", temp, netlist, load), cell)
-        try:
-            drive.edges(columns, cell, corner.vdd)
-            results[label] = PASS
-        except measure.MeasureError as error:
-            results[label] = str(error)
-    return results
+        return None, str(error)
 
 
 def measure_point(cell, netlist, folder, load=None):
+    """Leakage, transitions and, for a storing cell, writes of one point.
+
+    A bench that cannot run raises, so the point fails. An output that does not follow its
+    steps fails only the drive or the write.
+    """
     figures = {
         "ff": leakages(cell, netlist, spice.STANDBY, folder / "leakage_ff"),
         "tt": leakages(cell, netlist, spice.corners()["tt"], folder / "leakage_tt"),
     }
-    figures.update(transitions(cell, netlist, folder / "drive", load))
-    figures["write"] = writes(cell, netlist, folder, load) if cell in write.CELLS else {}
+    point, load = loads(cell, netlist, load, folder / "drive")
+    found, error = run_bench(cell, point, load, folder / "drive")
+    if error:
+        figures.update(rise=None, fall=None, drive=error)
+    else:
+        figures.update(rise=drive.worst(found, True).transition, fall=drive.worst(found, False).transition, drive=None)
+    figures["write"] = {}
+    if cell in write.CELLS:
+        for label, temp in write.TEMPERATURES.items():
+            # The write at the corner's own temperature is the drive run itself
+            if temp is not None:
+                _, error = run_bench(cell, point, load, folder / f"write_{label}", temp)
+            figures["write"][label] = error or PASS
     return figures
 
 
 def sweep_point(job):
-    """Record of one point: refused when it cannot be drawn, failed when a tool or a result fails.
-
-    A job is (cell, point, sizes, folder) and, for a C-element, the netlist of its load inverter.
-    """
-    cell, name, sizes, folder, load = (*job, None)[:5]
-    record = {"cell": cell, "point": name, "sizes": sizes, "sites": None, "status": "measured", "reason": None,
-              "load": str(load.relative_to(ROOT)) if load else None}
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
+    """Record of one point: refused when it cannot be drawn, wide when it is over the site
+    limit, failed when a tool or a result fails, and otherwise measured. A qualifying
+    ocx_c2r_x1 also gets its RN pulse."""
+    start = time.monotonic()
+    record = {"cell": job.cell, "point": job.point, "stage": job.stage, "sizes": job.sizes, "sites": None,
+              "limit": job.limit, "status": "measured", "reason": None,
+              "load": str(job.load.relative_to(ROOT)) if job.load else None}
+    shutil.rmtree(job.folder, ignore_errors=True)
+    job.folder.mkdir(parents=True)
     try:
-        record["sites"] = draw(cell, sizes, folder)
+        record["sites"] = draw(job.cell, job.sizes, job.folder)
+        if record["sites"] > job.limit:
+            record.update(status="wide", reason=f"{record['sites']} sites, over the limit of {job.limit}")
+        else:
+            record.update(measure_point(job.cell, extract(job.cell, job.folder), job.folder, job.load))
+            if job.cell == pulse.CELL and refusal(record) is None:
+                record.update(pulse_width(job.folder))
     except DrawingError as error:
-        return dict(record, status="refused", reason=f"not drawn: {error}")
-    try:
-        record.update(measure_point(cell, extract(cell, folder), folder, load))
+        record.update(status="refused", reason=f"not drawn: {error}")
     except (SweepError, spice.SpiceError, leakage.BenchError) as error:
-        return dict(record, status="failed", reason=str(error))
+        record.update(status="failed", reason=str(error))
+    record["seconds"] = time.monotonic() - start
     return record
 
 
-def sweep(cells=SWEPT):
-    """The inverter first, since its choice is the load that the C-elements drive."""
-    cores = len(os.sched_getaffinity(0))
+def pulse_width(folder):
+    """RN min_pulse_width in ns at ss and the largest load, over every state with Q = 1, of the
+    ocx_c2r_x1 point in folder, by the characteriser's bisection."""
+    corner = spice.corners()["ss"]
+    bench = folder / "pulse"
+    result = bench / "result.txt"
+    try:
+        if result.exists():
+            result.unlink()
+        spice.run(pulse.deck(corner, folder / "extracted" / f"{pulse.CELL}.spice", PULSE_LOADS), bench, "pulse")
+        if not result.is_file():
+            raise spice.SpiceError(f"{result}: the bisection wrote nothing")
+        names = [pulse.search_name(state, 0) for state in pulse.STATES]
+        found = bisect.boundaries(result.read_text(), names, f"{pulse.CELL} RN pulse")
+    except spice.SpiceError as error:
+        return {"pulse": None, "pulse_error": str(error)}
+    widths = {pulse.label(state): found[pulse.search_name(state, 0)] * 1e9 for state in pulse.STATES}
+    return {"pulse": pulse.widest(widths.values()), "pulse_states": widths, "pulse_error": None}
+
+
+def ranked(records, key, count, qualifying_first=False):
+    """The points of least ff worst leakage, one for each value of key, among those refused for
+    nothing but drive, which another output may still mend."""
+    eligible = [record for record in records if {kind for kind, _ in reasons(record)} <= {"drive"}]
+    eligible.sort(key=lambda record: (qualifying_first and bool(reasons(record)), record["ff"]["worst"],
+                                      record["tt"]["worst"], record["sites"], record["point"]))
+    kept, seen = [], set()
+    for record in eligible:
+        value = key(record["sizes"])
+        if value not in seen:
+            seen.add(value)
+            kept.append(record)
+    return kept[:count]
+
+
+def kept_stacks(records):
+    """The best stacks of the stack stage, then the best one whose lengths are all near the
+    minimum, so that the report can weigh the longer devices on the same outputs."""
+    kept = ranked(records, stack_of, KEPT_STACKS)
+    short = ranked([record for record in records if near_minimum(record)], stack_of, 1)
+    seen = {stack_of(record["sizes"]) for record in kept}
+    return kept + [record for record in short if stack_of(record["sizes"]) not in seen]
+
+
+def sweep(cores):
+    """The inverter first, since its choice is the load of every other cell, then the stacks,
+    then the output grid at each C-element's best stack with the buffer and the sizes before
+    the study, then the best outputs at the other kept stacks."""
     start = time.monotonic()
+    references = {cell: reference(cell) for cell in SWEPT}
+    records = []
+
+    def job(cell, point, sizes, stage, load=None):
+        return Job(cell, point, sizes, FOLDER / cell / point, references[cell]["limit"], stage, load)
+
+    def run(pool, jobs):
+        known = {(record["cell"], record["point"]) for record in records}
+        fresh = [entry for entry in jobs if (entry.cell, entry.point) not in known]
+        records.extend(pool.map(sweep_point, fresh, chunksize=1))
+
+    def of(cell, stage):
+        return [record for record in records if record["cell"] == cell and record["stage"] == stage]
+
+    cells = BY_LENGTH
     with multiprocessing.Pool(cores) as pool:
-        records = pool.map(sweep_point, [("ocx_inv_x1", name, sizes, FOLDER / "ocx_inv_x1" / name)
-                                         for name, sizes in grid("ocx_inv_x1").items()], chunksize=1)
+        run(pool, [job(INVERTER, point, sizes, "grid") for point, sizes in inverter_grid().items()])
         inverter = choose(records)
         if inverter is None:
-            raise SweepError("no inverter point qualifies, so the C-elements have no load to drive")
-        load = FOLDER / "ocx_inv_x1" / inverter["point"] / "extracted" / "ocx_inv_x1.spice"
+            raise SweepError("no inverter point qualifies, so the other cells have no load to drive")
+        load = FOLDER / INVERTER / inverter["point"] / "extracted" / f"{INVERTER}.spice"
 
-        # Longest benches first, so the pool ends evenly
-        jobs = [(cell, name, sizes, FOLDER / cell / name, load)
-                for cell in reversed(cells) if cell != "ocx_inv_x1" for name, sizes in grid(cell).items()]
-        records += pool.map(sweep_point, jobs, chunksize=1)
+        run(pool, [job(cell, point, sizes, "stack", load) for cell in cells
+                   for point, sizes in stack_grid(cell).items()])
+
+        # Output grid at the best stack, with the short benches last to fill the pool
+        stacks = {cell: kept_stacks(of(cell, "stack")) for cell in cells}
+        jobs = [job(cell, point, sizes, "output", load) for cell in cells for kept in stacks[cell][:1]
+                for point, sizes in output_grid(cell, kept["sizes"]).items()]
+        jobs += [job(cell, "before", sizing.SIZES[cell], "before", load) for cell in cells]
+        jobs += [job(BUFFER, point, sizes, "output", load) for point, sizes in buffer_grid(inverter["sizes"]).items()]
+        run(pool, jobs)
+
+        # Best outputs at the other kept stacks
+        outputs = {}
+        for cell in cells:
+            best = [record for record in records if record["cell"] == cell and record["stage"] != "before"
+                    and stacks[cell] and stack_of(record["sizes"]) == stack_of(stacks[cell][0]["sizes"])]
+            outputs[cell] = ranked(best, output_of, KEPT_OUTPUTS, qualifying_first=True)
+        jobs = []
+        for cell in cells:
+            for kept, best in itertools.product(stacks[cell][1:], outputs[cell]):
+                sizes = with_output(kept["sizes"], output_of(best["sizes"]))
+                jobs.append(job(cell, name(cell, sizes), sizes, "other", load))
+        run(pool, jobs)
+
     seconds = time.monotonic() - start
-    records.sort(key=lambda record: (cells.index(record["cell"]), record["point"]))
-    return {"command": COMMAND, "cores": cores, "seconds": seconds, "points": records}
+    records.sort(key=lambda record: (SWEPT.index(record["cell"]), record["stage"], record["point"]))
+    return {"command": COMMAND, "cores": cores, "seconds": seconds, "grid": settings(), "references": references,
+            "inverter": inverter["point"],
+            "stacks": {cell: [stack_name(cell, kept["sizes"]) for kept in stacks[cell]] for cell in cells},
+            "outputs": {cell: [output_name(best["sizes"]) for best in outputs[cell]] for cell in cells},
+            "points": records}
 
 
 # Choice
 
 def number(value):
-    return isinstance(value, (int, float)) and math.isfinite(value)
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def refusal(record):
-    """Why the choice refuses a point, or None when the point qualifies."""
-    if record["status"] != "measured":
-        return f"{record['status']}: {record['reason']}"
-    reasons = []
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def reasons(record):
+    """Why the choice refuses a point, as (kind, text) pairs, none when the point qualifies."""
+    if record.get("status") != "measured":
+        return [("status", f"{record.get('status')}: {record.get('reason')}")]
+    found = []
     if record.get("drive"):
-        reasons.append(f"drive: {record['drive']}")
+        found.append(("drive", f"drive: {record['drive']}"))
     else:
         for sense in ("rise", "fall"):
             value = record.get(sense)
             if not number(value):
-                reasons.append(f"no {sense} transition")
+                found.append(("drive", f"no {sense} transition"))
             elif value > drive.LIMIT:
-                reasons.append(f"{sense} {value * 1e9:.4g} ns over {drive.LIMIT * 1e9:g} ns")
+                found.append(("drive", f"{sense} {value * 1e9:.4g} ns over {drive.LIMIT * 1e9:g} ns"))
     if record["cell"] in write.CELLS:
         for label in write.TEMPERATURES:
-            result = record.get("write", {}).get(label, "not run")
+            result = (record.get("write") or {}).get(label, "not run")
             if result != PASS:
-                reasons.append(f"write {label}: {result}")
-    largest = CURRENT[record["cell"]] + GROWTH
-    if not isinstance(record.get("sites"), int) or record["sites"] > largest:
-        reasons.append(f"{record.get('sites')} sites, over {largest}")
+                found.append(("write", f"write {label}: {result}"))
+    limit, count = record.get("limit"), record.get("sites")
+    if not whole(limit):
+        found.append(("sites", "no site limit"))
+    elif not whole(count) or count > limit:
+        found.append(("sites", f"{count} sites, over the limit of {limit}"))
     for corner in ("ff", "tt"):
-        if not number(record.get(corner, {}).get("worst")):
-            reasons.append(f"no {corner} leakage")
-    return "; ".join(reasons) or None
+        if not number((record.get(corner) or {}).get("worst")):
+            found.append(("leakage", f"no {corner} leakage"))
+    return found
+
+
+def refusal(record):
+    """Why the choice refuses a point, or None when the point qualifies."""
+    return "; ".join(text for _, text in reasons(record)) or None
 
 
 def choose(records):
@@ -293,6 +526,11 @@ def choose(records):
     return min(candidates, key=lambda record: record["point"])
 
 
+def near_minimum(record):
+    """Whether every length of the point is within the specification's "L near 0.45 um"."""
+    return all(value <= NEAR_MINIMUM + 1e-9 for value in record["sizes"]["length"].values())
+
+
 # Report
 
 def rounded(value, scale=1.0):
@@ -303,12 +541,30 @@ def rounded(value, scale=1.0):
     return f"{value:.0f}" if abs(value) >= 100 else f"{value:#.3g}"
 
 
-def lengths_of(cell):
-    return ["output"] if cell == "ocx_inv_x1" else ["input", "output"]
+def size(record, kind, key):
+    value = record["sizes"].get(kind, {}).get(key)
+    return f"{value:.2f}" if number(value) else "-"
 
 
-LENGTH_HEADINGS = {"input": "L input and feedback (um)", "output": "L output (um)"}
-WRITTEN = {PASS: "pass", None: "-"}
+def sized(cell, sizes):
+    """The swept sizes of a point in words."""
+    return ", ".join(f"{label} {sizes[kind][key]:.2f}" for label, kind, key in fields(cell))
+
+
+# Order of the keys in ocelx/sizes.toml
+TABLE_ORDER = ("input", "feedback", "output", "reset", "nmos", "pmos", "output_nmos", "output_pmos", "reset_nmos",
+               "reset_pmos")
+
+
+def toml(cell, sizes):
+    def place(key):
+        return (TABLE_ORDER.index(key) if key in TABLE_ORDER else len(TABLE_ORDER), key)
+
+    def entries(kind):
+        keys = sorted(sizes[kind], key=place)
+        return ", ".join(f"{key} = {sizes[kind][key]:.2f}" for key in keys)
+
+    return [f"[{cell}]", f"length = {{{entries('length')}}}", f"width = {{{entries('width')}}}"]
 
 
 def verdict(record, choice):
@@ -318,45 +574,84 @@ def verdict(record, choice):
     return f"refused, {reason}" if reason else "qualifies"
 
 
+def written(result):
+    return "pass" if result == PASS else ("-" if result is None else "fail")
+
+
+def pulse_text(record):
+    if record.get("pulse_error"):
+        return f"failed, {record['pulse_error']}"
+    return rounded(record.get("pulse"))
+
+
+def headings(cell):
+    names = ["Point", *(label for label, _, _ in fields(cell)), "Sites", "ff worst (pW)", "ff worst state",
+             "ff mean (pW)", "tt worst (pW)", "Rise (ns)", "Fall (ns)"]
+    if cell in write.CELLS:
+        names += ["Write 125 C", "Write -40 C"]
+    if cell == pulse.CELL:
+        names.append("RN pulse (ns)")
+    return names + ["Verdict"]
+
+
 def row(record, choice):
     cell = record["cell"]
-    sizes = record["sizes"]
-    cells = [record["point"], *(f"{sizes['length'][role]:.2f}" for role in lengths_of(cell)),
-             f"{sizes['width']['nmos']:.2f}", f"{sizes['width']['pmos']:.2f}", str(record.get("sites") or "-")]
-    for corner in ("ff", "tt"):
-        figures = record.get(corner, {})
-        cells += [rounded(figures.get("worst")), figures.get("worst_state", "-"), rounded(figures.get("mean"))]
-    cells += [rounded(record.get("rise"), 1e9), rounded(record.get("fall"), 1e9)]
+    cells = [record["point"], *(size(record, kind, key) for _, kind, key in fields(cell)),
+             str(record.get("sites") or "-")]
+    ff, tt = record.get("ff") or {}, record.get("tt") or {}
+    cells += [rounded(ff.get("worst")), ff.get("worst_state", "-"), rounded(ff.get("mean")), rounded(tt.get("worst")),
+              rounded(record.get("rise"), 1e9), rounded(record.get("fall"), 1e9)]
     if cell in write.CELLS:
-        results = record.get("write", {})
-        cells += [WRITTEN.get(results.get(label), "fail") for label in write.TEMPERATURES]
+        cells += [written((record.get("write") or {}).get(label)) for label in write.TEMPERATURES]
+    if cell == pulse.CELL:
+        cells.append(pulse_text(record))
     cells.append(verdict(record, choice))
     return "| " + " | ".join(cells) + " |"
 
 
 def table(cell, records, choice):
-    headings = ["Point", *(LENGTH_HEADINGS[role] for role in lengths_of(cell)), "W nmos (um)", "W pmos (um)", "Sites",
-                "ff worst (pW)", "ff worst state", "ff mean (pW)", "tt worst (pW)", "tt worst state", "tt mean (pW)",
-                "Rise (ns)", "Fall (ns)"]
-    if cell in write.CELLS:
-        headings += ["Write 125 C", "Write -40 C"]
-    headings.append("Verdict")
-    lines = ["| " + " | ".join(headings) + " |", "|" + " --- |" * len(headings)]
+    names = headings(cell)
+    lines = ["| " + " | ".join(names) + " |", "|" + " --- |" * len(names)]
     return lines + [row(record, choice) for record in records]
 
 
-def comparison(cell, old, new):
-    lines = []
-    for label, record in (("before", old), ("after", new)):
-        lines.append(f"| {cell} | {label} | {record['point']} | {rounded(record.get('ff', {}).get('worst'))} "
-                     f"| {rounded(record.get('tt', {}).get('worst'))} | {rounded(record.get('rise'), 1e9)} "
-                     f"| {rounded(record.get('fall'), 1e9)} | {record.get('sites') or '-'} |")
-    return lines
+def wide_summary(cell, records):
+    """The lengths of the points refused from their site count, with their sites."""
+    wide = [record for record in records if record["status"] == "wide"]
+    if not wide:
+        return []
+    groups = {}
+    for record in wide:
+        lengths = tuple((label, size(record, kind, key)) for label, kind, key in fields(cell) if kind == "length")
+        groups.setdefault(lengths, set()).add(record["sites"])
+    lines = [f"{len(wide)} points were over the limit of {wide[0]['limit']} sites and were not extracted. By their "
+             "lengths in um, they took these sites.", "",
+             "| " + " | ".join(label for label, _ in next(iter(groups))) + " | Sites |",
+             "|" + " --- |" * (len(next(iter(groups))) + 1)]
+    for lengths, counts in sorted(groups.items()):
+        low, high = min(counts), max(counts)
+        span = str(low) if low == high else f"{low} to {high}"
+        lines.append("| " + " | ".join(value for _, value in lengths) + f" | {span} |")
+    return lines + [""]
+
+
+def counted(records):
+    counts = {status: sum(record["status"] == status for record in records)
+              for status in ("measured", "failed", "refused", "wide")}
+    qualified = sum(refusal(record) is None for record in records)
+    if len(records) == 1:
+        happened = {"measured": "was measured", "wide": "was over the site limit",
+                    "failed": "failed in a tool or a result", "refused": "could not be drawn"}
+        return (f"The point {happened.get(records[0]['status'], records[0]['status'])} and "
+                f"{'qualifies' if qualified else 'does not qualify'}.")
+    return (f"Of the {len(records)} points, {counts['measured']} were measured, {counts['wide']} were over the site "
+            f"limit, {counts['failed']} failed in a tool or a result and {counts['refused']} could not be drawn. "
+            f"{qualified} qualify.")
 
 
 def closest(cell, records):
     """What came nearest when no point of a cell qualifies."""
-    measured = [record for record in records if record["status"] == "measured"]
+    measured = [record for record in records if record["status"] == "measured" and number(record["ff"]["worst"])]
     if not measured:
         return f"No point of {cell} qualifies, and none was measured."
     least = min(measured, key=lambda record: record["ff"]["worst"])
@@ -370,48 +665,172 @@ def closest(cell, records):
     return text
 
 
+def figures_row(cell, label, record):
+    ff, tt = record.get("ff") or {}, record.get("tt") or {}
+    pulse_cell = pulse_text(record) if cell == pulse.CELL else ""
+    return (f"| {cell} | {label} | {sized(cell, record['sizes'])} | {record.get('sites') or '-'} "
+            f"| {rounded(ff.get('worst'))} | {rounded(tt.get('worst'))} | {rounded(record.get('rise'), 1e9)} "
+            f"| {rounded(record.get('fall'), 1e9)} | {pulse_cell} |")
+
+
+def departure(cell, records, choice):
+    """The leakage that stack, feedback and reset lengths over NEAR_MINIMUM buy on one cell."""
+    if choice is None:
+        return f"{cell} has no chosen point."
+    longest = max(choice["sizes"]["length"].values())
+    if near_minimum(choice):
+        return f"Every length of the chosen {cell} is at most {NEAR_MINIMUM:.2f} um, so it does not depart."
+    short = choose([record for record in records if near_minimum(record)])
+    text = (f"The chosen {cell} has devices up to {longest:.2f} um long and leaks "
+            f"{rounded(choice['ff']['worst'])} pW in its worst state at ff 125 C.")
+    if short is None:
+        return text + f" No point of this run with every length at most {NEAR_MINIMUM:.2f} um qualifies."
+    gain = short["ff"]["worst"] - choice["ff"]["worst"]
+    return text + (f" The best qualifying point of this run with every length at most {NEAR_MINIMUM:.2f} um, "
+                   f"{short['point']}, leaks {rounded(short['ff']['worst'])} pW, so the longer devices save "
+                   f"{rounded(gain)} pW ({rounded(100 * gain / short['ff']['worst'])} %).")
+
+
+def listed(values):
+    return ", ".join(f"{value:.2f}" for value in values)
+
+
+def widths_text(grid):
+    return " or ".join(listed(pair) for pair in grid["stack_widths"])
+
+
+def output_text(grid):
+    length, nmos, pmos = grid["stack_stage_output"]
+    return f"Lo {length:.2f}, Won {nmos:.2f}, Wop {pmos:.2f}"
+
+
+def ranges(labels, values):
+    return ", ".join(f"{label} in {listed(row)}" for label, row in zip(labels, values, strict=True))
+
+
+def grid_rows(results):
+    grid = results["grid"]
+    inverter = next((record for record in results["points"] if record["point"] == results["inverter"]), None)
+    first = sized(INVERTER, inverter["sizes"]) if inverter else "none"
+    stacks = f"Ls in {listed(grid['stack_lengths'])}, Wn and Wp at {widths_text(grid)}, at {output_text(grid)}"
+    outputs = ranges(("Lo", "Won", "Wop"), grid["output"])
+
+    def count(cell, stage):
+        return sum(record["cell"] == cell and record["stage"] == stage for record in results["points"])
+
+    rows = [f"| {INVERTER} | grid | {ranges(('L', 'Wn', 'Wp'), grid['inverter'])} | {count(INVERTER, 'grid')} |",
+            f"| {BUFFER} | output | {ranges(('Lo', 'Won', 'Wop'), grid['buffer'])}, behind an input stage of the "
+            f"chosen inverter ({first}) | {count(BUFFER, 'output')} |"]
+    for cell in C_ELEMENTS:
+        kept = results["stacks"].get(cell) or ["no stack"]
+        reset = (f", with Lr at Ls and at {grid['reset_length']:.2f}, and W {grid['reset_width']:.2f} for both "
+                 "reset devices"
+                 if cell == pulse.CELL else "")
+        rows += [f"| {cell} | stack | {stacks}{reset} | {count(cell, 'stack')} |",
+                 f"| {cell} | output | {outputs}, at {kept[0]} | {count(cell, 'output')} |",
+                 f"| {cell} | other | {', '.join(results['outputs'].get(cell) or ['no output'])}, at "
+                 f"{', '.join(kept[1:]) or 'no other stack'} | {count(cell, 'other')} |"]
+    return rows
+
+
+def not_tried(results):
+    grid = results["grid"]
+    best = "; ".join(f"{cell} at {(results['stacks'].get(cell) or ['no stack'])[0]}" for cell in C_ELEMENTS)
+    return [
+        "The input and feedback devices of a C-element always had one length, Ls, so a feedback length apart "
+        f"from the inputs' was not tried. The stack widths, Wn and Wp, took only the pairs {widths_text(grid)}.",
+        "",
+        f"The stack stage drew every stack with its output at {output_text(grid)}. A stack that is over the site "
+        "limit with this output but would fit with a shorter one was therefore not tried. The output grid was "
+        f"swept in full only at the stack of least leakage of each C-element ({best}). The next best stack and "
+        f"the best stack whose lengths are all at most {NEAR_MINIMUM:.2f} um took only the "
+        f"{grid['kept_outputs']} best outputs found there, and every other stack took no output but the stack "
+        "stage's.",
+        "",
+        f"The reset devices of ocx_c2r_x1 stayed at W {grid['reset_width']:.2f} um, and their length was the "
+        f"stack's or {grid['reset_length']:.2f} um, no other. The input stage of {BUFFER} was held at the chosen "
+        "inverter's sizes. Points over the site limit were drawn and counted but neither extracted nor measured. "
+        "ocx_tie was not swept.",
+    ]
+
+
+def section(title, cell, records, choice):
+    if not records:
+        return []
+    measured = [record for record in records if record["status"] != "wide"]
+    return [f"### {title}", "", counted(records), "", *wide_summary(cell, records), *table(cell, measured, choice), ""]
+
+
 def report(results):
-    by_cell = {cell: [record for record in results["points"] if record["cell"] == cell] for cell in SWEPT}
-    choices, summary, sections = [], [], []
-    for cell, records in by_cell.items():
-        old = next(record for record in records if record["point"] == before(cell))
-        new = choose(records)
-        if new is None:
-            choices.append(closest(cell, records))
+    grid = results["grid"]
+    points = results["points"]
+    by_cell = {cell: [record for record in points if record["cell"] == cell] for cell in SWEPT}
+    choices = {cell: choose(records) for cell, records in by_cell.items()}
+    befores = {cell: next((record for record in by_cell[cell] if record["stage"] == "before"), None)
+               for cell in C_ELEMENTS}
+
+    references = ["| Cell | Reference sizes | Sites | Limit |", "| --- | --- | --- | --- |"]
+    for cell in SWEPT:
+        entry = results["references"][cell]
+        references.append(f"| {cell} | every length {TEMPLATE.gate_length:.2f} um, every width "
+                          f"{TEMPLATE.min_width:.2f} um | {entry['sites']} | {entry['limit']} |")
+
+    summary = []
+    missing = []
+    for cell in SWEPT:
+        if befores.get(cell):
+            summary.append(figures_row(cell, "before", befores[cell]))
+        if choices[cell]:
+            summary.append(figures_row(cell, "after", choices[cell]))
         else:
-            summary += comparison(cell, old, new)
-        counts = {status: sum(record["status"] == status for record in records) for status in ("measured", "failed", "refused")}
-        qualified = sum(refusal(record) is None for record in records)
-        sections += [f"### {cell}", "",
-                     f"Of the {len(records)} points, {counts['measured']} were measured, {counts['failed']} failed in a "
-                     f"tool or a result and {counts['refused']} could not be drawn. {qualified} qualify.", "",
-                     *table(cell, records, new), ""]
-    storing = {cell: choose(by_cell[cell]) for cell in write.CELLS}
-    unchosen = [cell for cell, record in storing.items() if record is None]
+            missing.append(closest(cell, by_cell[cell]))
+    chosen_toml = list(itertools.chain.from_iterable(
+        [*toml(cell, choices[cell]["sizes"]), ""] for cell in SWEPT if choices[cell]))[:-1]
+    unqualified = [f"The sizes before the study of {cell} do not qualify: {refusal(record)}."
+                   for cell, record in befores.items() if record and refusal(record)]
+
+    storing = ["| Cell | Before (pW) | After (pW) | Worst state after |", "| --- | --- | --- | --- |"]
+    for cell in write.CELLS:
+        before, after = befores.get(cell) or {}, choices.get(cell) or {}
+        storing.append(f"| {cell} | {rounded((before.get('ff') or {}).get('worst'))} "
+                       f"| {rounded((after.get('ff') or {}).get('worst'))} "
+                       f"| {(after.get('ff') or {}).get('worst_state', '-')} |")
+    unchosen = [cell for cell in write.CELLS if choices.get(cell) is None]
     if unchosen:
-        goal = (f"{' and '.join(unchosen)} has no qualifying point, so the goal of at most 0.5 nW worst-state "
+        goal = (f"{' and '.join(unchosen)} has no qualifying point, so the goal of at most 500 pW worst-state "
                 "leakage at ff 125 C for the worst storing cell is not met.")
     else:
-        worst_storing = max(record["ff"]["worst"] for record in storing.values())
-        goal = (f"The worst storing cell leaks {rounded(worst_storing)} pW in its worst state at ff 125 C after "
-                f"the study, so the goal of at most 500 pW is {'met' if worst_storing <= 500 else 'not met'}.")
-    grid_rows = [
-        "| ocx_inv_x1 | L output in 0.45, 0.50, 0.55, 0.60 | 0.30, 0.40 | 0.30, 0.40, 0.50, 0.60 | none | 32 |",
-        "| ocx_c2_x1 | L input and feedback, tied, and L output, each in 0.45, 0.50, 0.55, 0.60 | 0.30, 0.40 "
-        "| 0.30, 0.45, 0.60 | none | 96 |",
-        "| ocx_c2r_x1 | as ocx_c2_x1, with L reset equal to L input and feedback | 0.30, 0.40 | 0.30, 0.45, 0.60 "
-        "| 0.30 and 0.30 | 96 |",
-    ]
+        worst = max(choices[cell]["ff"]["worst"] for cell in write.CELLS)
+        goal = (f"The worst storing cell leaks {rounded(worst)} pW in its worst state at ff 125 C after the study, "
+                f"so the goal of at most 500 pW is {'met' if worst <= 500 else 'not met'}.")
+
+    pulses = [record for record in by_cell[pulse.CELL] if "pulse" in record or "pulse_error" in record]
+    pulse_lines = ["| Point | Sizes | ff worst (pW) | RN pulse (ns) |", "| --- | --- | --- | --- |"]
+    pulse_lines += [f"| {record['point']} | {sized(pulse.CELL, record['sizes'])} | {rounded(record['ff']['worst'])} "
+                    f"| {pulse_text(record)} |" for record in sorted(pulses, key=lambda record: record["ff"]["worst"])]
+
+    sweeps = []
+    for cell in SWEPT:
+        records = by_cell[cell]
+        if cell == INVERTER:
+            sweeps += section(f"{cell}", cell, records, choices[cell])
+            continue
+        for stage, title in (("stack", "stack stage"), ("output", "output stage"),
+                             ("other", "best outputs at the other stacks"), ("before", "sizes before")):
+            sweeps += section(f"{cell}, {title}", cell, [record for record in records if record["stage"] == stage],
+                              choices[cell])
+
+    departures = [departure(cell, by_cell[cell], choices[cell]) for cell in C_ELEMENTS]
     return "\n".join([
         f"This file is generated by `{COMMAND} report` from build/sweep/results.json, which `{COMMAND}` writes.",
         "",
-        "# Sizing of the release 1 cells for standby leakage",
+        "# Sizing of the cells for standby leakage",
         "",
-        "The library exists to keep logic alive in standby on 3.3 V, so we size ocx_inv_x1, ocx_c2_x1 and "
-        "ocx_c2r_x1 for the least worst-state leakage at ff, 3.6 V and 125 C, the corner where leakage is worst. "
-        "We draw every point of a grid of gate lengths and strip widths with the cell generator, extract it with "
-        "`signoff extract` and simulate the extracted netlist in ngspice, each point in a folder of its own under "
-        "build/sweep.",
+        "The library exists to keep logic alive in standby on 3.3 V, so we size each cell for the least "
+        "worst-state leakage at ff, 3.6 V and 125 C, the corner where leakage is worst. The output inverter of "
+        "every C-element sits on diffusion strips of its own, so we size it apart from the stack. Each point is "
+        "drawn with the cell generator, extracted with `signoff extract` and simulated in ngspice on the "
+        "extracted netlist, in a folder of its own under build/sweep.",
         "",
         "## Measurements",
         "",
@@ -422,72 +841,126 @@ def report(results):
         "| Leakage, worst state and mean | DC operating point of every legal state, as in benches/leakage.py "
         "| ff 3.6 V 125 C, and tt 3.3 V 25 C |",
         "| Rise and fall transition, slowest arc of each | benches/drive.py, 0.5 ns input, four ocx_inv_x1 inputs "
-        "and 5 fF | ss 3.0 V 125 C |",
+        f"and 5 fF (x1), eight inputs and 10 fF for {BUFFER} (x2) | ss 3.0 V 125 C |",
         "| Write, pass or fail | the steps of benches/write.py | ss 3.0 V at 125 C and at -40 C |",
+        "| RN min_pulse_width, over the states with Q = 1 | the characteriser's bisection, as for Liberty "
+        f"| ss 3.0 V 125 C, {grid['pulse_load'] * 1e3:g} fF |",
         "| Area | sites of the drawn cell, 0.48 um each | |",
         "",
-        "x1 counts four inputs of ocx_inv_x1 as it will be drawn, so the load follows the choice. Each inverter "
-        "point drives four copies of itself. The inverter is swept first, and the C-elements then drive four of "
-        "the chosen inverter in the drive and write benches.",
+        f"The inverter is swept first. Each inverter point drives four copies of itself, and every other cell "
+        f"then drives the chosen inverter, {results['inverter']}. The write at 125 C is the drive run itself, "
+        "since both are the same deck. The RN pulse is measured on every qualifying point of ocx_c2r_x1.",
+        "",
+        "## References and site limit",
+        "",
+        f"A point may be at most {grid['growth']} sites wider than its cell's reference, the same cell drawn by the "
+        "generator with every device at the least length and width and the output on its own strips. A point "
+        "over the limit is refused from its site count before it is extracted.",
+        "",
+        *references,
         "",
         "## Grid",
         "",
-        "| Cell | Lengths (um) | W nmos (um) | W pmos (um) | Reset strip W nmos and W pmos (um) | Points |",
-        "| --- | --- | --- | --- | --- | --- |",
-        *grid_rows,
+        "Ls is the length of the input and feedback devices, Lr of the reset pair, Lo of the output stage, Wn "
+        "and Wp the stack's strip widths and Won and Wop the output stage's, all in um. The C-elements are "
+        "swept in three stages. The stack stage sweeps the stack at one output size. We rank its points that "
+        "failed nothing but drive by worst-state leakage at ff, and keep the best "
+        f"{grid['kept_stacks']} stacks and the best stack whose lengths are all at most {NEAR_MINIMUM:.2f} um. "
+        "The output "
+        "stage sweeps the output grid at the best stack, and the last stage puts the "
+        f"{grid['kept_outputs']} best outputs found there on the other kept stacks.",
         "",
-        "A point qualifies when its slowest rise and fall are at most 1.0 ns, both writes pass (C-elements), and "
-        f"it is at most {GROWTH} sites wider than the cell before the study (3 sites for ocx_inv_x1, 12 for ocx_c2_x1, 14 for "
-        "ocx_c2r_x1). Among the qualifying points of a cell we choose the least worst-state leakage at ff, and "
-        "break ties within a relative 1e-9 by the worst-state leakage at tt, then by area. A point that fails in a "
-        "tool or gives an unreadable result is recorded as failed with the reason and never qualifies.",
+        "| Cell | Stage | Sizes (um) | Points |",
+        "| --- | --- | --- | --- |",
+        *grid_rows(results),
+        "",
+        "The sizes before the study are measured as a point of their own, the release 1 choice with its output "
+        "strips at the stack's widths for ocx_c2_x1 and ocx_c2r_x1, and the sizes that ocx_c3_x1 was first drawn "
+        "with.",
+        "",
+        "A point qualifies when its slowest rise and fall are at most 1.0 ns at its drive, both writes pass "
+        "(storing cells), and it is within its site limit. Among the qualifying points of a cell we choose the "
+        f"least worst-state leakage at ff, and break ties within {TIE * 100:g} % by the worst-state leakage at tt, "
+        "then by area and then by name. Leakage figures this close differ by far less than they move with gmin, "
+        "which is under 2 % (benches/leakage.py). A point that fails in a tool or gives an unreadable result is "
+        "recorded as failed with the "
+        "reason and never qualifies.",
         "",
         "## Choice",
         "",
-        "The before point holds the sizes before the study, 0.45 um lengths and 0.30 um widths. The C-elements "
-        "drive four of the chosen inverter at both points.",
+        "The before rows hold the sizes before the study, and the after rows the chosen points. Every cell drives "
+        f"the chosen inverter in both, at drive x1 except {BUFFER} at x2.",
         "",
-        "| Cell | Sizes | Point | ff worst (pW) | tt worst (pW) | Rise at ss (ns) | Fall at ss (ns) | Sites |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| Cell | Study | Sizes (um) | Sites | ff worst (pW) | tt worst (pW) | Rise at ss (ns) | Fall at ss (ns) "
+        "| RN pulse at ss (ns) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
         *summary,
         "",
-        *itertools.chain.from_iterable((text, "") for text in choices),
+        *itertools.chain.from_iterable((text, "") for text in unqualified + missing),
+        "The chosen sizes, in the form of ocelx/sizes.toml:",
+        "",
+        "```toml",
+        *chosen_toml,
+        "```",
+        "",
+        "## Leakage of the storing cells",
+        "",
+        "Worst-state leakage at ff 3.6 V 125 C, before and after the study.",
+        "",
+        *storing,
+        "",
         goal,
         "",
-        "## Not swept",
+        "## Lengths beyond the specification",
         "",
-        "The input and feedback lengths of the C-elements were tied to one stack length, and the reset length of "
-        "ocx_c2r_x1 was tied to it too. The output stage shares its diffusion strips, and so its widths, with the "
-        "input stack and the feedback devices, so the output width was not swept apart from theirs. The reset strip "
-        "of ocx_c2r_x1 stayed at 0.30 um for both devices. No length above 0.60 um was tried, and ocx_tie was not "
-        "swept.",
+        "The specification describes the devices as having L near 0.45 um. The output stages stay within 0.45 to "
+        f"0.60 um. Stack, feedback and reset devices longer than the output's depart from that wording on "
+        "purpose, for leakage, because they drive only the output inverter's gate. We compare each chosen point "
+        f"with the best qualifying point of the same run whose lengths are all at most {NEAR_MINIMUM:.2f} um.",
+        "",
+        *itertools.chain.from_iterable((text, "") for text in departures),
+        "## RN pulse width",
+        "",
+        f"RN min_pulse_width of every qualifying point of {pulse.CELL}, at ss into {grid['pulse_load'] * 1e3:g} fF, "
+        "by least leakage first.",
+        "",
+        *pulse_lines,
+        "",
+        "## Not tried",
+        "",
+        *not_tried(results),
         "",
         "## Points",
         "",
-        *sections,
+        *sweeps,
         "## Run",
         "",
-        f"`{COMMAND}` measured {len(results['points'])} points in {results['seconds']:.0f} s on {results['cores']} "
-        f"cores, and `{COMMAND} report` wrote this file.",
+        f"`{COMMAND} --jobs {results['cores']}` drew {len(points)} points and measured "
+        f"{sum(record['status'] == 'measured' for record in points)} of them in {results['seconds']:.0f} s on "
+        f"{results['cores']} cores, and `{COMMAND} report` wrote this file.",
         "",
     ])
 
 
 def main(arguments):
-    if arguments == ["report"]:
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Sizing sweep, or its report from the last sweep.")
+    parser.add_argument("action", nargs="?", choices=["report"], help="write doc/reports/sizing.md")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="processes in the pool, by default one a core")
+    options = parser.parse_args(arguments)
+    if options.action == "report":
         REPORT.parent.mkdir(parents=True, exist_ok=True)
         REPORT.write_text(report(json.loads(RESULTS.read_text())))
         print(f"wrote {REPORT.relative_to(ROOT)}")
         return 0
-    if arguments:
-        print(f"usage: {COMMAND} [report]", file=sys.stderr)
-        return 2
-    results = sweep()
+    if options.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    results = sweep(options.jobs)
     FOLDER.mkdir(parents=True, exist_ok=True)
     RESULTS.write_text(json.dumps(results, indent=1) + "\n")
-    failed = [record for record in results["points"] if record["status"] == "failed"]
+    failed = [record for record in results["points"] if record["status"] == "failed" or record.get("pulse_error")]
     for record in failed:
-        print(f"{record['cell']} {record['point']}: failed, {record['reason']}")
+        print(f"{record['cell']} {record['point']}: failed, {record.get('reason') or record.get('pulse_error')}")
     print(f"wrote {RESULTS.relative_to(ROOT)}: {len(results['points'])} points in {results['seconds']:.0f} s, "
           f"{len(failed)} failed")
     return 1 if failed else 0

@@ -1,4 +1,5 @@
-"""Sizing sweep: the choice, failing points, and one real point against the characteriser and a hand figure."""
+"""Sizing sweep: the grid, the site limit, the choice, failing points, and one real point
+against the characteriser and a hand figure."""
 
 import functools
 import re
@@ -7,18 +8,21 @@ import subprocess
 import pytest
 
 from benches import drive, sizing
-from ocelx.characterise import leakage, measure, spice
+from ocelx import sizing as sizes_table
+from ocelx.characterise import leakage, measure, pulse, spice
 from ocelx.sizing import SIZES
 
 FOLDER = spice.ROOT / "build" / "benches" / "sizing"
 POINT = ("ocx_inv_x1", "L0.50_Wn0.30_Wp0.40")
 
 
-def record(point="a", ff=100.0, tt=0.1, sites=3, rise=0.9e-9, fall=0.5e-9, cell="ocx_inv_x1", writes=None):
+def record(point="a", ff=100.0, tt=0.1, sites=3, rise=0.9e-9, fall=0.5e-9, cell="ocx_inv_x1", writes=None, limit=7,
+           sizes=None, stage="grid"):
     if writes is None:
         writes = {"hot": sizing.PASS, "cold": sizing.PASS} if cell in sizing.write.CELLS else {}
-    return {"cell": cell, "point": point, "sizes": {}, "sites": sites, "status": "measured", "reason": None,
-            "ff": {"worst": ff}, "tt": {"worst": tt}, "rise": rise, "fall": fall, "drive": None, "write": writes}
+    return {"cell": cell, "point": point, "stage": stage, "sizes": sizes or {}, "sites": sites, "limit": limit,
+            "status": "measured", "reason": None, "ff": {"worst": ff, "worst_state": "A"}, "tt": {"worst": tt},
+            "rise": rise, "fall": fall, "drive": None, "write": writes}
 
 
 def chosen(records):
@@ -27,11 +31,96 @@ def chosen(records):
     return picks.pop()
 
 
+def job(cell, point, sizes, folder, limit=99, stage="grid", load=None):
+    return sizing.Job(cell, point, sizes, folder, limit, stage, load)
+
+
+def c_element(stack=0.60, nmos=0.30, pmos=0.30, output=(0.60, 0.50, 0.90)):
+    sizes = {"length": {"input": stack, "feedback": stack}, "width": {"nmos": nmos, "pmos": pmos}}
+    return sizing.with_output(sizes, output)
+
+
 # Grid
 
-def test_grid_holds_the_current_point():
-    assert [len(sizing.grid(cell)) for cell in sizing.SWEPT] == [32, 96, 96]
-    assert sizing.before("ocx_c2r_x1") == "Ls0.45_Lo0.45_Wn0.30_Wp0.30"
+def test_inverter_grid_is_the_release_1_grid():
+    grid = sizing.inverter_grid()
+    assert len(grid) == 32
+    assert grid["L0.55_Wn0.30_Wp0.60"] == SIZES["ocx_inv_x1"]
+
+
+def test_stack_grid_puts_the_reset_at_the_stack_and_at_0p60():
+    grid = sizing.stack_grid("ocx_c2r_x1")
+    assert len(grid) == (2 * len(sizing.STACK_LENGTHS) - 1) * len(sizing.STACK_WIDTHS)
+    resets = {sizes["length"]["input"]: set() for sizes in grid.values()}
+    for sizes in grid.values():
+        resets[sizes["length"]["input"]].add(sizes["length"]["reset"])
+        assert sizes["length"]["feedback"] == sizes["length"]["input"]
+        assert sizes["width"]["reset_nmos"] == sizes["width"]["reset_pmos"] == sizing.RESET_WIDTH
+    assert resets[0.60] == {0.60} and resets[0.80] == {0.60, 0.80}
+    length, nmos, pmos = sizing.STACK_STAGE_OUTPUT
+    assert f"Ls0.80_Lr0.60_Wn0.30_Wp0.30_Lo{length:.2f}_Won{nmos:.2f}_Wop{pmos:.2f}" in grid
+    for sizes in grid.values():
+        sizes_table.check("ocx_c2r_x1", sizes)
+
+
+def test_output_grid_keeps_the_stack():
+    stack = c_element(stack=0.80, nmos=0.40, pmos=0.45)
+    grid = sizing.output_grid("ocx_c3_x1", stack)
+    assert len(grid) == len(sizing.OUTPUT_LENGTHS) * len(sizing.OUTPUT_NMOS_WIDTHS) * len(sizing.OUTPUT_PMOS_WIDTHS)
+    assert {sizing.stack_of(sizes) for sizes in grid.values()} == {sizing.stack_of(stack)}
+    assert stack["length"]["output"] == 0.60, "the grid changed the stack's own sizes"
+    for sizes in grid.values():
+        sizes_table.check("ocx_c3_x1", sizes)
+
+
+def test_buffer_input_is_the_inverter():
+    inverter = {"length": {"output": 0.55}, "width": {"nmos": 0.30, "pmos": 0.60}}
+    for point, sizes in sizing.buffer_grid(inverter).items():
+        assert sizes["length"]["input"] == 0.55
+        assert (sizes["width"]["nmos"], sizes["width"]["pmos"]) == (0.30, 0.60)
+        assert point == sizing.name("ocx_buf_x2", sizes)
+        sizes_table.check("ocx_buf_x2", sizes)
+
+
+# Reference and site limit
+
+@pytest.mark.parametrize("cell", sizing.SWEPT)
+def test_reference_is_counted_by_the_generator(cell):
+    found = sizing.reference(cell)
+    assert set(found["sizes"]["length"].values()) == {0.45}
+    assert set(found["sizes"]["width"].values()) == {0.30}
+    assert found["sites"] == sizes_table.sites(cell, found["sizes"])
+    assert found["limit"] == found["sites"] + 4
+
+
+def test_point_just_past_the_site_limit_is_refused():
+    assert chosen([record("small", ff=200.0, sites=14, limit=18), record("wide", ff=100.0, sites=19, limit=18)]) \
+        == "small"
+
+
+def test_point_at_the_site_limit_is_accepted():
+    assert chosen([record("small", ff=200.0, sites=14, limit=18), record("edge", ff=100.0, sites=18, limit=18)]) \
+        == "edge"
+
+
+@pytest.mark.parametrize("limit, sites", [(None, 3), ("7", 3), (7, None), (7, 3.0)])
+def test_missing_or_garbled_site_count_is_refused(limit, sites):
+    assert sizing.choose([record(sites=sites, limit=limit)]) is None
+
+
+def test_point_over_the_limit_is_refused_before_extraction(monkeypatch):
+    def extract(cell, folder):
+        raise sizing.SweepError("extracted")
+
+    monkeypatch.setattr(sizing, "extract", extract)
+    cell = "ocx_c2_x1"
+    count = sizing.reference(cell)["sites"]
+    sizes = sizing.reference(cell)["sizes"]
+    wide = sizing.sweep_point(job(cell, "wide", sizes, FOLDER / "limit" / "wide", limit=count - 1))
+    assert wide["status"] == "wide" and wide["reason"] == f"{count} sites, over the limit of {count - 1}"
+    assert sizing.choose([wide]) is None
+    edge = sizing.sweep_point(job(cell, "edge", sizes, FOLDER / "limit" / "edge", limit=count))
+    assert edge["status"] == "failed" and edge["reason"] == "extracted"
 
 
 # Choice
@@ -41,9 +130,22 @@ def test_least_ff_leakage_in_either_order():
 
 
 def test_ties_go_to_tt_then_area():
-    assert chosen([record("a", ff=100.0, tt=0.2), record("b", ff=100.0 * (1 + 1e-10), tt=0.1)]) == "b"
-    assert chosen([record("a", ff=100.0, tt=0.1, sites=4), record("b", ff=100.0, tt=0.1, sites=3)]) == "b"
-    assert chosen([record("a", ff=100.0, tt=0.1), record("b", ff=100.0 * (1 + 1e-8), tt=0.01)]) == "a"
+    assert chosen([record("a", ff=100.0, tt=0.2), record("b", ff=100.0 * (1 + 1e-6), tt=0.1)]) == "b"
+    assert chosen([record("a", ff=100.0 * (1 + 1e-6), tt=0.1), record("b", ff=100.0, tt=0.2)]) == "a"
+    assert chosen([record("a", ff=100.0, tt=0.1, sites=4), record("b", ff=100.0, tt=0.1 * (1 + 1e-6), sites=3)]) == "b"
+    assert chosen([record("a", ff=100.0, tt=0.1 * (1 + 1e-6), sites=3), record("b", ff=100.0, tt=0.1, sites=4)]) == "a"
+
+
+def test_figures_just_past_the_tie_do_not_tie():
+    assert chosen([record("a", ff=100.0, tt=0.1), record("b", ff=100.0 * (1 + 1.1e-3), tt=0.01)]) == "a"
+    assert chosen([record("a", ff=100.0 * (1 + 1.1e-3), tt=0.01), record("b", ff=100.0, tt=0.1)]) == "b"
+    assert chosen([record("a", ff=100.0, tt=0.1, sites=3), record("b", ff=100.0, tt=0.1 * (1 + 1.1e-3), sites=2)]) \
+        == "a"
+
+
+def test_figures_at_the_tie_tie():
+    assert chosen([record("a", ff=100.0, tt=0.1), record("b", ff=100.0 * (1 + 0.9e-3), tt=0.01)]) == "b"
+    assert chosen([record("a", ff=100.0 * (1 + 0.9e-3), tt=0.01), record("b", ff=100.0, tt=0.1)]) == "a"
 
 
 @pytest.mark.parametrize("sense", ["rise", "fall"])
@@ -56,31 +158,87 @@ def test_transition_just_past_the_limit_is_refused(sense):
 @pytest.mark.parametrize("label", ["hot", "cold"])
 def test_failed_write_is_refused(label):
     writes = {"hot": sizing.PASS, "cold": sizing.PASS, label: "1.5 V at 4e-08 s, expected 3 V within 0.3 V"}
-    failing = record("failing", ff=100.0, sites=12, cell="ocx_c2_x1", writes=writes)
+    failing = record("failing", ff=100.0, sites=14, limit=18, cell="ocx_c3_x1", writes=writes)
     assert sizing.refusal(failing).startswith(f"write {label}")
-    assert chosen([record("passing", ff=200.0, sites=12, cell="ocx_c2_x1"), failing]) == "passing"
+    assert chosen([record("passing", ff=200.0, sites=14, limit=18, cell="ocx_c3_x1"), failing]) == "passing"
 
 
 def test_missing_write_is_refused():
-    assert sizing.choose([record(cell="ocx_c2_x1", sites=12, writes={"hot": sizing.PASS})]) is None
-
-
-def test_point_three_sites_larger_is_refused():
-    assert chosen([record("small", ff=200.0, sites=3), record("large", ff=100.0, sites=6)]) == "small"
-    assert chosen([record("small", ff=200.0, sites=3), record("large", ff=100.0, sites=5)]) == "large"
+    assert sizing.choose([record(cell="ocx_c2_x1", sites=14, limit=18, writes={"hot": sizing.PASS})]) is None
 
 
 def test_no_qualifying_point_gives_none():
-    assert chosen([record("a", rise=1.2e-9), record("b", sites=7), dict(record("c"), status="failed")]) is None
+    assert chosen([record("a", rise=1.2e-9), record("b", sites=8), dict(record("c"), status="failed")]) is None
+
+
+def test_ranked_stacks_pass_everything_but_drive():
+    stacks = [c_element(stack=length) for length in (0.45, 0.60, 0.80, 1.00)]
+    records = [
+        record("slow", ff=100.0, rise=1.2e-9, cell="ocx_c2_x1", limit=18, sizes=stacks[0]),
+        record("unwritten", ff=50.0, cell="ocx_c2_x1", limit=18, sizes=stacks[1], writes={"hot": "no", "cold": "no"}),
+        record("good", ff=300.0, cell="ocx_c2_x1", limit=18, sizes=stacks[2]),
+        record("wide", ff=10.0, cell="ocx_c2_x1", sites=19, limit=18, sizes=stacks[3]),
+        record("same", ff=90.0, cell="ocx_c2_x1", limit=18, sizes=sizing.with_output(stacks[0], (0.45, 0.30, 0.60))),
+    ]
+    for order in (records, records[::-1]):
+        assert [kept["point"] for kept in sizing.ranked(order, sizing.stack_of, 2)] == ["same", "good"]
+        assert [kept["point"] for kept in sizing.ranked(order, sizing.stack_of, 1)] == ["same"]
+        assert [kept["point"] for kept in sizing.ranked(order, sizing.output_of, 3)] == ["same", "slow"]
+        assert [kept["point"] for kept in sizing.ranked(order, sizing.output_of, 3, qualifying_first=True)] \
+            == ["same", "good"]
+
+
+def test_kept_stacks_add_the_best_short_stack():
+    def stack(name, length, ff):
+        return record(name, ff=ff, cell="ocx_c2_x1", limit=18, sizes=c_element(stack=length))
+
+    records = [stack("long", 0.80, 100.0), stack("longer", 0.85, 90.0), stack("mid", 0.70, 110.0),
+               stack("short", 0.60, 200.0), stack("shorter", 0.45, 300.0)]
+    for order in (records, records[::-1]):
+        assert [kept["point"] for kept in sizing.kept_stacks(order)] == ["longer", "long", "short"]
+    records = [stack("short", 0.60, 100.0), stack("long", 0.80, 150.0), stack("shorter", 0.45, 200.0)]
+    for order in (records, records[::-1]):
+        assert [kept["point"] for kept in sizing.kept_stacks(order)] == ["short", "long"]
+
+
+def test_departure_compares_with_the_best_short_point():
+    long = record("long", ff=300.0, cell="ocx_c2_x1", limit=18, sizes=c_element(stack=0.80))
+    short = record("short", ff=400.0, cell="ocx_c2_x1", limit=18, sizes=c_element(stack=0.60))
+    shorter = record("shorter", ff=500.0, cell="ocx_c2_x1", limit=18, sizes=c_element(stack=0.45))
+    text = sizing.departure("ocx_c2_x1", [long, short, shorter], sizing.choose([long, short, shorter]))
+    assert "up to 0.80 um" in text and "short, leaks 400 pW" in text and "save 100 pW (25.0 %)" in text
+    assert "does not depart" in sizing.departure("ocx_c2_x1", [short], short)
+
+
+def results(points):
+    references = {cell: {"sizes": {}, "sites": 3, "limit": 7} for cell in sizing.SWEPT}
+    return {"points": points, "seconds": 1.0, "cores": 1, "grid": sizing.settings(), "references": references,
+            "inverter": "L0.55_Wn0.30_Wp0.60",
+            "stacks": {cell: [] for cell in sizing.C_ELEMENTS}, "outputs": {cell: [] for cell in sizing.C_ELEMENTS}}
 
 
 def test_report_says_when_nothing_qualifies():
-    points = [dict(record(sizing.before(cell), cell=cell, sites=sizing.CURRENT[cell], rise=1.3e-9),
-                   sizes=SIZES[cell]) for cell in sizing.SWEPT]
-    text = sizing.report({"points": points, "seconds": 1.0, "cores": 1})
+    inverter = record("L0.55_Wn0.30_Wp0.60", sizes=SIZES["ocx_inv_x1"])
+    points = [inverter] + [dict(record("before", cell=cell, rise=1.3e-9, sizes=SIZES[cell]), stage="before")
+                           for cell in sizing.C_ELEMENTS]
+    text = sizing.report(results(points))
     assert text.startswith("This file is generated by `build/venv/bin/python -m benches.sizing report`")
     assert "No point of ocx_c2_x1 qualifies" in text
+    assert "No point of ocx_buf_x2 qualifies, and none was measured." in text
     assert "is not met" in text
+    assert "## Not tried" in text and "L near 0.45 um" in text
+    assert "`build/venv/bin/python -m benches.sizing --jobs 1` drew 4 points and measured 4 of them" in text
+
+
+def test_report_gives_the_chosen_sizes_as_toml():
+    inverter = record("L0.55_Wn0.30_Wp0.60", sizes=SIZES["ocx_inv_x1"])
+    text = sizing.report(results([inverter]))
+    assert "[ocx_inv_x1]\nlength = {output = 0.55}\nwidth = {nmos = 0.30, pmos = 0.60}\n" in text
+
+
+def test_jobs_must_be_positive():
+    with pytest.raises(SystemExit):
+        sizing.main(["--jobs", "0"])
 
 
 # Failing points
@@ -89,7 +247,7 @@ def broken_point(name, monkeypatch, run):
     monkeypatch.setattr(sizing, "extract", lambda cell, folder: spice.extracted(cell))
     monkeypatch.setattr(spice, "run", run)
     cell, point = POINT
-    return sizing.sweep_point((cell, point, sizing.grid(cell)[point], FOLDER / "broken" / name))
+    return sizing.sweep_point(job(cell, point, sizing.inverter_grid()[point], FOLDER / "broken" / name))
 
 
 REAL_RUN = spice.run
@@ -119,16 +277,76 @@ def test_failed_extraction_fails_the_point(monkeypatch):
     result = subprocess.CompletedProcess([], 1, stdout="SIGNOFF ERROR: no layout\n")
     monkeypatch.setattr(sizing.subprocess, "run", lambda *arguments, **options: result)
     cell, point = POINT
-    found = sizing.sweep_point((cell, point, sizing.grid(cell)[point], FOLDER / "broken" / "extraction"))
+    found = sizing.sweep_point(job(cell, point, sizing.inverter_grid()[point], FOLDER / "broken" / "extraction"))
     assert found["status"] == "failed"
     assert "signoff extract exited with 1: SIGNOFF ERROR: no layout" in found["reason"]
 
 
 def test_point_that_cannot_be_drawn_is_refused():
     sizes = {"length": {"output": 0.40}, "width": {"nmos": 0.30, "pmos": 0.30}}
-    found = sizing.sweep_point(("ocx_inv_x1", "L0.40", sizes, FOLDER / "broken" / "drawing"))
+    found = sizing.sweep_point(job("ocx_inv_x1", "L0.40", sizes, FOLDER / "broken" / "drawing"))
     assert found["status"] == "refused" and "Gat.a3" in found["reason"]
     assert sizing.choose([found]) is None
+
+
+# RN pulse
+
+def stubbed_point(monkeypatch, rise):
+    figures = {key: value for key, value in record(cell="ocx_c2r_x1", rise=rise).items()
+               if key in ("ff", "tt", "rise", "fall", "drive", "write")}
+    monkeypatch.setattr(sizing, "extract", lambda cell, folder: folder / "extracted" / f"{cell}.spice")
+    monkeypatch.setattr(sizing, "measure_point", lambda cell, netlist, folder, load=None: dict(figures))
+    monkeypatch.setattr(sizing, "pulse_width", lambda folder: {"pulse": 1.5, "pulse_error": None})
+    sizes = sizing.reference("ocx_c2r_x1")["sizes"]
+    return sizing.sweep_point(job("ocx_c2r_x1", "stub", sizes, FOLDER / "stub" / str(rise)))
+
+
+def test_qualifying_reset_point_gets_its_pulse(monkeypatch):
+    assert stubbed_point(monkeypatch, 0.9e-9)["pulse"] == 1.5
+
+
+def test_refused_reset_point_gets_no_pulse(monkeypatch):
+    assert "pulse" not in stubbed_point(monkeypatch, 1.1e-9)
+
+
+def pulse_folder(name):
+    folder = FOLDER / "pulse" / name
+    (folder / "extracted").mkdir(parents=True, exist_ok=True)
+    netlist = spice.extracted(pulse.CELL)
+    (folder / "extracted" / netlist.name).write_text(netlist.read_text())
+    return folder
+
+
+def writing(text):
+    def run(deck, folder, name="deck"):
+        assert "set num_threads=1" in deck
+        folder.mkdir(parents=True, exist_ok=True)
+        if text is not None:
+            (folder / "result.txt").write_text(text)
+        return ""
+    return run
+
+
+def test_pulse_is_the_widest_state(monkeypatch):
+    monkeypatch.setattr(spice, "run", writing("a1b0_load0 0 1 1.0e-09 1.1e-09\na0b1_load0 0 1 1.0e-09 1.05e-09\n"
+                                              "a1b1_load0 0 1 1.9e-09 1.95e-09\n"))
+    found = sizing.pulse_width(pulse_folder("good"))
+    assert found["pulse_error"] is None
+    assert found["pulse"] == pytest.approx(1.95)
+    assert found["pulse_states"] == pytest.approx({"A=1 B=0": 1.1, "A=0 B=1": 1.05, "A=1 B=1": 1.95})
+
+
+@pytest.mark.parametrize("name, text, reason", [
+    ("none", None, "the bisection wrote nothing"),
+    ("garbled", "a1b0_load0 0 1 1.0e-09 1.1.e-09\n", "unreadable bisection line"),
+    ("missing", "a1b0_load0 0 1 1.0e-09 1.1e-09\n", "missing"),
+    ("unbracketed", "a1b0_load0 1 1 1.0e-09 1.1e-09\na0b1_load0 0 1 1.0e-09 1.05e-09\n"
+                    "a1b1_load0 0 1 1.9e-09 1.95e-09\n", "does not hold the boundary"),
+])
+def test_missing_or_garbled_pulse_result_fails(name, text, reason, monkeypatch):
+    monkeypatch.setattr(spice, "run", writing(text))
+    found = sizing.pulse_width(pulse_folder(name))
+    assert found["pulse"] is None and reason in found["pulse_error"]
 
 
 # One real point
@@ -136,7 +354,7 @@ def test_point_that_cannot_be_drawn_is_refused():
 @functools.cache
 def swept():
     cell, point = POINT
-    found = sizing.sweep_point((cell, point, sizing.grid(cell)[point], FOLDER / point))
+    found = sizing.sweep_point(job(cell, point, sizing.inverter_grid()[point], FOLDER / point))
     assert found["status"] == "measured", found["reason"]
     return found
 
