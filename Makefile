@@ -6,13 +6,14 @@ MAKEFLAGS += --jobs=$(shell nproc)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
-CELLS := ocx_inv_x1 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1
+CELLS := ocx_inv_x1 ocx_buf_x2 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1
 VIEW_WRITERS := ocelx/lef.py ocelx/verilog.py ocelx/libertyfile.py ocelx/datasheet.py
 GENERATOR := $(filter-out $(VIEW_WRITERS),$(wildcard ocelx/*.py ocelx/cells/*.py)) ocelx/rules.toml ocelx/sizes.toml
 WRITER := ocelx/characterise/liberty.py ocelx/characterise/loadlimit.py
 CHARACTERISER := $(filter-out $(WRITER),$(wildcard ocelx/characterise/*.py))
-TIMED := ocx_inv_x1 ocx_c2_x1 ocx_c2r_x1
-TABLES := ocx_inv_x1.A ocx_c2_x1.A ocx_c2_x1.B ocx_c2r_x1.A ocx_c2r_x1.B ocx_c2r_x1.RN
+TIMED := ocx_inv_x1 ocx_buf_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1
+TABLES := ocx_inv_x1.A ocx_buf_x2.A ocx_c2_x1.A ocx_c2_x1.B ocx_c2r_x1.A ocx_c2r_x1.B ocx_c2r_x1.RN \
+	ocx_c3_x1.A ocx_c3_x1.B ocx_c3_x1.C
 CONSTRAINTS := ocx_c2r_x1.recovery_A ocx_c2r_x1.removal_A ocx_c2r_x1.recovery_B ocx_c2r_x1.removal_B
 PULSES := ocx_c2r_x1.pulse_RN
 LEAKAGE := $(TIMED:%=%.leakage) ocx_tie.leakage
@@ -66,11 +67,11 @@ $(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE) $(
 liberty: $(LIBERTY)
 
 # Each corner's file needs every corner, because an output's max_capacitance holds at all of them
-build/liberty/ocelx_tt_3p30V_25C.lib: $(JOBS) $(WRITER) $(CELLS:%=lef/%.lef)
-	$(PYTHON) -m ocelx.characterise liberty tt --out $@
+build/liberty/ocelx_tt_3p30V_25C.lib: $(JOBS) $(WRITER) $(CELLS:%=build/lef/%.lef)
+	$(PYTHON) -m ocelx.characterise liberty tt --lef build/lef --out $@
 
-build/liberty/ocelx_ss_3p00V_125C.lib: $(JOBS) $(WRITER) $(CELLS:%=lef/%.lef)
-	$(PYTHON) -m ocelx.characterise liberty ss --out $@
+build/liberty/ocelx_ss_3p00V_125C.lib: $(JOBS) $(WRITER) $(CELLS:%=build/lef/%.lef)
+	$(PYTHON) -m ocelx.characterise liberty ss --lef build/lef --out $@
 
 # Verilog models, with delays from the tt Liberty
 verilog: build/verilog/ocelx.v
@@ -108,7 +109,7 @@ $(BLOCK)/6_final.def $(BLOCK)/6_final.odb &: block/flow.tcl block/checks.tcl $(N
 	NETLIST=$(NETLIST) TOP=$(TOP) ROWS=$(ROWS) SITES=$(SITES) BLOCK=$(BLOCK) \
 		openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -20 $(BLOCK)/flow.log; exit 1; }
 
-$(BLOCK)/6_final.gds: $(BLOCK)/6_final.def block/stream.py $(CELLS:%=build/gds/%.gds)
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.def block/stream.py lef/ocelx.lef $(CELLS:%=build/gds/%.gds)
 	$(KLAYOUT_PYTHON) block/stream.py $(BLOCK)/6_final.def $@
 
 # Leakage report beside the kit's inverter

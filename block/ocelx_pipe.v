@@ -1,21 +1,24 @@
-// Release 1 block: a four-phase Muller pipeline with a fork and a join, and spare cells.
+// Release 2 block: a four-phase Muller pipeline with a three-way fork and join, and spare cells.
 //
-// s1 takes requests on rin and acknowledges them on ain. It forks to s2a and s2b, whose
-// outputs meet in the join j, and s3 passes the request on to rout. Every stage but the join
-// resets to 0 through rn, and the join needs no reset because both its inputs are then 0.
+// s1 takes requests on rin and acknowledges them on ain. Its output is buffered onto the three
+// stages s2a, s2b and s2c, whose outputs meet in the three-input join j, and s3 passes the request
+// on to rout. Every stage but the join resets to 0 through rn, and the join needs no reset
+// because all its inputs are then 0.
 
 module ocelx_pipe (rn, rin, ain, rout, aout);
   input rn, rin, aout;
   output ain, rout;
 
-  wire s1, s2a, s2b, j, j_n, s3_n, aout_n;
+  wire s1, s1_fork, s2a, s2b, s2c, j, j_n, s3_n, aout_n;
   wire hi, lo;
 
   // Pipeline
   ocx_c2r_x1 u_s1 (.A(rin), .B(j_n), .RN(rn), .Q(s1));
-  ocx_c2r_x1 u_s2a (.A(s1), .B(s3_n), .RN(rn), .Q(s2a));
-  ocx_c2r_x1 u_s2b (.A(s1), .B(s3_n), .RN(rn), .Q(s2b));
-  ocx_c2_x1 u_join (.A(s2a), .B(s2b), .Q(j));
+  ocx_buf_x2 u_fork (.A(s1), .Y(s1_fork));
+  ocx_c2r_x1 u_s2a (.A(s1_fork), .B(s3_n), .RN(rn), .Q(s2a));
+  ocx_c2r_x1 u_s2b (.A(s1_fork), .B(s3_n), .RN(rn), .Q(s2b));
+  ocx_c2r_x1 u_s2c (.A(s1_fork), .B(s3_n), .RN(rn), .Q(s2c));
+  ocx_c3_x1 u_join (.A(s2a), .B(s2b), .C(s2c), .Q(j));
   ocx_c2r_x1 u_s3 (.A(j), .B(aout_n), .RN(rn), .Q(rout));
 
   // Acknowledges
@@ -23,7 +26,7 @@ module ocelx_pipe (rn, rin, ain, rout, aout);
   ocx_inv_x1 u_s3_n (.A(rout), .Y(s3_n));
   ocx_inv_x1 u_aout_n (.A(aout), .Y(aout_n));
 
-  assign ain = s1;
+  assign ain = s1_fork;
 
   // Spare cells for later fixes, with their inputs held by the tie
   ocx_tie u_tie (.HI(hi), .LO(lo));

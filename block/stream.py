@@ -5,28 +5,38 @@ technology LEF, our LEF and the platform's layer map, and every macro must come 
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-CELLS = ("ocx_inv_x1", "ocx_tap", "ocx_tie", "ocx_fill_x1", "ocx_fill_x2", "ocx_c2_x1", "ocx_c2r_x1")
-
 # Always take a macro from its layout, never from LEF geometry
 FROM_LAYOUT = 2
 
 
+def macros(library):
+    """Every macro of the library LEF, whose layouts the stream needs."""
+    if not library.is_file():
+        raise SystemExit(f"stream: no library LEF {library}")
+    names = re.findall(r"^MACRO\s+(\S+)", library.read_text(), re.M)
+    if not names:
+        raise SystemExit(f"stream: no MACRO in {library}")
+    return names
+
+
 def stream(def_path, gds_path, cell_folder=Path("build/gds"), lef_folder=Path("lef")):
     platform = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"
-    layouts = [(cell_folder / f"{cell}.gds").resolve() for cell in CELLS]
+    library = lef_folder / "ocelx.lef"
+    cells = macros(library)
+    layouts = [(cell_folder / f"{cell}.gds").resolve() for cell in cells]
     missing = [str(path) for path in layouts if not path.is_file()]
     if missing:
         raise SystemExit(f"stream: no layout for {', '.join(missing)}")
 
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
-    lefs = [platform / "lef" / "sg13g2_tech.lef", lef_folder / "ocelx_site.lef"]
-    lefs += [lef_folder / f"{cell}.lef" for cell in CELLS]
+    lefs = [platform / "lef" / "sg13g2_tech.lef", library]
 
     # The reader takes relative paths from the DEF's folder
     config.lef_files = [str(path.resolve()) for path in lefs]
@@ -52,10 +62,10 @@ def stream(def_path, gds_path, cell_folder=Path("build/gds"), lef_folder=Path("l
     save = db.SaveLayoutOptions()
     save.select_cell(top.cell_index())
     layout.write(str(gds_path), save)
-    return top.name, sorted(used)
+    return top.name, sorted(used), cells
 
 
 if __name__ == "__main__":
     folder = Path(sys.argv[3]) if len(sys.argv) > 3 else Path("build/gds")
-    name, used = stream(Path(sys.argv[1]), Path(sys.argv[2]), folder)
-    print(f"stream: {name} with {', '.join(cell for cell in used if cell in CELLS)}")
+    name, used, cells = stream(Path(sys.argv[1]), Path(sys.argv[2]), folder)
+    print(f"stream: {name} with {', '.join(cell for cell in used if cell in cells)}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 29 come from the review of the release 2 plan and join this table with the release 2 cells. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan went through one design review before any layout. A second set of cases
      - blocking
      - OpenROAD-flow-scripts stops in buffer_ports, repair_design and clock tree synthesis on a library with no buffer, and the platform overrides our site.
      - The block is placed and routed by a plain OpenROAD script with no resizer and no clock tree.
-     - ``make block`` runs block/flow.tcl in OpenROAD and streams the result with block/stream.py. The routed check of ``signoff run signoff/ocelx.toml`` passes on it, with every row cell used, 104 devices matched by lvs and no drc violation.
+     - ``make block`` runs block/flow.tcl in OpenROAD and streams the result with block/stream.py. The routed check of ``signoff run signoff/ocelx.toml`` passes on it, with every row cell used, 126 devices matched by lvs and no drc violation.
    * - 2
      - blocking
      - A one-site tap has no room for a contacted Activ, and a tap at a row end breaks NW.e1 and TGO.a.
@@ -26,7 +26,7 @@ The plan went through one design review before any layout. A second set of cases
      - blocking
      - A bare gap in a placed row breaks NW.c1, TGO.a, NW.b and TGO.e.
      - ocx_fill_x1 and ocx_fill_x2 fill every gap.
-     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``. In the routed block, filler_placement closes every gap with 271 ocx_fill_x2 and 4 ocx_fill_x1, and the routed check's drc finds no violation.
+     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``. In the routed block, filler_placement closes every gap with 241 ocx_fill_x2 and 8 ocx_fill_x1, and the routed check's drc finds no violation.
    * - 4
      - blocking
      - On ocx_c2r_x1 a lone RN pull-up loses against the A = B = 1 stack, a lone series NMOS cannot raise a held node, and Liberty lacks the RN rise arc and the right recovery edges.
@@ -36,7 +36,7 @@ The plan went through one design review before any layout. A second set of cases
      - serious
      - A weak feedback keeper of L = 1 um cannot be flipped by two series minimum PMOS.
      - Release 1 C-elements keep their state through conditional feedback from Q, in series with the inputs.
-     - ``tests/test_write.py`` runs benches/write.py on the extracted ocx_c2_x1 and ocx_c2r_x1 at ss, at 125 °C and −40 °C, into four ocx_inv_x1 inputs and 5 fF. Every write completes at the sizes of the sizing study, the slowest in 1.09 ns hot and 0.77 ns cold.
+     - ``tests/test_write.py`` runs benches/write.py on the extracted ocx_c2_x1, ocx_c2r_x1 and ocx_c3_x1 at ss, at 125 °C and −40 °C, into four ocx_inv_x1 inputs and 5 fF. Every write completes at the release 2 sizes of the sizing study, the slowest (a fall of ocx_c2r_x1) in 2.45 ns hot and 1.50 ns cold.
    * - 6
      - serious
      - The kit reports Metal2 to Metal5 and Via2 to Via4 rules from loops, so a plain lookup misses M2.b, and the kit's two sources disagree on rules we don't use.
@@ -86,7 +86,7 @@ The plan went through one design review before any layout. A second set of cases
      - serious
      - A short RN pulse on ocx_c2r_x1 with Q = 1, one input high and a heavy load can end while Q is still high, so the feedback path pulls x back and the reset is lost. Recovery and removal against A and B cannot see this.
      - Liberty gets a min_pulse_width for RN low, found by bisection over the three Q = 1 states at the largest table load.
-     - ``make liberty`` finds 1.286 ns at tt and 1.966 ns at ss, both from A = B = 1 at 64 fF, and writes them to both Liberty files. ``tests/test_pulse.py`` runs benches/pulse.py, where a pulse 10 % longer resets from every state and one 10 % shorter fails, at both corners.
+     - ``make liberty`` finds 1.182 ns at tt and 1.942 ns at ss, both from A = B = 1 at 64 fF, and writes them to both Liberty files. ``tests/test_pulse.py`` runs benches/pulse.py, where a pulse 10 % longer resets from every state and one 10 % shorter fails, at both corners.
    * - 16
      - serious
      - A controller that deadlocks, including the planted Rin and Aout swap, makes no out-of-order transition, so hsctl_protocol counts zero violations.
@@ -127,10 +127,40 @@ The plan went through one design review before any layout. A second set of cases
      - The reviewer's schematic leakage of the chosen points came out 5 to 10 % above the sweep's figures, which raised the question whether leakage and transition were taken from different netlists.
      - None needed. Extracted devices carry pre_layout=0, which the kit's models use to shorten the gate overlap. A run of the chosen inverter's devices at ff 125 °C gave 293 pW with pre_layout=1 and 265 pW with pre_layout=0, the sweep's figure.
      - ``tests/test_sizing.py``, which holds one point's leakage from the sweep to the characteriser on the same extracted netlist.
+   * - 24
+     - blocking
+     - Straight from the filter a grant of ocx_mutex_x1 rises in 1.87 ns at ss into four ocx_inv_x1 inputs plus 5 fF, so drive x1 needs a buffer on each grant. With the filter replaced by a plain inverter ahead of the same buffer, the inverter hangs at 0.93 to 1.15 V during metastability, under the buffer's trip point of about 1.5 V, so both mutex rows pass with the filter fault in (schematic runs of the reviewer).
+     - The filter outputs carry labels in the layout, the mutex bench prints the highest level of the losing side's filter output, and the locked row mutex_filter holds it at most 10 % of VDD. The filter fault keeps the buffers and expects that row.
+     - Not built yet. ocx_mutex_x1, its bench and the fault stand in ``signoff/pending`` as ocelx:spec:mutex_filter, plan:cell:ocx_mutex_x1 and plan:fault:mutex_filter_removed.
+   * - 25
+     - minor
+     - The release 2 budget left out the co-simulated benches and their faults, and counted five new timed cells where release 2 adds six. A ring of 16 extracted ocx_c2_x1 and 16 ocx_inv_x1 took 393 s of one thread for 1 us at ss with a 20 ps step.
+     - The budget names the hsctl and fifo benches and their faults. They count events, so each may run at a coarser step when a run at half that step gives the same counts, and every release 2 landing records each bench's two-core time, simulated length and step.
+     - Not built yet. doc/ci_budget.md gets these figures with the hsctl and fifo benches.
+   * - 26
+     - minor
+     - The plan had ocx_c2t_x1 cut its gates between NMOS and PMOS, which needs two gate contacts in one column of the 1.24 um gap.
+     - ocx_c2t_x1 is drawn with the gate order BN, A, Q, A, BP, which serves both networks with shared gates.
+     - Not built yet. ocx_c2t_x1 stands in ``signoff/pending`` as plan:cell:ocx_c2t_x1.
+   * - 27
+     - serious
+     - Every gate pitch grows with L. With the output apart and the reset at the stack's length, ocx_c2r_x1 needs 18 sites at stack L 0.60 um and 20 at 0.80 um, against 18 allowed by two sites over the release 1 cell, so the longer lengths gave the worst storing cell nothing, and the sweep would extract many points only to refuse them.
+     - Sites count from a reference, the same cell with every device at W 0.30 um and L 0.45 um and the output on its own strips, with four sites of allowance. A point over the limit is refused from its site count before extraction. The reset pair is swept at the stack's length and at 0.60 um, and the report gives each qualifying point's RN pulse at ss.
+     - ``make sizing`` (benches/sizing.py) refuses a point over its limit from the sites of its drawing, before extraction, and refused 18 of its 276 points that way. ``tests/test_sizing.py`` holds a point just past the limit refused, one at it accepted, and no extraction for a refused point. doc/reports/sizing.md gives the RN pulse at ss of each of the 31 qualifying ocx_c2r_x1 points, from 1.49 to 2.16 ns.
+   * - 28
+     - minor
+     - The allowance had no reference for ocx_c3_x1, ocx_c2t_x1 and ocx_gc2_x1, and for the old cells "the release 1 cell" and "the cell before the study" gave different limits.
+     - The reference of row 27, for every cell.
+     - doc/reports/sizing.md names the reference of every swept cell with its sites (13 for ocx_c2_x1, 16 for ocx_c2r_x1 and ocx_c3_x1), counted by the generator, which ``tests/test_sizing.py`` checks.
+   * - 29
+     - minor
+     - Stack and feedback lengths up to 1.0 um are more than twice the "L near 0.45 um" of the specification, and the plan did not record the departure.
+     - Output stages stay at 0.45 to 0.60 um. The README and the sizing report state the departure for the other devices with the leakage it buys.
+     - The README's section on device sizes and doc/reports/sizing.md. The longer devices save 159 pW on ocx_c2_x1, 276 pW on ocx_c2r_x1 and 105 pW on ocx_c3_x1 at ff 125 °C against the best points whose lengths are all at most 0.60 um.
    * - 30
      - serious
      - No output pin had max_capacitance, and OpenSTA does not apply the library's default_max_capacitance, so a 0.2 pF load on ocx_inv_x1/Y gave only a slew violation. At ss the rise of ocx_inv_x1 and ocx_c2_x1 at 64 fF took 3.28 to 3.69 ns, past the largest slew index of 3.2 ns, so the timer extrapolated.
-     - Every timed input has max_transition 3.2 ns, and every timed output max_capacitance at the least load where a transition table of either corner reaches 3.2 ns, read as the timer interpolates (53.47 fF on ocx_inv_x1/Y, 62.08 fF on ocx_c2_x1/Q, 64 fF on ocx_c2r_x1/Q).
+     - Every timed input has max_transition 3.2 ns, and every timed output max_capacitance at the least load where a transition table of either corner reaches 3.2 ns, read as the timer interpolates (53.47 fF on ocx_inv_x1/Y and 62.08 fF on ocx_c2_x1/Q at the release 1 sizes, and 64 fF, the end of the load axis, on every C-element at the release 2 sizes).
      - ``tests/test_loadlimit.py`` checks both Liberty files with the limit raised two steps of its precision failing, and holds the inverter's limit against one ngspice transient (3.189 ns). ``tests/test_sta_limits.py`` has OpenSTA report the capacitance violation at 0.2 pF and at 0.01 fF past the limit, and nothing at the limit.
    * - 31
      - serious
@@ -161,6 +191,10 @@ The plan went through one design review before any layout. A second set of cases
      - minor
      - An over-full floorplan failed in detailed placement with DPL-0036, naming one instance.
      - After tapcell the flow counts the sites that the cells need against the sites that the taps and end caps left, and stops with one line that gives both counts.
-     - ``tests/test_block.py``, at the limit, one site past it, with a missing count, and with fork.v on one row of 40 sites, where it needs 36 sites and 32 are left.
+     - ``tests/test_block.py``, at the limit, one site past it, with a missing count, and with fork.v on one row of 40 sites, where its cells need more sites than the 32 that are left.
 
-The sizing reviewer also ran cases that held. The reset pull-up at 0.30 um still lifts x in 0.43 ns at ss, charge sharing after a reset release moved Q by at most 0.023 V, writes have no ratio to lose because the pull-up and pull-down networks are complementary, and the ss −40 °C corner is faster than ss 125 °C. Three concerns rested on facts that the reviewer did not have. ocx_tie has no off device, because both of its devices are on, so its leakage is below the solver's resolution. The PMOS strip keeps its contacts clear of the wiring track just as the NMOS strip does. The RN pulse with A = B = 1 counts as working when Q passes 10 % of VDD and then returns to 1, so its search does converge.
+The reviewer of rows 21 to 23 also ran cases that held. The reset pull-up at 0.30 um still lifts x in 0.43 ns at ss, charge sharing after a reset release moved Q by at most 0.023 V, writes have no ratio to lose because the pull-up and pull-down networks are complementary, and the ss −40 °C corner is faster than ss 125 °C. Three concerns rested on facts that the reviewer did not have. ocx_tie has no off device, because both of its devices are on, so its leakage is below the solver's resolution. The PMOS strip keeps its contacts clear of the wiring track just as the NMOS strip does. The RN pulse with A = B = 1 counts as working when Q passes 10 % of VDD and then returns to 1, so its search does converge.
+
+The reviewer of the release 2 plan found these cases held. The logic equations of ocx_c3_x1, ocx_c2t_x1 and ocx_gc2_x1 give the right state at every input state with the planned device counts. ocx_gc2_x1 has no crowbar path while E and !E overlap. The winning grant of the mutex does not dip after it crosses 1 V at skews from 0.1 ps to 1 ns. A controller with Rin and Aout swapped stalls at the first request in both controller forms that the reviewer tried.
+
+The reviewer of the sizing change reproduced the schematic leakage of ocx_c2_x1 with the output apart (512, 377 and 362 pW in the Ocelx architecture, Sizing for standby leakage), and found the RN pulse of the extracted ocx_c2r_x1 at 1.975 ns (A = B = 1) and 1.085 ns (A = 1, B = 0) at ss and 64 fF, against 1.966 and 1.085 ns in the committed Liberty. It ran no case on the write at −40 °C, charge sharing, recovery and removal, input capacitance or the release 2 circuits.

@@ -55,7 +55,8 @@ def cells(tmp_path):
 def test_stream_places_every_cell(cells, tmp_path):
     result = stream(cells, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    for cell in ("ocx_inv_x1", "ocx_tap", "ocx_tie", "ocx_fill_x1", "ocx_fill_x2", "ocx_c2_x1", "ocx_c2r_x1"):
+    for cell in ("ocx_inv_x1", "ocx_buf_x2", "ocx_tap", "ocx_tie", "ocx_fill_x1", "ocx_fill_x2", "ocx_c2_x1",
+                 "ocx_c2r_x1", "ocx_c3_x1"):
         assert cell in result.stdout
 
 
@@ -174,10 +175,19 @@ def test_own_netlist_has_a_strap_on_whole_tracks_for_each_net(fork):
         assert all((centre - 960) % 480 == 0 and 4800 < centre < 4800 + 60 * 480 for centre in centres)
 
 
+def fork_sites():
+    """Sites of the fork netlist's cells, from the committed library LEF."""
+    widths = dict(re.findall(r"^MACRO (\S+)\n(?:(?!^END).*\n)*?\s*SIZE ([\d.]+) BY", (ROOT / "lef" / "ocelx.lef").read_text(),
+                             re.M))
+    cells = re.findall(r"^\s*(ocx_\w+) u_", (ROOT / "tests" / "cases" / "block" / "fork.v").read_text(), re.M)
+    return sum(round(float(widths[cell]) / 0.48) for cell in cells)
+
+
 def test_own_netlist_that_does_not_fit_fails(tmp_path):
     before = release_block_state()
     result = make_block(tmp_path, 1, 40)
     assert result.returncode != 0
-    assert "block: cells need 36 sites and the core has 32 beside its taps; raise ROWS or SITES" in result.stdout
+    assert (f"block: cells need {fork_sites()} sites and the core has 32 beside its taps; raise ROWS or SITES"
+            in result.stdout), result.stdout
     assert not (tmp_path / "6_final.def").exists()
     assert release_block_state() == before

@@ -11,6 +11,15 @@ module ocx_inv_x1 (A, Y);
   endspecify
 endmodule
 
+module ocx_buf_x2 (A, Y);
+  input A;
+  output Y;
+  buf (Y, A);
+  specify
+    (A => Y) = (0.28325, 0.3376);
+  endspecify
+endmodule
+
 module ocx_tie (HI, LO);
   output HI, LO;
   assign HI = 1'b1;
@@ -36,8 +45,8 @@ module ocx_c2_x1 (A, B, Q);
     state = 1'bx;
   buf (Q, state);
   specify
-    (A => Q) = (0.46631, 0.55187);
-    (B => Q) = (0.42589, 0.52169);
+    (A => Q) = (0.60688, 1.12742);
+    (B => Q) = (0.56132, 1.07035);
   endspecify
 endmodule
 
@@ -51,12 +60,28 @@ module ocx_c2r_x1 (A, B, RN, Q);
     state = 1'bx;
   buf (Q, state);
   specify
-    (A => Q) = (0.57817, 0.61911);
-    (B => Q) = (0.54502, 0.58753);
-    (negedge RN => (Q : 1'b0)) = 0.48034;
-    if (A == 1'b1 && B == 1'b1) (posedge RN => (Q : 1'b1)) = 0.51952;
-    $width(negedge RN, 1.2859, 0, notifier);
-    $recrem(posedge RN, negedge A, 0.34119, -0.28674, notifier);
-    $recrem(posedge RN, negedge B, 0.32264, -0.26428, notifier);
+    (A => Q) = (0.88074, 1.37874);
+    (B => Q) = (0.84105, 1.31388);
+    (negedge RN => (Q : 1'b0)) = 0.65232;
+    if (A == 1'b1 && B == 1'b1) (posedge RN => (Q : 1'b1)) = 0.75577;
+    $width(negedge RN, 1.18171, 0, notifier);
+    $recrem(posedge RN, negedge A, 0.51697, -0.44592, notifier);
+    $recrem(posedge RN, negedge B, 0.49646, -0.42053, notifier);
+  endspecify
+endmodule
+
+module ocx_c3_x1 (A, B, C, Q);
+  input A, B, C;
+  output Q;
+  reg state, notifier;
+  always @(A or B or C)
+    state = A & B & C | state & (A | B | C);
+  always @(notifier)
+    state = 1'bx;
+  buf (Q, state);
+  specify
+    (A => Q) = (0.69639, 1.32212);
+    (B => Q) = (0.68286, 1.3464);
+    (C => Q) = (0.66568, 1.3174);
   endspecify
 endmodule

@@ -34,9 +34,11 @@ Only a `signoff run signoff/ocelx.toml` whose last line reads `SIGNOFF PASS` is 
 | Cell | Function | Sites | Devices | Area |
 |---|---|---|---|---|
 | [ocx_inv_x1](doc/datasheets/ocx_inv_x1.md) | Y = !A | 3 | 2 | 7.26 um2 |
+| [ocx_buf_x2](doc/datasheets/ocx_buf_x2.md) | Y = A, drive x2 | 7 | 4 | 16.93 um2 |
 | [ocx_tie](doc/datasheets/ocx_tie.md) | HI = 1, LO = 0 | 3 | 2 | 7.26 um2 |
-| [ocx_c2_x1](doc/datasheets/ocx_c2_x1.md) | Q = C(A, B) | 14 | 12 | 33.87 um2 |
-| [ocx_c2r_x1](doc/datasheets/ocx_c2r_x1.md) | Q = C(A, B), RN low forces Q = 0 | 16 | 14 | 38.71 um2 |
+| [ocx_c2_x1](doc/datasheets/ocx_c2_x1.md) | Q = C(A, B) | 17 | 12 | 41.13 um2 |
+| [ocx_c2r_x1](doc/datasheets/ocx_c2r_x1.md) | Q = C(A, B), RN low forces Q = 0 | 20 | 14 | 48.38 um2 |
+| [ocx_c3_x1](doc/datasheets/ocx_c3_x1.md) | Q = C(A, B, C) | 20 | 16 | 48.38 um2 |
 | [ocx_tap](doc/datasheets/ocx_tap.md) | NWell and substrate ties, also the row end cap | 4 | 0 | 9.68 um2 |
 | [ocx_fill_x1](doc/datasheets/ocx_fill_x1.md) | fill for a one-site gap | 1 | 0 | 2.42 um2 |
 | [ocx_fill_x2](doc/datasheets/ocx_fill_x2.md) | fill for a two-site gap | 2 | 0 | 4.84 um2 |
@@ -67,7 +69,9 @@ Simulate verilog/ocelx.v with `iverilog -gspecify`, since without it Icarus drop
 
 ## Device sizes
 
-Every device size comes from ocelx/sizes.toml, by cell and role, and the CDL carries the same values. `make sizing` sweeps the gate lengths and strip widths of ocx_inv_x1, ocx_c2_x1 and ocx_c2r_x1 on their extracted layouts and chooses the least standby leakage that still meets drive x1. It takes about 8 minutes on 8 cores, and doc/reports/sizing.md keeps the sweep and the choice.
+Every device size comes from ocelx/sizes.toml, by cell and role, and the CDL carries the same values. The output inverter of every C-element sits on diffusion strips of its own, so its length and widths are sized apart from the stack's. `make sizing` sweeps the gate lengths and strip widths of ocx_inv_x1, ocx_buf_x2, ocx_c2_x1, ocx_c2r_x1 and ocx_c3_x1 on their extracted layouts, and chooses the least worst-state leakage at ff 3.6 V 125 °C that still meets the cell's drive and write, within four sites of the cell drawn at the least sizes. It takes about 14 minutes of 8 cores, and doc/reports/sizing.md keeps the sweep and the choice.
+
+The specification describes the devices as having L near 0.45 um. Output stages stay at 0.55 to 0.60 um, but the stack, feedback and reset devices of the C-elements are 0.70 to 0.80 um long. They depart from that wording on purpose, for standby leakage. In the same sweep, against the best points whose lengths are all at most 0.60 um, the longer devices save 159 pW on ocx_c2_x1, 276 pW on ocx_c2r_x1 and 105 pW on ocx_c3_x1 in the worst state at ff 125 °C.
 
 ## Routed block
 

@@ -26,9 +26,11 @@ A table runs one transient per grid point. The transient walks through a fixed s
 | Cell | Table | Measured edges |
 |---|---|---|
 | ocx_inv_x1 | A | A rises, A falls |
+| ocx_buf_x2 | A | A rises, A falls |
 | ocx_c2_x1 | A, B | Q rises with the other input already high, Q falls with it already low |
 | ocx_c2r_x1 | A, B | as ocx_c2_x1, with RN high |
 | ocx_c2r_x1 | RN | Q falls from each of the three Q = 1 states, and rises when RN is released with A = B = 1 |
+| ocx_c3_x1 | A, B, C | Q rises with the other two inputs already high, Q falls with them already low |
 
 Where an arc has several side states, every table point takes the slowest delay and the slowest slew among them. For example the clear arc of ocx_c2r_x1 takes the worst of A = 1, B = 0 and A = 0, B = 1 and A = B = 1.
 
@@ -47,8 +49,10 @@ Every input pin of a timed cell has `max_transition` equal to the largest slew i
 | Output | max_capacitance | Bound by |
 |---|---|---|
 | ocx_inv_x1/Y | 53.47 fF | rise from A at ss, 3.2 ns input |
-| ocx_c2_x1/Q | 62.08 fF | rise from B at ss, 3.2 ns input |
-| ocx_c2r_x1/Q | 64.00 fF | the load axis, with the slowest transition 2.99 ns (rise from B at ss) |
+| ocx_buf_x2/Y | 64.00 fF | the load axis, with the slowest transition 1.80 ns (rise from A at ss) |
+| ocx_c2_x1/Q | 64.00 fF | the load axis, with the slowest transition 3.01 ns (rise from A at ss) |
+| ocx_c2r_x1/Q | 64.00 fF | the load axis, with the slowest transition 2.56 ns (rise from B at ss) |
+| ocx_c3_x1/Q | 64.00 fF | the load axis, with the slowest transition 2.51 ns (rise from B at ss) |
 
 These are the figures of `make liberty`. `python -m ocelx.characterise.loadlimit FILE...` checks a Liberty file against the rule and lists every pin that breaks it. As a second simulation, tests/test_loadlimit.py runs one transient of the extracted ocx_inv_x1 at ss with a 3.2 ns input into its limit of 53.47 fF. It gave a 3.189 ns rise, against the 3.2 ns that the tables interpolate.
 
@@ -56,7 +60,7 @@ These are the figures of `make liberty`. `python -m ocelx.characterise.loadlimit
 
 Recovery and removal are found by bisection inside one ngspice process per table. RN is held low with A = B = 1, so Q = 0. RN is then released while A (or B) falls, and the unknown is the time between their 50 % crossings. Released well before the fall, Q rises and stays high. Released well after it, Q stays low. Recovery is the least lead of RN for which Q ends above 90 % of VDD, and removal the least lag for which Q never passes 10 %. The bracket is ±2 ns, and both ends are simulated first, so that a bracket that does not hold the boundary fails the table. Twelve halvings give a resolution of about 1 ps. The output load is 8 fF, the middle of the delay table.
 
-Removal comes out negative (about −0.3 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
+Removal comes out negative (about −0.45 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
 
 ## RN pulse width
 
@@ -64,14 +68,14 @@ The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ng
 
 | Corner | State before the pulse | 1 fF | 64 fF |
 |---|---|---|---|
-| tt | A = 1, B = 0 | 0.279 ns | 0.722 ns |
-| tt | A = 0, B = 1 | 0.287 ns | 0.691 ns |
-| tt | A = 1, B = 1 | 0.308 ns | 1.286 ns |
-| ss | A = 1, B = 0 | 0.445 ns | 1.085 ns |
-| ss | A = 0, B = 1 | 0.455 ns | 1.050 ns |
-| ss | A = 1, B = 1 | 0.496 ns | 1.966 ns |
+| tt | A = 1, B = 0 | 0.457 ns | 0.765 ns |
+| tt | A = 0, B = 1 | 0.455 ns | 0.761 ns |
+| tt | A = 1, B = 1 | 0.488 ns | 1.182 ns |
+| ss | A = 1, B = 0 | 0.753 ns | 1.255 ns |
+| ss | A = 0, B = 1 | 0.746 ns | 1.249 ns |
+| ss | A = 1, B = 1 | 0.808 ns | 1.942 ns |
 
-The width grows with the load, and Liberty's min_pulse_width has no load index. Both Liberty files therefore carry the greatest width at the largest load, 1.286 ns at tt and 1.966 ns at ss, in a `min_pulse_width` timing group on RN. The sign-off's arcs check simulates the pulse at a lighter load and finds the cell working at 70 % of that figure (0.900 ns at tt and 1.376 ns at ss, from A = 1, B = 0, in a run with the entry taken out), so the figure is listed under `models.differs` with this basis. benches/pulse.py holds it instead. At 64 fF a pulse 10 % longer than the figure must reset from every state and one 10 % shorter must fail in at least one, at both corners, on the extracted netlist. tests/test_pulse.py runs it in CI.
+The width grows with the load, and Liberty's min_pulse_width has no load index. Both Liberty files therefore carry the greatest width at the largest load, 1.182 ns at tt and 1.942 ns at ss, in a `min_pulse_width` timing group on RN. The sign-off's arcs check simulates the pulse at a lighter load, where a shorter pulse already resets, so the figure is listed under `models.differs` with this basis. benches/pulse.py holds it instead. At 64 fF a pulse 10 % longer than the figure must reset from every state and one 10 % shorter must fail in at least one, at both corners, on the extracted netlist. tests/test_pulse.py runs it in CI.
 
 ## Leakage
 
@@ -90,21 +94,25 @@ A separate bench, benches/leakage.py, keeps its own list of states, solves them 
 
 ## Maximum step
 
-The tables run with a 20 ps maximum step, not the 50 ps that Ocelx architecture budgets in its section Characterisation. At the middle point of ocx_c2_x1 at tt, 50 ps moves the rise and fall delays by 1.5 and 0.2 ps and the slews by 4.1 and 9.3 ps from a 10 ps step, and before the sizing study a 50 ps table missed the sign-off's 5 % on one slew at 50 ps and 4 fF. With 20 ps the delays stay within 0.26 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
+The tables run with a 20 ps maximum step, not the 50 ps that Ocelx architecture budgets in its section Characterisation. At the middle point of ocx_c2_x1 at tt, at the release 2 sizes, 50 ps moves the rise and fall delays by 0.91 and 0.45 ps and the slews by 3.6 and 3.1 ps from a 10 ps step, and before the first sizing study a 50 ps table missed the sign-off's 5 % on one slew at 50 ps and 4 fF. With 20 ps the delays stay within 0.13 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
 
 ngspice 45 stops with "Timestep too small" when the time from one breakpoint to the next is a whole number of maximum steps. Every window and the first edge are therefore 0.37 ps longer than a whole picosecond, and the constraint bracket is offset by the same amount.
 
 ## Results at tt
 
-From `make liberty` at the commit that adds this page, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point.
+From `make liberty` at the commit that adds ocx_buf_x2 and ocx_c3_x1, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point.
 
 | Cell | Input capacitance | Delay, Q or Y rise | Delay, Q or Y fall | Worst leakage state | Leakage |
 |---|---|---|---|---|---|
 | ocx_inv_x1 | A 2.84 fF | 0.260 ns | 0.200 ns | A | 0.216 pW |
-| ocx_c2_x1 | A 6.92 fF, B 7.03 fF | 0.466 ns (A), 0.426 ns (B) | 0.552 ns (A), 0.522 ns (B) | A & !B & Q | 0.467 pW |
-| ocx_c2r_x1 | A 7.10 fF, B 7.16 fF, RN 2.95 fF | 0.578 ns (A), 0.545 ns (B), 0.520 ns (RN) | 0.619 ns (A), 0.588 ns (B), 0.480 ns (RN) | A & !B & RN & Q | 0.714 pW |
+| ocx_buf_x2 | A 2.86 fF | 0.283 ns | 0.338 ns | !A | 0.401 pW |
+| ocx_c2_x1 | A 6.82 fF, B 6.79 fF | 0.607 ns (A), 0.561 ns (B) | 1.127 ns (A), 1.070 ns (B) | !A & B & !Q | 0.284 pW |
+| ocx_c2r_x1 | A 7.00 fF, B 6.95 fF, RN 3.65 fF | 0.881 ns (A), 0.841 ns (B), 0.756 ns (RN) | 1.379 ns (A), 1.314 ns (B), 0.652 ns (RN) | A & !B & RN & Q | 0.378 pW |
+| ocx_c3_x1 | A 6.14 fF, B 6.33 fF, C 6.19 fF | 0.696 ns (A), 0.683 ns (B), 0.666 ns (C) | 1.322 ns (A), 1.346 ns (B), 1.317 ns (C) | A & B & !C & !Q | 0.334 pW |
 
-Recovery of RN at the middle constraint point is 0.341 ns against A and 0.323 ns against B, and removal is −0.287 and −0.264 ns.
+Recovery of RN at the middle constraint point is 0.517 ns against A and 0.496 ns against B, and removal is −0.446 and −0.421 ns.
+
+The C-elements are slower than in release 1, because the sizing study lengthened their stack and feedback devices to 0.70 and 0.80 um for standby leakage, and x now moves more slowly. Their outputs still meet drive x1 (doc/reports/sizing.md).
 
 ## Checks of the measurements
 

@@ -8,7 +8,7 @@ The storage node x is pulled down through y by the mirror network of the majorit
 
 Both devices are needed. A lone RN pull-up cannot win against the A = B = 1 stack, and a lone series NMOS cannot raise x once it is held low.
 
-The listing below is the cell's CDL (cells/ocx_c2r_x1.cdl), with the sizes that the sizing study chose (doc/reports/sizing.md). The C-element's devices are 0.60 um long, its output inverter 0.45 um, and its strips 0.40 um (NMOS) and 0.60 um (PMOS) wide. The reset pair keeps its own strips at 0.30 um and is 0.60 um long.
+The listing below is the cell's CDL (cells/ocx_c2r_x1.cdl), with the sizes that the sizing study chose (doc/reports/sizing.md). The C-element's devices and the reset pair are 0.80 um long on strips 0.30 um wide. The output inverter sits on strips of its own, 0.70 um (NMOS) and 1.00 um (PMOS) wide, and is 0.60 um long.
 
 ```
 * ocx_c2r_x1: Q = C(A, B), RN low forces Q = 0
@@ -18,23 +18,23 @@ The listing below is the cell's CDL (cells/ocx_c2r_x1.cdl), with the sizes that 
 .SUBCKT ocx_c2r_x1 A B RN Q VDD VSS
 *.PININFO A:I B:I RN:I Q:O VDD:P VSS:G
 * reset
-MN7 x RN y VSS sg13_hv_nmos m=1 w=0.30u l=0.60u ng=1
-MP7 x RN VDD VDD sg13_hv_pmos m=1 w=0.30u l=0.60u ng=1
+MN7 x RN y VSS sg13_hv_nmos m=1 w=0.30u l=0.80u ng=1
+MP7 x RN VDD VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
 * pull-down of x through y
-MN1 y A n2 VSS sg13_hv_nmos m=1 w=0.40u l=0.60u ng=1
-MN2 n2 B VSS VSS sg13_hv_nmos m=1 w=0.40u l=0.60u ng=1
-MN3 y Q n1 VSS sg13_hv_nmos m=1 w=0.40u l=0.60u ng=1
-MN4 n1 A VSS VSS sg13_hv_nmos m=1 w=0.40u l=0.60u ng=1
-MN5 n1 B VSS VSS sg13_hv_nmos m=1 w=0.40u l=0.60u ng=1
+MN1 y A n2 VSS sg13_hv_nmos m=1 w=0.30u l=0.80u ng=1
+MN2 n2 B VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.80u ng=1
+MN3 y Q n1 VSS sg13_hv_nmos m=1 w=0.30u l=0.80u ng=1
+MN4 n1 A VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.80u ng=1
+MN5 n1 B VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.80u ng=1
 * pull-up of x
-MP1 x A p2 VDD sg13_hv_pmos m=1 w=0.60u l=0.60u ng=1
-MP2 p2 B VDD VDD sg13_hv_pmos m=1 w=0.60u l=0.60u ng=1
-MP3 x Q p1 VDD sg13_hv_pmos m=1 w=0.60u l=0.60u ng=1
-MP4 p1 A VDD VDD sg13_hv_pmos m=1 w=0.60u l=0.60u ng=1
-MP5 p1 B VDD VDD sg13_hv_pmos m=1 w=0.60u l=0.60u ng=1
+MP1 x A p2 VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
+MP2 p2 B VDD VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
+MP3 x Q p1 VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
+MP4 p1 A VDD VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
+MP5 p1 B VDD VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
 * output inverter
-MN6 Q x VSS VSS sg13_hv_nmos m=1 w=0.40u l=0.45u ng=1
-MP6 Q x VDD VDD sg13_hv_pmos m=1 w=0.60u l=0.45u ng=1
+MN6 Q x VSS VSS sg13_hv_nmos m=1 w=0.70u l=0.60u ng=1
+MP6 Q x VDD VDD sg13_hv_pmos m=1 w=1.00u l=0.60u ng=1
 .ENDS
 ```
 
@@ -70,7 +70,7 @@ We kept the feedback on Q. Taking it from a lightly loaded inner node, through a
 
 ## Layout
 
-The cell is 16 sites wide. No single order of diffusions serves both networks together with the reset pair and the output inverter, so MN7 and MP7 sit on their own diffusion, one diffusion break to the left of the C-element. That placement also lets y leave the C-element on the NMOS side and x on the PMOS side, so unlike ocx_c2_x1 the cell needs no Metal2.
+The cell is 20 sites wide. The reset pair does not fit the stack's order of diffusions, so MN7 and MP7 sit on their own diffusion, one diffusion break to the left of the C-element. The output inverter has its own diffusion too, one break to the right, as in every C-element of the library. That placement also lets y leave the C-element on the NMOS side and x on the PMOS side, so unlike ocx_c2_x1 the cell needs no Metal2.
 
 | Port | Direction | Metal1 track | Gates driven |
 |---|---|---|---|

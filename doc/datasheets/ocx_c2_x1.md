@@ -17,30 +17,30 @@ Two-input Muller C-element, drive x1. Q follows A and B when they agree and hold
 
 | Pin | Direction | Capacitance at tt | Limit |
 | --- | --- | --- | --- |
-| A | input | 6.92 fF | transition at most 3.2 ns |
-| B | input | 7.03 fF | transition at most 3.2 ns |
-| Q | output |  | load at most 62.08 fF |
+| A | input | 6.82 fF | transition at most 3.2 ns |
+| B | input | 6.79 fF | transition at most 3.2 ns |
+| Q | output |  | load at most 64.00 fF |
 | VDD | supply | | |
 | VSS | ground | | |
 
 ## Size
 
-14 sites, 6.72 um x 5.04 um, 33.87 um2.
+17 sites, 8.16 um x 5.04 um, 41.13 um2.
 
 | Device | Type | W | L |
 | --- | --- | --- | --- |
-| MN1 | sg13_hv_nmos | 0.40u | 0.60u |
-| MN2 | sg13_hv_nmos | 0.40u | 0.60u |
-| MN3 | sg13_hv_nmos | 0.40u | 0.60u |
-| MN4 | sg13_hv_nmos | 0.40u | 0.60u |
-| MN5 | sg13_hv_nmos | 0.40u | 0.60u |
-| MP1 | sg13_hv_pmos | 0.60u | 0.60u |
-| MP2 | sg13_hv_pmos | 0.60u | 0.60u |
-| MP3 | sg13_hv_pmos | 0.60u | 0.60u |
-| MP4 | sg13_hv_pmos | 0.60u | 0.60u |
-| MP5 | sg13_hv_pmos | 0.60u | 0.60u |
-| MN6 | sg13_hv_nmos | 0.40u | 0.50u |
-| MP6 | sg13_hv_pmos | 0.60u | 0.50u |
+| MN1 | sg13_hv_nmos | 0.30u | 0.80u |
+| MN2 | sg13_hv_nmos | 0.30u | 0.80u |
+| MN3 | sg13_hv_nmos | 0.30u | 0.80u |
+| MN4 | sg13_hv_nmos | 0.30u | 0.80u |
+| MN5 | sg13_hv_nmos | 0.30u | 0.80u |
+| MP1 | sg13_hv_pmos | 0.30u | 0.80u |
+| MP2 | sg13_hv_pmos | 0.30u | 0.80u |
+| MP3 | sg13_hv_pmos | 0.30u | 0.80u |
+| MP4 | sg13_hv_pmos | 0.30u | 0.80u |
+| MP5 | sg13_hv_pmos | 0.30u | 0.80u |
+| MN6 | sg13_hv_nmos | 0.40u | 0.60u |
+| MP6 | sg13_hv_pmos | 0.80u | 0.60u |
 
 ![Layout of ocx_c2_x1](ocx_c2_x1.svg)
 
@@ -60,10 +60,10 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 
 | Arc | Output | tt delay (ns) | tt transition (ns) | ss delay (ns) | ss transition (ns) |
 | --- | --- | --- | --- | --- | --- |
-| A to Q | rise | 0.466 | 0.379 | 0.709 | 0.609 |
-| A to Q | fall | 0.552 | 0.274 | 0.824 | 0.419 |
-| B to Q | rise | 0.426 | 0.381 | 0.665 | 0.610 |
-| B to Q | fall | 0.522 | 0.274 | 0.793 | 0.419 |
+| A to Q | rise | 0.607 | 0.395 | 0.928 | 0.628 |
+| A to Q | fall | 1.127 | 0.460 | 1.854 | 0.736 |
+| B to Q | rise | 0.561 | 0.396 | 0.876 | 0.628 |
+| B to Q | fall | 1.070 | 0.460 | 1.768 | 0.736 |
 
 ## Internal energy
 
@@ -71,23 +71,23 @@ Internal energy per output edge at the middle point of the tables, without the l
 
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
-| A to Q | rise | 42.6 | 35.0 |
-| A to Q | fall | 113.1 | 90.6 |
-| B to Q | rise | 33.7 | 27.5 |
-| B to Q | fall | 118.8 | 94.5 |
+| A to Q | rise | 53.7 | 44.0 |
+| A to Q | fall | 122.9 | 99.6 |
+| B to Q | rise | 45.9 | 37.7 |
+| B to Q | fall | 126.1 | 101.6 |
 
 ## Leakage
 
-Mean over the states: 0.3492 pW.
+Mean over the states: 0.2466 pW.
 
 | State | Leakage at tt (pW) |
 | --- | --- |
-| !A & !B & !Q | 0.2717 |
-| !A & B & !Q | 0.3108 |
-| !A & B & Q | 0.3615 |
-| A & !B & !Q | 0.3073 |
-| A & !B & Q | 0.4673 |
-| A & B & Q | 0.3764 |
+| !A & !B & !Q | 0.265 |
+| !A & B & !Q | 0.2838 |
+| !A & B & Q | 0.1971 |
+| A & !B & !Q | 0.2825 |
+| A & !B & Q | 0.251 |
+| A & B & Q | 0.2002 |
 
 ## Sources
 

@@ -18,33 +18,33 @@ Two-input Muller C-element with an active-low reset, drive x1. RN low forces Q t
 
 | Pin | Direction | Capacitance at tt | Limit |
 | --- | --- | --- | --- |
-| A | input | 7.10 fF | transition at most 3.2 ns |
-| B | input | 7.16 fF | transition at most 3.2 ns |
-| RN | input | 2.95 fF | transition at most 3.2 ns |
+| A | input | 7.00 fF | transition at most 3.2 ns |
+| B | input | 6.95 fF | transition at most 3.2 ns |
+| RN | input | 3.65 fF | transition at most 3.2 ns |
 | Q | output |  | load at most 64.00 fF |
 | VDD | supply | | |
 | VSS | ground | | |
 
 ## Size
 
-16 sites, 7.68 um x 5.04 um, 38.71 um2.
+20 sites, 9.60 um x 5.04 um, 48.38 um2.
 
 | Device | Type | W | L |
 | --- | --- | --- | --- |
-| MN7 | sg13_hv_nmos | 0.30u | 0.60u |
-| MP7 | sg13_hv_pmos | 0.30u | 0.60u |
-| MN1 | sg13_hv_nmos | 0.40u | 0.60u |
-| MN2 | sg13_hv_nmos | 0.40u | 0.60u |
-| MN3 | sg13_hv_nmos | 0.40u | 0.60u |
-| MN4 | sg13_hv_nmos | 0.40u | 0.60u |
-| MN5 | sg13_hv_nmos | 0.40u | 0.60u |
-| MP1 | sg13_hv_pmos | 0.60u | 0.60u |
-| MP2 | sg13_hv_pmos | 0.60u | 0.60u |
-| MP3 | sg13_hv_pmos | 0.60u | 0.60u |
-| MP4 | sg13_hv_pmos | 0.60u | 0.60u |
-| MP5 | sg13_hv_pmos | 0.60u | 0.60u |
-| MN6 | sg13_hv_nmos | 0.40u | 0.45u |
-| MP6 | sg13_hv_pmos | 0.60u | 0.45u |
+| MN7 | sg13_hv_nmos | 0.30u | 0.80u |
+| MP7 | sg13_hv_pmos | 0.30u | 0.80u |
+| MN1 | sg13_hv_nmos | 0.30u | 0.80u |
+| MN2 | sg13_hv_nmos | 0.30u | 0.80u |
+| MN3 | sg13_hv_nmos | 0.30u | 0.80u |
+| MN4 | sg13_hv_nmos | 0.30u | 0.80u |
+| MN5 | sg13_hv_nmos | 0.30u | 0.80u |
+| MP1 | sg13_hv_pmos | 0.30u | 0.80u |
+| MP2 | sg13_hv_pmos | 0.30u | 0.80u |
+| MP3 | sg13_hv_pmos | 0.30u | 0.80u |
+| MP4 | sg13_hv_pmos | 0.30u | 0.80u |
+| MP5 | sg13_hv_pmos | 0.30u | 0.80u |
+| MN6 | sg13_hv_nmos | 0.70u | 0.60u |
+| MP6 | sg13_hv_pmos | 1.00u | 0.60u |
 
 ![Layout of ocx_c2r_x1](ocx_c2r_x1.svg)
 
@@ -64,12 +64,12 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 
 | Arc | Output | tt delay (ns) | tt transition (ns) | ss delay (ns) | ss transition (ns) |
 | --- | --- | --- | --- | --- | --- |
-| A to Q | rise | 0.578 | 0.374 | 0.914 | 0.601 |
-| A to Q | fall | 0.619 | 0.292 | 0.938 | 0.440 |
-| B to Q | rise | 0.545 | 0.374 | 0.871 | 0.601 |
-| B to Q | fall | 0.588 | 0.292 | 0.905 | 0.440 |
-| RN to Q, clear | fall | 0.480 | 0.283 | 0.717 | 0.435 |
-| RN to Q, when A & B | rise | 0.520 | 0.374 | 0.790 | 0.601 |
+| A to Q | rise | 0.881 | 0.415 | 1.393 | 0.661 |
+| A to Q | fall | 1.379 | 0.504 | 2.310 | 0.809 |
+| B to Q | rise | 0.841 | 0.415 | 1.338 | 0.660 |
+| B to Q | fall | 1.314 | 0.504 | 2.213 | 0.809 |
+| RN to Q, clear | fall | 0.652 | 0.303 | 1.028 | 0.492 |
+| RN to Q, when A & B | rise | 0.756 | 0.415 | 1.171 | 0.660 |
 
 ## Constraints
 
@@ -77,11 +77,11 @@ Recovery and removal at the middle point of their tables (0.4 ns on both pins).
 
 | Constraint | tt (ns) | ss (ns) |
 | --- | --- | --- |
-| least low pulse on RN, at the largest table load | 1.286 | 1.966 |
-| recovery of RN rising against A falling | 0.341 | 0.497 |
-| removal of RN rising against A falling | -0.287 | -0.410 |
-| recovery of RN rising against B falling | 0.323 | 0.479 |
-| removal of RN rising against B falling | -0.264 | -0.385 |
+| least low pulse on RN, at the largest table load | 1.182 | 1.942 |
+| recovery of RN rising against A falling | 0.517 | 0.762 |
+| removal of RN rising against A falling | -0.446 | -0.635 |
+| recovery of RN rising against B falling | 0.496 | 0.743 |
+| removal of RN rising against B falling | -0.421 | -0.613 |
 
 ## Internal energy
 
@@ -89,29 +89,29 @@ Internal energy per output edge at the middle point of the tables, without the l
 
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
-| A to Q | rise | 45.7 | 38.0 |
-| A to Q | fall | 131.8 | 105.5 |
-| B to Q | rise | 37.4 | 31.2 |
-| B to Q | fall | 137.0 | 109.1 |
-| RN to Q | rise | 59.7 | 48.3 |
-| RN to Q | fall | 84.3 | 67.2 |
+| A to Q | rise | 75.6 | 61.2 |
+| A to Q | fall | 182.9 | 146.3 |
+| B to Q | rise | 68.2 | 55.3 |
+| B to Q | fall | 185.3 | 147.7 |
+| RN to Q | rise | 82.1 | 66.0 |
+| RN to Q | fall | 110.4 | 88.5 |
 
 ## Leakage
 
-Mean over the states: 0.4239 pW.
+Mean over the states: 0.3234 pW.
 
 | State | Leakage at tt (pW) |
 | --- | --- |
-| !A & !B & !RN & !Q | 0.3104 |
-| !A & !B & RN & !Q | 0.3249 |
-| !A & B & !RN & !Q | 0.312 |
-| !A & B & RN & !Q | 0.3537 |
-| !A & B & RN & Q | 0.608 |
-| A & !B & !RN & !Q | 0.3121 |
-| A & !B & RN & !Q | 0.356 |
-| A & !B & RN & Q | 0.7138 |
-| A & B & !RN & !Q | 0.3253 |
-| A & B & RN & Q | 0.6229 |
+| !A & !B & !RN & !Q | 0.3033 |
+| !A & !B & RN & !Q | 0.3151 |
+| !A & B & !RN & !Q | 0.3052 |
+| !A & B & RN & !Q | 0.3301 |
+| !A & B & RN & Q | 0.3238 |
+| A & !B & !RN & !Q | 0.3053 |
+| A & !B & RN & !Q | 0.3321 |
+| A & !B & RN & Q | 0.3778 |
+| A & B & !RN & !Q | 0.3138 |
+| A & B & RN & Q | 0.327 |
 
 ## Sources
 
