@@ -16,6 +16,14 @@ ROLES = {
     "ocx_c2_x1": {"A": "input", "B": "input", "Q": "feedback", "x": "output"},
     "ocx_c2r_x1": {"A": "input", "B": "input", "Q": "feedback", "x": "output", "RN": "reset"},
     "ocx_c3_x1": {"A": "input", "B": "input", "C": "input", "Q": "feedback", "x": "output"},
+    "ocx_c2t_x1": {"A": "input", "BN": "input", "BP": "input", "Q": "feedback", "x": "output"},
+    "ocx_gc2_x1": {"A": "input", "B": "input", "E": "input", "ne": "input", "Q": "feedback", "x": "output"},
+}
+
+# Role of the devices that drive a net, where it is not the role of their gate.
+# The inverter that makes ne = !E shares its gate net with the stack's E devices.
+DRIVERS = {
+    "ocx_gc2_x1": {"ne": "enable"},
 }
 
 # Prefix of the strip whose widths a role's devices take, where it is not the
@@ -25,6 +33,8 @@ STRIPS = {
     "ocx_c2_x1": {"output": "output_"},
     "ocx_c2r_x1": {"output": "output_", "reset": "reset_"},
     "ocx_c3_x1": {"output": "output_"},
+    "ocx_c2t_x1": {"output": "output_"},
+    "ocx_gc2_x1": {"output": "output_", "enable": "enable_"},
 }
 
 DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b(.*)$", re.I)
@@ -47,7 +57,7 @@ def load(path=TABLE):
 
 def check(cell, sizes, path=TABLE):
     """Raise on a missing role or a size below its rule, naming the file, the rule and the value."""
-    roles = set(ROLES.get(cell, {}).values())
+    roles = roles_of(cell)
     lengths, widths = sizes.get("length", {}), sizes.get("width", {})
     missing = sorted(roles - set(lengths))
     if missing:
@@ -65,6 +75,10 @@ def check(cell, sizes, path=TABLE):
                             f"({TEMPLATE.min_width}) for a contacted strip")
 
 
+def roles_of(cell):
+    return set(ROLES.get(cell, {}).values()) | set(DRIVERS.get(cell, {}).values())
+
+
 def strip_prefix(cell, role):
     return STRIPS.get(cell, {}).get(role, "")
 
@@ -75,11 +89,11 @@ def sizes_of(cell, sizes=None):
     return entry
 
 
-def lengths(cell, gates, sizes=None):
-    """Length of each gate of a stack, from its net's role."""
+def lengths(cell, gates, sizes=None, role=None):
+    """Length of each gate of a stack, from its net's role unless a role is given."""
     entry = sizes_of(cell, sizes)
     names = [gate[0] if isinstance(gate, tuple) else gate for gate in gates]
-    return [entry["length"][ROLES[cell][name]] for name in names]
+    return [entry["length"][role or ROLES[cell][name]] for name in names]
 
 
 def widths(cell, role=None, sizes=None):
@@ -96,8 +110,9 @@ def schematic(cell, text, sizes=None):
     for line in text.splitlines():
         match = DEVICE.match(line)
         if match:
-            gate, model = match.group(3), match.group(6).lower()
-            role = ROLES[cell][gate]
+            drain, gate, source, model = match.group(2), match.group(3), match.group(4), match.group(6).lower()
+            drivers = DRIVERS.get(cell, {})
+            role = drivers.get(drain) or drivers.get(source) or ROLES[cell][gate]
             width = entry["width"][f"{strip_prefix(cell, role)}{'nmos' if model.endswith('nmos') else 'pmos'}"]
             line = re.sub(r"\bw=\S+", f"w={width:.2f}u", line)
             line = re.sub(r"\bl=\S+", f"l={entry['length'][role]:.2f}u", line)
@@ -107,7 +122,7 @@ def schematic(cell, text, sizes=None):
 
 def reference(cell):
     """Sizes of the cell's reference for the sizing study, every device at the least length and width."""
-    roles = set(ROLES[cell].values())
+    roles = roles_of(cell)
     return {
         "length": {role: TEMPLATE.gate_length for role in roles},
         "width": {f"{strip_prefix(cell, role)}{kind}": TEMPLATE.min_width for role in roles for kind in ("nmos", "pmos")},

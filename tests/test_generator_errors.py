@@ -86,3 +86,8 @@ def test_missing_width_stops(package):
 def test_missing_output_width_stops(package):
     edit(package / "ocelx" / "sizes.toml", "output_nmos = 0.40, ", "")
     stops(package, "sizes.toml", "ocx_c2_x1", "output_nmos")
+
+
+def test_missing_enable_length_stops(package):
+    edit(package / "ocelx" / "sizes.toml", "output = 0.60, enable = 0.80", "output = 0.60")
+    stops(package, "sizes.toml", "ocx_gc2_x1", "enable")

@@ -81,3 +81,13 @@ def test_fill_cells_hold_no_device(name):
                ("ThickGateOx", "NWell", "pSD", "Metal1", "Metal1.pin", "prBoundary")}
     assert drawn <= allowed
     assert boxes(cell, "NWell") and boxes(cell, "pSD") and boxes(cell, "ThickGateOx")
+
+
+@pytest.mark.parametrize("name", ["ocx_c2t_x1", "ocx_gc2_x1"])
+def test_split_c_elements_cut_no_gate(name):
+    cell = CELLS[name]()
+    strips = boxes(cell, "Activ")
+    bottom = min(box[1] for box in strips)
+    top = max(box[3] for box in strips)
+    gates = [box for box in boxes(cell, "GatPoly") if box[3] - box[1] > 2 * RULES.Cnt_a]
+    assert gates and all(box[1] < bottom and box[3] > top for box in gates)

@@ -1,5 +1,7 @@
 """Device sizes: the table, the hand-written CDL and the drawn gates agree."""
 
+import copy
+
 import pytest
 
 from ocelx import sizing
@@ -84,7 +86,8 @@ def test_reference_has_every_device_at_the_least_size(cell):
     assert set(reference["width"].values()) == {TEMPLATE.min_width}
 
 
-@pytest.mark.parametrize("cell, sites", [("ocx_c2_x1", 13), ("ocx_c2r_x1", 16), ("ocx_c3_x1", 16)])
+@pytest.mark.parametrize("cell, sites", [("ocx_c2_x1", 13), ("ocx_c2r_x1", 16), ("ocx_c3_x1", 16), ("ocx_c2t_x1", 13),
+                                         ("ocx_gc2_x1", 19)])
 def test_reference_sites(cell, sites):
     drawn = CELLS[cell](sizes=sizing.reference(cell))
     gates = [width for width, height, _, _ in boxes(drawn, "GatPoly") if height > 1]
@@ -92,13 +95,48 @@ def test_reference_sites(cell, sites):
     assert sizing.sites(cell, sizing.reference(cell)) == sites
 
 
-def test_three_input_c_element_has_sixteen_devices():
-    text = (ROOT / "cells" / "ocx_c3_x1.cdl").read_text()
+@pytest.mark.parametrize("cell, count", [("ocx_c3_x1", 16), ("ocx_c2t_x1", 12), ("ocx_gc2_x1", 18)])
+def test_device_count(cell, count):
+    text = (ROOT / "cells" / f"{cell}.cdl").read_text()
     devices = [line for line in text.splitlines() if sizing.DEVICE.match(line)]
-    assert len(devices) == 16
-    drawn = CELLS["ocx_c3_x1"]()
+    assert len(devices) == count
+    drawn = CELLS[cell]()
     gates = [box for box in boxes(drawn, "GatPoly") if box[1] > 1]
-    assert 2 * len(gates) == 16
+    assert 2 * len(gates) == count
+
+
+def gated_sizes(enable_length=0.45, enable_widths=(0.30, 0.30)):
+    sizes = c_element_sizes(0.70, 0.60, widths=(0.30, 0.30, 0.70, 1.00))
+    sizes["length"]["enable"] = enable_length
+    sizes["width"]["enable_nmos"], sizes["width"]["enable_pmos"] = enable_widths
+    return sizes
+
+
+def test_enable_inverter_takes_its_own_role():
+    text = (ROOT / "cells" / "ocx_gc2_x1.cdl").read_text()
+    sizes = copy.deepcopy(sizing.SIZES["ocx_gc2_x1"])
+    sizes["length"]["enable"] = 0.50
+    sizes["width"]["enable_nmos"], sizes["width"]["enable_pmos"] = 0.40, 0.60
+    resized = sizing.schematic("ocx_gc2_x1", text, sizes)
+    changed = [line.split()[0] for line, old in zip(resized.splitlines(), text.splitlines()) if line != old]
+    assert changed == ["MN9", "MP9"]
+    assert "MN9 ne E VSS VSS sg13_hv_nmos m=1 w=0.40u l=0.50u" in resized
+    assert "MP9 ne E VDD VDD sg13_hv_pmos m=1 w=0.60u l=0.50u" in resized
+
+
+def test_enable_inverter_is_drawn_on_its_own_strips():
+    cell = CELLS["ocx_gc2_x1"](sizes=gated_sizes(0.50, (0.40, 0.60)))
+    strips = sorted(boxes(cell, "Activ"), key=lambda box: (box[2], box[3]))
+    assert [height for _, height, _, _ in strips] == [0.40, 0.60, 0.30, 0.30, 0.70, 1.00]
+    gates = sorted(boxes(cell, "GatPoly"), key=lambda box: box[2])
+    assert [width for width, height, _, _ in gates if height > 1] == [0.50, *[0.70] * 7, 0.60]
+
+
+def test_a_missing_enable_width_is_refused():
+    sizes = gated_sizes()
+    del sizes["width"]["enable_pmos"]
+    with pytest.raises(sizing.SizeError, match="enable_pmos"):
+        CELLS["ocx_gc2_x1"](sizes=sizes)
 
 
 def test_output_width_under_a_contacted_strip_is_refused():

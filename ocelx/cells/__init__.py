@@ -12,6 +12,8 @@ CELLS = {
     "ocx_c2r_x1": celement.ocx_c2r_x1,
     "ocx_buf_x2": buf.ocx_buf_x2,
     "ocx_c3_x1": celement.ocx_c3_x1,
+    "ocx_c2t_x1": celement.ocx_c2t_x1,
+    "ocx_gc2_x1": celement.ocx_gc2_x1,
 }
 
 # LEF classes other than CORE

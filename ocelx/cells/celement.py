@@ -2,9 +2,11 @@
 
 The storage node x is pulled by a mirror network, x = !(A.B + Q.(A + B))
 with two inputs and x = !(A.B.C + Q.(A + B + C)) with three, and Q = !x.
-The feedback devices are in series with the inputs, so they never fight the
-stack. The output inverter sits on strips of its own, a diffusion break to
-the right of the stack, so that it takes its own widths.
+ocx_c2t_x1 and ocx_gc2_x1 give the two networks different inputs, each
+pull-up the exact complement of its pull-down. The feedback devices are in
+series with the inputs, so they never fight the stack. The output inverter
+sits on strips of its own, a diffusion break to the right of the stack, so
+that it takes its own widths.
 """
 
 from ocelx import sizing
@@ -85,6 +87,35 @@ def drive_output(canvas, inverter, track, contact_track, start):
     canvas.strap(gate, canvas.track_y(track), canvas.track_y(contact_track), "x")
 
 
+def join_storage(canvas, stack, inverter, nmos_column, pmos_column):
+    """x from its NMOS and PMOS columns of a stack to the output inverter's gate.
+
+    The inputs and Q cross x in Metal1, so x goes over them on one Metal2
+    jumper, on the first vertical track right of both columns and left of the
+    inverter's gate that keeps M1.b from the straps at both ends. The Via1
+    landings are taller than the wire, and nearer to a strap they would leave
+    a notch.
+    """
+    nmos_x, pmos_x = stack.diffusion_x[nmos_column], stack.diffusion_x[pmos_column]
+    gate = inverter.gate_x[0]
+    clearance = RULES.V1_a / 2 + RULES.V1_c1 + RULES.M1_b + RULES.M1_a / 2
+    jumper = min(x for x in map(TEMPLATE.track_x, range(canvas.sites))
+                 if max(nmos_x, pmos_x) + clearance - 1e-9 <= x <= gate - clearance + 1e-9)
+    stack.to_track("n", nmos_column, LOW + 1)
+    stack.to_track("p", pmos_column, HIGH - 1)
+    canvas.wire(HIGH - 1, pmos_x, jumper, "x")
+    canvas.jumper(jumper, LOW + 1, HIGH - 1, "x")
+    drive_output(canvas, inverter, LOW + 1, LOW + 2, nmos_x)
+
+
+def join_columns(canvas, stack, side, columns, track):
+    """Diffusion columns of one net on one strip, joined along a track."""
+    for index in columns:
+        stack.to_track(side, index, track)
+    net = (stack.nmos if side == "n" else stack.pmos)[columns[0]]
+    canvas.wire(track, stack.diffusion_x[columns[0]], stack.diffusion_x[columns[-1]], net)
+
+
 def plain_c_element(cell, inputs, sizes):
     islands = (core(cell, inputs, sizes, "x"), output(cell, sizes))
     canvas = Canvas(cell, fitting_sites(1, *islands))
@@ -92,21 +123,8 @@ def plain_c_element(cell, inputs, sizes):
     stack, inverter = stacks(canvas, *islands)
     wire_c_element(canvas, stack, inverter, inputs)
 
-    # Storage node to the output inverter. The inputs and Q cross x in
-    # Metal1, so x itself goes over them on one Metal2 jumper, on the first
-    # vertical track between the x column and the inverter's gate that keeps
-    # M1.b from the straps at both ends. The Via1 landings are taller than
-    # the wire, and nearer to a strap they would leave a notch.
     top = len(inputs) + 1
-    column, gate = stack.diffusion_x[top], inverter.gate_x[0]
-    clearance = RULES.V1_a / 2 + RULES.V1_c1 + RULES.M1_b + RULES.M1_a / 2
-    jumper = min(x for x in map(TEMPLATE.track_x, range(canvas.sites))
-                 if column + clearance - 1e-9 <= x <= gate - clearance + 1e-9)
-    stack.to_track("n", top, LOW + 1)
-    stack.to_track("p", top, HIGH - 1)
-    canvas.wire(HIGH - 1, column, jumper, "x")
-    canvas.jumper(jumper, LOW + 1, HIGH - 1, "x")
-    drive_output(canvas, inverter, LOW + 1, LOW + 2, column)
+    join_storage(canvas, stack, inverter, top, top)
 
     return canvas.finish([*inputs, "Q", "VDD", "VSS"])
 
@@ -151,3 +169,92 @@ def ocx_c2r_x1(sizes=None):
     canvas.wire(HIGH - 2, reset.gate_x[0], stack.diffusion_x[0], reset.gates[0])
 
     return canvas.finish(["A", "B", "RN", "Q", "VDD", "VSS"])
+
+
+def ocx_c2t_x1(sizes=None):
+    # The NMOS strip holds the series pair left of Q and the parallel pair
+    # right of it, and the PMOS strip the other way round. BN then sits at the
+    # series end of the pull-down and the parallel end of the pull-up, and BP
+    # the reverse, so every gate serves both networks.
+    cell = "ocx_c2t_x1"
+    gates = ["BN", "A", "Q", "A", "BP"]
+    nmos_width, pmos_width = sizing.widths(cell, "input", sizes)
+    islands = (
+        dict(gates=gates, nmos=["VSS", None, "x", "n1", "VSS", "n1"], pmos=["p1", "VDD", "p1", "x", None, "VDD"],
+             nmos_width=nmos_width, pmos_width=pmos_width, lengths=sizing.lengths(cell, gates, sizes)),
+        output(cell, sizes),
+    )
+    canvas = Canvas(cell, fitting_sites(1, *islands))
+    canvas.row_strip()
+    stack, inverter = stacks(canvas, *islands)
+
+    # Parallel nodes
+    join_columns(canvas, stack, "n", (3, 5), LOW)
+    join_columns(canvas, stack, "p", (0, 2), HIGH)
+
+    # Inputs, BN and BP each reaching over the neighbouring A gate
+    stack.gate_contact(1, INPUT_TRACKS[0])
+    stack.gate_contact(3, INPUT_TRACKS[0])
+    canvas.wire(INPUT_TRACKS[0], stack.gate_x[1], stack.gate_x[3], "A")
+    for index, neighbour in ((0, 1), (4, 3)):
+        stack.gate_contact(index, INPUT_TRACKS[1])
+        canvas.wire(INPUT_TRACKS[1], stack.gate_x[index], stack.gate_x[neighbour], gates[index])
+
+    # Output and its feedback gate
+    inverter.through(1)
+    stack.gate_contact(2, FEEDBACK_TRACK)
+    canvas.wire(FEEDBACK_TRACK, stack.gate_x[2], inverter.diffusion_x[1], "Q")
+
+    join_storage(canvas, stack, inverter, 2, 3)
+
+    return canvas.finish(["A", "BN", "BP", "Q", "VDD", "VSS"])
+
+
+def ocx_gc2_x1(sizes=None):
+    # E must gate the series chain of the pull-down and the parallel branch of
+    # the pull-up, and ne = !E the other two. We draw the NMOS branch left of Q
+    # and the NMOS chain right of it, and the PMOS strip the other way round,
+    # so E and ne each take one whole gate column, and no gate is cut and no
+    # stack device needs a diffusion of its own.
+    cell = "ocx_gc2_x1"
+    gates = ["ne", "B", "A", "Q", "A", "B", "E"]
+    enable_nmos, enable_pmos = sizing.widths(cell, "enable", sizes)
+    nmos_width, pmos_width = sizing.widths(cell, "input", sizes)
+    islands = (
+        dict(gates=["E"], nmos=["ne", "VSS"], pmos=["ne", "VDD"], nmos_width=enable_nmos, pmos_width=enable_pmos,
+             lengths=sizing.lengths(cell, ["E"], sizes, role="enable")),
+        dict(gates=gates, nmos=["VSS", "n1", "VSS", "n1", "x", None, None, "VSS"],
+             pmos=["VDD", None, None, "x", "p1", "VDD", "p1", "VDD"],
+             nmos_width=nmos_width, pmos_width=pmos_width, lengths=sizing.lengths(cell, gates, sizes)),
+        output(cell, sizes),
+    )
+    canvas = Canvas(cell, fitting_sites(1, *islands))
+    canvas.row_strip()
+    enable, stack, inverter = stacks(canvas, *islands)
+
+    # Parallel nodes
+    join_columns(canvas, stack, "n", (1, 3), LOW)
+    join_columns(canvas, stack, "p", (4, 6), HIGH)
+
+    # Inputs
+    for track, first, second in ((INPUT_TRACKS[0], 2, 4), (INPUT_TRACKS[1], 1, 5)):
+        stack.gate_contact(first, track)
+        stack.gate_contact(second, track)
+        canvas.wire(track, stack.gate_x[first], stack.gate_x[second], gates[first])
+
+    # Enable across the whole stack, and its inverse from the left
+    enable.gate_contact(0, INPUT_TRACKS[2])
+    stack.gate_contact(6, INPUT_TRACKS[2])
+    canvas.wire(INPUT_TRACKS[2], enable.gate_x[0], stack.gate_x[6], "E")
+    enable.through(0)
+    stack.gate_contact(0, FEEDBACK_TRACK)
+    canvas.wire(FEEDBACK_TRACK, enable.diffusion_x[0], stack.gate_x[0], "ne")
+
+    # Output and its feedback gate
+    inverter.through(1)
+    stack.gate_contact(3, FEEDBACK_TRACK)
+    canvas.wire(FEEDBACK_TRACK, stack.gate_x[3], inverter.diffusion_x[1], "Q")
+
+    join_storage(canvas, stack, inverter, 4, 3)
+
+    return canvas.finish(["A", "B", "E", "Q", "VDD", "VSS"])
