@@ -75,12 +75,28 @@ RESET = (
     ("B", 1, 1), ("A", 0, 1), ("RN", 0, 0), ("RN", 1, 0),
 )
 
+# A rises with BN high and falls with BP low, BN raises Q with A high and BP lowers it with A
+# low, each at both levels of the input that does not take part
+C2T = (
+    ("BN", 1, 0), ("A", 1, 1), ("BN", 0, 1), ("A", 0, 0), ("A", 1, 0), ("BN", 1, 1), ("BP", 1, 1),
+    ("A", 0, 1), ("BP", 0, 0), ("BP", 1, 0), ("A", 1, 1), ("BP", 0, 1), ("A", 0, 0), ("BP", 1, 0),
+    ("BN", 0, 0), ("A", 1, 0), ("BN", 1, 1), ("A", 0, 1), ("BN", 0, 1), ("BP", 0, 0),
+)
+
+# A and B while E is high, then E rising over a held Q of the other level, both ways
+GC2 = (
+    ("B", 1, 0), ("A", 1, 1), ("B", 0, 1), ("A", 0, 0), ("A", 1, 0), ("B", 1, 1), ("A", 0, 1), ("B", 0, 0),
+    ("E", 0, 0), ("A", 1, 0), ("B", 1, 0), ("E", 1, 1), ("E", 0, 1), ("A", 0, 1), ("B", 0, 1), ("E", 1, 0),
+)
+
 CELLS = {
     "ocx_inv_x1": Cell("Y", {"A": 0}, 1, (("A", 1, 0), ("A", 0, 1))),
     "ocx_c2_x1": Cell("Q", {"A": 0, "B": 0}, 0, C_ELEMENT),
     "ocx_c2r_x1": Cell("Q", {"A": 0, "B": 0, "RN": 1}, 0, C_ELEMENT + RESET),
     "ocx_buf_x2": Cell("Y", {"A": 0}, 0, (("A", 1, 1), ("A", 0, 0)), drive=2),
     "ocx_c3_x1": Cell("Q", {"A": 0, "B": 0, "C": 0}, 0, C3_ELEMENT),
+    "ocx_c2t_x1": Cell("Q", {"A": 0, "BN": 0, "BP": 0}, 0, C2T),
+    "ocx_gc2_x1": Cell("Q", {"A": 0, "B": 0, "E": 1}, 0, GC2),
 }
 
 

@@ -36,6 +36,20 @@ C3_ELEMENT = [
     if len({a, b, c}) == 2 or q == a
 ]
 
+# Q holds either level unless A and BN set it or A and BP reset it
+C2T_ELEMENT = [
+    {"A": a, "BN": bn, "BP": bp, "Q": q}
+    for a, bn, bp in itertools.product((0, 1), repeat=3) for q in (0, 1)
+    if (a, bn) != (1, 1) and (a, bp) != (0, 0) or q == a
+]
+
+# Q holds either level while E is low, and while A and B differ
+GC2_ELEMENT = [
+    {"A": a, "B": b, "E": e, "Q": q}
+    for a, b, e in itertools.product((0, 1), repeat=3) for q in (0, 1)
+    if not e or a != b or q == a
+]
+
 STATES = {
     "ocx_inv_x1": [{"A": 0}, {"A": 1}],
     "ocx_buf_x2": [{"A": 0}, {"A": 1}],
@@ -48,7 +62,12 @@ STATES = {
         {"A": 1, "B": 1, "RN": 0, "Q": 0},
     ],
     "ocx_c3_x1": C3_ELEMENT,
+    "ocx_c2t_x1": C2T_ELEMENT,
+    "ocx_gc2_x1": GC2_ELEMENT,
 }
+
+# Internal nodes that invert an input, set with the stored state so that the .op finds the held Q
+INVERTED = {"ocx_gc2_x1": {"ne": "E"}}
 
 # Output levels that each state must settle to
 OUTPUTS = {
@@ -59,6 +78,8 @@ OUTPUTS = {
     "ocx_c2_x1": lambda state: {"Q": state["Q"]},
     "ocx_c2r_x1": lambda state: {"Q": state["Q"]},
     "ocx_c3_x1": lambda state: {"Q": state["Q"]},
+    "ocx_c2t_x1": lambda state: {"Q": state["Q"]},
+    "ocx_gc2_x1": lambda state: {"Q": state["Q"]},
 }
 
 LITERAL = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
@@ -144,7 +165,9 @@ def instance(number, cell, netlist, state, vdd):
     power = [f"{vdd:g} * i(vvdd_{number})"]
     for pin, level in state.items():
         if pin == "Q":
-            lines.append(f".nodeset v({net['Q']})={level * vdd:g} v(x{number}.x)={(1 - level) * vdd:g}")
+            inverted = "".join(f" v(x{number}.{node})={(1 - state[source]) * vdd:g}"
+                               for node, source in INVERTED.get(cell, {}).items())
+            lines.append(f".nodeset v({net['Q']})={level * vdd:g} v(x{number}.x)={(1 - level) * vdd:g}{inverted}")
         else:
             lines.append(f"v{pin.lower()}_{number} {net[pin]} 0 {level * vdd:g}")
             power.append(f"{level * vdd:g} * i(v{pin.lower()}_{number})")

@@ -11,7 +11,7 @@ from benches import drive
 from ocelx.characterise import spice
 
 FOLDER = spice.ROOT / "build" / "benches" / "write"
-CELLS = ("ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1")
+CELLS = ("ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1")
 
 # The hot run keeps the corner's own temperature
 TEMPERATURES = {"hot": None, "cold": -40.0}

@@ -19,15 +19,19 @@ from ocelx.primitives import LAYERS, TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {"tt": "ocelx_tt_3p30V_25C.lib", "ss": "ocelx_ss_3p00V_125C.lib"}
-CELLS = ("ocx_inv_x1", "ocx_buf_x2", "ocx_tie", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_tap", "ocx_fill_x1",
-         "ocx_fill_x2")
+CELLS = ("ocx_inv_x1", "ocx_buf_x2", "ocx_tie", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c2t_x1", "ocx_c3_x1", "ocx_gc2_x1",
+         "ocx_tap", "ocx_fill_x1", "ocx_fill_x2")
 SUMMARY = {
     "ocx_inv_x1": "Inverter, drive x1.",
     "ocx_buf_x2": "Buffer, drive x2. Its first stage is the size of ocx_inv_x1, so A loads a net like one x1 input.",
     "ocx_tie": "Tie cell with a constant high and a constant low output, so that no gate is tied to a rail.",
     "ocx_c2_x1": "Two-input Muller C-element, drive x1. Q follows A and B when they agree and holds otherwise.",
     "ocx_c2r_x1": "Two-input Muller C-element with an active-low reset, drive x1. RN low forces Q to 0.",
+    "ocx_c2t_x1": "Input-split C-element, drive x1. Q rises when A and BN are high, falls when A and BP are low, "
+                  "and holds otherwise.",
     "ocx_c3_x1": "Three-input Muller C-element, drive x1. Q follows A, B and C when all three agree and holds otherwise.",
+    "ocx_gc2_x1": "Clock-gated C-element, drive x1. While E is high Q follows A and B when they agree, and while E is "
+                  "low it holds, so with A and B tied it is a latch that is transparent while E is high.",
     "ocx_tap": "NWell and substrate tie, also the end cap of every row. It has no logic.",
     "ocx_fill_x1": "Fill for a one-site gap in a row. It has no devices.",
     "ocx_fill_x2": "Fill for a two-site gap in a row. It has no devices.",
@@ -196,26 +200,31 @@ def leakage(cell):
     return lines
 
 
+CONSTRAINTS = ("recovery_falling", "removal_falling", "setup_falling", "hold_falling", "min_pulse_width")
+SENSES = {"rise_constraint": ("rising", "high"), "fall_constraint": ("falling", "low")}
+
+
 def constraints(cells):
     rows = []
     for pin in cells["tt"].children("pin"):
         for index, timing in enumerate(pin.children("timing")):
             kind = timing.attributes.get("timing_type", "")
-            if kind not in ("recovery_falling", "removal_falling", "min_pulse_width"):
+            if kind not in CONSTRAINTS:
                 continue
-            figures = []
-            for corner in CORNERS:
-                same = cells[corner].child("pin", pin.name).children("timing")[index]
-                table = same.groups[0]
-                figures.append(libertyfile.scalar(table) if table.arguments == ["scalar"] else middle(table))
-            if kind == "min_pulse_width":
-                what = f"least low pulse on {pin.name}, at the largest table load"
-            else:
-                what = f"{kind.split('_')[0]} of {pin.name} rising against {timing.attributes['related_pin']} falling"
-            rows.append(f"| {what} | {figures[0]:.3f} | {figures[1]:.3f} |")
+            for table in (group for group in timing.groups if group.kind in SENSES):
+                figures = []
+                for corner in CORNERS:
+                    same = cells[corner].child("pin", pin.name).children("timing")[index].child(table.kind)
+                    figures.append(libertyfile.scalar(same) if same.arguments == ["scalar"] else middle(same))
+                edge, level = SENSES[table.kind]
+                if kind == "min_pulse_width":
+                    what = f"least {level} pulse on {pin.name}, at the largest table load"
+                else:
+                    what = f"{kind.split('_')[0]} of {pin.name} {edge} against {timing.attributes['related_pin']} falling"
+                rows.append(f"| {what} | {figures[0]:.3f} | {figures[1]:.3f} |")
     if not rows:
         return []
-    return ["Recovery and removal at the middle point of their tables (0.4 ns on both pins).", "",
+    return ["Constraints at the middle point of their tables (0.4 ns on both pins), and pulse widths.", "",
             "| Constraint | tt (ns) | ss (ns) |", "| --- | --- | --- |", *rows]
 
 

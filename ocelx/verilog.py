@@ -1,10 +1,10 @@
 """Verilog models with specify blocks, written from a Liberty file.
 
-Plain cells get a gate from the output's function, C-elements an always
-block from the statetable that starts at X and goes to X when a timing check
-fails. Every timing group becomes its own path, a conditional one under its
-sdf_cond, and delays and timing checks come from the middle entry of the
-Liberty tables. A cell that does not fit these forms fails.
+Plain cells get a gate from the output's function, and cells with a statetable
+an always block that sets, resets or holds, starting at X and going to X when a
+timing check fails. Every timing group becomes its own path, a conditional one
+under its sdf_cond, and delays and timing checks come from the middle entry of
+the Liberty tables. A cell that does not fit these forms fails.
 """
 
 import argparse
@@ -71,8 +71,28 @@ def gate(output, function, inputs):
     raise VerilogError(f"pin {output}: function {function!r} is not translated")
 
 
+def matching(rows, pins, levels):
+    """Next state of the first row that matches levels, None where none does."""
+    for pattern, following in rows:
+        if all(mark in ("-", levels[pin]) for pin, mark in zip(pins, pattern)):
+            return following
+    return None
+
+
+def cube(assignments, pins):
+    """The fixed levels of a set of assignments that is a product of pins, else None."""
+    if not assignments:
+        return None
+    fixed = {pin: assignments[0][pin] for pin in pins if len({levels[pin] for levels in assignments}) == 1}
+    return fixed if len(assignments) == 2 ** (len(pins) - len(fixed)) else None
+
+
+def literal(pin, level):
+    return pin if level == "H" else f"~{pin}"
+
+
 def state_block(cell, inputs):
-    """The always block of a C-element statetable, with its forcing pins first."""
+    """The always block of a statetable that sets, resets or holds, with its forcing pins first."""
     statetable = cell.child("statetable")
     pins = statetable.arguments[0].split()
     if len(statetable.arguments) != 2 or not set(pins) <= set(inputs):
@@ -86,8 +106,14 @@ def state_block(cell, inputs):
                 or not set(fields[0]) <= {"L", "H", "-"} or fields[2][0] not in ("L", "H", "N"):
             raise VerilogError(f"{cell.name}: statetable row {row.strip()!r} is not translated")
         rows.append((fields[0], fields[2][0]))
+    table = {}
+    for combination in itertools.product("LH", repeat=len(pins)):
+        following = matching(rows, pins, dict(zip(pins, combination)))
+        if following is None:
+            raise VerilogError(f"{cell.name}: no statetable row for {' '.join(combination)}")
+        table[combination] = following
 
-    # Forcing rows name one pin
+    # Forcing rows name one pin and a level
     forcing = {}
     for levels, following in rows:
         named = [(pin, level) for pin, level in zip(pins, levels) if level != "-"]
@@ -95,24 +121,46 @@ def state_block(cell, inputs):
             forcing[named[0][0]] = (named[0][1], following)
     data = [pin for pin in pins if pin not in forcing]
 
-    # The rest must be a C-element of the data pins
-    expected = {}
+    # With the forcing pins released, the rest must set on one product of pins and reset on another
+    assignments = {"H": [], "L": []}
     for combination in itertools.product("LH", repeat=len(data)):
         levels = dict(zip(data, combination))
         levels.update({pin: OPPOSITE[level] for pin, (level, _) in forcing.items()})
-        expected[tuple(levels[pin] for pin in pins)] = combination[0] if len(set(combination)) == 1 else "N"
-    found = {tuple(levels): following for levels, following in rows if sum(level != "-" for level in levels) > 1}
-    if len(data) < 2 or found != expected or len(rows) != len(forcing) + len(expected):
-        raise VerilogError(f"{cell.name}: statetable is not a C-element of {' '.join(data)}")
+        following = table[tuple(levels[pin] for pin in pins)]
+        if following != "N":
+            assignments[following].append(levels)
+    setting, resetting = cube(assignments["H"], data), cube(assignments["L"], data)
+    if setting is None or resetting is None:
+        raise VerilogError(f"{cell.name}: statetable does not set and reset on a product of pins each")
 
-    # Next state, the first forcing row outermost. Every pin appears with one sign only, so
-    # Verilog's & and | give X exactly where an unknown input could change the state.
-    expression = f"{' & '.join(data)} | state & ({' | '.join(data)})"
+    # Next state, enables first and the first forcing row outermost. Each product names a pin
+    # once and the forcing pins stand apart, so Verilog's & and | give X exactly where an
+    # unknown input or state could change the next state.
+    enables = [pin for pin in data if setting.get(pin, "-") == resetting.get(pin, "+")]
+    order = enables + [pin for pin in data if pin not in enables]
+    sets = " & ".join(literal(pin, setting[pin]) for pin in order if pin in setting)
+    holds = " | ".join(literal(pin, OPPOSITE[resetting[pin]]) for pin in order if pin in resetting)
+    expression = f"{sets} | state & ({holds})"
     for pin, (level, following) in reversed(forcing.items()):
         if following == "L":
-            expression = f"{pin if level == 'L' else '~' + pin} & ({expression})"
+            expression = f"{literal(pin, OPPOSITE[level])} & ({expression})"
         else:
-            expression = f"{pin if level == 'H' else '~' + pin} | ({expression})"
+            expression = f"{literal(pin, level)} | ({expression})"
+
+    # The expression must be the table, and each pin moves the output only as the table lets it
+    edges = {}
+    for combination in itertools.product("LH", repeat=len(pins)):
+        levels = dict(zip(pins, combination))
+        for state in "LH":
+            following = table[combination]
+            if (following if following != "N" else state) != next_state(levels, state, setting, resetting, forcing):
+                raise VerilogError(f"{cell.name}: statetable is not translated at {' '.join(combination)}")
+            if following not in ("N", state):
+                continue
+            for pin in pins:
+                flipped = table[tuple(OPPOSITE[level] if name == pin else level for name, level in levels.items())]
+                if flipped not in ("N", state):
+                    edges.setdefault(pin, set()).add("rise" if flipped == "H" else "fall")
 
     lines = [
         "  reg state, notifier;",
@@ -121,7 +169,19 @@ def state_block(cell, inputs):
         "  always @(notifier)",
         "    state = 1'bx;",
     ]
-    return lines, statetable.arguments[1], forcing
+    return lines, statetable.arguments[1], forcing, edges
+
+
+def next_state(levels, state, setting, resetting, forcing):
+    """The translated next state at known levels, forcing pins first."""
+    for pin, (level, following) in forcing.items():
+        if levels[pin] == level:
+            return following
+    if all(levels[pin] == level for pin, level in setting.items()):
+        return "H"
+    if all(levels[pin] == level for pin, level in resetting.items()):
+        return "L"
+    return state
 
 
 def related_pins(timing, inputs):
@@ -160,8 +220,12 @@ def condition(timing, related, inputs):
     return " && ".join(f"{pin} == 1'b{value}" for pin, value in terms.items())
 
 
-def paths(output, inputs, forcing):
-    """One path a timing group and related pin, edge-sensitive where the group has one table."""
+def paths(output, inputs, forcing, moves=None):
+    """One path a timing group and related pin, edge-sensitive where the group has one table.
+
+    moves gives the output edges that each pin can cause, from the statetable. Without it every
+    related pin must give both edges.
+    """
     lines = []
     edges = {}
     sources = {}
@@ -212,13 +276,33 @@ def paths(output, inputs, forcing):
             lines.append(f"    if ({guard}) {path}" if guard else f"    {path}")
 
     for pin, found in edges.items():
-        if found != {"rise", "fall"}:
-            raise VerilogError(f"{pin} => {output.name}: no cell_rise and cell_fall over its timing groups")
+        wanted = {"rise", "fall"} if moves is None else moves.get(pin, set())
+        if found != wanted:
+            raise VerilogError(f"{pin} => {output.name}: cell_{' and cell_'.join(sorted(found))} over its timing "
+                               f"groups, where the cell's logic gives {' and '.join(sorted(wanted)) or 'no edge'}")
+    if moves is not None and set(moves) - set(edges):
+        raise VerilogError(f"{output.name}: no timing group from {', '.join(sorted(set(moves) - set(edges)))}")
     return lines
 
 
+# Timing checks that come in pairs: the merged task, and the task and argument order of each alone
+PAIRS = {
+    "recovery": ("$recrem", "recovery", "removal"),
+    "removal": ("$recrem", "recovery", "removal"),
+    "setup": ("$setuphold", "setup", "hold"),
+    "hold": ("$setuphold", "setup", "hold"),
+}
+
+
+def check_line(kind, reference, data, value):
+    """One timing check alone. $setup alone takes the data event first."""
+    if kind == "setup":
+        return f"    $setup({data}, {reference}, {value!r}, notifier);"
+    return f"    ${kind}({reference}, {data}, {value!r}, notifier);"
+
+
 def checks(inputs):
-    """Recovery and removal, merged where both are given, and pulse widths."""
+    """Recovery and removal, setup and hold, each pair merged where both are given, and pulse widths."""
     lines = []
     limits = {}
     for pin in inputs.values():
@@ -230,24 +314,31 @@ def checks(inputs):
                 for table in tables:
                     lines.append(f"    $width({WIDTHS[table.kind]} {pin.name}, {middle(table)!r}, 0, notifier);")
                 continue
-            kind = re.fullmatch(r"(recovery|removal)_(rising|falling)", timing.attributes.get("timing_type", ""))
+            kind = re.fullmatch(r"(recovery|removal|setup|hold)_(rising|falling)",
+                                timing.attributes.get("timing_type", ""))
             if not kind or not tables:
                 raise VerilogError(f"pin {pin.name}: constraint {timing.attributes.get('timing_type')} is not translated")
             for related in related_pins(timing, inputs):
+                if related == pin.name:
+                    raise VerilogError(f"pin {pin.name}: {kind[0]} against itself")
                 for table in tables:
                     edge = "posedge" if table.kind == "rise_constraint" else "negedge"
-                    events = (f"{edge} {pin.name}", f"{EDGES[kind[2]]} {related}")
-                    limit = limits.setdefault(events, {})
+                    constrained, other = f"{edge} {pin.name}", f"{EDGES[kind[2]]} {related}"
+
+                    # Recovery and removal refer to the constrained pin, setup and hold to the related one
+                    events = (constrained, other) if PAIRS[kind[1]][0] == "$recrem" else (other, constrained)
+                    limit = limits.setdefault((PAIRS[kind[1]][0], *events), {})
                     if kind[1] in limit:
-                        raise VerilogError(f"pin {pin.name}: more than one {kind[1]} against {events[1]}")
+                        raise VerilogError(f"pin {pin.name}: more than one {kind[1]} of {constrained} against {other}")
                     limit[kind[1]] = middle(table)
 
-    for (reference, data), limit in limits.items():
+    for (task, reference, data), limit in limits.items():
         if len(limit) == 2:
-            lines.append(f"    $recrem({reference}, {data}, {limit['recovery']!r}, {limit['removal']!r}, notifier);")
+            first, second = PAIRS[next(iter(limit))][1:]
+            lines.append(f"    {task}({reference}, {data}, {limit[first]!r}, {limit[second]!r}, notifier);")
         else:
             [(kind, value)] = limit.items()
-            lines.append(f"    ${kind}({reference}, {data}, {value!r}, notifier);")
+            lines.append(check_line(kind, reference, data, value))
     return lines
 
 
@@ -270,8 +361,9 @@ def module(cell):
     # Logic
     node = None
     forcing = {}
+    moves = None
     if cell.children("statetable"):
-        block, node, forcing = state_block(cell, inputs)
+        block, node, forcing, moves = state_block(cell, inputs)
         lines += block
     for pin in outputs:
         if ("function" in pin.attributes) == ("state_function" in pin.attributes):
@@ -284,7 +376,7 @@ def module(cell):
             lines.append(f"  buf ({pin.name}, state);")
 
     # Timing
-    timing = [line for pin in outputs for line in paths(pin, inputs, forcing)]
+    timing = [line for pin in outputs for line in paths(pin, inputs, forcing, moves)]
     constraints = checks(inputs)
     if constraints and node is None:
         raise VerilogError(f"{cell.name}: timing checks on a cell without state")

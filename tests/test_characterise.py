@@ -1,12 +1,13 @@
 """Characteriser: measurements, result parsing, Liberty picks, and checks against hand figures."""
 
+import dataclasses
 import json
 
 import pytest
 
 from ocelx import sizing
-from ocelx.characterise import bisect, leakage, liberty, measure, spice, table
-from ocelx.characterise.arcs import CELLS
+from ocelx.characterise import bisect, constraint, leakage, liberty, measure, spice, table
+from ocelx.characterise.arcs import CELLS, Arc
 
 VDD = 3.3
 
@@ -213,6 +214,8 @@ def test_legal_states_of_the_c_elements():
     assert len(CELLS["ocx_c2_x1"].legal_states()) == 6
     assert len(CELLS["ocx_c2r_x1"].legal_states()) == 10
     assert len(CELLS["ocx_c3_x1"].legal_states()) == 14
+    assert len(CELLS["ocx_c2t_x1"].legal_states()) == 12
+    assert len(CELLS["ocx_gc2_x1"].legal_states()) == 14
     assert leakage.condition({"A": 1, "B": 0}, 1, True) == "A & !B & Q"
     assert leakage.condition({"A": 1, "B": 0, "C": 1}, 0, True) == "A & !B & C & !Q"
 
@@ -247,16 +250,19 @@ def test_every_measured_edge_moves_the_output(cell, name):
     sequence = description.tables[name]
     levels = dict(sequence.start)
     state = description.output(levels, 0)
-    measured = []
+    outputs, inputs = set(), set()
     for edge in sequence.edges:
         before = state
         levels[edge.pin] = edge.level
         state = description.output(levels, state)
         if edge.measured:
-            assert state != before, (edge, levels)
-            measured.append((edge.pin, edge.level))
-    assert {pin for pin, _ in measured} == {name}
-    assert {level for _, level in measured} == {0, 1}
+            assert edge.pin == name
+            assert (state == before) == edge.quiet, (edge, levels)
+            inputs.add(edge.level)
+            if not edge.quiet:
+                outputs.add("rise" if state else "fall")
+    assert inputs == {0, 1}
+    assert outputs == {output for arc in description.arcs.get(name, (Arc(),)) for output in arc.outputs}
 
 
 def test_c3_arcs_have_the_other_inputs_at_the_new_level():
@@ -273,3 +279,191 @@ def test_results_round_trip(tmp_path):
     result = {"cell": "ocx_inv_x1", "states": [{"when": "A", "power": 0.27}]}
     (tmp_path / "ocx_inv_x1.leakage.json").write_text(json.dumps(result))
     assert liberty.load(tmp_path, "ocx_inv_x1.leakage") == result
+
+
+def test_gated_arcs_have_the_other_input_at_the_new_level_and_e_high():
+    for pin in ("A", "B"):
+        sequence = CELLS["ocx_gc2_x1"].tables[pin]
+        levels = dict(sequence.start)
+        for edge in sequence.edges:
+            if edge.measured:
+                other = "B" if pin == "A" else "A"
+                assert levels[other] == edge.level and levels["E"] == 1
+            levels[edge.pin] = edge.level
+
+
+def canned_table(cell, name, slew, load, vdd, flip=None):
+    """Ideal waveforms of a table's sequence, Q following the logic with a 0.5 ns ramp, and
+    moving against it after edge number flip."""
+    description = CELLS[cell]
+    edges, stop = table.schedule(description.tables[name], slew, load)
+    times = [0.0]
+    for start, ramp, _ in edges:
+        times += [start, start + ramp, start + ramp + 0.5e-9]
+    times.append(table.finish(stop))
+    columns = {"time": times, "i(vdd)": [0.0] * len(times)}
+    levels = dict(description.tables[name].start)
+    state = description.output(levels, 0)
+    waves = {pin: [(0.0, level)] for pin, level in levels.items()}
+    output = [(0.0, state)]
+    for index, (start, ramp, edge) in enumerate(edges):
+        waves[edge.pin] += [(start, levels[edge.pin]), (start + ramp, edge.level)]
+        levels[edge.pin] = edge.level
+        after = description.output(levels, state)
+        if index == flip:
+            after = 1 - after
+        output += [(start + ramp, state), (start + ramp + 0.5e-9, after)]
+        state = after
+    for pin, points in [*waves.items(), ("Q", output)]:
+        xs, ys = [x for x, _ in points] + [times[-1]], [y * vdd for _, y in points] + [points[-1][1] * vdd]
+        columns[f"v({pin.lower()})"] = [measure.value_at(xs, ys, time) for time in times]
+    for pin in description.inputs:
+        columns[f"i(v{pin.lower()})"] = [-1e-6 if time in [start for start, _, _ in edges] else 0.0 for time in times]
+    return columns
+
+
+def test_quiet_edge_gives_its_capacitance_and_no_arc():
+    corner = spice.Corner("tt", "mos_tt", 3.3, 25.0)
+    found = table.measure_point("ocx_c2t_x1", "BP", corner, 0.4, 0.008, canned_table("ocx_c2t_x1", "BP", 0.4, 0.008, 3.3))
+    assert [(edge["input"], edge["output"]) for edge in found] == [("fall", "fall"), ("rise", None), ("fall", "fall")]
+    assert found[1]["side"] == {"A": 0, "BN": 1, "Q": 0} and "delay" not in found[1]
+    assert liberty.capacitance([{"points": {"p3_3": {"edges": found}}}], "BP", "rise") == found[1]["capacitance"]
+
+
+def test_quiet_edge_that_moves_the_output_fails(monkeypatch):
+    corner = spice.Corner("tt", "mos_tt", 3.3, 25.0)
+    sequence = CELLS["ocx_c2t_x1"].tables["BP"]
+    edges = list(sequence.edges)
+    edges[1] = dataclasses.replace(edges[1], quiet=True)
+    monkeypatch.setitem(CELLS["ocx_c2t_x1"].tables, "BP", dataclasses.replace(sequence, edges=tuple(edges)))
+    with pytest.raises(measure.MeasureError, match="quiet edge 1 on BP moves the output"):
+        table.measure_point("ocx_c2t_x1", "BP", corner, 0.4, 0.008, canned_table("ocx_c2t_x1", "BP", 0.4, 0.008, 3.3))
+
+
+def test_output_against_the_logic_fails_at_the_end_of_its_window():
+    corner = spice.Corner("tt", "mos_tt", 3.3, 25.0)
+    with pytest.raises(measure.MeasureError, match="expected 0 V"):
+        table.measure_point("ocx_c2t_x1", "BP", corner, 0.4, 0.008,
+                            canned_table("ocx_c2t_x1", "BP", 0.4, 0.008, 3.3, flip=2))
+
+
+def walk(description, start, steps):
+    levels, state, seen = dict(start), description.output(start, 0), []
+    for pin, level in steps:
+        levels[pin] = level
+        state = description.output(levels, state)
+        seen.append(state)
+    return seen
+
+
+def test_split_c_element_sets_on_a_and_bn_and_resets_on_a_and_bp():
+    cell = CELLS["ocx_c2t_x1"]
+    for levels, q in cell.legal_states():
+        for state in (0, 1):
+            found = cell.next_state(levels, state)
+            if levels["A"] and levels["BN"]:
+                assert found == 1
+            elif not levels["A"] and not levels["BP"]:
+                assert found == 0
+            else:
+                assert found == state
+    assert walk(cell, {"A": 0, "BN": 1, "BP": 1}, [("BN", 0), ("A", 1), ("BN", 1), ("A", 0), ("BP", 0)]) == [0, 0, 1, 1, 0]
+
+
+def test_gated_c_element_holds_while_e_is_low():
+    cell = CELLS["ocx_gc2_x1"]
+    for levels, q in cell.legal_states():
+        for state in (0, 1):
+            agreed = levels["E"] and levels["A"] == levels["B"]
+            assert cell.next_state(levels, state) == (levels["A"] if agreed else state)
+
+    # With A and B tied it is a latch, transparent while E is high
+    steps = [("E", 0), ("A", 1), ("B", 1), ("E", 1), ("A", 0), ("B", 0), ("E", 0), ("A", 1), ("B", 1)]
+    assert walk(cell, {"A": 0, "B": 0, "E": 1}, steps) == [0, 0, 0, 1, 1, 0, 0, 0, 0]
+
+
+def test_conditional_arcs_name_the_levels_they_need():
+    assert CELLS["ocx_c2t_x1"].arcs["BN"][0].when == "A"
+    assert CELLS["ocx_c2t_x1"].arcs["BP"][0].when == "!A"
+    rise, fall = CELLS["ocx_gc2_x1"].arcs["E"]
+    assert (rise.outputs, rise.when, rise.sense) == (("rise",), "A & B", "")
+    assert (fall.outputs, fall.when, fall.sense) == (("fall",), "!A & !B", "negative_unate")
+    assert liberty.sdf_condition(fall.when) == "A == 1'b0 && B == 1'b0"
+
+
+def test_constraint_jobs_are_named_by_their_data_pin():
+    assert [check.name for check in CELLS["ocx_c2r_x1"].constraints] == [
+        "recovery_A", "removal_A", "recovery_B", "removal_B"]
+    assert [check.name for check in CELLS["ocx_gc2_x1"].constraints] == [
+        "setup_A", "hold_A", "setup_B", "hold_B"]
+    assert all(check.related == "E" and check.edges == ("rise", "fall") for check in CELLS["ocx_gc2_x1"].constraints)
+
+
+def latch_waves(folder, kind, edge):
+    netlist = folder / "ocx_gc2_x1.spice"
+    netlist.write_text(".subckt ocx_gc2_x1 A B E Q VDD VSS\n.ends\n")
+    check = next(check for check in CELLS["ocx_gc2_x1"].constraints if check.kind == kind and check.pin == "A")
+    deck = constraint.latch_deck("ocx_gc2_x1", check, edge, spice.Corner("tt", "mos_tt", 3.3, 25.0), netlist)
+    return {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}, deck
+
+
+def test_setup_deck_moves_the_data_ahead_of_the_falling_enable(tmp_path):
+    fall, stop = constraint.latch_timing(constraint.SLEWS, constraint.LOAD)
+    waves, deck = latch_waves(tmp_path, "setup", "rise")
+    assert waves["VA"] == f"VA a 0 PWL(0 0 {{{fall:.10g} - shift - rpin/2}} 0 {{{fall:.10g} - shift + rpin/2}} {{vdd}})"
+    assert waves["VB"] == "VB b 0 PWL(0 0 1n 0 1.125e-09 {vdd})"
+    assert waves["VE"] == f"VE e 0 PWL(0 {{vdd}} {{{fall:.10g} - rrelated/2}} {{vdd}} {{{fall:.10g} + rrelated/2}} 0)"
+    assert "let works = qend gt 0.9 * swing" in deck
+    assert deck.count("repeat 13") == 9
+
+
+def test_hold_deck_keeps_the_old_level(tmp_path):
+    waves, deck = latch_waves(tmp_path, "hold", "fall")
+    assert " + shift - rpin/2} {vdd} " in waves["VA"] and waves["VA"].endswith("} 0)")
+    assert waves["VB"] == "VB b 0 PWL(0 {vdd} 1n {vdd} 1.125e-09 0)"
+    assert "meas tran qedge min v(q)" in deck and "let works = qedge gt 0.9 * swing" in deck
+    assert "cload=1e-15 " in deck and "cload=8e-15 " in latch_waves(tmp_path, "setup", "fall")[1]
+
+
+def test_recovery_has_no_falling_table():
+    check = CELLS["ocx_c2r_x1"].constraints[0]
+    with pytest.raises(ValueError):
+        constraint.deck("ocx_c2r_x1", check, spice.corners()["tt"], spice.ROOT / "cells" / "ocx_c2r_x1.cdl", edge="fall")
+
+
+def test_latch_bracket_leaves_room_on_both_sides():
+    fall, stop = constraint.latch_timing(constraint.SLEWS, constraint.LOAD)
+    ramp = table.RAMP * max(constraint.SLEWS) * 1e-9
+    earliest = fall - max(-constraint.LATCH_BRACKET[0], constraint.LATCH_BRACKET[1]) - ramp / 2
+    assert earliest > 1e-9 + table.RAMP * table.SETUP_SLEW * 1e-9 + 1e-9
+    assert stop > fall + constraint.LATCH_BRACKET[1] + ramp + table.window(max(constraint.SLEWS), constraint.LOAD)
+
+
+def constraint_result(values):
+    size = len(constraint.SLEWS)
+    return {"values": {edge: {f"p{i}_{j}": value + i + j / 10 for i in range(size) for j in range(size)}
+                       for edge, value in values.items()}}
+
+
+def test_liberty_writes_a_table_for_each_edge_of_the_data(tmp_path):
+    for check in CELLS["ocx_gc2_x1"].constraints:
+        result = constraint_result({"rise": 0.5, "fall": 0.25} if check.pin == "A" else {"rise": 0.5})
+        (tmp_path / f"ocx_gc2_x1.{check.name}.json").write_text(json.dumps(result))
+    text = liberty.constraint_groups("ocx_gc2_x1", "A", tmp_path)
+    assert text.count("related_pin : \"E\"") == 2
+    assert "timing_type : setup_falling;" in text and "timing_type : hold_falling;" in text
+    assert text.count("rise_constraint (constraint_3x3)") == 2 and text.count("fall_constraint (constraint_3x3)") == 2
+    assert '"0.50000, 0.60000, 0.70000", \\\n' in text and '"2.25000, 2.35000, 2.45000"' in text
+    with pytest.raises(spice.SpiceError, match="no fall table"):
+        liberty.constraint_groups("ocx_gc2_x1", "B", tmp_path)
+    assert liberty.constraint_groups("ocx_gc2_x1", "E", tmp_path) == ""
+
+
+def test_liberty_writes_the_pulse_at_its_level(tmp_path):
+    (tmp_path / "ocx_gc2_x1.pulse_E.json").write_text(json.dumps({"min_pulse_width_high": 1.2345}))
+    text = liberty.pulse_group("ocx_gc2_x1", "E", tmp_path)
+    assert "timing_type : min_pulse_width;" in text and 'rise_constraint (scalar) {\n          values ("1.23450");' in text
+    (tmp_path / "ocx_c2r_x1.pulse_RN.json").write_text(json.dumps({"min_pulse_width_high": 1.2345}))
+    with pytest.raises(spice.SpiceError, match="no low pulse width"):
+        liberty.pulse_group("ocx_c2r_x1", "RN", tmp_path)
+    assert liberty.pulse_group("ocx_gc2_x1", "A", tmp_path) == ""

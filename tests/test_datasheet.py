@@ -105,3 +105,44 @@ def test_function_of_a_three_input_c_element_and_a_buffer():
 
 def test_every_cell_has_a_summary():
     assert set(datasheet.SUMMARY) == set(datasheet.CELLS)
+
+
+GATED = """library (case) {
+  cell (ocx_gc2_x1) {
+    statetable ("A B E", "IQ") { table : "- - L : - : N, L L H : - : L, H H H : - : H, L H H : - : N, H L H : - : N"; }
+    pin (A) {
+      timing () {
+        related_pin : "E";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1, 2, 3", "4, SETUP, 6", "7, 8, 9");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1, 2, 3", "4, 0.75, 6", "7, 8, 9");
+        }
+      }
+    }
+    pin (E) {
+      timing () {
+        related_pin : "E";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) { values ("WIDTH"); }
+      }
+    }
+  }
+}"""
+
+
+def test_setup_of_each_data_edge_and_a_high_pulse():
+    cells = {corner: libertyfile.parse(GATED.replace("SETUP", setup).replace("WIDTH", width)).child("cell")
+             for corner, setup, width in (("tt", "0.5", "1.5"), ("ss", "0.9", "2.5"))}
+    assert datasheet.constraints(cells)[-3:] == [
+        "| setup of A rising against E falling | 0.500 | 0.900 |",
+        "| setup of A falling against E falling | 0.750 | 0.750 |",
+        "| least high pulse on E, at the largest table load | 1.500 | 2.500 |",
+    ]
+    assert datasheet.function(cells["tt"])[2:4] == ["| any | any | 0 | holds |", "| 0 | 0 | 1 | 0 |"]

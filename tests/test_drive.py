@@ -54,6 +54,10 @@ def measured(name):
     ("ocx_c2r_x1", False),
     ("ocx_c3_x1", True),
     ("ocx_c3_x1", False),
+    ("ocx_c2t_x1", True),
+    ("ocx_c2t_x1", False),
+    ("ocx_gc2_x1", True),
+    ("ocx_gc2_x1", False),
 ])
 def test_x1_output_meets_drive_at_ss(name, rising):
     assert drive.CELLS[name].drive == 1
@@ -69,6 +73,7 @@ def test_x2_output_meets_drive_at_ss(rising):
 def test_every_switching_step_gives_an_edge():
     assert {name: len(measured(name)) for name in drive.CELLS} == {
         "ocx_inv_x1": 2, "ocx_c2_x1": 4, "ocx_c2r_x1": 10, "ocx_buf_x2": 2, "ocx_c3_x1": 6,
+        "ocx_c2t_x1": 8, "ocx_gc2_x1": 6,
     }
 
 
@@ -90,7 +95,7 @@ def test_x2_deck_has_twice_the_load():
 
 # Judging
 
-@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1"])
+@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1"])
 def test_transition_just_past_limit_fails(name):
     columns = canned(name, ramp=1.001e-9 / 0.8)
     for rising in (True, False):
@@ -98,7 +103,7 @@ def test_transition_just_past_limit_fails(name):
             drive.check(drive.edges(columns, name, VDD), rising)
 
 
-@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1"])
+@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1"])
 def test_transition_just_under_limit_passes(name):
     columns = canned(name, ramp=0.999e-9 / 0.8)
     for rising in (True, False):
@@ -113,6 +118,30 @@ def test_every_input_of_the_c3_element_rises_and_falls_last():
         "B fall, A = 0, C = 0", "B rise, A = 1, C = 1",
         "C fall, A = 0, B = 0", "C rise, A = 1, B = 1",
     ]
+
+
+def test_every_arc_of_the_split_c_element_at_both_levels_of_the_idle_input():
+    found = drive.edges(canned("ocx_c2t_x1"), "ocx_c2t_x1", VDD)
+    assert sorted(item.arc for item in found) == [
+        "A fall, BN = 0, BP = 0", "A fall, BN = 1, BP = 0", "A rise, BN = 1, BP = 0", "A rise, BN = 1, BP = 1",
+        "BN rise, A = 1, BP = 0", "BN rise, A = 1, BP = 1", "BP fall, A = 0, BN = 0", "BP fall, A = 0, BN = 1",
+    ]
+
+
+def test_every_arc_of_the_gated_c_element_and_its_hold():
+    found = drive.edges(canned("ocx_gc2_x1"), "ocx_gc2_x1", VDD)
+    assert [item.arc for item in found] == [
+        "A rise, B = 1, E = 1", "A fall, B = 0, E = 1", "B rise, A = 1, E = 1", "B fall, A = 0, E = 1",
+        "E rise, A = 1, B = 1", "E rise, A = 0, B = 0",
+    ]
+
+    # A and B written while E is low must not reach Q
+    held = canned("ocx_gc2_x1")
+    window = range(10 * int(drive.WINDOW * 1e12), 11 * int(drive.WINDOW * 1e12))
+    stuck = [value if int(round(time * 1e12)) not in window else VDD
+             for time, value in zip(held["time"], held["v(q)"])]
+    with pytest.raises(measure.MeasureError):
+        drive.edges(dict(held, **{"v(q)": stuck}), "ocx_gc2_x1", VDD)
 
 
 def test_every_arc_of_the_c_element_is_measured():

@@ -102,6 +102,8 @@ def test_when_names_one_state():
     assert parse_when("!A", "ocx_inv_x1") == {"A": 0}
     assert parse_when("A & !B & C & Q", "ocx_c3_x1") == {"A": 1, "B": 0, "C": 1, "Q": 1}
     assert parse_when("A", "ocx_buf_x2") == {"A": 1}
+    assert parse_when("!A & BN & BP & Q", "ocx_c2t_x1") == {"A": 0, "BN": 1, "BP": 1, "Q": 1}
+    assert parse_when("A & !B & !E & Q", "ocx_gc2_x1") == {"A": 1, "B": 0, "E": 0, "Q": 1}
     assert parse_when("", "ocx_tie") == {}
 
 
@@ -113,6 +115,8 @@ def test_when_names_one_state():
     ("ocx_c2_x1", "A & B & Q &"),
     ("ocx_c2_x1", "(A & B & Q)"),
     ("ocx_c3_x1", "A & B & Q"),
+    ("ocx_c2t_x1", "A & BN & Q"),
+    ("ocx_gc2_x1", "A & B & C & E & Q"),
     ("ocx_buf_x2", "A & Y"),
     ("ocx_inv_x1", "A & Y"),
     ("ocx_inv_x1", ""),
@@ -186,6 +190,15 @@ def test_deck_sets_the_stored_state():
     assert "let power_0 = -(3.3 * i(vvdd_0) + 3.3 * i(va_0) + 0 * i(vb_0))" in text
 
 
+def test_deck_sets_the_enable_inverter_of_the_gated_cell():
+    corner = spice.Corner("tt", "mos_tt", 3.3, 25.0)
+    cases = [("ocx_gc2_x1", spice.ROOT / "cells" / "ocx_gc2_x1.cdl", {"A": 0, "B": 0, "E": level, "Q": 0}, 3.3)
+             for level in (0, 1)]
+    text = leakage.deck(corner, cases)
+    assert ".nodeset v(q_0)=0 v(x0.x)=3.3 v(x0.ne)=3.3" in text
+    assert ".nodeset v(q_1)=0 v(x1.x)=3.3 v(x1.ne)=0" in text
+
+
 KIT_NAMES = ["sg13g2_stdcell_typ_1p50V_25C.lib", "sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"]
 
 
@@ -219,7 +232,7 @@ def test_reading_follows_the_ratios(ratios, text):
 
 # gmin
 
-GMIN_CELLS = ["ocx_inv_x1", "ocx_buf_x2", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1"]
+GMIN_CELLS = ["ocx_inv_x1", "ocx_buf_x2", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1"]
 
 
 @pytest.mark.parametrize("corner", [spice.STANDBY, "tt"], ids=["ff", "tt"])
@@ -235,7 +248,10 @@ def test_leakage_does_not_move_with_gmin(cell, corner):
 STANDBY_GOAL = 500.0
 
 
-@pytest.mark.parametrize("cell", ["ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1"])
+@pytest.mark.parametrize("cell", [
+    "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1",
+    pytest.param("ocx_gc2_x1", marks=pytest.mark.xfail(strict=True, reason="listed miss plan:miss:standby_leakage")),
+])
 def test_storing_cells_meet_the_standby_goal(cell):
     worst = max(leakage.measure(cell, spice.STANDBY).values())
     assert 0 < worst <= STANDBY_GOAL, f"{cell}: {worst:.1f} pW in its worst state at ff 125 C"

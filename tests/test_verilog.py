@@ -50,6 +50,80 @@ module bench;
 endmodule
 """
 
+# The input-split and the clock-gated C-element, and the latch that the second makes with A and B tied
+STORING_BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg A, BN, BP, B, E, D;
+  wire QT, QG, L;
+  ocx_c2t_x1 c2t (.A(A), .BN(BN), .BP(BP), .Q(QT));
+  ocx_gc2_x1 gc2 (.A(A), .B(B), .E(E), .Q(QG));
+  ocx_gc2_x1 latch (.A(D), .B(D), .E(E), .Q(L));
+
+  task split(input a, input bn, input bp, input q);
+    begin
+      A = a; BN = bn; BP = bp;
+      #5;
+      if (QT !== q) $display("FAIL A=%b BN=%b BP=%b QT=%b", A, BN, BP, QT);
+    end
+  endtask
+
+  task gated(input a, input b, input e, input q);
+    begin
+      A = a; B = b; E = e;
+      #5;
+      if (QG !== q) $display("FAIL A=%b B=%b E=%b QG=%b", A, B, E, QG);
+    end
+  endtask
+
+  task latched(input d, input e, input l);
+    begin
+      D = d; E = e;
+      #5;
+      if (L !== l) $display("FAIL D=%b E=%b L=%b", D, E, L);
+    end
+  endtask
+
+  initial begin
+    #1;
+    split(0, 0, 0, 0);
+    split(0, 1, 0, 0);
+    split(1, 1, 0, 1);
+    split(1, 0, 0, 1);
+    split(1, 0, 1, 1);
+    split(0, 0, 1, 1);
+    split(0, 1, 1, 1);
+    split(0, 1, 0, 0);
+    split(1, 0, 0, 0);
+    split(1, 0, 1, 0);
+    split(0, 0, 1, 0);
+    split(1, 1, 1, 1);
+    split(0, 0, 0, 0);
+    gated(0, 0, 1, 0);
+    gated(1, 0, 1, 0);
+    gated(1, 1, 1, 1);
+    gated(0, 1, 1, 1);
+    gated(0, 0, 1, 0);
+    gated(0, 0, 0, 0);
+    gated(1, 1, 0, 0);
+    gated(1, 1, 1, 1);
+    gated(1, 1, 0, 1);
+    gated(0, 0, 0, 1);
+    gated(0, 1, 0, 1);
+    gated(0, 1, 1, 1);
+    gated(0, 0, 1, 0);
+    latched(1, 1, 1);
+    latched(0, 1, 0);
+    latched(1, 1, 1);
+    latched(1, 0, 1);
+    latched(0, 0, 1);
+    latched(0, 1, 0);
+    latched(1, 0, 0);
+    latched(1, 1, 1);
+    $display("DONE");
+  end
+endmodule
+"""
+
 
 UNKNOWN_BENCH = """`timescale 1ns / 1ps
 module bench;
@@ -103,6 +177,60 @@ module bench;
 endmodule
 """
 
+STORING_UNKNOWN_BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg A, BN, BP, B, E, D;
+  wire QT, QG, L;
+  ocx_c2t_x1 c2t (.A(A), .BN(BN), .BP(BP), .Q(QT));
+  ocx_gc2_x1 gc2 (.A(A), .B(B), .E(E), .Q(QG));
+  ocx_gc2_x1 latch (.A(D), .B(D), .E(E), .Q(L));
+
+  task check(input qt, input qg, input l, input [8*40-1:0] name);
+    begin
+      #5;
+      if (QT === qt && QG === qg && L === l) $display("PASS %0s", name);
+      else $display("FAIL %0s QT=%b QG=%b L=%b", name, QT, QG, L);
+    end
+  endtask
+
+  initial begin
+    c2t.notifier = 1'b0;
+    gc2.notifier = 1'b0;
+    latch.notifier = 1'b0;
+    A = 1'b1; BN = 1'b0; BP = 1'b0; B = 1'b0; E = 1'b0; D = 1'b1;
+    check(1'bx, 1'bx, 1'bx, "power-up");
+    BN = 1'b1; B = 1'b1; E = 1'b1;
+    check(1'b1, 1'b1, 1'b1, "set");
+    BN = 1'bx; B = 1'bx; D = 1'bx; E = 1'b0;
+    check(1'b1, 1'b1, 1'b1, "X data after 1, enable low");
+    A = 1'b0; B = 1'b0; D = 1'b0; BP = 1'bx;
+    check(1'bx, 1'b1, 1'b1, "X reset input after 1");
+    BP = 1'b0; E = 1'bx;
+    check(1'b0, 1'bx, 1'bx, "X enable with both inputs at 0 after 1");
+    E = 1'b0;
+    check(1'b0, 1'bx, 1'bx, "enable low holds X");
+    E = 1'b1;
+    check(1'b0, 1'b0, 1'b0, "write clears X");
+    E = 1'bx; BN = 1'b1;
+    check(1'b0, 1'b0, 1'b0, "X enable writing the held level");
+    E = 1'b0; A = 1'bx; B = 1'b1; D = 1'bx;
+    check(1'bx, 1'b0, 1'b0, "X input, enable low");
+    E = 1'b1;
+    check(1'bx, 1'bx, 1'bx, "X input, enable high");
+    A = 1'b1; BN = 1'b1; BP = 1'b1; B = 1'b1; D = 1'b1;
+    check(1'b1, 1'b1, 1'b1, "rise before the notifier");
+    A = 1'bx;
+    check(1'b1, 1'b1, 1'b1, "X input after 1 with the others set");
+    A = 1'b1;
+    c2t.notifier = ~c2t.notifier;
+    gc2.notifier = ~gc2.notifier;
+    latch.notifier = ~latch.notifier;
+    check(1'bx, 1'bx, 1'bx, "notifier");
+    $display("DONE");
+  end
+endmodule
+"""
+
 
 def written(tmp_path, replacements=()):
     text = CASE.read_text()
@@ -138,11 +266,47 @@ def test_models_and_middle_entries(tmp_path):
         "$recrem(posedge RN, negedge A, 0.35, 0.15, notifier);",
         "$recrem(posedge RN, negedge B, 0.36, 0.16, notifier);",
         "$width(negedge RN, 0.9, 0, notifier);",
+        "always @(A or BN or BP)",
+        "state = A & BN | state & (A | BP);",
+        "(A => Q) = (1.12, 1.13);",
+        "if (A == 1'b1) (posedge BN => (Q : 1'b1)) = 1.14;",
+        "if (A == 1'b0) (negedge BP => (Q : 1'b0)) = 1.15;",
+        "always @(A or B or E)",
+        "state = E & A & B | state & (~E | A | B);",
+        "(A => Q) = (1.21, 1.22);",
+        "(B => Q) = (1.23, 1.24);",
+        "if (A == 1'b1 && B == 1'b1) (posedge E => (Q : 1'b1)) = 1.25;",
+        "if (A == 1'b0 && B == 1'b0) (posedge E => (Q : 1'b0)) = 1.26;",
+        "$setuphold(negedge E, posedge A, 1.31, 1.33, notifier);",
+        "$setuphold(negedge E, negedge A, 1.32, 1.34, notifier);",
+        "$setuphold(negedge E, posedge B, 1.35, 1.37, notifier);",
+        "$setuphold(negedge E, negedge B, 1.36, 1.38, notifier);",
+        "$width(posedge E, 1.39, 0, notifier);",
     ]:
         assert line in lines
     assert "module ocx_tap ();" in lines
     assert not any(line.startswith("initial") for line in lines)
-    assert lines.count("always @(notifier)") == 2
+    assert lines.count("always @(notifier)") == 4
+
+
+def test_setup_or_hold_alone(tmp_path):
+    lines = [line.strip() for line in written(tmp_path, [
+        ('"E";\n        timing_type : hold_falling;\n        rise_constraint',
+         '"E";\n        timing_type : hold_rising;\n        rise_constraint'),
+        ('"E";\n        timing_type : setup_falling;\n        rise_constraint (constraint_3x3) {\n'
+         '          index_1 ("0.1, 0.4, 1.6");\n          index_2 ("0.1, 0.4, 1.6");\n'
+         '          values ("1.24, 1.25, 1.26", "1.34, 1.35, 1.36"',
+         '"E";\n        timing_type : setup_rising;\n        rise_constraint (constraint_3x3) {\n'
+         '          index_1 ("0.1, 0.4, 1.6");\n          index_2 ("0.1, 0.4, 1.6");\n'
+         '          values ("1.24, 1.25, 1.26", "1.34, 1.35, 1.36"'),
+    ]).splitlines()]
+    assert "$hold(posedge E, posedge A, 1.33, notifier);" in lines
+    assert "$hold(posedge E, negedge A, 1.34, notifier);" in lines
+    assert "$setuphold(negedge E, posedge A, 1.31, 1.33, notifier);" not in lines
+    assert "$setup(posedge B, posedge E, 1.35, notifier);" in lines
+    assert "$setup(negedge B, posedge E, 1.36, notifier);" in lines
+    assert "$setuphold(negedge E, posedge B, 1.35, 1.37, notifier);" not in lines
+    assert "$hold(negedge E, posedge B, 1.37, notifier);" in lines
 
 
 def test_recovery_alone(tmp_path):
@@ -164,8 +328,18 @@ def test_recovery_alone(tmp_path):
     ('"0.16, 0.17, 0.18", ', ""),
     ('related_pin : "RN";\n        timing_sense : positive_unate;\n        when',
      'related_pin : "A";\n        timing_sense : positive_unate;\n        when'),
-    ("timing_type : recovery_falling", "timing_type : setup_falling"),
+    ("timing_type : recovery_falling", "timing_type : skew_falling"),
     ('time_unit : "1ns"', 'time_unit : "1ps"'),
+    ("L L H : - : L", "L L H : - : H"),
+    ("- - L : - : N, \\\n               L L H : - : L", "- - L : - : N, \\\n               L L H : - : N"),
+    ("H H H : - : H, \\\n               L H H : - : N, \\\n               H L H : - : N\";\n    }\n    pin (A) {\n"
+     "      direction : input;\n      timing",
+     "H H H : - : H, \\\n               L H H : - : N\";\n    }\n    pin (A) {\n      direction : input;\n      timing"),
+    ("H H - : - : H", "H H H : - : H"),
+    ("L - L : - : L", "L H L : - : L"),
+    ("timing_type : hold_falling", "timing_type : hold_on_opening"),
+    ('related_pin : "E";\n        timing_type : setup_falling', 'related_pin : "A";\n        timing_type : setup_falling'),
+    ('"A == 1\'b0 && B == 1\'b0";\n        cell_fall', '"A == 1\'b0 && B == 1\'b0";\n        cell_rise'),
 ])
 def test_untranslatable_liberty_fails(tmp_path, old, new):
     with pytest.raises(verilog.VerilogError):
@@ -189,15 +363,28 @@ def test_untranslatable_liberty_fails(tmp_path, old, new):
     ("1'b1\";\n        cell_rise", "1'b1\";\n        rise_transition", "a timing group without cell_rise or cell_fall"),
     ("positive_unate;\n        when : \"A & B\";\n        sdf_cond : \"A == 1'b1 && B == 1'b1\";\n        cell_rise",
      "negative_unate;\n        when : \"A & B\";\n        sdf_cond : \"A == 1'b1 && B == 1'b1\";\n        cell_fall",
-     "no cell_rise and cell_fall over its timing groups"),
+     "over its timing groups, where the cell's logic gives fall and rise"),
+    ('related_pin : "BP";\n        timing_sense : positive_unate;\n        when : "!A";\n        sdf_cond : "A == 1\'b0";\n'
+     '        cell_fall', 'related_pin : "BP";\n        timing_sense : negative_unate;\n        when : "!A";\n'
+     '        sdf_cond : "A == 1\'b0";\n        cell_rise', "cell_rise over its timing groups, where the cell's logic gives fall"),
 ])
 def test_conditional_and_one_sided_groups_checked(tmp_path, old, new, message):
     with pytest.raises(verilog.VerilogError, match=message):
         written(tmp_path, [(old, new)])
 
 
+def test_pin_that_moves_the_output_without_an_arc_fails(tmp_path):
+    text = CASE.read_text()
+    start = text.index('      timing () {\n        related_pin : "BN";')
+    end = text.index('      timing () {\n        related_pin : "BP";')
+    path = tmp_path / "cells.lib"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(verilog.VerilogError, match="no timing group from BN"):
+        verilog.verilog(path)
+
+
 def test_exact_next_state():
-    """Every ternary input and state against the statetable, on C-elements this case lacks."""
+    """Every ternary input and state against the statetable, on storing cells this case lacks."""
     def cell(pins, rows):
         names, table = " ".join(pins), ", ".join(rows)
         body = " ".join(f"pin ({pin}) {{ direction : input; }}" for pin in pins)
@@ -213,9 +400,13 @@ def test_exact_next_state():
         (["A", "B", "RN"], ["- - L : - : L"] + [row.replace(" :", " H :", 1) for row in data_rows("", 2)]),
         (["S", "RN", "A", "B", "C"], ["H - - - - : - : H", "- L - - - : - : L"] + data_rows("L H", 3)),
         (["R", "A", "B"], ["H - - : - : L"] + data_rows("L", 2)),
+        (["A", "BN", "BP"], ["H H - : - : H", "L - L : - : L", "H L - : - : N", "L - H : - : N"]),
+        (["A", "B", "E"], ["- - L : - : N"] + [row.replace(" :", " H :", 1) for row in data_rows("", 2)]),
+        (["EN", "A", "B"], ["H - - : - : N"] + data_rows("L", 2)),
+        (["D", "E", "RN"], ["- - L : - : L", "- L H : - : N", "H H H : - : H", "L H H : - : L"]),
     ]
     for pins, rows in cases:
-        lines, _, _ = verilog.state_block(cell(pins, rows), dict.fromkeys(pins))
+        lines = verilog.state_block(cell(pins, rows), dict.fromkeys(pins))[0]
         expression = lines[2].split("=", 1)[1].strip().rstrip(";")
         names = pins + ["state"]
         for values in itertools.product((0, 1, None), repeat=len(names)):
@@ -305,8 +496,14 @@ def test_models_compile_and_hold(tmp_path):
     assert "DONE" in lines and not any(line.startswith("FAIL") for line in lines), lines
 
 
-def test_models_show_unknown_state(tmp_path):
-    lines = simulate(tmp_path, UNKNOWN_BENCH)
+@pytest.mark.parametrize("bench", [UNKNOWN_BENCH, STORING_UNKNOWN_BENCH], ids=["c2", "storing"])
+def test_models_show_unknown_state(tmp_path, bench):
+    lines = simulate(tmp_path, bench)
     assert "DONE" in lines and not any(line.startswith("FAIL") for line in lines), lines
-    calls = [line for line in UNKNOWN_BENCH.splitlines() if line.strip().startswith("check(")]
+    calls = [line for line in bench.splitlines() if line.strip().startswith("check(")]
     assert len([line for line in lines if line.startswith("PASS")]) == len(calls), lines
+
+
+def test_split_and_gated_models_hold(tmp_path):
+    lines = simulate(tmp_path, STORING_BENCH)
+    assert "DONE" in lines and not any(line.startswith("FAIL") for line in lines), lines

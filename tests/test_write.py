@@ -6,7 +6,7 @@ from benches import drive, write
 from ocelx.characterise import measure
 from test_drive import VDD, canned
 
-WRITES = {"ocx_c2_x1": 4, "ocx_c2r_x1": 10, "ocx_c3_x1": 6}
+WRITES = {"ocx_c2_x1": 4, "ocx_c2r_x1": 10, "ocx_c3_x1": 6, "ocx_c2t_x1": 8, "ocx_gc2_x1": 6}
 
 # Longest output ramp that still reaches 90 % by the end of its window
 LATEST = (drive.WINDOW - drive.LEAD - drive.EDGE / 2) / (1 - drive.TOLERANCE)
@@ -27,7 +27,7 @@ def test_output_that_does_not_switch_fails(name):
 
 
 # The canned ramps of ocx_c2r_x1 overlap, because its reset steps switch Q in consecutive windows
-SPACED = ("ocx_c2_x1", "ocx_c3_x1")
+SPACED = ("ocx_c2_x1", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1")
 
 
 @pytest.mark.parametrize("name", SPACED)

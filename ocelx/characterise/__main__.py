@@ -20,7 +20,7 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("table", "constraint", "leakage", "pulse"):
         command = commands.add_parser(name)
-        command.add_argument("job", help="CELL.TABLE, CELL.KIND_RELATED, CELL.leakage or CELL.pulse_PIN")
+        command.add_argument("job", help="CELL.TABLE, CELL.KIND_PIN, CELL.leakage or CELL.pulse_PIN")
         command.add_argument("corner")
         command.add_argument("--out", type=Path, default=Path("build/char"))
     command = commands.add_parser("liberty")
@@ -42,13 +42,15 @@ def main(arguments=None):
         elif options.command == "leakage":
             result = leakage.characterise(cell, options.corner, run)
         elif options.command == "pulse":
-            if (cell, name) != (pulse.CELL, "pulse_RN"):
+            kind, _, pin = name.partition("_")
+            if kind != "pulse" or (cell, pin) not in pulse.PULSES:
                 raise ValueError(f"no pulse search for {options.job}")
-            result = pulse.characterise(options.corner, run)
+            result = pulse.characterise(options.corner, run, spec=pulse.PULSES[cell, pin])
         else:
-            kind, _, related = name.partition("_")
-            index = [(check.kind, check.related) for check in CELLS[cell].constraints].index((kind, related))
-            result = constraint.characterise(cell, index, options.corner, run)
+            names = [check.name for check in CELLS[cell].constraints]
+            if name not in names:
+                raise ValueError(f"{cell} has no constraint {name}")
+            result = constraint.characterise(cell, names.index(name), options.corner, run)
         save(result, folder / f"{options.job}.json")
     except (SpiceError, KeyError, ValueError) as error:
         print(f"python -m ocelx.characterise: {error}", file=sys.stderr)

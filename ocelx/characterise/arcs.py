@@ -15,6 +15,7 @@ class Edge:
     pin: str
     level: int
     measured: bool = False
+    quiet: bool = False      # measured for its input charge alone, and must not move the output
 
 
 @dataclass(frozen=True)
@@ -28,14 +29,22 @@ class Arc:
     outputs: tuple = ("rise", "fall")
     timing_type: str = ""
     when: str = ""
+    sense: str = ""      # the cell's sense unless given
 
 
 @dataclass(frozen=True)
 class Constraint:
-    kind: str            # recovery or removal
-    pin: str             # constrained pin, which rises
+    kind: str            # recovery, removal, setup or hold
+    pin: str             # constrained pin
     related: str         # related pin, which falls
-    hold: dict           # the other inputs, held throughout
+    hold: dict           # the other inputs, held throughout, for recovery and removal
+    edges: tuple = ("rise",)                         # edges of the constrained pin, one table each
+
+    @property
+    def name(self):
+        """Job name. Checks of a control pin are told apart by their data pin."""
+        data = self.related if self.kind in ("recovery", "removal") else self.pin
+        return f"{self.kind}_{data}"
 
 
 @dataclass
@@ -49,7 +58,8 @@ class Cell:
     sense: str = "positive_unate"
     arcs: dict = field(default_factory=dict)         # table name -> Liberty timing groups, if not one
     constraints: tuple = ()
-    pulses: tuple = ()                               # pins with a least low pulse width
+    pulses: tuple = ()                               # pins with a least pulse width
+    inverted: dict = field(default_factory=dict)     # internal node -> the input it inverts
 
     def next_state(self, levels, state):
         """Q after the inputs settle at levels, from the state before."""
@@ -94,6 +104,11 @@ def c_element_table(count):
     return (("L",) * count, "L"), (("H",) * count, "H"), *((levels, "N") for levels in mixed)
 
 
+def edge_walk(start, steps):
+    """A sequence from start levels through (pin, level, how) steps, how being "", "measured" or "quiet"."""
+    return Sequence(dict(start), tuple(Edge(pin, level, how != "", how == "quiet") for pin, level, how in steps))
+
+
 # Q falls from each of the three Q = 1 states, and rises when RN is released with A = B = 1
 RESET_SEQUENCE = Sequence({"A": 0, "B": 0, "RN": 1}, (
     Edge("A", 1), Edge("B", 1), Edge("B", 0),
@@ -105,8 +120,40 @@ RESET_SEQUENCE = Sequence({"A": 0, "B": 0, "RN": 1}, (
     Edge("B", 0),
 ))
 
+# A rises with BN high and BP at either level, and falls with BP low and BN at either level
+C2T_A = edge_walk({"A": 0, "BN": 0, "BP": 0}, (
+    ("BN", 1, ""), ("A", 1, "measured"), ("BN", 0, ""), ("A", 0, "measured"),
+    ("BP", 1, ""), ("BN", 1, ""), ("A", 1, "measured"), ("BP", 0, ""), ("A", 0, "measured"),
+))
+
+# BN raises Q with A high, at either level of BP. Its fall moves nothing and gives its capacitance.
+C2T_BN = edge_walk({"A": 0, "BN": 0, "BP": 0}, (
+    ("A", 1, ""), ("BN", 1, "measured"), ("A", 0, ""), ("BN", 0, "quiet"),
+    ("BP", 1, ""), ("A", 1, ""), ("BN", 1, "measured"),
+))
+
+# BP lowers Q with A low, at either level of BN, and its rise gives its capacitance
+C2T_BP = edge_walk({"A": 1, "BN": 1, "BP": 1}, (
+    ("A", 0, ""), ("BP", 0, "measured"), ("BP", 1, "quiet"), ("A", 1, ""),
+    ("BN", 0, ""), ("A", 0, ""), ("BP", 0, "measured"),
+))
+
+# E writes Q both ways, rising with A = B = 1 over Q = 0 and with A = B = 0 over Q = 1. Its falls
+# move nothing and give its capacitance.
+GC2_E = edge_walk({"A": 0, "B": 0, "E": 1}, (
+    ("E", 0, "quiet"), ("A", 1, ""), ("B", 1, ""), ("E", 1, "measured"),
+    ("E", 0, "quiet"), ("A", 0, ""), ("B", 0, ""), ("E", 1, "measured"),
+))
+
 C2_TABLE = (("L L", "L"), ("H H", "H"), ("L H", "N"), ("H L", "N"))
 C2R_TABLE = (("- - L", "L"), ("L L H", "L"), ("H H H", "H"), ("L H H", "N"), ("H L H", "N"))
+C2T_TABLE = (("H H -", "H"), ("L - L", "L"), ("H L -", "N"), ("L - H", "N"))
+GC2_TABLE = (("- - L", "N"), ("L L H", "L"), ("H H H", "H"), ("L H H", "N"), ("H L H", "N"))
+
+
+def rows(table):
+    return tuple((tuple(row.split()), result) for row, result in table)
+
 
 CELLS = {
     "ocx_inv_x1": Cell(
@@ -116,12 +163,12 @@ CELLS = {
     ),
     "ocx_c2_x1": Cell(
         "ocx_c2_x1", ("A", "B"), ("Q",),
-        statetable=tuple((tuple(row.split()), result) for row, result in C2_TABLE),
+        statetable=rows(C2_TABLE),
         tables={"A": c_element_sequence("A", ("B",)), "B": c_element_sequence("B", ("A",))},
     ),
     "ocx_c2r_x1": Cell(
         "ocx_c2r_x1", ("A", "B", "RN"), ("Q",),
-        statetable=tuple((tuple(row.split()), result) for row, result in C2R_TABLE),
+        statetable=rows(C2R_TABLE),
         tables={
             "A": c_element_sequence("A", ("B",), {"RN": 1}),
             "B": c_element_sequence("B", ("A",), {"RN": 1}),
@@ -148,6 +195,26 @@ CELLS = {
             "B": c_element_sequence("B", ("A", "C")),
             "C": c_element_sequence("C", ("A", "B")),
         },
+    ),
+    "ocx_c2t_x1": Cell(
+        "ocx_c2t_x1", ("A", "BN", "BP"), ("Q",),
+        statetable=rows(C2T_TABLE),
+        tables={"A": C2T_A, "BN": C2T_BN, "BP": C2T_BP},
+        arcs={"BN": (Arc(("rise",), when="A"),), "BP": (Arc(("fall",), when="!A"),)},
+    ),
+    "ocx_gc2_x1": Cell(
+        "ocx_gc2_x1", ("A", "B", "E"), ("Q",),
+        statetable=rows(GC2_TABLE),
+        tables={
+            "A": c_element_sequence("A", ("B",), {"E": 1}),
+            "B": c_element_sequence("B", ("A",), {"E": 1}),
+            "E": GC2_E,
+        },
+        arcs={"E": (Arc(("rise",), when="A & B"), Arc(("fall",), when="!A & !B", sense="negative_unate"))},
+        constraints=tuple(Constraint(kind, pin, "E", {}, ("rise", "fall"))
+                          for pin in ("A", "B") for kind in ("setup", "hold")),
+        pulses=("E",),
+        inverted={"ne": "E"},
     ),
 }
 

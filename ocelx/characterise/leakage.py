@@ -28,13 +28,17 @@ def deck(cell, corner, netlist):
     inputs = CELLS[cell].inputs if cell in CELLS else ()
     output = CELLS[cell].outputs[0].lower() if cell in CELLS else None
     stored = bool(CELLS[cell].statetable) if cell in CELLS else False
+    inverted = CELLS[cell].inverted if cell in CELLS else {}
     lines = [f"* {cell} leakage at {corner.name}", spice.header(corner, netlists=[netlist])]
     lines.append(f".param vdd={corner.vdd} " + " ".join(f"level_{pin.lower()}=0" for pin in inputs) + " stored=0")
     lines += ["VDD vdd 0 {vdd}", "VSS vss 0 0"]
     lines += [f"V{pin} {pin.lower()} 0 {{level_{pin.lower()}}}" for pin in inputs]
     lines.append(f"X1 {' '.join(port.lower() for port in spice.ports(netlist, cell))} {cell}")
+
+    # An internal inverter of an input is set too, or at tt the solver can settle a held Q wrongly
     if stored:
-        lines.append(f".nodeset v({output})={{stored}} v(x1.x)={{vdd - stored}}")
+        lines.append(f".nodeset v({output})={{stored}} v(x1.x)={{vdd - stored}}"
+                     + "".join(f" v(x1.{node})={{vdd - level_{pin.lower()}}}" for node, pin in inverted.items()))
     power = " + ".join(["i(vdd) * v(vdd)"] + [f"i(v{pin.lower()}) * v({pin.lower()})" for pin in inputs])
     probe = f"v({output})" if output else "v(hi) - v(lo)"
     lines += [".control", "set num_threads=1"]

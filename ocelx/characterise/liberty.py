@@ -4,12 +4,12 @@ import json
 import re
 from pathlib import Path
 
-from ocelx.characterise import constraint, loadlimit, table
+from ocelx.characterise import constraint, loadlimit, pulse, table
 from ocelx.characterise.arcs import CELLS, CONSTANTS, NO_LOGIC, Arc
 from ocelx.characterise.spice import SpiceError
 
 ORDER = ("ocx_inv_x1", "ocx_buf_x2", "ocx_tie", "ocx_tap", "ocx_fill_x1", "ocx_fill_x2",
-         "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1")
+         "ocx_c2_x1", "ocx_c2r_x1", "ocx_c2t_x1", "ocx_c3_x1", "ocx_gc2_x1")
 
 
 def numbers(values, digits=5):
@@ -153,7 +153,7 @@ def sdf_condition(when):
 
 
 def timing_group(result, pin, sense, arc):
-    text = f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_sense : {sense};\n"
+    text = f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_sense : {arc.sense or sense};\n"
     if arc.timing_type:
         text += f"        timing_type : {arc.timing_type};\n"
     if arc.when:
@@ -170,6 +170,39 @@ def power_group(result, pin, outputs):
         text += lookup(f"{output}_power", "energy_7x7", grid(result, pin, output, "internal"), 8,
                        table.SLEWS, table.LOADS)
     return text + "      }\n"
+
+
+def pulse_group(cell, pin, folder):
+    """The min_pulse_width of a pin, high or low as its search drives it."""
+    if pin not in CELLS[cell].pulses:
+        return ""
+    level = pulse.PULSES[cell, pin].level
+    found = load(folder, f"{cell}.pulse_{pin}")
+    if f"min_pulse_width_{level}" not in found:
+        raise SpiceError(f"{cell}.pulse_{pin}: no {level} pulse width")
+    edge = "rise" if level == "high" else "fall"
+    return (f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_type : min_pulse_width;\n"
+            f"        {edge}_constraint (scalar) {{\n          values (\"{found[f'min_pulse_width_{level}']:.5f}\");\n"
+            f"        }}\n      }}\n")
+
+
+def constraint_groups(cell, pin, folder):
+    """A timing group for each check of the pin against a falling pin, a table for each edge of the pin."""
+    text = ""
+    size = len(constraint.SLEWS)
+    for check in CELLS[cell].constraints:
+        if check.pin != pin:
+            continue
+        found = load(folder, f"{cell}.{check.name}")
+        text += (f"      timing () {{\n        related_pin : \"{check.related}\";\n"
+                 f"        timing_type : {check.kind}_falling;\n")
+        for edge in check.edges:
+            if edge not in found["values"]:
+                raise SpiceError(f"{cell}.{check.name}: no {edge} table")
+            rows = [[found["values"][edge][f"p{i}_{j}"] for j in range(size)] for i in range(size)]
+            text += lookup(f"{edge}_constraint", "constraint_3x3", rows, 8, constraint.SLEWS, constraint.SLEWS)
+        text += "      }\n"
+    return text
 
 
 def output_limit(cell, results):
@@ -201,7 +234,7 @@ def logic_cell(cell, corner, results_root, lef_folder):
                                           for pattern, result in description.statetable)
         text += f"    statetable (\"{' '.join(description.inputs)}\", \"IQ\") {{\n      table : \"{rows}\";\n    }}\n"
 
-    # Inputs, with their recovery and removal
+    # Inputs, with their pulse widths and their constraints against a falling pin
     for pin in description.inputs:
         sources = list(results.values())
         rise, fall = capacitance(sources, pin, "rise"), capacitance(sources, pin, "fall")
@@ -209,21 +242,7 @@ def logic_cell(cell, corner, results_root, lef_folder):
                  f"      capacitance : {max(rise, fall):.6f};\n"
                  f"      max_transition : {max(table.SLEWS)};\n"
                  f"      rise_capacitance : {rise:.6f};\n      fall_capacitance : {fall:.6f};\n")
-        if pin in description.pulses:
-            width = load(folder, f"{cell}.pulse_{pin}")["min_pulse_width_low"]
-            text += (f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_type : min_pulse_width;\n"
-                     f"        fall_constraint (scalar) {{\n          values (\"{width:.5f}\");\n        }}\n      }}\n")
-        for check in description.constraints:
-            if check.pin != pin:
-                continue
-            found = load(folder, f"{cell}.{check.kind}_{check.related}")
-            size = len(constraint.SLEWS)
-            rows = [[found["values"][f"p{i}_{j}"] for j in range(size)] for i in range(size)]
-            text += (f"      timing () {{\n        related_pin : \"{check.related}\";\n"
-                     f"        timing_type : {check.kind}_falling;\n")
-            text += lookup("rise_constraint", "constraint_3x3", rows, 8, constraint.SLEWS, constraint.SLEWS)
-            text += "      }\n"
-        text += "    }\n"
+        text += pulse_group(cell, pin, folder) + constraint_groups(cell, pin, folder) + "    }\n"
 
     # Output, with one arc per input
     output = description.outputs[0]
@@ -234,9 +253,11 @@ def logic_cell(cell, corner, results_root, lef_folder):
     else:
         text += f"      function : \"{description.function[output]}\";\n"
     for name, result in results.items():
-        for arc in description.arcs.get(name, (Arc(),)):
+        arcs = description.arcs.get(name, (Arc(),))
+        for arc in arcs:
             text += timing_group(result, name, description.sense, arc)
-        text += power_group(result, name, ["rise", "fall"])
+        outputs = [edge for edge in ("rise", "fall") if any(edge in arc.outputs for arc in arcs)]
+        text += power_group(result, name, outputs)
     return text + "    }\n  }\n"
 
 

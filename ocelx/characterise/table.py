@@ -105,13 +105,19 @@ def measure_point(cell, table, corner, slew, load, columns):
         measure.settled(times, columns[output], end, state * vdd, SETTLE_TOLERANCE * vdd)
         if not edge.measured:
             continue
+        rising_in, rising_out = bool(edge.level), bool(state)
+        charge = -measure.integral(times, columns[f"i(v{edge.pin.lower()})"], start, end)
+        if edge.quiet:
+            if state != before:
+                raise measure.MeasureError(f"{cell} {table}: quiet edge {index} on {edge.pin} moves the output")
+            found.append({"pin": edge.pin, "input": "rise" if rising_in else "fall", "output": None,
+                          "side": {**side, "Q": before}, "capacitance": abs(charge) / vdd * 1e12})
+            continue
         if state == before:
             raise measure.MeasureError(f"{cell} {table}: edge {index} on {edge.pin} moves no output")
-        rising_in, rising_out = bool(edge.level), bool(state)
         source = columns[f"v({edge.pin.lower()})"]
         supply = [-current * vdd for current in columns["i(vdd)"]]
         energy = measure.integral(times, supply, start, end)
-        charge = -measure.integral(times, columns[f"i(v{edge.pin.lower()})"], start, end)
         found.append({
             "pin": edge.pin,
             "input": "rise" if rising_in else "fall",

@@ -229,4 +229,196 @@ library (ocelx_case) {
       }
     }
   }
+  cell (ocx_c2t_x1) {
+    statetable ("A BN BP", "IQ") {
+      table : "H H - : - : H, \
+               L - L : - : L, \
+               H L - : - : N, \
+               L - H : - : N";
+    }
+    pin (A) {
+      direction : input;
+    }
+    pin (BN) {
+      direction : input;
+    }
+    pin (BP) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.01, 1.02, 1.03", "1.11, 1.12, 1.13", "1.21, 1.22, 1.23");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.02, 1.03, 1.04", "1.12, 1.13, 1.14", "1.22, 1.23, 1.24");
+        }
+      }
+      timing () {
+        related_pin : "BN";
+        timing_sense : positive_unate;
+        when : "A";
+        sdf_cond : "A == 1'b1";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.03, 1.04, 1.05", "1.13, 1.14, 1.15", "1.23, 1.24, 1.25");
+        }
+      }
+      timing () {
+        related_pin : "BP";
+        timing_sense : positive_unate;
+        when : "!A";
+        sdf_cond : "A == 1'b0";
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.04, 1.05, 1.06", "1.14, 1.15, 1.16", "1.24, 1.25, 1.26");
+        }
+      }
+    }
+  }
+  cell (ocx_gc2_x1) {
+    statetable ("A B E", "IQ") {
+      table : "- - L : - : N, \
+               L L H : - : L, \
+               H H H : - : H, \
+               L H H : - : N, \
+               H L H : - : N";
+    }
+    pin (A) {
+      direction : input;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1.20, 1.21, 1.22", "1.30, 1.31, 1.32", "1.40, 1.41, 1.42");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1.21, 1.22, 1.23", "1.31, 1.32, 1.33", "1.41, 1.42, 1.43");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1.22, 1.23, 1.24", "1.32, 1.33, 1.34", "1.42, 1.43, 1.44");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1.23, 1.24, 1.25", "1.33, 1.34, 1.35", "1.43, 1.44, 1.45");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1.24, 1.25, 1.26", "1.34, 1.35, 1.36", "1.44, 1.45, 1.46");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1.25, 1.26, 1.27", "1.35, 1.36, 1.37", "1.45, 1.46, 1.47");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1.26, 1.27, 1.28", "1.36, 1.37, 1.38", "1.46, 1.47, 1.48");
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.1, 0.4, 1.6");
+          values ("1.27, 1.28, 1.29", "1.37, 1.38, 1.39", "1.47, 1.48, 1.49");
+        }
+      }
+    }
+    pin (E) {
+      direction : input;
+      timing () {
+        related_pin : "E";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("1.39");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.10, 1.11, 1.12", "1.20, 1.21, 1.22", "1.30, 1.31, 1.32");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.11, 1.12, 1.13", "1.21, 1.22, 1.23", "1.31, 1.32, 1.33");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.12, 1.13, 1.14", "1.22, 1.23, 1.24", "1.32, 1.33, 1.34");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.13, 1.14, 1.15", "1.23, 1.24, 1.25", "1.33, 1.34, 1.35");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_sense : positive_unate;
+        when : "A & B";
+        sdf_cond : "A == 1'b1 && B == 1'b1";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.14, 1.15, 1.16", "1.24, 1.25, 1.26", "1.34, 1.35, 1.36");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_sense : negative_unate;
+        when : "!A & !B";
+        sdf_cond : "A == 1'b0 && B == 1'b0";
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.15, 1.16, 1.17", "1.25, 1.26, 1.27", "1.35, 1.36, 1.37");
+        }
+      }
+    }
+  }
 }
