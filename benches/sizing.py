@@ -39,11 +39,12 @@ COMMAND = "build/venv/bin/python -m benches.sizing"
 
 INVERTER = "ocx_inv_x1"
 BUFFER = "ocx_buf_x2"
-C_ELEMENTS = ("ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1")
+GATED = "ocx_gc2_x1"
+C_ELEMENTS = ("ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1", GATED)
 SWEPT = (INVERTER, BUFFER, *C_ELEMENTS)
 
 # C-elements by the length of their benches, longest first, so the pool ends evenly
-BY_LENGTH = ("ocx_c2r_x1", "ocx_c3_x1", "ocx_c2_x1")
+BY_LENGTH = ("ocx_c2r_x1", GATED, "ocx_c3_x1", "ocx_c2t_x1", "ocx_c2_x1")
 
 # Inverter, as in release 1
 INVERTER_LENGTHS = (0.45, 0.50, 0.55, 0.60)
@@ -58,6 +59,12 @@ STACK_WIDTHS = ((0.30, 0.30), (0.40, 0.60))
 # Reset pair of ocx_c2r_x1, at the stack's length or at this one
 RESET_LENGTH = 0.60
 RESET_WIDTH = 0.30
+
+# Inverter that makes !E in ocx_gc2_x1, swept with the stack. It drives only gates of the stack,
+# so it stays at the least widths. At L 0.45 um its off device leaks about as much as the rest of
+# the cell at ff, and the site limit decides how long it can be beside a long stack.
+ENABLE_LENGTHS = (0.45, 0.60, 0.80)
+ENABLE_WIDTH = 0.30
 
 # Output stages of the C-elements and of the buffer
 OUTPUT_LENGTHS = (0.45, 0.50, 0.55, 0.60)
@@ -92,9 +99,9 @@ PASS = "pass"
 FIELDS = {
     INVERTER: (("L", "length", "output"), ("Wn", "width", "nmos"), ("Wp", "width", "pmos")),
     BUFFER: (("Lo", "length", "output"), ("Won", "width", "output_nmos"), ("Wop", "width", "output_pmos")),
-    "c_element": (("Ls", "length", "input"), ("Lr", "length", "reset"), ("Wn", "width", "nmos"),
-                  ("Wp", "width", "pmos"), ("Lo", "length", "output"), ("Won", "width", "output_nmos"),
-                  ("Wop", "width", "output_pmos")),
+    "c_element": (("Ls", "length", "input"), ("Lr", "length", "reset"), ("Le", "length", "enable"),
+                  ("Wn", "width", "nmos"), ("Wp", "width", "pmos"), ("Lo", "length", "output"),
+                  ("Won", "width", "output_nmos"), ("Wop", "width", "output_pmos")),
 }
 OUTPUT_KEYS = (("length", "output"), ("width", "output_nmos"), ("width", "output_pmos"))
 
@@ -105,6 +112,7 @@ def settings():
         "inverter": [INVERTER_LENGTHS, INVERTER_NMOS_WIDTHS, INVERTER_PMOS_WIDTHS],
         "stack_lengths": STACK_LENGTHS, "stack_widths": STACK_WIDTHS,
         "reset_length": RESET_LENGTH, "reset_width": RESET_WIDTH,
+        "enable_lengths": ENABLE_LENGTHS, "enable_width": ENABLE_WIDTH,
         "output": [OUTPUT_LENGTHS, OUTPUT_NMOS_WIDTHS, OUTPUT_PMOS_WIDTHS],
         "buffer": [OUTPUT_LENGTHS, BUFFER_NMOS_WIDTHS, BUFFER_PMOS_WIDTHS],
         "stack_stage_output": STACK_STAGE_OUTPUT, "kept_stacks": KEPT_STACKS, "kept_outputs": KEPT_OUTPUTS,
@@ -132,7 +140,8 @@ class Job:
 def fields(cell):
     if cell in FIELDS:
         return FIELDS[cell]
-    return tuple(field for field in FIELDS["c_element"] if field[0] != "Lr" or cell == pulse.CELL)
+    own = {"Lr": pulse.CELL, "Le": GATED}
+    return tuple(field for field in FIELDS["c_element"] if own.get(field[0], cell) == cell)
 
 
 def name(cell, sizes):
@@ -171,6 +180,13 @@ def stack_grid(cell):
     entries = []
     for length, (nmos, pmos) in itertools.product(STACK_LENGTHS, STACK_WIDTHS):
         sizes = {"length": {"input": length, "feedback": length}, "width": {"nmos": nmos, "pmos": pmos}}
+        if cell == GATED:
+            for enable in ENABLE_LENGTHS:
+                entry = copy.deepcopy(sizes)
+                entry["length"]["enable"] = enable
+                entry["width"].update(enable_nmos=ENABLE_WIDTH, enable_pmos=ENABLE_WIDTH)
+                entries.append(with_output(entry, STACK_STAGE_OUTPUT))
+            continue
         if cell != pulse.CELL:
             entries.append(with_output(sizes, STACK_STAGE_OUTPUT))
             continue
@@ -407,12 +423,13 @@ def kept_stacks(records):
     return kept + [record for record in short if stack_of(record["sizes"]) not in seen]
 
 
-def sweep(cores):
+def sweep(cores, cells=SWEPT, kept=None):
     """The inverter first, since its choice is the load of every other cell, then the stacks,
     then the output grid at each C-element's best stack with the buffer and the sizes before
-    the study, then the best outputs at the other kept stacks."""
+    the study, then the best outputs at the other kept stacks. A run of some cells takes the
+    inverter's choice from the kept records of the last run instead."""
     start = time.monotonic()
-    references = {cell: reference(cell) for cell in SWEPT}
+    references = {cell: reference(cell) for cell in cells}
     records = []
 
     def job(cell, point, sizes, stage, load=None):
@@ -426,45 +443,165 @@ def sweep(cores):
     def of(cell, stage):
         return [record for record in records if record["cell"] == cell and record["stage"] == stage]
 
-    cells = BY_LENGTH
+    elements = [cell for cell in BY_LENGTH if cell in cells]
     with multiprocessing.Pool(cores) as pool:
-        run(pool, [job(INVERTER, point, sizes, "grid") for point, sizes in inverter_grid().items()])
-        inverter = choose(records)
-        if inverter is None:
-            raise SweepError("no inverter point qualifies, so the other cells have no load to drive")
-        load = FOLDER / INVERTER / inverter["point"] / "extracted" / f"{INVERTER}.spice"
+        if INVERTER in cells:
+            run(pool, [job(INVERTER, point, sizes, "grid") for point, sizes in inverter_grid().items()])
+            inverter = choose(records)
+            if inverter is None:
+                raise SweepError("no inverter point qualifies, so the other cells have no load to drive")
+        else:
+            inverter = kept_load(kept, cells)
+        load = netlist_of(inverter)
 
-        run(pool, [job(cell, point, sizes, "stack", load) for cell in cells
+        run(pool, [job(cell, point, sizes, "stack", load) for cell in elements
                    for point, sizes in stack_grid(cell).items()])
 
         # Output grid at the best stack, with the short benches last to fill the pool
-        stacks = {cell: kept_stacks(of(cell, "stack")) for cell in cells}
-        jobs = [job(cell, point, sizes, "output", load) for cell in cells for kept in stacks[cell][:1]
-                for point, sizes in output_grid(cell, kept["sizes"]).items()]
-        jobs += [job(cell, "before", sizing.SIZES[cell], "before", load) for cell in cells]
-        jobs += [job(BUFFER, point, sizes, "output", load) for point, sizes in buffer_grid(inverter["sizes"]).items()]
+        stacks = {cell: kept_stacks(of(cell, "stack")) for cell in elements}
+        jobs = [job(cell, point, sizes, "output", load) for cell in elements for kept_stack in stacks[cell][:1]
+                for point, sizes in output_grid(cell, kept_stack["sizes"]).items()]
+        jobs += [job(cell, "before", sizing.SIZES[cell], "before", load) for cell in elements if cell in sizing.SIZES]
+        if BUFFER in cells:
+            jobs += [job(BUFFER, point, sizes, "output", load)
+                     for point, sizes in buffer_grid(inverter["sizes"]).items()]
         run(pool, jobs)
 
         # Best outputs at the other kept stacks
         outputs = {}
-        for cell in cells:
+        for cell in elements:
             best = [record for record in records if record["cell"] == cell and record["stage"] != "before"
                     and stacks[cell] and stack_of(record["sizes"]) == stack_of(stacks[cell][0]["sizes"])]
             outputs[cell] = ranked(best, output_of, KEPT_OUTPUTS, qualifying_first=True)
         jobs = []
-        for cell in cells:
-            for kept, best in itertools.product(stacks[cell][1:], outputs[cell]):
-                sizes = with_output(kept["sizes"], output_of(best["sizes"]))
+        for cell in elements:
+            for kept_stack, best in itertools.product(stacks[cell][1:], outputs[cell]):
+                sizes = with_output(kept_stack["sizes"], output_of(best["sizes"]))
                 jobs.append(job(cell, name(cell, sizes), sizes, "other", load))
         run(pool, jobs)
 
     seconds = time.monotonic() - start
-    records.sort(key=lambda record: (SWEPT.index(record["cell"]), record["stage"], record["point"]))
-    return {"command": COMMAND, "cores": cores, "seconds": seconds, "grid": settings(), "references": references,
-            "inverter": inverter["point"],
-            "stacks": {cell: [stack_name(cell, kept["sizes"]) for kept in stacks[cell]] for cell in cells},
-            "outputs": {cell: [output_name(best["sizes"]) for best in outputs[cell]] for cell in cells},
+    records.sort(key=order)
+    command = f"{COMMAND} --jobs {cores}" + ("" if set(cells) == set(SWEPT) else f" --cells {' '.join(cells)}")
+    return {"grid": settings(), "references": references, "inverter": inverter["point"],
+            "stacks": {cell: [stack_name(cell, kept_stack["sizes"]) for kept_stack in stacks[cell]]
+                       for cell in elements},
+            "outputs": {cell: [output_name(best["sizes"]) for best in outputs[cell]] for cell in elements},
+            "runs": [{"command": command, "cells": list(cells), "cores": cores, "seconds": seconds,
+                      "points": len(records), "measured": sum(record["status"] == "measured" for record in records)}],
             "points": records}
+
+
+def order(record):
+    return SWEPT.index(record["cell"]), record["stage"], record["point"]
+
+
+def of_cell(records, cell):
+    return [record for record in records if record["cell"] == cell]
+
+
+def netlist_of(inverter):
+    return FOLDER / INVERTER / inverter["point"] / "extracted" / f"{INVERTER}.spice"
+
+
+# Kept results
+
+def loaded(path=RESULTS):
+    """The results of the last sweep, after raising on a missing or garbled file."""
+    try:
+        results = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SweepError(f"{path}: {error}") from None
+    problem = garbled(results)
+    if problem:
+        raise SweepError(f"{path}: {problem}")
+
+    # A file from before runs of some cells holds one run of every cell it has records of
+    if "runs" not in results:
+        points = results["points"]
+        results["runs"] = [{
+            "command": f"{results.pop('command')} --jobs {results['cores']}",
+            "cells": [cell for cell in SWEPT if of_cell(points, cell)], "cores": results.pop("cores"),
+            "seconds": results.pop("seconds"), "points": len(points),
+            "measured": sum(record["status"] == "measured" for record in points)}]
+    return results
+
+
+def garbled(results):
+    """What makes the results unreadable, or None."""
+    if not isinstance(results, dict):
+        return "not a table of results"
+    fields = ["grid", "references", "inverter", "stacks", "outputs", "points"]
+    fields += ["runs"] if "runs" in results else ["command", "cores", "seconds"]
+    missing = [field for field in fields if field not in results]
+    if missing:
+        return f"no {', '.join(missing)}"
+    for field in ("grid", "references", "stacks", "outputs"):
+        if not isinstance(results[field], dict):
+            return f"{field} is not a table"
+    if not isinstance(results["points"], list):
+        return "points is not a list"
+    if "runs" in results and not (isinstance(results["runs"], list) and all(
+            isinstance(run, dict) and {"command", "cells", "cores", "seconds", "points", "measured"} <= set(run)
+            for run in results["runs"])):
+        return "runs is garbled"
+    for index, record in enumerate(results["points"]):
+        readable = isinstance(record, dict) and record.get("cell") in SWEPT and isinstance(record.get("sizes"), dict)
+        if not readable or not all(isinstance(record.get(key), str) for key in ("point", "stage", "status")):
+            return f"point {index} is garbled"
+        entry = results["references"].get(record["cell"])
+        if not isinstance(entry, dict) or not whole(entry.get("sites")) or not whole(entry.get("limit")):
+            return f"{record['cell']} has points but no reference"
+    return None
+
+
+def kept_for(cells, path=RESULTS):
+    """The kept results that a run of some cells joins, after checking that they were swept on
+    the present grid and that their inverter can load the run."""
+    kept = loaded(path)
+    current = json.loads(json.dumps(settings()))
+    differing = sorted(key for key, value in kept["grid"].items() if key in current and current[key] != value)
+    if differing:
+        raise SweepError(f"{path}: the kept records were swept on another grid ({', '.join(differing)})")
+    kept_load(kept, cells)
+    return kept
+
+
+def kept_load(kept, cells):
+    """The inverter point that the kept records choose, which loads every cell of the run.
+
+    It must be the one that loaded the kept records, so that every cell of the report drives
+    the same inverter.
+    """
+    inverter = choose(of_cell(kept["points"], INVERTER))
+    if inverter is None:
+        raise SweepError(f"no kept point of {INVERTER} qualifies, so the cells have no load to drive")
+    if inverter["point"] != kept["inverter"]:
+        raise SweepError(f"the kept records choose {INVERTER} {inverter['point']}, but the kept run loaded "
+                         f"{kept['inverter']}")
+    netlist = netlist_of(inverter)
+    if not netlist.is_file():
+        raise SweepError(f"{netlist}: the chosen inverter's netlist is missing")
+    relative = str(netlist.relative_to(ROOT))
+    stale = sorted({record["cell"] for record in kept["points"] if record["cell"] not in cells
+                    and record.get("load") not in (None, relative)})
+    if stale:
+        raise SweepError(f"kept records of {', '.join(stale)} drove another load than {relative}")
+    return inverter
+
+
+def merged(kept, fresh):
+    """The kept results with every record, reference and kept stack of the freshly swept cells
+    replaced by the fresh ones, and the fresh run added to the runs."""
+    cells = set(fresh["references"])
+
+    def joined(field):
+        return {**{cell: value for cell, value in kept[field].items() if cell not in cells}, **fresh[field]}
+
+    points = [record for record in kept["points"] if record["cell"] not in cells] + fresh["points"]
+    return {"grid": {**kept["grid"], **fresh["grid"]}, "references": joined("references"),
+            "inverter": fresh["inverter"], "stacks": joined("stacks"), "outputs": joined("outputs"),
+            "runs": kept["runs"] + fresh["runs"], "points": sorted(points, key=order)}
 
 
 # Choice
@@ -691,6 +828,11 @@ def departure(cell, records, choice):
                    f"{rounded(gain)} pW ({rounded(100 * gain / short['ff']['worst'])} %).")
 
 
+def series(names):
+    """Names joined in a sentence, the last with "and"."""
+    return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+
+
 def listed(values):
     return ", ".join(f"{value:.2f}" for value in values)
 
@@ -708,6 +850,11 @@ def ranges(labels, values):
     return ", ".join(f"{label} in {listed(row)}" for label, row in zip(labels, values, strict=True))
 
 
+def present(results):
+    """The C-elements that the results hold a sweep of."""
+    return [cell for cell in C_ELEMENTS if cell in results["references"]]
+
+
 def grid_rows(results):
     grid = results["grid"]
     inverter = next((record for record in results["points"] if record["point"] == results["inverter"]), None)
@@ -721,12 +868,16 @@ def grid_rows(results):
     rows = [f"| {INVERTER} | grid | {ranges(('L', 'Wn', 'Wp'), grid['inverter'])} | {count(INVERTER, 'grid')} |",
             f"| {BUFFER} | output | {ranges(('Lo', 'Won', 'Wop'), grid['buffer'])}, behind an input stage of the "
             f"chosen inverter ({first}) | {count(BUFFER, 'output')} |"]
-    for cell in C_ELEMENTS:
+    for cell in present(results):
         kept = results["stacks"].get(cell) or ["no stack"]
-        reset = (f", with Lr at Ls and at {grid['reset_length']:.2f}, and W {grid['reset_width']:.2f} for both "
-                 "reset devices"
-                 if cell == pulse.CELL else "")
-        rows += [f"| {cell} | stack | {stacks}{reset} | {count(cell, 'stack')} |",
+        extra = ""
+        if cell == pulse.CELL:
+            extra = (f", with Lr at Ls and at {grid['reset_length']:.2f}, and W {grid['reset_width']:.2f} for both "
+                     "reset devices")
+        if cell == GATED:
+            extra = (f", with Le in {listed(grid['enable_lengths'])} and W {grid['enable_width']:.2f} for both "
+                     "enable inverter devices")
+        rows += [f"| {cell} | stack | {stacks}{extra} | {count(cell, 'stack')} |",
                  f"| {cell} | output | {outputs}, at {kept[0]} | {count(cell, 'output')} |",
                  f"| {cell} | other | {', '.join(results['outputs'].get(cell) or ['no output'])}, at "
                  f"{', '.join(kept[1:]) or 'no other stack'} | {count(cell, 'other')} |"]
@@ -735,7 +886,7 @@ def grid_rows(results):
 
 def not_tried(results):
     grid = results["grid"]
-    best = "; ".join(f"{cell} at {(results['stacks'].get(cell) or ['no stack'])[0]}" for cell in C_ELEMENTS)
+    best = "; ".join(f"{cell} at {(results['stacks'].get(cell) or ['no stack'])[0]}" for cell in present(results))
     return [
         "The input and feedback devices of a C-element always had one length, Ls, so a feedback length apart "
         f"from the inputs' was not tried. The stack widths, Wn and Wp, took only the pairs {widths_text(grid)}.",
@@ -751,6 +902,22 @@ def not_tried(results):
         f"stack's or {grid['reset_length']:.2f} um, no other. The input stage of {BUFFER} was held at the chosen "
         "inverter's sizes. Points over the site limit were drawn and counted but neither extracted nor measured. "
         "ocx_tie was not swept.",
+        *enable_text(results),
+    ]
+
+
+def enable_text(results):
+    """What the sweep of ocx_gc2_x1 left out, when the results hold one."""
+    if GATED not in results["references"]:
+        return []
+    grid = results["grid"]
+    return [
+        "",
+        f"The enable inverter of {GATED}, which makes !E inside the cell, stayed at W {grid['enable_width']:.2f} um "
+        f"for both devices, and its length was one of {series([f'{value:.2f}' for value in grid['enable_lengths']])} "
+        "um, swept with the stack. "
+        "The choice does not weigh the E min_pulse_width or the setup and hold of A and B against E, which the "
+        "sweep does not measure.",
     ]
 
 
@@ -764,20 +931,25 @@ def section(title, cell, records, choice):
 def report(results):
     grid = results["grid"]
     points = results["points"]
-    by_cell = {cell: [record for record in points if record["cell"] == cell] for cell in SWEPT}
+    cells = [cell for cell in SWEPT if cell in results["references"]]
+    elements = [cell for cell in C_ELEMENTS if cell in cells]
+    by_cell = {cell: of_cell(points, cell) for cell in cells}
     choices = {cell: choose(records) for cell, records in by_cell.items()}
     befores = {cell: next((record for record in by_cell[cell] if record["stage"] == "before"), None)
-               for cell in C_ELEMENTS}
+               for cell in elements}
+    absent = [cell for cell in SWEPT if cell not in cells]
+    unswept = [f"No sweep of {series(absent)} is kept, so this report does not cover "
+               f"{'it' if len(absent) == 1 else 'them'}.", ""] if absent else []
 
     references = ["| Cell | Reference sizes | Sites | Limit |", "| --- | --- | --- | --- |"]
-    for cell in SWEPT:
+    for cell in cells:
         entry = results["references"][cell]
         references.append(f"| {cell} | every length {TEMPLATE.gate_length:.2f} um, every width "
                           f"{TEMPLATE.min_width:.2f} um | {entry['sites']} | {entry['limit']} |")
 
     summary = []
     missing = []
-    for cell in SWEPT:
+    for cell in cells:
         if befores.get(cell):
             summary.append(figures_row(cell, "before", befores[cell]))
         if choices[cell]:
@@ -785,42 +957,44 @@ def report(results):
         else:
             missing.append(closest(cell, by_cell[cell]))
     chosen_toml = list(itertools.chain.from_iterable(
-        [*toml(cell, choices[cell]["sizes"]), ""] for cell in SWEPT if choices[cell]))[:-1]
+        [*toml(cell, choices[cell]["sizes"]), ""] for cell in cells if choices[cell]))[:-1]
     unqualified = [f"The sizes before the study of {cell} do not qualify: {refusal(record)}."
                    for cell, record in befores.items() if record and refusal(record)]
 
+    storing_cells = [cell for cell in write.CELLS if cell in cells]
     storing = ["| Cell | Before (pW) | After (pW) | Worst state after |", "| --- | --- | --- | --- |"]
-    for cell in write.CELLS:
+    for cell in storing_cells:
         before, after = befores.get(cell) or {}, choices.get(cell) or {}
         storing.append(f"| {cell} | {rounded((before.get('ff') or {}).get('worst'))} "
                        f"| {rounded((after.get('ff') or {}).get('worst'))} "
                        f"| {(after.get('ff') or {}).get('worst_state', '-')} |")
-    unchosen = [cell for cell in write.CELLS if choices.get(cell) is None]
+    unchosen = [cell for cell in storing_cells if choices.get(cell) is None]
     if unchosen:
         goal = (f"{' and '.join(unchosen)} has no qualifying point, so the goal of at most 500 pW worst-state "
                 "leakage at ff 125 C for the worst storing cell is not met.")
     else:
-        worst = max(choices[cell]["ff"]["worst"] for cell in write.CELLS)
+        worst = max(choices[cell]["ff"]["worst"] for cell in storing_cells)
         goal = (f"The worst storing cell leaks {rounded(worst)} pW in its worst state at ff 125 C after the study, "
                 f"so the goal of at most 500 pW is {'met' if worst <= 500 else 'not met'}.")
 
-    pulses = [record for record in by_cell[pulse.CELL] if "pulse" in record or "pulse_error" in record]
+    pulses = [record for record in by_cell.get(pulse.CELL, []) if "pulse" in record or "pulse_error" in record]
     pulse_lines = ["| Point | Sizes | ff worst (pW) | RN pulse (ns) |", "| --- | --- | --- | --- |"]
     pulse_lines += [f"| {record['point']} | {sized(pulse.CELL, record['sizes'])} | {rounded(record['ff']['worst'])} "
                     f"| {pulse_text(record)} |" for record in sorted(pulses, key=lambda record: record["ff"]["worst"])]
 
     sweeps = []
-    for cell in SWEPT:
+    for cell in cells:
         records = by_cell[cell]
         if cell == INVERTER:
             sweeps += section(f"{cell}", cell, records, choices[cell])
             continue
         for stage, title in (("stack", "stack stage"), ("output", "output stage"),
-                             ("other", "best outputs at the other stacks"), ("before", "sizes before")):
+                             ("other", "best outputs at the other stacks"),
+                             ("before", "sizes before")):
             sweeps += section(f"{cell}, {title}", cell, [record for record in records if record["stage"] == stage],
                               choices[cell])
 
-    departures = [departure(cell, by_cell[cell], choices[cell]) for cell in C_ELEMENTS]
+    departures = [departure(cell, by_cell[cell], choices[cell]) for cell in elements]
     return "\n".join([
         f"This file is generated by `{COMMAND} report` from build/sweep/results.json, which `{COMMAND}` writes.",
         "",
@@ -848,9 +1022,11 @@ def report(results):
         "| Area | sites of the drawn cell, 0.48 um each | |",
         "",
         f"The inverter is swept first. Each inverter point drives four copies of itself, and every other cell "
-        f"then drives the chosen inverter, {results['inverter']}. The write at 125 C is the drive run itself, "
+        f"then drives the chosen inverter, {results['inverter']}. A run of some cells takes this choice from the "
+        "kept records of the inverter and does not sweep it again. The write at 125 C is the drive run itself, "
         "since both are the same deck. The RN pulse is measured on every qualifying point of ocx_c2r_x1.",
         "",
+        *unswept,
         "## References and site limit",
         "",
         f"A point may be at most {grid['growth']} sites wider than its cell's reference, the same cell drawn by the "
@@ -861,22 +1037,25 @@ def report(results):
         "",
         "## Grid",
         "",
-        "Ls is the length of the input and feedback devices, Lr of the reset pair, Lo of the output stage, Wn "
+        "Ls is the length of the input and feedback devices, Lr of the reset pair, Le of the enable inverter of "
+        f"{GATED}, Lo of the output stage, Wn "
         "and Wp the stack's strip widths and Won and Wop the output stage's, all in um. The C-elements are "
         "swept in three stages. The stack stage sweeps the stack at one output size. We rank its points that "
         "failed nothing but drive by worst-state leakage at ff, and keep the best "
         f"{grid['kept_stacks']} stacks and the best stack whose lengths are all at most {NEAR_MINIMUM:.2f} um. "
         "The output "
         "stage sweeps the output grid at the best stack, and the last stage puts the "
-        f"{grid['kept_outputs']} best outputs found there on the other kept stacks.",
+        f"{grid['kept_outputs']} best outputs found there on the other kept stacks. The enable inverter of {GATED} "
+        "drives only gates of the stack, so the stack stage sweeps its length with the stack's, and the later "
+        "stages keep it with the stack.",
         "",
         "| Cell | Stage | Sizes (um) | Points |",
         "| --- | --- | --- | --- |",
         *grid_rows(results),
         "",
         "The sizes before the study are measured as a point of their own, the release 1 choice with its output "
-        "strips at the stack's widths for ocx_c2_x1 and ocx_c2r_x1, and the sizes that ocx_c3_x1 was first drawn "
-        "with.",
+        "strips at the stack's widths for ocx_c2_x1 and ocx_c2r_x1, and the sizes that ocx_c3_x1, ocx_c2t_x1 and "
+        "ocx_gc2_x1 were first drawn with.",
         "",
         "A point qualifies when its slowest rise and fall are at most 1.0 ns at its drive, both writes pass "
         "(storing cells), and it is within its site limit. Among the qualifying points of a cell we choose the "
@@ -914,9 +1093,9 @@ def report(results):
         "## Lengths beyond the specification",
         "",
         "The specification describes the devices as having L near 0.45 um. The output stages stay within 0.45 to "
-        f"0.60 um. Stack, feedback and reset devices longer than the output's depart from that wording on "
-        "purpose, for leakage, because they drive only the output inverter's gate. We compare each chosen point "
-        f"with the best qualifying point of the same run whose lengths are all at most {NEAR_MINIMUM:.2f} um.",
+        f"0.60 um. Stack, feedback, reset and enable inverter devices longer than the output's depart from that "
+        "wording on purpose, for leakage, because they drive only gates inside the cell. We compare each chosen "
+        f"point with the best qualifying point of the same cell whose lengths are all at most {NEAR_MINIMUM:.2f} um.",
         "",
         *itertools.chain.from_iterable((text, "") for text in departures),
         "## RN pulse width",
@@ -935,11 +1114,24 @@ def report(results):
         *sweeps,
         "## Run",
         "",
-        f"`{COMMAND} --jobs {results['cores']}` drew {len(points)} points and measured "
-        f"{sum(record['status'] == 'measured' for record in points)} of them in {results['seconds']:.0f} s on "
-        f"{results['cores']} cores, and `{COMMAND} report` wrote this file.",
+        *runs_text(results["runs"]),
+        f"`{COMMAND} report` wrote this file.",
         "",
     ])
+
+
+def runs_text(runs):
+    """Each run that the records come from, and the cells whose records a later run replaced."""
+    lines = []
+    for index, run in enumerate(runs):
+        later = {cell for other in runs[index + 1:] for cell in other["cells"]}
+        replaced = [cell for cell in run["cells"] if cell in later]
+        text = (f"`{run['command']}` swept {series(run['cells'])}. It drew {run['points']} points and measured "
+                f"{run['measured']} of them in {run['seconds']:.0f} s on {run['cores']} cores.")
+        if replaced:
+            text += f" A later run replaced its records of {series(replaced)}."
+        lines += [text, ""]
+    return lines
 
 
 def main(arguments):
@@ -947,21 +1139,33 @@ def main(arguments):
     parser.add_argument("action", nargs="?", choices=["report"], help="write doc/reports/sizing.md")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="processes in the pool, by default one a core")
+    parser.add_argument("--cells", nargs="+", choices=SWEPT, metavar="CELL",
+                        help="sweep these cells only and keep the other cells' records of the last sweep")
     options = parser.parse_args(arguments)
-    if options.action == "report":
-        REPORT.parent.mkdir(parents=True, exist_ok=True)
-        REPORT.write_text(report(json.loads(RESULTS.read_text())))
-        print(f"wrote {REPORT.relative_to(ROOT)}")
-        return 0
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
-    results = sweep(options.jobs)
+    cells = [cell for cell in SWEPT if cell in (options.cells or SWEPT)]
+    if INVERTER in cells and len(cells) < len(SWEPT):
+        parser.error(f"{INVERTER} loads every other cell, so it is swept only with every cell")
+    try:
+        if options.action == "report":
+            REPORT.parent.mkdir(parents=True, exist_ok=True)
+            REPORT.write_text(report(loaded(RESULTS)))
+            print(f"wrote {REPORT.relative_to(ROOT)}")
+            return 0
+        kept = kept_for(cells, RESULTS) if len(cells) < len(SWEPT) else None
+        fresh = sweep(options.jobs, cells, kept)
+    except SweepError as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
+    results = merged(kept, fresh) if kept else fresh
     FOLDER.mkdir(parents=True, exist_ok=True)
     RESULTS.write_text(json.dumps(results, indent=1) + "\n")
-    failed = [record for record in results["points"] if record["status"] == "failed" or record.get("pulse_error")]
+    failed = [record for record in fresh["points"] if record["status"] == "failed" or record.get("pulse_error")]
     for record in failed:
         print(f"{record['cell']} {record['point']}: failed, {record.get('reason') or record.get('pulse_error')}")
-    print(f"wrote {RESULTS.relative_to(ROOT)}: {len(results['points'])} points in {results['seconds']:.0f} s, "
+    run = fresh["runs"][0]
+    print(f"wrote {RESULTS.relative_to(ROOT)}: {run['points']} points of {', '.join(cells)} in {run['seconds']:.0f} s, "
           f"{len(failed)} failed")
     return 1 if failed else 0
 

@@ -2,6 +2,7 @@
 against the characteriser and a hand figure."""
 
 import functools
+import json
 import re
 import subprocess
 
@@ -71,6 +72,20 @@ def test_output_grid_keeps_the_stack():
     assert stack["length"]["output"] == 0.60, "the grid changed the stack's own sizes"
     for sizes in grid.values():
         sizes_table.check("ocx_c3_x1", sizes)
+
+
+def test_gated_stack_grid_sweeps_the_enable_inverter_with_the_stack():
+    grid = sizing.stack_grid("ocx_gc2_x1")
+    assert len(grid) == len(sizing.STACK_LENGTHS) * len(sizing.STACK_WIDTHS) * len(sizing.ENABLE_LENGTHS)
+    enables = {}
+    for point, sizes in grid.items():
+        enables.setdefault(sizes["length"]["input"], set()).add(sizes["length"]["enable"])
+        assert sizes["width"]["enable_nmos"] == sizes["width"]["enable_pmos"] == sizing.ENABLE_WIDTH
+        assert point.startswith(f"Ls{sizes['length']['input']:.2f}_Le{sizes['length']['enable']:.2f}_Wn")
+        sizes_table.check("ocx_gc2_x1", sizes)
+    assert set(enables) == set(sizing.STACK_LENGTHS)
+    assert all(found == set(sizing.ENABLE_LENGTHS) for found in enables.values())
+    assert all("Le" not in point for point in sizing.stack_grid("ocx_c2t_x1"))
 
 
 def test_buffer_input_is_the_inverter():
@@ -210,11 +225,14 @@ def test_departure_compares_with_the_best_short_point():
     assert "does not depart" in sizing.departure("ocx_c2_x1", [short], short)
 
 
-def results(points):
-    references = {cell: {"sizes": {}, "sites": 3, "limit": 7} for cell in sizing.SWEPT}
-    return {"points": points, "seconds": 1.0, "cores": 1, "grid": sizing.settings(), "references": references,
+def results(points, cells=sizing.SWEPT, command="build/venv/bin/python -m benches.sizing --jobs 1"):
+    references = {cell: {"sizes": {}, "sites": 3, "limit": 7} for cell in cells}
+    elements = [cell for cell in sizing.C_ELEMENTS if cell in cells]
+    run = {"command": command, "cells": list(cells), "cores": 1, "seconds": 1.0, "points": len(points),
+           "measured": sum(point["status"] == "measured" for point in points)}
+    return {"points": points, "runs": [run], "grid": sizing.settings(), "references": references,
             "inverter": "L0.55_Wn0.30_Wp0.60",
-            "stacks": {cell: [] for cell in sizing.C_ELEMENTS}, "outputs": {cell: [] for cell in sizing.C_ELEMENTS}}
+            "stacks": {cell: [] for cell in elements}, "outputs": {cell: [] for cell in elements}}
 
 
 def test_report_says_when_nothing_qualifies():
@@ -227,7 +245,8 @@ def test_report_says_when_nothing_qualifies():
     assert "No point of ocx_buf_x2 qualifies, and none was measured." in text
     assert "is not met" in text
     assert "## Not tried" in text and "L near 0.45 um" in text
-    assert "`build/venv/bin/python -m benches.sizing --jobs 1` drew 4 points and measured 4 of them" in text
+    assert "`build/venv/bin/python -m benches.sizing --jobs 1` swept ocx_inv_x1, ocx_buf_x2, ocx_c2_x1, " \
+        "ocx_c2r_x1, ocx_c3_x1, ocx_c2t_x1 and ocx_gc2_x1. It drew 6 points and measured 6 of them" in text
 
 
 def test_report_gives_the_chosen_sizes_as_toml():
@@ -236,9 +255,184 @@ def test_report_gives_the_chosen_sizes_as_toml():
     assert "[ocx_inv_x1]\nlength = {output = 0.55}\nwidth = {nmos = 0.30, pmos = 0.60}\n" in text
 
 
+def test_report_names_the_cells_it_does_not_cover():
+    inverter = record("L0.55_Wn0.30_Wp0.60", sizes=SIZES["ocx_inv_x1"])
+    text = sizing.report(results([inverter], cells=sizing.SWEPT[:-2]))
+    assert "No sweep of ocx_c2t_x1 and ocx_gc2_x1 is kept, so this report does not cover them." in text
+    assert "| ocx_c2t_x1 |" not in text
+
+
 def test_jobs_must_be_positive():
     with pytest.raises(SystemExit):
         sizing.main(["--jobs", "0"])
+
+
+@pytest.mark.parametrize("cells", [["ocx_inv_x1", "ocx_c2_x1"], ["nokit_x1"], []])
+def test_cells_must_be_swept_cells_without_the_inverter_alone(cells):
+    with pytest.raises(SystemExit):
+        sizing.main(["--cells", *cells])
+
+
+# Runs of some cells
+
+def kept_results(folder, inverter="L0.55_Wn0.30_Wp0.60", chosen_point="L0.55_Wn0.30_Wp0.60"):
+    """Results of a full run, with the chosen inverter's netlist in place under folder."""
+    load = folder / "ocx_inv_x1" / chosen_point / "extracted" / "ocx_inv_x1.spice"
+    load.parent.mkdir(parents=True, exist_ok=True)
+    load.write_text(".subckt ocx_inv_x1 A Y VDD VSS\n.ends\n")
+    relative = str(load.relative_to(spice.ROOT))
+    sizes = SIZES["ocx_inv_x1"]
+    points = [record(chosen_point, ff=100.0, sizes=sizes), record("leaky", ff=200.0, sizes=sizes),
+              dict(record("old", cell="ocx_c2_x1", limit=18, sizes=c_element()), load=relative),
+              dict(record("old", cell="ocx_c2t_x1", limit=18, sizes=c_element()), load=relative)]
+    kept = results(points, cells=[cell for cell in sizing.SWEPT if cell != "ocx_gc2_x1"])
+    kept["inverter"] = inverter
+    kept["stacks"].update(ocx_c2_x1=["Ls0.80"], ocx_c2t_x1=["Ls0.45"])
+    return kept
+
+
+def written(path, value):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(value if isinstance(value, str) else json.dumps(value))
+    return path
+
+
+@pytest.fixture
+def sweep_folder(monkeypatch):
+    folder = FOLDER / "kept" / "sweep"
+    monkeypatch.setattr(sizing, "FOLDER", folder)
+    return folder
+
+
+def test_subset_replaces_only_its_cells(sweep_folder):
+    kept = sizing.loaded(written(sweep_folder / "results.json", kept_results(sweep_folder)))
+    cells = ["ocx_c2t_x1", "ocx_gc2_x1"]
+    fresh = results([record("new", cell=cell, limit=18, sizes=sizing.reference(cell)["sizes"]) for cell in cells],
+                    cells=cells,
+                    command="build/venv/bin/python -m benches.sizing --jobs 6 --cells ocx_c2t_x1 ocx_gc2_x1")
+    fresh["stacks"].update(ocx_c2t_x1=["Ls0.80"], ocx_gc2_x1=["Ls0.70"])
+    joined = sizing.merged(kept, fresh)
+    assert [(point["cell"], point["point"]) for point in joined["points"]] == [
+        ("ocx_inv_x1", "L0.55_Wn0.30_Wp0.60"), ("ocx_inv_x1", "leaky"), ("ocx_c2_x1", "old"),
+        ("ocx_c2t_x1", "new"), ("ocx_gc2_x1", "new")]
+    assert joined["stacks"] == {"ocx_c2_x1": ["Ls0.80"], "ocx_c2r_x1": [], "ocx_c3_x1": [], "ocx_c2t_x1": ["Ls0.80"],
+                                "ocx_gc2_x1": ["Ls0.70"]}
+    assert set(joined["references"]) == set(sizing.SWEPT)
+    assert [run["cells"] for run in joined["runs"]] == [kept["runs"][0]["cells"], cells]
+    text = sizing.report(joined)
+    assert "A later run replaced its records of ocx_c2t_x1." in text
+    assert "--cells ocx_c2t_x1 ocx_gc2_x1` swept ocx_c2t_x1 and ocx_gc2_x1. It drew 2 points" in text
+
+
+def test_subset_takes_the_inverter_from_the_kept_records(sweep_folder):
+    path = written(sweep_folder / "results.json", kept_results(sweep_folder))
+    kept = sizing.kept_for(["ocx_c2t_x1"], path)
+    assert sizing.kept_load(kept, ["ocx_c2t_x1"])["point"] == "L0.55_Wn0.30_Wp0.60"
+
+
+def test_kept_records_of_another_inverter_fail(sweep_folder):
+    path = written(sweep_folder / "results.json", kept_results(sweep_folder, inverter="L0.60_Wn0.30_Wp0.60"))
+    with pytest.raises(sizing.SweepError, match="the kept run loaded L0.60_Wn0.30_Wp0.60"):
+        sizing.kept_for(["ocx_c2t_x1"], path)
+
+
+def test_kept_records_on_another_load_fail(sweep_folder):
+    kept = kept_results(sweep_folder)
+    kept["points"][2]["load"] = "build/sweep/ocx_inv_x1/leaky/extracted/ocx_inv_x1.spice"
+    with pytest.raises(sizing.SweepError, match="ocx_c2_x1 drove another load"):
+        sizing.kept_for(["ocx_c2t_x1"], written(sweep_folder / "results.json", kept))
+    assert sizing.kept_for(["ocx_c2_x1"], written(sweep_folder / "results.json", kept))
+
+
+def test_missing_inverter_netlist_fails(sweep_folder):
+    kept = kept_results(sweep_folder, chosen_point="L0.60_Wn0.30_Wp0.60")
+    kept["points"][0]["point"] = kept["inverter"] = "L0.45_Wn0.30_Wp0.30"
+    with pytest.raises(sizing.SweepError, match="netlist is missing"):
+        sizing.kept_for(["ocx_c2t_x1"], written(sweep_folder / "results.json", kept))
+
+
+def test_kept_records_on_another_grid_fail(sweep_folder):
+    kept = kept_results(sweep_folder)
+    kept["grid"]["growth"] = sizing.GROWTH + 1
+    with pytest.raises(sizing.SweepError, match="another grid"):
+        sizing.kept_for(["ocx_c2t_x1"], written(sweep_folder / "results.json", kept))
+
+
+def fake_point(job):
+    """A measured record whose leakage falls with every length, without drawing the point."""
+    found = record(job.point, ff=100.0 / sum(job.sizes["length"].values()), cell=job.cell, sizes=job.sizes,
+                   stage=job.stage, limit=job.limit)
+    return dict(found, load=str(job.load.relative_to(spice.ROOT)) if job.load else None)
+
+
+def test_subset_sweep_keeps_the_inverter_and_runs_every_stage(sweep_folder, monkeypatch):
+    monkeypatch.setattr(sizing, "sweep_point", fake_point)
+    path = written(sweep_folder / "results.json", kept_results(sweep_folder))
+    cells = ["ocx_c2t_x1", "ocx_gc2_x1"]
+    fresh = sizing.sweep(2, cells, sizing.kept_for(cells, path))
+    assert {point["cell"] for point in fresh["points"]} == set(cells)
+    assert {point["load"] for point in fresh["points"]} == \
+        {"build/benches/sizing/kept/sweep/ocx_inv_x1/L0.55_Wn0.30_Wp0.60/extracted/ocx_inv_x1.spice"}
+    assert fresh["runs"][0]["command"].endswith("--jobs 2 --cells ocx_c2t_x1 ocx_gc2_x1")
+    stages = {}
+    for point in fresh["points"]:
+        stages.setdefault((point["cell"], point["stage"]), []).append(point)
+    for cell in cells:
+        assert len(stages[cell, "stack"]) == len(sizing.stack_grid(cell))
+        assert len(stages[cell, "output"]) == len(sizing.OUTPUT_LENGTHS) * 9 - 1
+        assert len(stages[cell, "other"]) == 2 * sizing.KEPT_OUTPUTS
+        assert [point["sizes"] for point in stages[cell, "before"]] == [SIZES[cell]]
+    best = max(sizing.ENABLE_LENGTHS)
+    assert {point["sizes"]["length"]["enable"] for point in stages["ocx_gc2_x1", "output"]} == {best}
+    assert fresh["stacks"]["ocx_gc2_x1"][0].startswith(f"Ls1.00_Le{best:.2f}_")
+
+
+def test_missing_results_fail(sweep_folder):
+    with pytest.raises(sizing.SweepError, match="No such file"):
+        sizing.kept_for(["ocx_c2t_x1"], sweep_folder / "none.json")
+
+
+def garbling(change):
+    def garbled(kept):
+        change(kept)
+        return kept
+    return garbled
+
+
+@pytest.mark.parametrize("name, garble, reason", [
+    ("truncated", lambda kept: json.dumps(kept)[:-10], "line 1 column"),
+    ("list", lambda kept: [kept], "not a table of results"),
+    ("no_points", garbling(lambda kept: kept.pop("points")), "no points"),
+    ("no_runs", garbling(lambda kept: kept.pop("runs")), "no command, cores, seconds"),
+    ("runs", garbling(lambda kept: kept["runs"][0].pop("cells")), "runs is garbled"),
+    ("unknown_cell", garbling(lambda kept: kept["points"][1].update(cell="nokit_x1")), "point 1 is garbled"),
+    ("no_status", garbling(lambda kept: kept["points"][2].pop("status")), "point 2 is garbled"),
+    ("no_reference", garbling(lambda kept: kept["references"].pop("ocx_c2_x1")), "ocx_c2_x1 has points but no"),
+])
+def test_garbled_results_fail(name, garble, reason, sweep_folder):
+    path = written(sweep_folder / f"{name}.json", garble(kept_results(sweep_folder)))
+    with pytest.raises(sizing.SweepError, match=reason):
+        sizing.kept_for(["ocx_c2t_x1"], path)
+    with pytest.raises(sizing.SweepError, match=reason):
+        sizing.loaded(path)
+
+
+def test_subset_run_on_garbled_results_fails_before_sweeping(sweep_folder, monkeypatch, capsys):
+    monkeypatch.setattr(sizing, "RESULTS", written(sweep_folder / "garbled.json", "{"))
+    monkeypatch.setattr(sizing, "sweep", lambda *arguments: pytest.fail("swept on garbled results"))
+    assert sizing.main(["--cells", "ocx_c2t_x1"]) == 1
+    assert "garbled.json" in capsys.readouterr().err
+
+
+def test_results_before_runs_of_some_cells_hold_one_run(sweep_folder):
+    kept = kept_results(sweep_folder)
+    run = kept.pop("runs")[0]
+    kept.update(command="build/venv/bin/python -m benches.sizing", cores=6, seconds=1126.0)
+    found = sizing.loaded(written(sweep_folder / "legacy.json", kept))["runs"]
+    assert found == [{"command": "build/venv/bin/python -m benches.sizing --jobs 6",
+                      "cells": ["ocx_inv_x1", "ocx_c2_x1", "ocx_c2t_x1"], "cores": 6, "seconds": 1126.0,
+                      "points": 4, "measured": 4}]
+    assert run["cells"] != found[0]["cells"]
 
 
 # Failing points

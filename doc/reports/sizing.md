@@ -16,7 +16,7 @@ Each point is measured as follows, with one thread per ngspice run and a fixed m
 | RN min_pulse_width, over the states with Q = 1 | the characteriser's bisection, as for Liberty | ss 3.0 V 125 C, 64 fF |
 | Area | sites of the drawn cell, 0.48 um each | |
 
-The inverter is swept first. Each inverter point drives four copies of itself, and every other cell then drives the chosen inverter, L0.55_Wn0.30_Wp0.60. The write at 125 C is the drive run itself, since both are the same deck. The RN pulse is measured on every qualifying point of ocx_c2r_x1.
+The inverter is swept first. Each inverter point drives four copies of itself, and every other cell then drives the chosen inverter, L0.55_Wn0.30_Wp0.60. A run of some cells takes this choice from the kept records of the inverter and does not sweep it again. The write at 125 C is the drive run itself, since both are the same deck. The RN pulse is measured on every qualifying point of ocx_c2r_x1.
 
 ## References and site limit
 
@@ -29,10 +29,12 @@ A point may be at most 4 sites wider than its cell's reference, the same cell dr
 | ocx_c2_x1 | every length 0.45 um, every width 0.30 um | 13 | 17 |
 | ocx_c2r_x1 | every length 0.45 um, every width 0.30 um | 16 | 20 |
 | ocx_c3_x1 | every length 0.45 um, every width 0.30 um | 16 | 20 |
+| ocx_c2t_x1 | every length 0.45 um, every width 0.30 um | 13 | 17 |
+| ocx_gc2_x1 | every length 0.45 um, every width 0.30 um | 19 | 23 |
 
 ## Grid
 
-Ls is the length of the input and feedback devices, Lr of the reset pair, Lo of the output stage, Wn and Wp the stack's strip widths and Won and Wop the output stage's, all in um. The C-elements are swept in three stages. The stack stage sweeps the stack at one output size. We rank its points that failed nothing but drive by worst-state leakage at ff, and keep the best 2 stacks and the best stack whose lengths are all at most 0.60 um. The output stage sweeps the output grid at the best stack, and the last stage puts the 4 best outputs found there on the other kept stacks.
+Ls is the length of the input and feedback devices, Lr of the reset pair, Le of the enable inverter of ocx_gc2_x1, Lo of the output stage, Wn and Wp the stack's strip widths and Won and Wop the output stage's, all in um. The C-elements are swept in three stages. The stack stage sweeps the stack at one output size. We rank its points that failed nothing but drive by worst-state leakage at ff, and keep the best 2 stacks and the best stack whose lengths are all at most 0.60 um. The output stage sweeps the output grid at the best stack, and the last stage puts the 4 best outputs found there on the other kept stacks. The enable inverter of ocx_gc2_x1 drives only gates of the stack, so the stack stage sweeps its length with the stack's, and the later stages keep it with the stack.
 
 | Cell | Stage | Sizes (um) | Points |
 | --- | --- | --- | --- |
@@ -47,8 +49,14 @@ Ls is the length of the input and feedback devices, Lr of the reset pair, Lo of 
 | ocx_c3_x1 | stack | Ls in 0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, Wn and Wp at 0.30, 0.30 or 0.40, 0.60, at Lo 0.60, Won 0.55, Wop 0.80 | 14 |
 | ocx_c3_x1 | output | Lo in 0.45, 0.50, 0.55, 0.60, Won in 0.40, 0.55, 0.70, Wop in 0.60, 0.80, 1.00, at Ls0.70_Wn0.30_Wp0.30 | 35 |
 | ocx_c3_x1 | other | Lo0.60_Won0.70_Wop1.00, Lo0.55_Won0.55_Wop0.80, Lo0.55_Won0.55_Wop1.00, Lo0.55_Won0.70_Wop1.00, at Ls0.70_Wn0.40_Wp0.60, Ls0.60_Wn0.30_Wp0.30 | 8 |
+| ocx_c2t_x1 | stack | Ls in 0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, Wn and Wp at 0.30, 0.30 or 0.40, 0.60, at Lo 0.60, Won 0.55, Wop 0.80 | 14 |
+| ocx_c2t_x1 | output | Lo in 0.45, 0.50, 0.55, 0.60, Won in 0.40, 0.55, 0.70, Wop in 0.60, 0.80, 1.00, at Ls0.80_Wn0.30_Wp0.30 | 35 |
+| ocx_c2t_x1 | other | Lo0.60_Won0.55_Wop0.80, Lo0.60_Won0.70_Wop0.80, Lo0.60_Won0.70_Wop1.00, Lo0.60_Won0.55_Wop1.00, at Ls0.80_Wn0.40_Wp0.60, Ls0.60_Wn0.30_Wp0.30 | 6 |
+| ocx_gc2_x1 | stack | Ls in 0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, Wn and Wp at 0.30, 0.30 or 0.40, 0.60, at Lo 0.60, Won 0.55, Wop 0.80, with Le in 0.45, 0.60, 0.80 and W 0.30 for both enable inverter devices | 42 |
+| ocx_gc2_x1 | output | Lo in 0.45, 0.50, 0.55, 0.60, Won in 0.40, 0.55, 0.70, Wop in 0.60, 0.80, 1.00, at Ls0.60_Le0.80_Wn0.30_Wp0.30 | 35 |
+| ocx_gc2_x1 | other | Lo0.60_Won0.55_Wop0.80, Lo0.60_Won0.55_Wop1.00, Lo0.60_Won0.70_Wop1.00, Lo0.60_Won0.70_Wop0.80, at Ls0.60_Le0.80_Wn0.40_Wp0.60, Ls0.60_Le0.60_Wn0.30_Wp0.30 | 6 |
 
-The sizes before the study are measured as a point of their own, the release 1 choice with its output strips at the stack's widths for ocx_c2_x1 and ocx_c2r_x1, and the sizes that ocx_c3_x1 was first drawn with.
+The sizes before the study are measured as a point of their own, the release 1 choice with its output strips at the stack's widths for ocx_c2_x1 and ocx_c2r_x1, and the sizes that ocx_c3_x1, ocx_c2t_x1 and ocx_gc2_x1 were first drawn with.
 
 A point qualifies when its slowest rise and fall are at most 1.0 ns at its drive, both writes pass (storing cells), and it is within its site limit. Among the qualifying points of a cell we choose the least worst-state leakage at ff, and break ties within 0.1 % by the worst-state leakage at tt, then by area and then by name. Leakage figures this close differ by far less than they move with gmin, which is under 2 % (benches/leakage.py). A point that fails in a tool or gives an unreadable result is recorded as failed with the reason and never qualifies.
 
@@ -66,10 +74,16 @@ The before rows hold the sizes before the study, and the after rows the chosen p
 | ocx_c2r_x1 | after | Ls 0.80, Lr 0.80, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.70, Wop 1.00 | 20 | 413 | 0.378 | 0.939 | 0.992 | 1.94 |
 | ocx_c3_x1 | before | Ls 0.60, Wn 0.40, Wp 0.60, Lo 0.50, Won 0.40, Wop 0.60 | 18 | 669 | 0.467 | 1.05 | 0.732 |  |
 | ocx_c3_x1 | after | Ls 0.70, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.70, Wop 1.00 | 20 | 387 | 0.334 | 0.870 | 0.961 |  |
+| ocx_c2t_x1 | before | Ls 0.80, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.40, Wop 0.80 | 17 | 316 | 0.284 | 0.976 | 1.02 |  |
+| ocx_c2t_x1 | after | Ls 0.80, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.55, Wop 0.80 | 17 | 316 | 0.284 | 0.982 | 0.900 |  |
+| ocx_gc2_x1 | before | Ls 0.70, Le 0.45, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.70, Wop 1.00 | 23 | 1000 | 0.600 | 0.878 | 0.988 |  |
+| ocx_gc2_x1 | after | Ls 0.60, Le 0.80, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.55, Wop 0.80 | 22 | 590 | 0.447 | 0.980 | 0.930 |  |
 
 The sizes before the study of ocx_c2_x1 do not qualify: rise 1.003 ns over 1 ns.
 
 The sizes before the study of ocx_c3_x1 do not qualify: rise 1.048 ns over 1 ns.
+
+The sizes before the study of ocx_c2t_x1 do not qualify: fall 1.019 ns over 1 ns.
 
 The chosen sizes, in the form of ocelx/sizes.toml:
 
@@ -93,6 +107,14 @@ width = {nmos = 0.30, pmos = 0.30, output_nmos = 0.70, output_pmos = 1.00, reset
 [ocx_c3_x1]
 length = {input = 0.70, feedback = 0.70, output = 0.60}
 width = {nmos = 0.30, pmos = 0.30, output_nmos = 0.70, output_pmos = 1.00}
+
+[ocx_c2t_x1]
+length = {input = 0.80, feedback = 0.80, output = 0.60}
+width = {nmos = 0.30, pmos = 0.30, output_nmos = 0.55, output_pmos = 0.80}
+
+[ocx_gc2_x1]
+length = {input = 0.60, feedback = 0.60, output = 0.60, enable = 0.80}
+width = {nmos = 0.30, pmos = 0.30, output_nmos = 0.55, output_pmos = 0.80, enable_nmos = 0.30, enable_pmos = 0.30}
 ```
 
 ## Leakage of the storing cells
@@ -104,18 +126,24 @@ Worst-state leakage at ff 3.6 V 125 C, before and after the study.
 | ocx_c2_x1 | 644 | 316 | !A & B & !Q |
 | ocx_c2r_x1 | 1170 | 413 | !A & B & Q & RN |
 | ocx_c3_x1 | 669 | 387 | !A & !B & C & Q |
+| ocx_c2t_x1 | 316 | 316 | !A & BN & BP & !Q |
+| ocx_gc2_x1 | 1000 | 590 | A & !B & E & Q |
 
-The worst storing cell leaks 413 pW in its worst state at ff 125 C after the study, so the goal of at most 500 pW is met.
+The worst storing cell leaks 590 pW in its worst state at ff 125 C after the study, so the goal of at most 500 pW is not met.
 
 ## Lengths beyond the specification
 
-The specification describes the devices as having L near 0.45 um. The output stages stay within 0.45 to 0.60 um. Stack, feedback and reset devices longer than the output's depart from that wording on purpose, for leakage, because they drive only the output inverter's gate. We compare each chosen point with the best qualifying point of the same run whose lengths are all at most 0.60 um.
+The specification describes the devices as having L near 0.45 um. The output stages stay within 0.45 to 0.60 um. Stack, feedback, reset and enable inverter devices longer than the output's depart from that wording on purpose, for leakage, because they drive only gates inside the cell. We compare each chosen point with the best qualifying point of the same cell whose lengths are all at most 0.60 um.
 
 The chosen ocx_c2_x1 has devices up to 0.80 um long and leaks 316 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.80, leaks 475 pW, so the longer devices save 159 pW (33.5 %).
 
 The chosen ocx_c2r_x1 has devices up to 0.80 um long and leaks 413 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Lr0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80, leaks 689 pW, so the longer devices save 276 pW (40.1 %).
 
 The chosen ocx_c3_x1 has devices up to 0.70 um long and leaks 387 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80, leaks 492 pW, so the longer devices save 105 pW (21.4 %).
+
+The chosen ocx_c2t_x1 has devices up to 0.80 um long and leaks 316 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80, leaks 488 pW, so the longer devices save 172 pW (35.3 %).
+
+The chosen ocx_gc2_x1 has devices up to 0.80 um long and leaks 590 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Le0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80, leaks 689 pW, so the longer devices save 98.6 pW (14.3 %).
 
 ## RN pulse width
 
@@ -159,9 +187,11 @@ RN min_pulse_width of every qualifying point of ocx_c2r_x1, at ss into 64 fF, by
 
 The input and feedback devices of a C-element always had one length, Ls, so a feedback length apart from the inputs' was not tried. The stack widths, Wn and Wp, took only the pairs 0.30, 0.30 or 0.40, 0.60.
 
-The stack stage drew every stack with its output at Lo 0.60, Won 0.55, Wop 0.80. A stack that is over the site limit with this output but would fit with a shorter one was therefore not tried. The output grid was swept in full only at the stack of least leakage of each C-element (ocx_c2_x1 at Ls0.80_Wn0.30_Wp0.30; ocx_c2r_x1 at Ls0.80_Lr0.80_Wn0.30_Wp0.30; ocx_c3_x1 at Ls0.70_Wn0.30_Wp0.30). The next best stack and the best stack whose lengths are all at most 0.60 um took only the 4 best outputs found there, and every other stack took no output but the stack stage's.
+The stack stage drew every stack with its output at Lo 0.60, Won 0.55, Wop 0.80. A stack that is over the site limit with this output but would fit with a shorter one was therefore not tried. The output grid was swept in full only at the stack of least leakage of each C-element (ocx_c2_x1 at Ls0.80_Wn0.30_Wp0.30; ocx_c2r_x1 at Ls0.80_Lr0.80_Wn0.30_Wp0.30; ocx_c3_x1 at Ls0.70_Wn0.30_Wp0.30; ocx_c2t_x1 at Ls0.80_Wn0.30_Wp0.30; ocx_gc2_x1 at Ls0.60_Le0.80_Wn0.30_Wp0.30). The next best stack and the best stack whose lengths are all at most 0.60 um took only the 4 best outputs found there, and every other stack took no output but the stack stage's.
 
 The reset devices of ocx_c2r_x1 stayed at W 0.30 um, and their length was the stack's or 0.60 um, no other. The input stage of ocx_buf_x2 was held at the chosen inverter's sizes. Points over the site limit were drawn and counted but neither extracted nor measured. ocx_tie was not swept.
+
+The enable inverter of ocx_gc2_x1, which makes !E inside the cell, stayed at W 0.30 um for both devices, and its length was one of 0.45, 0.60 and 0.80 um, swept with the stack. The choice does not weigh the E min_pulse_width or the setup and hold of A and B against E, which the sweep does not measure.
 
 ## Points
 
@@ -545,6 +575,203 @@ The point was measured and does not qualify.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | before | 0.60 | 0.40 | 0.60 | 0.50 | 0.40 | 0.60 | 18 | 669 | !A & !B & C & Q | 513 | 0.467 | 1.05 | 0.732 | pass | pass | refused, rise 1.048 ns over 1 ns |
 
+### ocx_c2t_x1, stack stage
+
+Of the 14 points, 10 were measured, 4 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 10 qualify.
+
+4 points were over the limit of 17 sites and were not extracted. By their lengths in um, they took these sites.
+
+| Ls | Lo | Sites |
+| --- | --- | --- |
+| 0.90 | 0.60 | 18 |
+| 1.00 | 0.60 | 19 |
+
+| Point | Ls | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | Rise (ns) | Fall (ns) | Write 125 C | Write -40 C | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Ls0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 13 | 1480 | !A & BN & BP & !Q | 1040 | 0.579 | 0.879 | 0.649 | pass | pass | qualifies |
+| Ls0.45_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 13 | 1320 | !A & BN & BP & !Q | 939 | 0.635 | 0.884 | 0.553 | pass | pass | qualifies |
+| Ls0.50_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 14 | 814 | A & !BN & !BP & Q | 628 | 0.453 | 0.891 | 0.682 | pass | pass | qualifies |
+| Ls0.50_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 14 | 768 | A & !BN & !BP & Q | 608 | 0.536 | 0.897 | 0.575 | pass | pass | qualifies |
+| Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 15 | 488 | A & !BN & !BP & Q | 393 | 0.340 | 0.920 | 0.753 | pass | pass | qualifies |
+| Ls0.60_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 15 | 524 | !A & !BN & BP & Q | 414 | 0.439 | 0.926 | 0.623 | pass | pass | qualifies |
+| Ls0.70_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 16 | 358 | !A & !BN & BP & Q | 319 | 0.289 | 0.949 | 0.822 | pass | pass | qualifies |
+| Ls0.70_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 16 | 418 | !A & !BN & BP & Q | 348 | 0.393 | 0.956 | 0.671 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 17 | 316 | !A & BN & BP & !Q | 284 | 0.284 | 0.982 | 0.900 | pass | pass | chosen |
+| Ls0.80_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.80 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 17 | 357 | !A & !BN & BP & Q | 316 | 0.365 | 0.990 | 0.725 | pass | pass | qualifies |
+
+### ocx_c2t_x1, output stage
+
+Of the 35 points, 35 were measured, 0 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 24 qualify.
+
+| Point | Ls | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | Rise (ns) | Fall (ns) | Write 125 C | Write -40 C | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.40_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.40 | 0.60 | 17 | 741 | !A & !BN & BP & Q | 620 | 0.388 | 0.952 | 0.815 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.40_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.45 | 0.40 | 0.80 | 17 | 741 | !A & !BN & BP & Q | 640 | 0.388 | 0.758 | 0.826 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.40_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.45 | 0.40 | 1.00 | 17 | 741 | !A & !BN & BP & Q | 669 | 0.446 | 0.642 | 0.836 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.55_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.55 | 0.60 | 17 | 753 | !A & !BN & BP & Q | 625 | 0.437 | 0.957 | 0.728 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.55_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.45 | 0.55 | 0.80 | 17 | 753 | !A & !BN & BP & Q | 646 | 0.437 | 0.762 | 0.740 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.55_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.45 | 0.55 | 1.00 | 17 | 753 | !A & !BN & BP & Q | 675 | 0.446 | 0.647 | 0.751 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.70_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.70 | 0.60 | 17 | 810 | !A & !BN & BP & Q | 654 | 0.491 | 0.963 | 0.678 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.70_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.45 | 0.70 | 0.80 | 17 | 810 | !A & !BN & BP & Q | 675 | 0.492 | 0.767 | 0.691 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.45_Won0.70_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.45 | 0.70 | 1.00 | 17 | 810 | !A & !BN & BP & Q | 703 | 0.491 | 0.651 | 0.703 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.40_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.40 | 0.60 | 17 | 415 | !A & !BN & BP & Q | 389 | 0.288 | 1.05 | 0.879 | pass | pass | refused, rise 1.05 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.40_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.50 | 0.40 | 0.80 | 17 | 446 | !A & BN & BP & !Q | 409 | 0.336 | 0.834 | 0.892 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.40_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.50 | 0.40 | 1.00 | 17 | 494 | !A & BN & BP & !Q | 433 | 0.389 | 0.706 | 0.904 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.55_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.55 | 0.60 | 17 | 431 | !A & !BN & BP & Q | 397 | 0.310 | 1.06 | 0.780 | pass | pass | refused, rise 1.055 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.55_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.50 | 0.55 | 0.80 | 17 | 446 | !A & BN & BP & !Q | 417 | 0.336 | 0.839 | 0.794 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.55_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.50 | 0.55 | 1.00 | 17 | 494 | !A & BN & BP & !Q | 441 | 0.388 | 0.711 | 0.807 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.70_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.70 | 0.60 | 17 | 461 | !A & !BN & BP & Q | 412 | 0.333 | 1.06 | 0.723 | pass | pass | refused, rise 1.061 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.70_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.50 | 0.70 | 0.80 | 17 | 461 | !A & !BN & BP & Q | 432 | 0.336 | 0.844 | 0.738 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.50_Won0.70_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.50 | 0.70 | 1.00 | 17 | 494 | !A & BN & BP & !Q | 457 | 0.388 | 0.716 | 0.752 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.40_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.40 | 0.60 | 17 | 330 | !A & BN & BP & !Q | 304 | 0.261 | 1.14 | 0.941 | pass | pass | refused, rise 1.139 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.40_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.55 | 0.40 | 0.80 | 17 | 367 | !A & BN & BP & !Q | 322 | 0.304 | 0.904 | 0.956 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.40_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.55 | 0.40 | 1.00 | 17 | 410 | !A & BN & BP & !Q | 344 | 0.354 | 0.765 | 0.970 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.55_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.55 | 0.60 | 17 | 335 | !A & !BN & BP & Q | 311 | 0.274 | 1.15 | 0.831 | pass | pass | refused, rise 1.145 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.55_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.55 | 0.55 | 0.80 | 17 | 367 | !A & BN & BP & !Q | 329 | 0.304 | 0.910 | 0.847 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.55_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.55 | 0.55 | 1.00 | 17 | 410 | !A & BN & BP & !Q | 351 | 0.354 | 0.770 | 0.862 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.70_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.70 | 0.60 | 17 | 355 | !A & !BN & BP & Q | 321 | 0.288 | 1.15 | 0.768 | pass | pass | refused, rise 1.152 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.70_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.55 | 0.70 | 0.80 | 17 | 367 | !A & BN & BP & !Q | 340 | 0.304 | 0.916 | 0.785 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.55_Won0.70_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.55 | 0.70 | 1.00 | 17 | 410 | !A & BN & BP & !Q | 361 | 0.354 | 0.776 | 0.801 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.40 | 0.60 | 17 | 282 | !A & !BN & BP & Q | 261 | 0.251 | 1.23 | 1.00 | pass | pass | refused, rise 1.23 ns over 1 ns; fall 1.002 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.60 | 0.40 | 0.80 | 17 | 316 | !A & BN & BP & !Q | 278 | 0.284 | 0.976 | 1.02 | pass | pass | refused, fall 1.019 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.60 | 0.40 | 1.00 | 17 | 354 | !A & BN & BP & !Q | 297 | 0.330 | 0.824 | 1.04 | pass | pass | refused, fall 1.035 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.60 | 17 | 295 | !A & !BN & BP & Q | 267 | 0.261 | 1.24 | 0.881 | pass | pass | refused, rise 1.237 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 1.00 | 17 | 354 | !A & BN & BP & !Q | 303 | 0.331 | 0.830 | 0.916 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.70 | 0.60 | 17 | 311 | !A & !BN & BP & Q | 275 | 0.270 | 1.24 | 0.813 | pass | pass | refused, rise 1.244 ns over 1 ns |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop0.80 | 0.80 | 0.30 | 0.30 | 0.60 | 0.70 | 0.80 | 17 | 316 | !A & BN & BP & !Q | 292 | 0.284 | 0.988 | 0.832 | pass | pass | qualifies |
+| Ls0.80_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop1.00 | 0.80 | 0.30 | 0.30 | 0.60 | 0.70 | 1.00 | 17 | 354 | !A & BN & BP & !Q | 311 | 0.330 | 0.836 | 0.850 | pass | pass | qualifies |
+
+### ocx_c2t_x1, best outputs at the other stacks
+
+Of the 6 points, 6 were measured, 0 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 6 qualify.
+
+| Point | Ls | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | Rise (ns) | Fall (ns) | Write 125 C | Write -40 C | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop1.00 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 1.00 | 15 | 488 | A & !BN & !BP & Q | 412 | 0.344 | 0.769 | 0.766 | pass | pass | qualifies |
+| Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop0.80 | 0.60 | 0.30 | 0.30 | 0.60 | 0.70 | 0.80 | 15 | 504 | A & !BN & !BP & Q | 401 | 0.349 | 0.924 | 0.685 | pass | pass | qualifies |
+| Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop1.00 | 0.60 | 0.30 | 0.30 | 0.60 | 0.70 | 1.00 | 15 | 504 | A & !BN & !BP & Q | 420 | 0.349 | 0.773 | 0.699 | pass | pass | qualifies |
+| Ls0.80_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop1.00 | 0.80 | 0.40 | 0.60 | 0.60 | 0.55 | 1.00 | 17 | 366 | !A & BN & BP & !Q | 335 | 0.365 | 0.830 | 0.735 | pass | pass | qualifies |
+| Ls0.80_Wn0.40_Wp0.60_Lo0.60_Won0.70_Wop0.80 | 0.80 | 0.40 | 0.60 | 0.60 | 0.70 | 0.80 | 17 | 373 | !A & !BN & BP & Q | 324 | 0.375 | 0.995 | 0.644 | pass | pass | qualifies |
+| Ls0.80_Wn0.40_Wp0.60_Lo0.60_Won0.70_Wop1.00 | 0.80 | 0.40 | 0.60 | 0.60 | 0.70 | 1.00 | 17 | 373 | !A & !BN & BP & Q | 343 | 0.375 | 0.836 | 0.655 | pass | pass | qualifies |
+
+### ocx_c2t_x1, sizes before
+
+The point was measured and does not qualify.
+
+| Point | Ls | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | Rise (ns) | Fall (ns) | Write 125 C | Write -40 C | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| before | 0.80 | 0.30 | 0.30 | 0.60 | 0.40 | 0.80 | 17 | 316 | !A & BN & BP & !Q | 278 | 0.284 | 0.976 | 1.02 | pass | pass | refused, fall 1.019 ns over 1 ns |
+
+### ocx_gc2_x1, stack stage
+
+Of the 42 points, 20 were measured, 22 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 18 qualify.
+
+22 points were over the limit of 23 sites and were not extracted. By their lengths in um, they took these sites.
+
+| Ls | Le | Lo | Sites |
+| --- | --- | --- | --- |
+| 0.70 | 0.60 | 0.60 | 24 |
+| 0.70 | 0.80 | 0.60 | 24 |
+| 0.80 | 0.45 | 0.60 | 25 |
+| 0.80 | 0.60 | 0.60 | 25 |
+| 0.80 | 0.80 | 0.60 | 25 |
+| 0.90 | 0.45 | 0.60 | 26 |
+| 0.90 | 0.60 | 0.60 | 26 |
+| 0.90 | 0.80 | 0.60 | 27 |
+| 1.00 | 0.45 | 0.60 | 28 |
+| 1.00 | 0.60 | 0.60 | 28 |
+| 1.00 | 0.80 | 0.60 | 28 |
+
+| Point | Ls | Le | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | Rise (ns) | Fall (ns) | Write 125 C | Write -40 C | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Ls0.45_Le0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 20 | 2050 | !A & B & E & !Q | 1600 | 0.845 | 0.920 | 0.779 | pass | pass | qualifies |
+| Ls0.45_Le0.45_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 20 | 1880 | !A & B & E & !Q | 1510 | 0.901 | 0.921 | 0.633 | pass | pass | qualifies |
+| Ls0.45_Le0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 20 | 1680 | !A & B & E & !Q | 1140 | 0.725 | 0.920 | 0.778 | pass | pass | qualifies |
+| Ls0.45_Le0.60_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 20 | 1520 | !A & B & E & !Q | 1040 | 0.782 | 0.921 | 0.632 | pass | pass | qualifies |
+| Ls0.45_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 20 | 1580 | !A & B & E & !Q | 1070 | 0.686 | 0.920 | 0.777 | pass | pass | qualifies |
+| Ls0.45_Le0.80_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 20 | 1420 | !A & B & E & !Q | 975 | 0.742 | 0.920 | 0.632 | pass | pass | qualifies |
+| Ls0.50_Le0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 20 | 1400 | !A & !B & !E & Q | 1210 | 0.719 | 0.939 | 0.831 | pass | pass | qualifies |
+| Ls0.50_Le0.45_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 20 | 1400 | !A & !B & !E & Q | 1190 | 0.803 | 0.940 | 0.667 | pass | pass | qualifies |
+| Ls0.50_Le0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 21 | 1010 | A & !B & E & Q | 739 | 0.600 | 0.939 | 0.826 | pass | pass | qualifies |
+| Ls0.50_Le0.60_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 21 | 969 | A & !B & E & Q | 721 | 0.683 | 0.939 | 0.665 | pass | pass | qualifies |
+| Ls0.50_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 21 | 916 | A & !B & E & Q | 674 | 0.560 | 0.939 | 0.825 | pass | pass | qualifies |
+| Ls0.50_Le0.80_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.80 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 21 | 870 | A & !B & E & Q | 656 | 0.643 | 0.939 | 0.664 | pass | pass | qualifies |
+| Ls0.60_Le0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 22 | 1110 | !A & !B & !E & Q | 980 | 0.606 | 0.981 | 0.933 | pass | pass | qualifies |
+| Ls0.60_Le0.45_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 22 | 1170 | !A & !B & !E & Q | 1000 | 0.706 | 0.980 | 0.738 | pass | pass | qualifies |
+| Ls0.60_Le0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 22 | 689 | A & !B & E & Q | 513 | 0.487 | 0.980 | 0.932 | pass | pass | qualifies |
+| Ls0.60_Le0.60_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 22 | 725 | !A & B & E & Q | 536 | 0.586 | 0.980 | 0.737 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 22 | 590 | A & !B & E & Q | 448 | 0.447 | 0.980 | 0.930 | pass | pass | chosen |
+| Ls0.60_Le0.80_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 22 | 626 | !A & B & E & Q | 470 | 0.547 | 0.980 | 0.736 | pass | pass | qualifies |
+| Ls0.70_Le0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 23 | 987 | !A & !B & !E & Q | 908 | 0.555 | 1.02 | 1.04 | pass | pass | refused, rise 1.023 ns over 1 ns; fall 1.036 ns over 1 ns |
+| Ls0.70_Le0.45_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.45 | 0.40 | 0.60 | 0.60 | 0.55 | 0.80 | 23 | 1060 | !A & !B & !E & Q | 939 | 0.660 | 1.02 | 0.810 | pass | pass | refused, rise 1.023 ns over 1 ns |
+
+### ocx_gc2_x1, output stage
+
+Of the 35 points, 35 were measured, 0 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 24 qualify.
+
+| Point | Ls | Le | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | Rise (ns) | Fall (ns) | Write 125 C | Write -40 C | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.40_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.40 | 0.60 | 22 | 1040 | A & !B & E & Q | 783 | 0.574 | 0.949 | 0.839 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.40_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.40 | 0.80 | 22 | 1040 | A & !B & E & Q | 804 | 0.574 | 0.755 | 0.851 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.40_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.40 | 1.00 | 22 | 1040 | A & !B & E & Q | 832 | 0.574 | 0.640 | 0.860 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.55_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.55 | 0.60 | 22 | 1050 | A & !B & E & Q | 789 | 0.623 | 0.954 | 0.752 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.55 | 0.80 | 22 | 1050 | A & !B & E & Q | 810 | 0.623 | 0.760 | 0.764 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.55_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.55 | 1.00 | 22 | 1050 | A & !B & E & Q | 838 | 0.623 | 0.645 | 0.775 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.70_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.70 | 0.60 | 22 | 1110 | A & !B & E & Q | 818 | 0.678 | 0.959 | 0.701 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.70_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.70 | 0.80 | 22 | 1110 | A & !B & E & Q | 839 | 0.678 | 0.764 | 0.714 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.45_Won0.70_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.45 | 0.70 | 1.00 | 22 | 1110 | A & !B & E & Q | 867 | 0.678 | 0.649 | 0.727 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.40_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.40 | 0.60 | 22 | 710 | A & !B & E & Q | 553 | 0.475 | 1.05 | 0.905 | pass | pass | refused, rise 1.047 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.40_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.40 | 0.80 | 22 | 710 | A & !B & E & Q | 573 | 0.475 | 0.832 | 0.918 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.40_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.40 | 1.00 | 22 | 710 | A & !B & E & Q | 597 | 0.510 | 0.704 | 0.930 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.55_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.55 | 0.60 | 22 | 726 | A & !B & E & Q | 561 | 0.496 | 1.05 | 0.806 | pass | pass | refused, rise 1.052 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.55 | 0.80 | 22 | 726 | A & !B & E & Q | 581 | 0.496 | 0.837 | 0.820 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.55_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.55 | 1.00 | 22 | 726 | A & !B & E & Q | 605 | 0.510 | 0.709 | 0.833 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.70_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.70 | 0.60 | 22 | 757 | A & !B & E & Q | 576 | 0.519 | 1.06 | 0.749 | pass | pass | refused, rise 1.058 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.70_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.70 | 0.80 | 22 | 757 | A & !B & E & Q | 596 | 0.519 | 0.842 | 0.764 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.50_Won0.70_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.50 | 0.70 | 1.00 | 22 | 757 | A & !B & E & Q | 620 | 0.519 | 0.714 | 0.778 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.40_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.40 | 0.60 | 22 | 615 | A & !B & E & Q | 468 | 0.448 | 1.14 | 0.969 | pass | pass | refused, rise 1.136 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.40_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.40 | 0.80 | 22 | 615 | A & !B & E & Q | 486 | 0.448 | 0.902 | 0.984 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.40_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.40 | 1.00 | 22 | 615 | A & !B & E & Q | 507 | 0.475 | 0.763 | 0.998 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.55_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.55 | 0.60 | 22 | 630 | A & !B & E & Q | 475 | 0.461 | 1.14 | 0.859 | pass | pass | refused, rise 1.142 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.55 | 0.80 | 22 | 630 | A & !B & E & Q | 493 | 0.461 | 0.908 | 0.876 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.55_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.55 | 1.00 | 22 | 630 | A & !B & E & Q | 515 | 0.475 | 0.769 | 0.891 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.70_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.70 | 0.60 | 22 | 650 | A & !B & E & Q | 485 | 0.474 | 1.15 | 0.796 | pass | pass | refused, rise 1.149 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.70_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.70 | 0.80 | 22 | 650 | A & !B & E & Q | 504 | 0.474 | 0.913 | 0.814 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.55_Won0.70_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.70 | 1.00 | 22 | 650 | A & !B & E & Q | 525 | 0.475 | 0.774 | 0.830 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.40 | 0.60 | 22 | 577 | A & !B & E & Q | 424 | 0.438 | 1.23 | 1.03 | pass | pass | refused, rise 1.227 ns over 1 ns; fall 1.031 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.40 | 0.80 | 22 | 577 | A & !B & E & Q | 442 | 0.438 | 0.974 | 1.05 | pass | pass | refused, fall 1.049 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.40 | 1.00 | 22 | 577 | A & !B & E & Q | 461 | 0.452 | 0.823 | 1.06 | pass | pass | refused, fall 1.065 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.60 | 22 | 590 | A & !B & E & Q | 431 | 0.447 | 1.23 | 0.912 | pass | pass | refused, rise 1.234 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 1.00 | 22 | 590 | A & !B & E & Q | 467 | 0.452 | 0.829 | 0.948 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.70 | 0.60 | 22 | 606 | A & !B & E & Q | 439 | 0.457 | 1.24 | 0.843 | pass | pass | refused, rise 1.241 ns over 1 ns |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop0.80 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.70 | 0.80 | 22 | 606 | A & !B & E & Q | 456 | 0.457 | 0.986 | 0.863 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop1.00 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.70 | 1.00 | 22 | 606 | A & !B & E & Q | 475 | 0.457 | 0.835 | 0.881 | pass | pass | qualifies |
+
+### ocx_gc2_x1, best outputs at the other stacks
+
+Of the 6 points, 6 were measured, 0 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 6 qualify.
+
+| Point | Ls | Le | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | Rise (ns) | Fall (ns) | Write 125 C | Write -40 C | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Ls0.60_Le0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop1.00 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 1.00 | 22 | 689 | A & !B & E & Q | 532 | 0.491 | 0.829 | 0.949 | pass | pass | qualifies |
+| Ls0.60_Le0.60_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop0.80 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.70 | 0.80 | 22 | 705 | A & !B & E & Q | 521 | 0.496 | 0.986 | 0.865 | pass | pass | qualifies |
+| Ls0.60_Le0.60_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop1.00 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.70 | 1.00 | 22 | 705 | A & !B & E & Q | 541 | 0.496 | 0.835 | 0.883 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop1.00 | 0.60 | 0.80 | 0.40 | 0.60 | 0.60 | 0.55 | 1.00 | 22 | 626 | !A & B & E & Q | 490 | 0.547 | 0.823 | 0.747 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.40_Wp0.60_Lo0.60_Won0.70_Wop0.80 | 0.60 | 0.80 | 0.40 | 0.60 | 0.60 | 0.70 | 0.80 | 22 | 642 | !A & B & E & Q | 479 | 0.557 | 0.985 | 0.658 | pass | pass | qualifies |
+| Ls0.60_Le0.80_Wn0.40_Wp0.60_Lo0.60_Won0.70_Wop1.00 | 0.60 | 0.80 | 0.40 | 0.60 | 0.60 | 0.70 | 1.00 | 22 | 642 | !A & B & E & Q | 498 | 0.557 | 0.828 | 0.668 | pass | pass | qualifies |
+
+### ocx_gc2_x1, sizes before
+
+The point was measured and qualifies.
+
+| Point | Ls | Le | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | Rise (ns) | Fall (ns) | Write 125 C | Write -40 C | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| before | 0.70 | 0.45 | 0.30 | 0.30 | 0.60 | 0.70 | 1.00 | 23 | 1000 | !A & !B & !E & Q | 936 | 0.600 | 0.878 | 0.988 | pass | pass | qualifies |
+
 ## Run
 
-`build/venv/bin/python -m benches.sizing --jobs 6` drew 276 points and measured 258 of them in 1126 s on 6 cores, and `build/venv/bin/python -m benches.sizing report` wrote this file.
+`build/venv/bin/python -m benches.sizing --jobs 6` swept ocx_inv_x1, ocx_buf_x2, ocx_c2_x1, ocx_c2r_x1 and ocx_c3_x1. It drew 276 points and measured 258 of them in 1126 s on 6 cores.
+
+`build/venv/bin/python -m benches.sizing --jobs 8 --cells ocx_c2t_x1 ocx_gc2_x1` swept ocx_c2t_x1 and ocx_gc2_x1. It drew 140 points and measured 114 of them in 659 s on 8 cores.
+
+`build/venv/bin/python -m benches.sizing report` wrote this file.
