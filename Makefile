@@ -6,16 +6,19 @@ MAKEFLAGS += --jobs=$(shell nproc)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
-CELLS := ocx_inv_x1 ocx_buf_x2 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1
+CELLS := ocx_inv_x1 ocx_buf_x2 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1 \
+	ocx_c2t_x1 ocx_gc2_x1
 VIEW_WRITERS := ocelx/lef.py ocelx/verilog.py ocelx/libertyfile.py ocelx/datasheet.py
 GENERATOR := $(filter-out $(VIEW_WRITERS),$(wildcard ocelx/*.py ocelx/cells/*.py)) ocelx/rules.toml ocelx/sizes.toml
 WRITER := ocelx/characterise/liberty.py ocelx/characterise/loadlimit.py
 CHARACTERISER := $(filter-out $(WRITER),$(wildcard ocelx/characterise/*.py))
-TIMED := ocx_inv_x1 ocx_buf_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1
+TIMED := ocx_inv_x1 ocx_buf_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1 ocx_c2t_x1 ocx_gc2_x1
 TABLES := ocx_inv_x1.A ocx_buf_x2.A ocx_c2_x1.A ocx_c2_x1.B ocx_c2r_x1.A ocx_c2r_x1.B ocx_c2r_x1.RN \
-	ocx_c3_x1.A ocx_c3_x1.B ocx_c3_x1.C
-CONSTRAINTS := ocx_c2r_x1.recovery_A ocx_c2r_x1.removal_A ocx_c2r_x1.recovery_B ocx_c2r_x1.removal_B
-PULSES := ocx_c2r_x1.pulse_RN
+	ocx_c3_x1.A ocx_c3_x1.B ocx_c3_x1.C ocx_c2t_x1.A ocx_c2t_x1.BN ocx_c2t_x1.BP \
+	ocx_gc2_x1.A ocx_gc2_x1.B ocx_gc2_x1.E
+CONSTRAINTS := ocx_c2r_x1.recovery_A ocx_c2r_x1.removal_A ocx_c2r_x1.recovery_B ocx_c2r_x1.removal_B \
+	ocx_gc2_x1.setup_A ocx_gc2_x1.hold_A ocx_gc2_x1.setup_B ocx_gc2_x1.hold_B
+PULSES := ocx_c2r_x1.pulse_RN ocx_gc2_x1.pulse_E
 LEAKAGE := $(TIMED:%=%.leakage) ocx_tie.leakage
 CORNERS := tt ss
 LIBERTY := build/liberty/ocelx_tt_3p30V_25C.lib build/liberty/ocelx_ss_3p00V_125C.lib

@@ -8,12 +8,12 @@ module bench;
   parameter WAIT = 100;
   parameter RUN = 1000;
 
-  reg rn, rin, aout;
-  wire ain, rout;
+  reg rn, rin, aout, din;
+  wire ain, rout, dout;
   integer left = 0, right = 0, violations = 0, timeouts = 0;
-  reg right_done = 1'b0;
+  reg right_done = 1'b0, token;
 
-  ocelx_pipe dut (.rn(rn), .rin(rin), .ain(ain), .rout(rout), .aout(aout));
+  ocelx_pipe dut (.rn(rn), .rin(rin), .ain(ain), .rout(rout), .aout(aout), .din(din), .dout(dout));
 
   initial $timeformat(-9, 3, " ns", 0);
 
@@ -91,10 +91,19 @@ module bench;
     rn = 1'b1;
     #5;
 
+    // Data is valid before each request, and changes while the latch holds it
     repeat (TOKENS) begin
-      rin = 1'b1;
+      token = left[0] ^ left[2];
+      din = token;
+      #LEFT_DELAY rin = 1'b1;
       wait_ain(1'b1);
-      #LEFT_DELAY rin = 1'b0;
+      #LEFT_DELAY din = !token;
+      #LEFT_DELAY;
+      if (dout !== token) begin
+        $display("violation: dout=%b while the latch holds %b at %t", dout, token, $realtime);
+        violations = violations + 1;
+      end
+      rin = 1'b0;
       wait_ain(1'b0);
       left = left + 1;
       #LEFT_DELAY;

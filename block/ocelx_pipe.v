@@ -1,15 +1,17 @@
-// Release 2 block: a four-phase Muller pipeline with a three-way fork and join, and spare cells.
+// Release 2 block: a four-phase Muller pipeline with a three-way fork and join, a data latch,
+// and spare cells.
 //
 // s1 takes requests on rin and acknowledges them on ain. Its output is buffered onto the three
 // stages s2a, s2b and s2c, whose outputs meet in the three-input join j, and s3 passes the request
 // on to rout. Every stage but the join resets to 0 through rn, and the join needs no reset
-// because all its inputs are then 0.
+// because all its inputs are then 0. The latch holds din on dout from the moment the first stage
+// takes a request until it acknowledges the return to zero, and is transparent in between.
 
-module ocelx_pipe (rn, rin, ain, rout, aout);
-  input rn, rin, aout;
-  output ain, rout;
+module ocelx_pipe (rn, rin, ain, rout, aout, din, dout);
+  input rn, rin, aout, din;
+  output ain, rout, dout;
 
-  wire s1, s1_fork, s2a, s2b, s2c, j, j_n, s3_n, aout_n;
+  wire s1, s1_fork, s2a, s2b, s2c, j, j_n, s3_n, aout_n, open;
   wire hi, lo;
 
   // Pipeline
@@ -28,9 +30,14 @@ module ocelx_pipe (rn, rin, ain, rout, aout);
 
   assign ain = s1_fork;
 
+  // Data latch, open while the first stage is empty
+  ocx_inv_x1 u_open (.A(s1_fork), .Y(open));
+  ocx_gc2_x1 u_latch (.A(din), .B(din), .E(open), .Q(dout));
+
   // Spare cells for later fixes, with their inputs held by the tie
   ocx_tie u_tie (.HI(hi), .LO(lo));
   ocx_c2r_x1 u_spare_c2r (.A(lo), .B(lo), .RN(hi), .Q());
   ocx_c2_x1 u_spare_c2 (.A(lo), .B(lo), .Q());
+  ocx_c2t_x1 u_spare_c2t (.A(lo), .BN(hi), .BP(lo), .Q());
   ocx_inv_x1 u_spare_inv (.A(lo), .Y());
 endmodule

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. Rows 37 and 38 came up while the release 2 C-elements were built. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan went through one design review before any layout. A second set of cases
      - blocking
      - OpenROAD-flow-scripts stops in buffer_ports, repair_design and clock tree synthesis on a library with no buffer, and the platform overrides our site.
      - The block is placed and routed by a plain OpenROAD script with no resizer and no clock tree.
-     - ``make block`` runs block/flow.tcl in OpenROAD and streams the result with block/stream.py. The routed check of ``signoff run signoff/ocelx.toml`` passes on it, with every row cell used, 126 devices matched by lvs and no drc violation.
+     - ``make block`` runs block/flow.tcl in OpenROAD and streams the result with block/stream.py. The routed check of ``signoff run signoff/ocelx.toml`` passes on it, with every row cell used, 158 devices matched by lvs and no drc violation.
    * - 2
      - blocking
      - A one-site tap has no room for a contacted Activ, and a tap at a row end breaks NW.e1 and TGO.a.
@@ -26,7 +26,7 @@ The plan went through one design review before any layout. A second set of cases
      - blocking
      - A bare gap in a placed row breaks NW.c1, TGO.a, NW.b and TGO.e.
      - ocx_fill_x1 and ocx_fill_x2 fill every gap.
-     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``. In the routed block, filler_placement closes every gap with 241 ocx_fill_x2 and 8 ocx_fill_x1, and the routed check's drc finds no violation.
+     - ocx_fill_x1 and ocx_fill_x2 pass drc, lvs and the abutment check of ``signoff run signoff/ocelx.toml``. In the routed block, filler_placement closes every gap with 218 ocx_fill_x2 and 12 ocx_fill_x1, and the routed check's drc finds no violation.
    * - 4
      - blocking
      - On ocx_c2r_x1 a lone RN pull-up loses against the A = B = 1 stack, a lone series NMOS cannot raise a held node, and Liberty lacks the RN rise arc and the right recovery edges.
@@ -141,22 +141,22 @@ The plan went through one design review before any layout. A second set of cases
      - minor
      - The plan had ocx_c2t_x1 cut its gates between NMOS and PMOS, which needs two gate contacts in one column of the 1.24 um gap.
      - ocx_c2t_x1 is drawn with the gate order BN, A, Q, A, BP, which serves both networks with shared gates.
-     - Not built yet. ocx_c2t_x1 stands in ``signoff/pending`` as plan:cell:ocx_c2t_x1.
+     - The drc and lvs checks of ``signoff run signoff/ocelx.toml`` on ocx_c2t_x1 (12 devices match), and ``tests/test_primitives.py``, which finds no cut gate in ocx_c2t_x1 or ocx_gc2_x1. ocx_gc2_x1 needs no cut either, because its NMOS strip holds the parallel branch on one side of Q and the series chain on the other and its PMOS strip the reverse, so E and !E each take one whole gate column.
    * - 27
      - serious
      - Every gate pitch grows with L. With the output apart and the reset at the stack's length, ocx_c2r_x1 needs 18 sites at stack L 0.60 um and 20 at 0.80 um, against 18 allowed by two sites over the release 1 cell, so the longer lengths gave the worst storing cell nothing, and the sweep would extract many points only to refuse them.
      - Sites count from a reference, the same cell with every device at W 0.30 um and L 0.45 um and the output on its own strips, with four sites of allowance. A point over the limit is refused from its site count before extraction. The reset pair is swept at the stack's length and at 0.60 um, and the report gives each qualifying point's RN pulse at ss.
-     - ``make sizing`` (benches/sizing.py) refuses a point over its limit from the sites of its drawing, before extraction, and refused 18 of its 276 points that way. ``tests/test_sizing.py`` holds a point just past the limit refused, one at it accepted, and no extraction for a refused point. doc/reports/sizing.md gives the RN pulse at ss of each of the 31 qualifying ocx_c2r_x1 points, from 1.49 to 2.16 ns.
+     - ``make sizing`` (benches/sizing.py) refuses a point over its limit from the sites of its drawing, before extraction, and refused 44 of its 416 points that way over its two runs. ``tests/test_sizing.py`` holds a point just past the limit refused, one at it accepted, and no extraction for a refused point. doc/reports/sizing.md gives the RN pulse at ss of each of the 31 qualifying ocx_c2r_x1 points, from 1.49 to 2.16 ns.
    * - 28
      - minor
      - The allowance had no reference for ocx_c3_x1, ocx_c2t_x1 and ocx_gc2_x1, and for the old cells "the release 1 cell" and "the cell before the study" gave different limits.
      - The reference of row 27, for every cell.
-     - doc/reports/sizing.md names the reference of every swept cell with its sites (13 for ocx_c2_x1, 16 for ocx_c2r_x1 and ocx_c3_x1), counted by the generator, which ``tests/test_sizing.py`` checks.
+     - doc/reports/sizing.md names the reference of every swept cell with its sites (13 for ocx_c2_x1 and ocx_c2t_x1, 16 for ocx_c2r_x1 and ocx_c3_x1, 19 for ocx_gc2_x1), counted by the generator, which ``tests/test_sizing.py`` checks.
    * - 29
      - minor
      - Stack and feedback lengths up to 1.0 um are more than twice the "L near 0.45 um" of the specification, and the plan did not record the departure.
      - Output stages stay at 0.45 to 0.60 um. The README and the sizing report state the departure for the other devices with the leakage it buys.
-     - The README's section on device sizes and doc/reports/sizing.md. The longer devices save 159 pW on ocx_c2_x1, 276 pW on ocx_c2r_x1 and 105 pW on ocx_c3_x1 at ff 125 °C against the best points whose lengths are all at most 0.60 um.
+     - The README's section on device sizes and doc/reports/sizing.md. The longer devices save 159 pW on ocx_c2_x1, 276 pW on ocx_c2r_x1, 105 pW on ocx_c3_x1, 172 pW on ocx_c2t_x1 and 99 pW on ocx_gc2_x1 at ff 125 °C against the best points whose lengths are all at most 0.60 um. ocx_gc2_x1 still leaks 590 pW, over the 0.5 nW expected, and stands in ``signoff/pending`` as plan:miss:standby_leakage.
    * - 30
      - serious
      - No output pin had max_capacitance, and OpenSTA does not apply the library's default_max_capacitance, so a 0.2 pF load on ocx_inv_x1/Y gave only a slew violation. At ss the rise of ocx_inv_x1 and ocx_c2_x1 at 64 fF took 3.28 to 3.69 ns, past the largest slew index of 3.2 ns, so the timer extrapolated.
@@ -165,7 +165,7 @@ The plan went through one design review before any layout. A second set of cases
    * - 31
      - serious
      - The Verilog models started every C-element at 0 and held the state when an input was X, so the block's gate-level bench passed with RN of one stage tied high.
-     - The models start at X, follow X exactly through a next-state expression in which every pin has one sign, and a notifier on every timing check sets the state to X. Recovery and removal become one $recrem. The block bench holds rn low while rin and aout are still X.
+     - The models start at X, follow X exactly through a next-state expression built from one product of pins that sets the state and one that resets it, with forcing pins outermost, and a notifier on every timing check sets the state to X. Recovery and removal become one $recrem. The block bench holds rn low while rin and aout are still X.
      - ``tests/test_verilog.py`` in Icarus (power-up X, X on one input, reset from X, the notifier) and ``tests/test_block_sim.py``, where RN of u_s2a tied high now fails the bench.
    * - 32
      - serious
@@ -192,6 +192,16 @@ The plan went through one design review before any layout. A second set of cases
      - An over-full floorplan failed in detailed placement with DPL-0036, naming one instance.
      - After tapcell the flow counts the sites that the cells need against the sites that the taps and end caps left, and stops with one line that gives both counts.
      - ``tests/test_block.py``, at the limit, one site past it, with a missing count, and with fork.v on one row of 40 sites, where its cells need more sites than the 32 that are left.
+   * - 37
+     - serious
+     - The Verilog writer took only C-elements with forcing pins, so it refused the statetables of ocx_c2t_x1, which sets on A and BN and resets on !A and !BP, and of ocx_gc2_x1, which holds while E is low. It also required both output edges from every pin, which BN, BP and E do not give.
+     - The writer takes any statetable that, with its forcing pins released, sets on one product of pins and resets on another. It checks the expression against the table at every state, and requires from each pin exactly the output edges that the table lets it cause. Setup and hold become $setuphold against the falling E, and the E pulse a $width.
+     - ``tests/test_verilog.py``, with exact X over every input and state for both forms, Icarus benches with X on each input and on E, the notifier, the latch made by tying A and B, and failing cases for a missing BN arc and for arcs on the wrong edge.
+   * - 38
+     - serious
+     - At tt the DC operating point of ocx_gc2_x1 settled 7 of its 8 held Q = 0 states with Q high, so its leakage came from the wrong states.
+     - The .nodeset of the characteriser and of benches/leakage.py also sets ne, the inverted E, to the complement of E.
+     - ``tests/test_leakage.py``, with the deck test for ne, and the characteriser's figures of both new cells within 2 % of the bench at tt and ss.
 
 The reviewer of rows 21 to 23 also ran cases that held. The reset pull-up at 0.30 um still lifts x in 0.43 ns at ss, charge sharing after a reset release moved Q by at most 0.023 V, writes have no ratio to lose because the pull-up and pull-down networks are complementary, and the ss −40 °C corner is faster than ss 125 °C. Three concerns rested on facts that the reviewer did not have. ocx_tie has no off device, because both of its devices are on, so its leakage is below the solver's resolution. The PMOS strip keeps its contacts clear of the wiring track just as the NMOS strip does. The RN pulse with A = B = 1 counts as working when Q passes 10 % of VDD and then returns to 1, so its search does converge.
 

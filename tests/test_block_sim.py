@@ -37,11 +37,14 @@ def test_pipeline_passes(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("ocx_inv_x1 u_aout_n (.A(aout), .Y(aout_n));", "assign aout_n = aout;", "timeout waiting for rout=1"),
-    ("(.A(j), .B(aout_n)", "(.A(j), .B(j)", "violation: rout=0 with aout=0"),
+    # rout then follows j alone, so it breaks the order at one edge or the other, as the delays fall
+    ("(.A(j), .B(aout_n)", "(.A(j), .B(j)", ("violation: rout=0 with aout=0", "violation: rout=1 with aout=1")),
     ("assign ain = s1_fork;", "assign ain = j_n;", "violation: ain=1 with rin=0"),
     # A stage that reset never reaches stays unknown, which models that start at 0 would hide.
     ("u_s2a (.A(s1_fork), .B(s3_n), .RN(rn)", "u_s2a (.A(s1_fork), .B(s3_n), .RN(hi)", "violation: rout=x with aout=0"),
     ("u_s1 (.A(rin), .B(j_n), .RN(rn)", "u_s1 (.A(rin), .B(j_n), .RN(hi)", "violation: ain=x rout=0 in reset"),
+    # A latch that never closes passes the data change through to dout
+    ("u_latch (.A(din), .B(din), .E(open)", "u_latch (.A(din), .B(din), .E(hi)", "violation: dout="),
 ])
 def test_mutated_netlist_fails(tmp_path, old, new, message):
     text = NETLIST.read_text()

@@ -70,6 +70,22 @@ module ocx_c2r_x1 (A, B, RN, Q);
   endspecify
 endmodule
 
+module ocx_c2t_x1 (A, BN, BP, Q);
+  input A, BN, BP;
+  output Q;
+  reg state, notifier;
+  always @(A or BN or BP)
+    state = A & BN | state & (A | BP);
+  always @(notifier)
+    state = 1'bx;
+  buf (Q, state);
+  specify
+    (A => Q) = (0.65588, 1.10448);
+    if (A == 1'b1) (posedge BN => (Q : 1'b1)) = 0.59584;
+    if (A == 1'b0) (negedge BP => (Q : 1'b0)) = 1.03288;
+  endspecify
+endmodule
+
 module ocx_c3_x1 (A, B, C, Q);
   input A, B, C;
   output Q;
@@ -83,5 +99,27 @@ module ocx_c3_x1 (A, B, C, Q);
     (A => Q) = (0.69639, 1.32212);
     (B => Q) = (0.68286, 1.3464);
     (C => Q) = (0.66568, 1.3174);
+  endspecify
+endmodule
+
+module ocx_gc2_x1 (A, B, E, Q);
+  input A, B, E;
+  output Q;
+  reg state, notifier;
+  always @(A or B or E)
+    state = E & A & B | state & (~E | A | B);
+  always @(notifier)
+    state = 1'bx;
+  buf (Q, state);
+  specify
+    (A => Q) = (0.61922, 1.11507);
+    (B => Q) = (0.59013, 1.0843);
+    if (A == 1'b1 && B == 1'b1) (posedge E => (Q : 1'b1)) = 0.59086;
+    if (A == 1'b0 && B == 1'b0) (posedge E => (Q : 1'b0)) = 1.19838;
+    $width(posedge E, 1.30959, 0, notifier);
+    $setuphold(negedge E, posedge A, 0.39197, -0.32483, notifier);
+    $setuphold(negedge E, negedge A, 0.76892, -0.50158, notifier);
+    $setuphold(negedge E, posedge B, 0.36463, -0.29846, notifier);
+    $setuphold(negedge E, negedge B, 0.73768, -0.47033, notifier);
   endspecify
 endmodule

@@ -31,12 +31,21 @@ A table runs one transient per grid point. The transient walks through a fixed s
 | ocx_c2r_x1 | A, B | as ocx_c2_x1, with RN high |
 | ocx_c2r_x1 | RN | Q falls from each of the three Q = 1 states, and rises when RN is released with A = B = 1 |
 | ocx_c3_x1 | A, B, C | Q rises with the other two inputs already high, Q falls with them already low |
+| ocx_c2t_x1 | A | Q rises with BN high and falls with BP low, each at both levels of the input that does not take part |
+| ocx_c2t_x1 | BN | Q rises with A high, at both levels of BP |
+| ocx_c2t_x1 | BP | Q falls with A low, at both levels of BN |
+| ocx_gc2_x1 | A, B | as ocx_c2_x1, with E high |
+| ocx_gc2_x1 | E | E rises with A = B = 1 over Q = 0, so Q rises, and with A = B = 0 over Q = 1, so Q falls |
 
 Where an arc has several side states, every table point takes the slowest delay and the slowest slew among them. For example the clear arc of ocx_c2r_x1 takes the worst of A = 1, B = 0 and A = 0, B = 1 and A = B = 1.
 
+BN, BP and E move Q on one edge only. Their other edge is still taken at the point's slew, for its input charge alone, and its window must end with Q where it was. That edge gives the pin's rise or fall capacitance and no arc: BN falling with A = 0, BP rising with A = 0, and E falling with A = B = Q at both levels.
+
 ## Liberty
 
-C-elements are described by a statetable on their inputs with the internal node IQ, and Q has `state_function : "IQ"`. Arcs from A and B are positive-unate. On ocx_c2r_x1, RN has a `clear` arc for Q falling and a second arc with `when : "A & B"` for Q rising on release. Recovery and removal of RN are `recovery_falling` and `removal_falling` against A and against B. ocx_tie has the constant functions 1 and 0. ocx_tap and the fill cells have only their area and power pins, with `dont_use`, because they have no logic.
+C-elements are described by a statetable on their inputs with the internal node IQ, and Q has `state_function : "IQ"`. Arcs from A and B are positive-unate. On ocx_c2r_x1, RN has a `clear` arc for Q falling and a second arc with `when : "A & B"` for Q rising on release. Recovery and removal of RN are `recovery_falling` and `removal_falling` against A and against B.
+
+ocx_c2t_x1 has its statetable on A, BN and BP, and ocx_gc2_x1 on A, B and E, whose row `- - L : - : N` holds Q while E is low. The arc from A of ocx_c2t_x1 has both edges. BN has a rising arc alone with `when : "A"`, and BP a falling arc alone with `when : "!A"`. On ocx_gc2_x1 the arcs from A and B are positive-unate with both edges, and E has two arcs, a positive-unate rise with `when : "A & B"` and a negative-unate fall with `when : "!A & !B"`. The writer derives each `sdf_cond` from its `when`. A and B of ocx_gc2_x1 carry `setup_falling` and `hold_falling` against E, each with a `rise_constraint` for the data rising and a `fall_constraint` for the data falling, and E carries a `min_pulse_width` with a `rise_constraint`, for a high pulse. ocx_tie has the constant functions 1 and 0. ocx_tap and the fill cells have only their area and power pins, with `dont_use`, because they have no logic.
 
 Each output pin carries `internal_power` per related pin, taken from the supply energy of the same transients. For a rising output we subtract the load's C·V², and for a falling output the supply energy is all internal. Leakage over a window is at most a few aJ and is not subtracted. The falling edge of the inverter comes out slightly negative at input slews up to about 0.8 ns (31 of the 49 entries at tt), because with a fast input little short-circuit current flows and the rising input pushes charge back into VDD through the PMOS gate overlap and the wiring. Rise plus fall is positive at every point, and that sum is what the sign-off compares. The datasheet gives the same count.
 
@@ -53,6 +62,8 @@ Every input pin of a timed cell has `max_transition` equal to the largest slew i
 | ocx_c2_x1/Q | 64.00 fF | the load axis, with the slowest transition 3.01 ns (rise from A at ss) |
 | ocx_c2r_x1/Q | 64.00 fF | the load axis, with the slowest transition 2.56 ns (rise from B at ss) |
 | ocx_c3_x1/Q | 64.00 fF | the load axis, with the slowest transition 2.51 ns (rise from B at ss) |
+| ocx_c2t_x1/Q | 64.00 fF | the load axis, with the slowest transition 3.02 ns (rise from BN at ss) |
+| ocx_gc2_x1/Q | 64.00 fF | the load axis, with the slowest transition 3.02 ns (rise from E at ss) |
 
 These are the figures of `make liberty`. `python -m ocelx.characterise.loadlimit FILE...` checks a Liberty file against the rule and lists every pin that breaks it. As a second simulation, tests/test_loadlimit.py runs one transient of the extracted ocx_inv_x1 at ss with a 3.2 ns input into its limit of 53.47 fF. It gave a 3.189 ns rise, against the 3.2 ns that the tables interpolate.
 
@@ -62,7 +73,18 @@ Recovery and removal are found by bisection inside one ngspice process per table
 
 Removal comes out negative (about −0.45 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
 
-## RN pulse width
+Setup and hold of A and B on ocx_gc2_x1 are found the same way, against the falling edge of E. E is high, the data pin is at its old level and the other input already at the new one, so the data edge alone decides Q. Q starts at the old level. E then falls, and the unknown is the time between the 50 % crossings of the data and of E. Setup is the least lead of the data for which Q is captured, ending within 10 % of VDD of the new level, and hold is the least lag for which Q never moves more than 10 % of VDD from the old level. The data rising gives the `rise_constraint` and the data falling the `fall_constraint`, each from its own ngspice process. The bracket is ±4 ns, because the setup of A falling came to 2.16 ns at ss with 1.6 ns edges at the sizes that the cell was first drawn with (1.66 ns at the chosen sizes), and thirteen halvings give about 1 ps. Setup is taken at 8 fF like recovery, and hold at 1 fF, the least table load, because a light Q follows a glitch on x furthest. With the data at 0.4 ns and E at 0.1 ns at tt, the point where the sign-off's arcs check takes recovery, and at the sizes that the cell was first drawn with, the hold of A came out 24 ps (rising) and 27 ps (falling) greater at 1 fF than at 8 fF.
+
+| Corner | Constraint, middle point | A rising | A falling | B rising | B falling |
+|---|---|---|---|---|---|
+| tt | setup | 0.392 ns | 0.769 ns | 0.365 ns | 0.738 ns |
+| tt | hold | −0.325 ns | −0.502 ns | −0.298 ns | −0.470 ns |
+| ss | setup | 0.579 ns | 1.352 ns | 0.547 ns | 1.309 ns |
+| ss | hold | −0.465 ns | −0.929 ns | −0.434 ns | −0.885 ns |
+
+Hold is negative, so the data may change a little before E falls and still leave Q as it was. The data falling needs the longest setup, because x must rise through three PMOS in series, one of them gated by the inverted E that the cell makes inside. The window from setup to hold is 0.07 ns for A rising and 0.27 ns for A falling at tt.
+
+## Pulse widths
 
 The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ngspice process per corner, from each of the three states with Q = 1, at the smallest and the largest table load. RN has 0.1 ns edges, and the width runs between their 50 % crossings. A pulse works only if Q passes 10 % of VDD and then settles as the function says, at 0 when A and B differ and back at 1 when both are high. The bracket is 0.15 to 5 ns and twelve halvings give about 1 ps.
 
@@ -77,6 +99,17 @@ The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ng
 
 The width grows with the load, and Liberty's min_pulse_width has no load index. Both Liberty files therefore carry the greatest width at the largest load, 1.182 ns at tt and 1.942 ns at ss, in a `min_pulse_width` timing group on RN. The sign-off's arcs check simulates the pulse at a lighter load, where a shorter pulse already resets, so the figure is listed under `models.differs` with this basis. benches/pulse.py holds it instead. At 64 fF a pulse 10 % longer than the figure must reset from every state and one 10 % shorter must fail in at least one, at both corners, on the extracted netlist. tests/test_pulse.py runs it in CI.
 
+The least high pulse on E that writes ocx_gc2_x1 is found the same way, in every state that the pulse must write. The cell is first written with E high to Q = 1 with A = B = 0 or to Q = 0 with A = B = 1, E falls, and then A and B take the levels that E must write. A pulse works only if Q goes 90 % of the way to the new level and stays there.
+
+| Corner | State during the pulse | 1 fF | 64 fF |
+|---|---|---|---|
+| tt | A = B = 1, Q rises | 0.311 ns | 0.587 ns |
+| tt | A = B = 0, Q falls | 0.819 ns | 1.310 ns |
+| ss | A = B = 1, Q rises | 0.487 ns | 0.912 ns |
+| ss | A = B = 0, Q falls | 1.379 ns | 2.170 ns |
+
+Writing a 0 takes longer because x rises through the three PMOS in series. Both Liberty files carry the width at 64 fF, 1.310 ns at tt and 2.170 ns at ss, in a `min_pulse_width` group on E with a `rise_constraint`, on the same basis as RN. benches/pulse.py holds it the same way, and at both corners a pulse 10 % longer wrote both states while one 10 % shorter failed to write A = B = 0.
+
 ## Leakage
 
 Leakage is the total power that all sources deliver at a DC operating point, at every legal combination of inputs and stored state. The stored state is set with `.nodeset` on Q and on the internal node x. After each point the output must sit within 10 % of VDD of its intended rail, and a point where ngspice falls back to a transient operating point fails. `when` names only pins and Q, never IQ. `cell_leakage_power` is the mean over the states.
@@ -87,6 +120,10 @@ Leakage is the total power that all sources deliver at a DC operating point, at 
 | ocx_tie | 1 |
 | ocx_c2_x1 | 6 (A = B with Q equal to them, and A ≠ B with either Q) |
 | ocx_c2r_x1 | 10 (the six of ocx_c2_x1 with RN high, and RN low with Q = 0 for each A, B) |
+| ocx_c2t_x1 | 12 (Q = 1 when A = BN = 1, Q = 0 when A = BP = 0, and either Q in the four other input states) |
+| ocx_gc2_x1 | 14 (either Q while E is low, and with E high as ocx_c2_x1) |
+
+ocx_gc2_x1 makes the inverted E on its own node ne, which the `.nodeset` sets too, at the complement of E. Without it, at tt the operating point of the states that hold Q = 0 settled with Q high.
 
 Both devices of ocx_tie are on, so it has no path from VDD to VSS except junctions at zero bias. Its figure is below the solver's resolution, a few 1e-17 W of either sign, and is written as 0.
 
@@ -100,7 +137,7 @@ ngspice 45 stops with "Timestep too small" when the time from one breakpoint to 
 
 ## Results at tt
 
-From `make liberty` at the commit that adds ocx_buf_x2 and ocx_c3_x1, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point.
+From `make liberty` at the commit that adds ocx_c2t_x1 and ocx_gc2_x1, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point.
 
 | Cell | Input capacitance | Delay, Q or Y rise | Delay, Q or Y fall | Worst leakage state | Leakage |
 |---|---|---|---|---|---|
@@ -109,6 +146,10 @@ From `make liberty` at the commit that adds ocx_buf_x2 and ocx_c3_x1, read from 
 | ocx_c2_x1 | A 6.82 fF, B 6.79 fF | 0.607 ns (A), 0.561 ns (B) | 1.127 ns (A), 1.070 ns (B) | !A & B & !Q | 0.284 pW |
 | ocx_c2r_x1 | A 7.00 fF, B 6.95 fF, RN 3.65 fF | 0.881 ns (A), 0.841 ns (B), 0.756 ns (RN) | 1.379 ns (A), 1.314 ns (B), 0.652 ns (RN) | A & !B & RN & Q | 0.378 pW |
 | ocx_c3_x1 | A 6.14 fF, B 6.33 fF, C 6.19 fF | 0.696 ns (A), 0.683 ns (B), 0.666 ns (C) | 1.322 ns (A), 1.346 ns (B), 1.317 ns (C) | A & B & !C & !Q | 0.334 pW |
+| ocx_c2t_x1 | A 6.77 fF, BN 3.13 fF, BP 3.36 fF | 0.656 ns (A), 0.596 ns (BN) | 1.104 ns (A), 1.033 ns (BP) | !A & BN & BP & !Q | 0.284 pW |
+| ocx_gc2_x1 | A 5.35 fF, B 5.44 fF, E 7.51 fF | 0.619 ns (A), 0.590 ns (B), 0.591 ns (E) | 1.115 ns (A), 1.084 ns (B), 1.198 ns (E) | A & !B & E & Q | 0.447 pW |
+
+
 
 Recovery of RN at the middle constraint point is 0.517 ns against A and 0.496 ns against B, and removal is −0.446 and −0.421 ns.
 

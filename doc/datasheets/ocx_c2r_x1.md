@@ -73,7 +73,7 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 
 ## Constraints
 
-Recovery and removal at the middle point of their tables (0.4 ns on both pins).
+Constraints at the middle point of their tables (0.4 ns on both pins), and pulse widths.
 
 | Constraint | tt (ns) | ss (ns) |
 | --- | --- | --- |
