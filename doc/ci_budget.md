@@ -4,29 +4,31 @@ CI may run on a machine with two cores, and `.ci/run` must end within 60 minutes
 
 ## Run
 
-`.ci/run` ran on a clean clone of commit 2d752b9, under `taskset -c 0,1`, with an empty HOME and only PATH, PDK_ROOT, PDK, PYTHON_EXE and FLOW_HOME set. It ended green (SIGNOFF OPEN, with only the release 2 rows of the specification open) after 8 min 55 s, well inside the limit.
+`.ci/run` ran on a clean clone of commit 38858c3, which adds ocx_c2t_x1 and ocx_gc2_x1, under `taskset -c 0,1`, with an empty HOME and only PATH, PDK_ROOT, PDK, PYTHON_EXE and FLOW_HOME set. It ended green (SIGNOFF OPEN, with only the specification rows of the mutex, the controller and the FIFO open) after 42 min 54 s. That is inside the limit but past our aim of 40 minutes.
 
 | Part of `.ci/run` | Time |
 |---|---|
-| `make`, every cell and view | 390 s |
-| `make check`, the tests and the sign-off | 144 s |
-| Whole run, with the package check | 535 s |
+| `make`, every cell and view | 2084 s |
+| `make check`, the tests and the sign-off | 490 s |
+| Whole run, with the package check | 2574 s |
+
+The same script took 8 min 55 s at commit 2d752b9 (release 1), 18 min 22 s at f75966f, and 20 min 51 s at a872533, which adds ocx_buf_x2 and ocx_c3_x1. During the last three runs other jobs used the machine's remaining cores.
 
 ## Steps
 
-A second clean clone of the same commit ran the steps of `make` and `make check` one by one under `taskset -c 2,3`, at the same time as the run above, so that each step has a time of its own.
+A second clean clone of 38858c3 ran the steps of `make` and `make check` one by one under `taskset -c 2,3`, at the same time as the run above, so that each step has a time of its own.
 
 | Step | Command | Time |
 |---|---|---|
-| Python environment | `make build/venv/done` | 16 s |
-| Layout and LEF | `make gds lef` | 2 s |
-| Extraction | `make extracted` | 4 s |
-| Characterisation, both corners | `make liberty verilog` | 362 s |
-| Datasheets | `make datasheets` | 0 s |
-| Routed block | `make block` | 2 s |
-| Tests | `build/venv/bin/python -m pytest -q` | 58 s |
-| Sign-off | `signoff run signoff/ocelx.toml` | 86 s |
+| Python environment | `make build/venv/done` | 24 s |
+| Layout and LEF | `make gds lef` | 4 s |
+| Extraction | `make extracted` | 11 s |
+| Characterisation, both corners | `make liberty verilog` | 2052 s |
+| Datasheets | `make datasheets` | 1 s |
+| Routed block | `make block` | 10 s |
+| Tests | `build/venv/bin/python -m pytest -q` | 273 s |
+| Sign-off | `signoff run signoff/ocelx.toml` | 205 s |
 
-Characterisation is two thirds of the run. Its longest jobs are the RN table of ocx_c2r_x1 and the four recovery and removal tables, each one ngspice process on one thread. In the first run the sign-off printed 28 s for drc, 33 s for the routed block, 41 s for arcs and 45 s for the five planted faults, the longest of its checks.
+Characterisation is four fifths of the run. It grew from 362 s in release 1 for three reasons. There are seven timed cells instead of three, the sizing study lengthened the stacks, so every transient settles more slowly, and ocx_gc2_x1 adds four setup and hold tables and an E pulse search at each corner, each of them one ngspice process on one thread with a 4 ns bracket. Nothing of release 2 that is still to come (the mutex bench with 124 runs, the co-simulated hsctl and fifo benches and their faults) is in these figures, so we expect the whole of release 2 to pass 60 minutes on two cores unless the characterisation time comes down first. The constraint and pulse searches are the first place to look, because their bracket and settling windows were sized for the slowest corner and edge.
 
-The sizing sweep (`make sizing`) is not part of CI. It took 495 s on eight cores, and from that we expect about half an hour on two, which we have not run.
+The sizing sweep (`make sizing`) is not part of CI. Its two runs behind doc/reports/sizing.md took 1126 s on 6 cores and 659 s on 8 cores.
