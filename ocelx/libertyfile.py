@@ -130,6 +130,17 @@ def table(group):
     return index_1, index_2, rows
 
 
+def product(text):
+    """The levels that a when of the form A & !B names, by pin."""
+    levels = {}
+    for literal in text.split("&"):
+        match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", literal)
+        if not match or match[2] in levels:
+            raise LibertyError(f"when {text!r} is not a product of pins")
+        levels[match[2]] = 0 if match[1] else 1
+    return levels
+
+
 def scalar(group):
     """The one value of a scalar table group."""
     values = numbers(" ".join(sum(group.attributes.get("values", []), [])))

@@ -201,12 +201,10 @@ def condition(timing, related, inputs):
         raise VerilogError(f"timing related to {related}: a when and an sdf_cond go together")
 
     # Both must be the same product of pins
-    literals = {}
-    for literal in when.split("&"):
-        match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", literal)
-        if not match or match[2] in literals:
-            raise VerilogError(f"timing related to {related}: when {when!r} is not a product of pins")
-        literals[match[2]] = "0" if match[1] else "1"
+    try:
+        literals = {pin: str(level) for pin, level in libertyfile.product(when).items()}
+    except LibertyError:
+        raise VerilogError(f"timing related to {related}: when {when!r} is not a product of pins") from None
     terms = {}
     for term in sdf_cond.split("&&"):
         match = re.fullmatch(r"\s*(\w+)\s*==\s*1'b([01])\s*", term)

@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from ocelx import sizing
+from ocelx import libertyfile, sizing
 from ocelx.characterise import bisect, constraint, leakage, liberty, measure, spice, table
 from ocelx.characterise.arcs import CELLS, Arc
 
@@ -467,3 +467,19 @@ def test_liberty_writes_the_pulse_at_its_level(tmp_path):
     with pytest.raises(spice.SpiceError, match="no low pulse width"):
         liberty.pulse_group("ocx_c2r_x1", "RN", tmp_path)
     assert liberty.pulse_group("ocx_gc2_x1", "A", tmp_path) == ""
+
+
+# Products of pins in when
+
+@pytest.mark.parametrize("text, levels", [("A & B", {"A": 1, "B": 1}), ("!A&B", {"A": 0, "B": 1}), ("RN", {"RN": 1})])
+def test_product_of_pins_is_read(text, levels):
+    assert libertyfile.product(text) == levels
+    assert liberty.sdf_condition(text) == " && ".join(f"{pin} == 1'b{level}" for pin, level in levels.items())
+
+
+@pytest.mark.parametrize("text", ["", "A | B", "A & A", "A & !", "!(A & B)"])
+def test_garbled_product_of_pins_fails(text):
+    with pytest.raises(libertyfile.LibertyError):
+        libertyfile.product(text)
+    with pytest.raises(spice.SpiceError):
+        liberty.sdf_condition(text)

@@ -4,6 +4,7 @@ import json
 import re
 from pathlib import Path
 
+from ocelx import libertyfile
 from ocelx.characterise import constraint, loadlimit, pulse, table
 from ocelx.characterise.arcs import CELLS, CONSTANTS, NO_LOGIC, Arc
 from ocelx.characterise.spice import SpiceError
@@ -143,13 +144,11 @@ def leakage_groups(states):
 
 def sdf_condition(when):
     """The SDF form of a when that is a product of pins, as the kit writes it."""
-    terms = []
-    for literal in when.split("&"):
-        match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", literal)
-        if not match:
-            raise SpiceError(f"when {when!r}: only a product of pins has an SDF condition")
-        terms.append(f"{match[2]} == 1'b{0 if match[1] else 1}")
-    return " && ".join(terms)
+    try:
+        levels = libertyfile.product(when)
+    except libertyfile.LibertyError:
+        raise SpiceError(f"when {when!r}: only a product of pins has an SDF condition") from None
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in levels.items())
 
 
 def timing_group(result, pin, sense, arc):
