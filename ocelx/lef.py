@@ -63,8 +63,12 @@ def shapes_on(cell, layer):
             if polygon.layer == number and polygon.datatype == datatype]
 
 
-def pin_groups(cell):
-    """Pin rectangles joined by touch and by Via1, grouped under their labels."""
+def pin_groups(cell, ports=None):
+    """Pin rectangles joined by touch and by Via1, grouped under their labels.
+
+    A label off every pin shape is an error, unless ports are given and it
+    names none of them, as the labels of inner nets that benches probe do.
+    """
     pieces = [(layer, box) for layer in METAL_LAYERS for box in shapes_on(cell, layer + ".pin")]
     vias = shapes_on(cell, "Via1")
     parent = list(range(len(pieces)))
@@ -93,6 +97,8 @@ def pin_groups(cell):
         x, y = label.origin
         hits = [index for index, (piece_layer, box) in enumerate(pieces)
                 if piece_layer == layer and box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+        if not hits and ports is not None and label.text not in ports:
+            continue
         if not hits:
             raise LefError(f"{cell.name}: label {label.text} is on no pin shape")
         group = root(hits[0])
@@ -129,8 +135,8 @@ def macro(cell, pins, cell_class):
     if abs(sites - round(sites)) > 1e-6:
         raise LefError(f"{name}: width {width} is not a whole number of sites")
 
-    groups = pin_groups(cell)
     names = [pin for pin, _ in pins]
+    groups = pin_groups(cell, names)
     if sorted(groups) != sorted(names):
         raise LefError(f"{name}: pins drawn {sorted(groups)} but CDL has {sorted(names)}")
 

@@ -113,6 +113,12 @@ class Canvas:
         self.box("Metal1", x - half - RULES.V1_c1, y - half - RULES.V1_c,
                  x + half + RULES.V1_c1, y + half + RULES.V1_c, net)
 
+    def poly_wire(self, track, x_from, x_to):
+        """GatPoly along a track between strips, as tall as a gate contact's pad."""
+        y = self.track_y(track)
+        half = RULES.Cnt_a / 2 + RULES.Cnt_d
+        self.box("GatPoly", min(x_from, x_to) - half, y - half, max(x_from, x_to) + half, y + half)
+
     def jumper(self, x, track_from, track_to, net):
         """Vertical Metal2 between two tracks, with a Via1 at each end."""
         y_low, y_high = sorted((self.track_y(track_from), self.track_y(track_to)))
@@ -141,7 +147,16 @@ class Canvas:
         grow = max(RULES.pSD_d1, RULES.Cnt_g1 - RULES.Cnt_c)
         return ((x - half - grow, band[0] - grow), (x + half + grow, band[1] + grow))
 
-    # Pins
+    # Labels and pins
+    def label(self, net):
+        """Label an inner net on its largest Metal1 shape, so that a bench can probe it by name."""
+        shapes = [(layer, box) for layer, box, shape_net in self.metal if shape_net == net]
+        if not shapes:
+            raise DrawingError(f"{self.name}: net {net} has no metal to label")
+        layer, (x0, y0, x1, y1) = label_shape(net, shapes, self.width)
+        layer_number, datatype = LAYERS[layer + ".text"]
+        self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer_number, texttype=datatype))
+
     def finish(self, pins):
         """Copy each pin net's metal to the pin layer and label it once."""
         for net in pins:
@@ -343,26 +358,36 @@ class Stack:
         self.canvas.poly_contact(x, track, self.gates[index][0 if side == "n" else 1])
 
 
-def fitting_sites(least, *islands):
+def island_gaps(islands, gaps):
+    """Activ space after each island but the last, a diffusion break unless gaps gives another."""
+    gaps = list(gaps) if gaps is not None else [TEMPLATE.diffusion_break] * (len(islands) - 1)
+    if len(gaps) != len(islands) - 1:
+        raise DrawingError(f"{len(islands)} islands need {len(islands) - 1} gaps, not {len(gaps)}")
+    if min(gaps, default=TEMPLATE.diffusion_break) < TEMPLATE.diffusion_break - 1e-9:
+        raise DrawingError(f"a gap between islands is under the diffusion break ({TEMPLATE.diffusion_break})")
+    return gaps
+
+
+def fitting_sites(least, *islands, gaps=None):
     """Sites of a cell that holds the islands side by side, and never fewer than least."""
     offsets = [stack_offsets(island["gates"], island["nmos"], island["pmos"], island.get("lengths"))
                for island in islands]
-    total = sum(span for _, _, span in offsets) + (len(islands) - 1) * TEMPLATE.diffusion_break
+    total = sum(span for _, _, span in offsets) + sum(island_gaps(islands, gaps))
     return max(least, math.ceil(round((total + 2 * TEMPLATE.side_margin) / TEMPLATE.site_width, 6)))
 
 
-def stacks(canvas, *islands):
-    """Stacks side by side on separate diffusion, a diffusion break apart, centred in the cell.
+def stacks(canvas, *islands, gaps=None):
+    """Stacks side by side on separate diffusion, centred in the cell.
 
     Each island is a dict of Stack arguments. A break is needed where no
-    single diffusion order serves both networks.
+    single diffusion order serves both networks, and gaps may widen it.
     """
     spans = [stack_offsets(island["gates"], island["nmos"], island["pmos"], island.get("lengths"))[2]
              for island in islands]
-    total = sum(spans) + (len(islands) - 1) * TEMPLATE.diffusion_break
-    left = centred_left(canvas, total)
+    gaps = island_gaps(islands, gaps)
+    left = centred_left(canvas, sum(spans) + sum(gaps))
     placed = []
-    for island, length in zip(islands, spans):
+    for island, length, gap in zip(islands, spans, [*gaps, 0]):
         placed.append(Stack(canvas, left=round(left, 4), **island))
-        left += length + TEMPLATE.diffusion_break
+        left += length + gap
     return placed

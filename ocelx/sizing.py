@@ -18,12 +18,15 @@ ROLES = {
     "ocx_c3_x1": {"A": "input", "B": "input", "C": "input", "Q": "feedback", "x": "output"},
     "ocx_c2t_x1": {"A": "input", "BN": "input", "BP": "input", "Q": "feedback", "x": "output"},
     "ocx_gc2_x1": {"A": "input", "B": "input", "E": "input", "ne": "input", "Q": "feedback", "x": "output"},
+    "ocx_mutex_x1": {"R1": "input", "R2": "input", "n1": "input", "n2": "input", "f1": "buffer", "f2": "buffer",
+                     "b1": "output", "b2": "output"},
 }
 
 # Role of the devices that drive a net, where it is not the role of their gate.
 # The inverter that makes ne = !E shares its gate net with the stack's E devices.
 DRIVERS = {
     "ocx_gc2_x1": {"ne": "enable"},
+    "ocx_mutex_x1": {"f1": "filter", "f2": "filter"},
 }
 
 # Prefix of the strip whose widths a role's devices take, where it is not the
@@ -35,6 +38,7 @@ STRIPS = {
     "ocx_c3_x1": {"output": "output_"},
     "ocx_c2t_x1": {"output": "output_"},
     "ocx_gc2_x1": {"output": "output_", "enable": "enable_"},
+    "ocx_mutex_x1": {"buffer": "buffer_", "output": "output_"},
 }
 
 DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\b(.*)$", re.I)

@@ -62,6 +62,13 @@ def test_label_off_every_pin_fails():
         lef.pin_groups(small_cell(labels=(("A", (0.45, 2.0)),)))
 
 
+def test_label_of_an_inner_net_is_not_a_pin():
+    cell = small_cell(labels=(("A", (0.2, 2.0)), ("f1", (0.45, 2.0))))
+    assert lef.pin_groups(cell, ["A"]) == {"A": [("Metal1", (0.1, 1.9, 0.4, 2.1))]}
+    with pytest.raises(lef.LefError, match="label f1 is on no pin shape"):
+        lef.pin_groups(cell)
+
+
 def test_unlabelled_pin_fails():
     with pytest.raises(lef.LefError, match="has no label"):
         lef.pin_groups(small_cell(labels=()))

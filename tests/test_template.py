@@ -7,7 +7,7 @@ import pytest
 
 from ocelx import rules, template
 from ocelx.cells import CELLS
-from ocelx.lef import pin_groups
+from ocelx.lef import pin_groups, read_cdl_pins
 from ocelx.primitives import LAYERS, RULES, TEMPLATE
 
 DOC = Path(__file__).resolve().parents[1] / "doc" / "template.md"
@@ -122,7 +122,8 @@ def test_band_too_narrow_fails(tmp_path):
 def test_pin_wires_sit_on_pin_tracks():
     pad = RULES["Cnt.a"] + 2 * RULES["M1.c1"]
     for name, generate in CELLS.items():
-        for pin, shapes in pin_groups(generate()).items():
+        ports = [pin for pin, _ in read_cdl_pins(DOC.parents[1] / "cells" / f"{name}.cdl", name)]
+        for pin, shapes in pin_groups(generate(), ports).items():
             if pin in ("VDD", "VSS"):
                 continue
             for layer, (x0, y0, x1, y1) in shapes:

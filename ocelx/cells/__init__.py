@@ -1,6 +1,6 @@
 """Cell generators by name."""
 
-from ocelx.cells import buf, celement, fill, inv, tap, tie
+from ocelx.cells import buf, celement, fill, inv, mutex, tap, tie
 
 CELLS = {
     "ocx_inv_x1": inv.ocx_inv_x1,
@@ -14,6 +14,7 @@ CELLS = {
     "ocx_c3_x1": celement.ocx_c3_x1,
     "ocx_c2t_x1": celement.ocx_c2t_x1,
     "ocx_gc2_x1": celement.ocx_gc2_x1,
+    "ocx_mutex_x1": mutex.ocx_mutex_x1,
 }
 
 # LEF classes other than CORE
