@@ -2,10 +2,10 @@
 
 Every point is drawn, refused from its site count when it is more than four sites wider than
 its cell's reference, and otherwise extracted and measured in a folder of its own under
-build/sweep. The C-elements go in three stages: their stacks at one output size, the output
-grid at the stack of least leakage, and the best outputs found there at the other kept stacks.
-choose() takes the point of least worst-state leakage at ff among those that meet drive, write
-and the site limit.
+build/sweep. The C-elements and the mutex go in three stages: their stacks (the mutex's core)
+at one output size, the output grid at the stack of least leakage, and the best outputs found
+there at the other kept stacks. choose() takes the point of least worst-state leakage at ff
+among those that meet drive, write and the site limit.
 """
 
 import argparse
@@ -41,10 +41,11 @@ INVERTER = "ocx_inv_x1"
 BUFFER = "ocx_buf_x2"
 GATED = "ocx_gc2_x1"
 C_ELEMENTS = ("ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1", GATED)
-SWEPT = (INVERTER, BUFFER, *C_ELEMENTS)
+MUTEX = "ocx_mutex_x1"
+SWEPT = (INVERTER, BUFFER, *C_ELEMENTS, MUTEX)
 
-# C-elements by the length of their benches, longest first, so the pool ends evenly
-BY_LENGTH = ("ocx_c2r_x1", GATED, "ocx_c3_x1", "ocx_c2t_x1", "ocx_c2_x1")
+# Cells swept in stages, by the length of their benches, longest first, so the pool ends evenly
+BY_LENGTH = ("ocx_c2r_x1", GATED, "ocx_c3_x1", MUTEX, "ocx_c2t_x1", "ocx_c2_x1")
 
 # Inverter, as in release 1
 INVERTER_LENGTHS = (0.45, 0.50, 0.55, 0.60)
@@ -66,7 +67,16 @@ RESET_WIDTH = 0.30
 ENABLE_LENGTHS = (0.45, 0.60, 0.80)
 ENABLE_WIDTH = 0.30
 
-# Output stages of the C-elements and of the buffer
+# Core of the mutex: the NAND pair, the filter, and the first inverter of each grant buffer,
+# whose devices drive only gates inside the cell. The NAND and filter devices share the first
+# strips (W nmos, W pmos). The buffer's first inverter stays at the hand sizes' widths.
+MUTEX_INPUT_LENGTHS = STACK_LENGTHS
+MUTEX_FILTER_LENGTHS = (0.45, 0.60, 0.80, 1.00)
+MUTEX_BUFFER_LENGTHS = (0.45, 0.60, 0.80, 1.00)
+MUTEX_WIDTHS = ((0.30, 0.30), (0.40, 0.40))
+MUTEX_BUFFER_WIDTHS = (0.30, 0.40)
+
+# Output stages of the C-elements, the mutex and the buffer
 OUTPUT_LENGTHS = (0.45, 0.50, 0.55, 0.60)
 OUTPUT_NMOS_WIDTHS = (0.40, 0.55, 0.70)
 OUTPUT_PMOS_WIDTHS = (0.60, 0.80, 1.00)
@@ -102,6 +112,9 @@ FIELDS = {
     "c_element": (("Ls", "length", "input"), ("Lr", "length", "reset"), ("Le", "length", "enable"),
                   ("Wn", "width", "nmos"), ("Wp", "width", "pmos"), ("Lo", "length", "output"),
                   ("Won", "width", "output_nmos"), ("Wop", "width", "output_pmos")),
+    MUTEX: (("Li", "length", "input"), ("Lf", "length", "filter"), ("Lb", "length", "buffer"),
+            ("Wn", "width", "nmos"), ("Wp", "width", "pmos"), ("Lo", "length", "output"),
+            ("Won", "width", "output_nmos"), ("Wop", "width", "output_pmos")),
 }
 OUTPUT_KEYS = (("length", "output"), ("width", "output_nmos"), ("width", "output_pmos"))
 
@@ -117,6 +130,9 @@ def settings():
         "buffer": [OUTPUT_LENGTHS, BUFFER_NMOS_WIDTHS, BUFFER_PMOS_WIDTHS],
         "stack_stage_output": STACK_STAGE_OUTPUT, "kept_stacks": KEPT_STACKS, "kept_outputs": KEPT_OUTPUTS,
         "growth": GROWTH, "pulse_load": PULSE_LOADS[0],
+        "mutex_input_lengths": MUTEX_INPUT_LENGTHS, "mutex_filter_lengths": MUTEX_FILTER_LENGTHS,
+        "mutex_buffer_lengths": MUTEX_BUFFER_LENGTHS, "mutex_widths": MUTEX_WIDTHS,
+        "mutex_buffer_widths": MUTEX_BUFFER_WIDTHS,
     }
 
 
@@ -198,8 +214,29 @@ def stack_grid(cell):
     return named(cell, entries)
 
 
+def core_grid():
+    """Core points of the mutex at the stack stage's output."""
+    buffer_nmos, buffer_pmos = MUTEX_BUFFER_WIDTHS
+    entries = []
+    for input_length, filter_length, buffer_length, (nmos, pmos) in itertools.product(
+            MUTEX_INPUT_LENGTHS, MUTEX_FILTER_LENGTHS, MUTEX_BUFFER_LENGTHS, MUTEX_WIDTHS):
+        sizes = {"length": {"input": input_length, "filter": filter_length, "buffer": buffer_length},
+                 "width": {"nmos": nmos, "pmos": pmos, "buffer_nmos": buffer_nmos, "buffer_pmos": buffer_pmos}}
+        entries.append(with_output(sizes, STACK_STAGE_OUTPUT))
+    return named(MUTEX, entries)
+
+
+def first_grid(cell):
+    return core_grid() if cell == MUTEX else stack_grid(cell)
+
+
+def first_stage(cell):
+    """Name of the first stage of a cell swept in stages."""
+    return "core" if cell == MUTEX else "stack"
+
+
 def output_grid(cell, sizes):
-    """Output points of a C-element at the stack of the given sizes."""
+    """Output points of a C-element or the mutex at the stack or core of the given sizes."""
     return named(cell, (with_output(sizes, output) for output in itertools.product(
         OUTPUT_LENGTHS, OUTPUT_NMOS_WIDTHS, OUTPUT_PMOS_WIDTHS)))
 
@@ -303,7 +340,7 @@ def renamed(netlist, folder):
 def checked(columns, cell):
     """The bench's columns, after raising on a missing or unreadable vector."""
     bench = drive.CELLS[cell]
-    for vector in ["time"] + [f"v({pin.lower()})" for pin in [*bench.start, bench.output]]:
+    for vector in ["time"] + [f"v({pin.lower()})" for pin in [*bench.start, *bench.outputs]]:
         drive.column(columns, vector)
     return columns
 
@@ -315,6 +352,24 @@ def loads(cell, netlist, load, folder):
     """
     point = renamed(netlist, folder)
     return point, (point if cell == INVERTER else load)
+
+
+def outputs_of(cell):
+    """The outputs whose drive the choice checks one by one, none for a cell of one output."""
+    outputs = drive.CELLS[cell].outputs
+    return outputs if len(outputs) > 1 else ()
+
+
+def by_output(cell, found):
+    """Slowest rise and fall of each output of a cell with several, from the output that each
+    edge's arc names. An output without both senses raises, so the point fails."""
+    figures = {}
+    for output in outputs_of(cell):
+        edges = [edge for edge in found if re.search(rf" to {output}\b", edge.arc)]
+        if {edge.rising for edge in edges} != {True, False}:
+            raise SweepError(f"the drive bench gave no rise and fall of {output}")
+        figures[output] = {"rise": drive.worst(edges, True).transition, "fall": drive.worst(edges, False).transition}
+    return figures
 
 
 def run_bench(cell, point, load, folder, temp=None):
@@ -343,6 +398,8 @@ def measure_point(cell, netlist, folder, load=None):
         figures.update(rise=None, fall=None, drive=error)
     else:
         figures.update(rise=drive.worst(found, True).transition, fall=drive.worst(found, False).transition, drive=None)
+        if outputs_of(cell):
+            figures["outputs"] = by_output(cell, found)
     figures["write"] = {}
     if cell in write.CELLS:
         for label, temp in write.TEMPERATURES.items():
@@ -424,10 +481,10 @@ def kept_stacks(records):
 
 
 def sweep(cores, cells=SWEPT, kept=None):
-    """The inverter first, since its choice is the load of every other cell, then the stacks,
-    then the output grid at each C-element's best stack with the buffer and the sizes before
-    the study, then the best outputs at the other kept stacks. A run of some cells takes the
-    inverter's choice from the kept records of the last run instead."""
+    """The inverter first, since its choice is the load of every other cell, then the stacks
+    and the mutex's cores, then the output grid at each cell's best stack with the buffer and
+    the sizes before the study, then the best outputs at the other kept stacks. A run of some
+    cells takes the inverter's choice from the kept records of the last run instead."""
     start = time.monotonic()
     references = {cell: reference(cell) for cell in cells}
     records = []
@@ -454,11 +511,11 @@ def sweep(cores, cells=SWEPT, kept=None):
             inverter = kept_load(kept, cells)
         load = netlist_of(inverter)
 
-        run(pool, [job(cell, point, sizes, "stack", load) for cell in elements
-                   for point, sizes in stack_grid(cell).items()])
+        run(pool, [job(cell, point, sizes, first_stage(cell), load) for cell in elements
+                   for point, sizes in first_grid(cell).items()])
 
         # Output grid at the best stack, with the short benches last to fill the pool
-        stacks = {cell: kept_stacks(of(cell, "stack")) for cell in elements}
+        stacks = {cell: kept_stacks(of(cell, first_stage(cell))) for cell in elements}
         jobs = [job(cell, point, sizes, "output", load) for cell in elements for kept_stack in stacks[cell][:1]
                 for point, sizes in output_grid(cell, kept_stack["sizes"]).items()]
         jobs += [job(cell, "before", sizing.SIZES[cell], "before", load) for cell in elements if cell in sizing.SIZES]
@@ -622,12 +679,14 @@ def reasons(record):
     if record.get("drive"):
         found.append(("drive", f"drive: {record['drive']}"))
     else:
-        for sense in ("rise", "fall"):
-            value = record.get(sense)
-            if not number(value):
-                found.append(("drive", f"no {sense} transition"))
-            elif value > drive.LIMIT:
-                found.append(("drive", f"{sense} {value * 1e9:.4g} ns over {drive.LIMIT * 1e9:g} ns"))
+        for output, figures in transitions(record):
+            of_output = f" of {output}" if output else ""
+            for sense in ("rise", "fall"):
+                value = figures.get(sense)
+                if not number(value):
+                    found.append(("drive", f"no {sense} transition{of_output}"))
+                elif value > drive.LIMIT:
+                    found.append(("drive", f"{sense}{of_output} {value * 1e9:.4g} ns over {drive.LIMIT * 1e9:g} ns"))
     if record["cell"] in write.CELLS:
         for label in write.TEMPERATURES:
             result = (record.get("write") or {}).get(label, "not run")
@@ -642,6 +701,17 @@ def reasons(record):
         if not number((record.get(corner) or {}).get("worst")):
             found.append(("leakage", f"no {corner} leakage"))
     return found
+
+
+def transitions(record):
+    """The rise and fall that the choice checks, as (output, figures) pairs: each output's own
+    for a cell with several, and the slowest of the cell for the others."""
+    outputs = outputs_of(record["cell"])
+    if not outputs:
+        return [("", {"rise": record.get("rise"), "fall": record.get("fall")})]
+    found = record.get("outputs")
+    found = found if isinstance(found, dict) else {}
+    return [(output, found.get(output) if isinstance(found.get(output), dict) else {}) for output in outputs]
 
 
 def refusal(record):
@@ -689,8 +759,8 @@ def sized(cell, sizes):
 
 
 # Order of the keys in ocelx/sizes.toml
-TABLE_ORDER = ("input", "feedback", "output", "reset", "nmos", "pmos", "output_nmos", "output_pmos", "reset_nmos",
-               "reset_pmos")
+TABLE_ORDER = ("input", "feedback", "filter", "buffer", "output", "reset", "nmos", "pmos", "buffer_nmos", "buffer_pmos",
+               "output_nmos", "output_pmos", "reset_nmos", "reset_pmos")
 
 
 def toml(cell, sizes):
@@ -723,7 +793,9 @@ def pulse_text(record):
 
 def headings(cell):
     names = ["Point", *(label for label, _, _ in fields(cell)), "Sites", "ff worst (pW)", "ff worst state",
-             "ff mean (pW)", "tt worst (pW)", "Rise (ns)", "Fall (ns)"]
+             "ff mean (pW)", "tt worst (pW)"]
+    names += [f"{output} {sense} (ns)" for output in outputs_of(cell) for sense in ("rise", "fall")] or \
+        ["Rise (ns)", "Fall (ns)"]
     if cell in write.CELLS:
         names += ["Write 125 C", "Write -40 C"]
     if cell == pulse.CELL:
@@ -736,8 +808,8 @@ def row(record, choice):
     cells = [record["point"], *(size(record, kind, key) for _, kind, key in fields(cell)),
              str(record.get("sites") or "-")]
     ff, tt = record.get("ff") or {}, record.get("tt") or {}
-    cells += [rounded(ff.get("worst")), ff.get("worst_state", "-"), rounded(ff.get("mean")), rounded(tt.get("worst")),
-              rounded(record.get("rise"), 1e9), rounded(record.get("fall"), 1e9)]
+    cells += [rounded(ff.get("worst")), ff.get("worst_state", "-"), rounded(ff.get("mean")), rounded(tt.get("worst"))]
+    cells += [rounded(figures.get(sense), 1e9) for _, figures in transitions(record) for sense in ("rise", "fall")]
     if cell in write.CELLS:
         cells += [written((record.get("write") or {}).get(label)) for label in write.TEMPERATURES]
     if cell == pulse.CELL:
@@ -881,6 +953,15 @@ def grid_rows(results):
                  f"| {cell} | output | {outputs}, at {kept[0]} | {count(cell, 'output')} |",
                  f"| {cell} | other | {', '.join(results['outputs'].get(cell) or ['no output'])}, at "
                  f"{', '.join(kept[1:]) or 'no other stack'} | {count(cell, 'other')} |"]
+    if MUTEX in results["references"]:
+        kept = results["stacks"].get(MUTEX) or ["no core"]
+        cores = (f"Li in {listed(grid['mutex_input_lengths'])}, Lf in {listed(grid['mutex_filter_lengths'])}, "
+                 f"Lb in {listed(grid['mutex_buffer_lengths'])}, Wn and Wp at "
+                 f"{' or '.join(listed(pair) for pair in grid['mutex_widths'])}, at {output_text(grid)}")
+        rows += [f"| {MUTEX} | core | {cores} | {count(MUTEX, 'core')} |",
+                 f"| {MUTEX} | output | {outputs}, at {kept[0]} | {count(MUTEX, 'output')} |",
+                 f"| {MUTEX} | other | {', '.join(results['outputs'].get(MUTEX) or ['no output'])}, at "
+                 f"{', '.join(kept[1:]) or 'no other core'} | {count(MUTEX, 'other')} |"]
     return rows
 
 
@@ -903,6 +984,25 @@ def not_tried(results):
         "inverter's sizes. Points over the site limit were drawn and counted but neither extracted nor measured. "
         "ocx_tie was not swept.",
         *enable_text(results),
+        *mutex_not_tried(results),
+    ]
+
+
+def mutex_not_tried(results):
+    """What the sweep of ocx_mutex_x1 left out, when the results hold one."""
+    if MUTEX not in results["references"]:
+        return []
+    grid = results["grid"]
+    best = (results["stacks"].get(MUTEX) or ["no core"])[0]
+    nmos, pmos = grid["mutex_buffer_widths"]
+    return [
+        "",
+        f"The core of {MUTEX} was drawn with its output at {output_text(grid)}, and its output grid was swept in "
+        f"full only at {best}. The NAND and filter devices share their strips, so the filter's widths were never "
+        f"apart from the NAND's. The first inverter of each grant buffer stayed at W {nmos:.2f} um (NMOS) and "
+        f"{pmos:.2f} um (PMOS). The choice does not weigh how fast the NAND pair resolves at equal request times, "
+        "nor the glitch, grant count and filter level of the sign-off's mutex rows, which the sweep does not "
+        "measure.",
     ]
 
 
@@ -921,6 +1021,46 @@ def enable_text(results):
     ]
 
 
+def grant_row(label, record):
+    ff, tt = record.get("ff") or {}, record.get("tt") or {}
+    drives = [rounded(figures.get(sense), 1e9) for _, figures in transitions(record) for sense in ("rise", "fall")]
+    return (f"| {label} | {sized(MUTEX, record['sizes'])} | {record.get('sites') or '-'} | {rounded(ff.get('worst'))} "
+            f"| {ff.get('worst_state', '-')} | {rounded(tt.get('worst'))} | " + " | ".join(drives) + " |")
+
+
+def mutex_text(results, records, choice):
+    """The section on ocx_mutex_x1, when the results hold a sweep of it."""
+    if MUTEX not in results["references"]:
+        return []
+    grid = results["grid"]
+    nmos, pmos = grid["mutex_buffer_widths"]
+    before = next((record for record in records if record["stage"] == "before"), None)
+    outputs = drive.CELLS[MUTEX].outputs
+    lines = ["| Study | Sizes (um) | Sites | ff worst (pW) | ff worst state | tt worst (pW) | "
+             + " | ".join(f"{output} {sense} at ss (ns)" for output in outputs for sense in ("rise", "fall")) + " |",
+             "|" + " --- |" * (6 + 2 * len(outputs))]
+    lines += [grant_row(label, record) for label, record in (("before", before), ("after", choice)) if record]
+    return [
+        "## Mutual exclusion element",
+        "",
+        f"{MUTEX} is swept in the same three stages as a C-element, with its core in place of the stack. The core "
+        "holds the cross-coupled NAND pair (Li), the metastability filter (Lf) and the first inverter of each grant "
+        "buffer (Lb), whose devices drive only gates inside the cell. The NAND and filter devices sit on the same "
+        "strips, whose widths are Wn and Wp. The grant inverters are the output stage, on strips of their own. "
+        f"The first inverter of each buffer stays at W {nmos:.2f} um (NMOS) and {pmos:.2f} um (PMOS), the widths "
+        "that the cell was first drawn with.",
+        "",
+        "Each grant drives its own x1 load of four ocx_inv_x1 inputs and 5 fF. The drive bench steps both requests "
+        "so that each grant rises and falls from both, and a point qualifies only when the slowest rise and the "
+        "slowest fall of G1 and of G2 are each at most 1.0 ns. The cell has no write bench. The sizes before the "
+        "study are the ones that the cell was first drawn with.",
+        "",
+        *lines,
+        "",
+        *([] if choice else [closest(MUTEX, records), ""]),
+    ]
+
+
 def section(title, cell, records, choice):
     if not records:
         return []
@@ -932,7 +1072,7 @@ def report(results):
     grid = results["grid"]
     points = results["points"]
     cells = [cell for cell in SWEPT if cell in results["references"]]
-    elements = [cell for cell in C_ELEMENTS if cell in cells]
+    elements = [cell for cell in (*C_ELEMENTS, MUTEX) if cell in cells]
     by_cell = {cell: of_cell(points, cell) for cell in cells}
     choices = {cell: choose(records) for cell, records in by_cell.items()}
     befores = {cell: next((record for record in by_cell[cell] if record["stage"] == "before"), None)
@@ -969,7 +1109,9 @@ def report(results):
                        f"| {rounded((after.get('ff') or {}).get('worst'))} "
                        f"| {(after.get('ff') or {}).get('worst_state', '-')} |")
     unchosen = [cell for cell in storing_cells if choices.get(cell) is None]
-    if unchosen:
+    if not storing_cells:
+        goal = "No storing cell is swept in these results, so they do not show the goal of at most 500 pW."
+    elif unchosen:
         goal = (f"{' and '.join(unchosen)} has no qualifying point, so the goal of at most 500 pW worst-state "
                 "leakage at ff 125 C for the worst storing cell is not met.")
     else:
@@ -988,13 +1130,19 @@ def report(results):
         if cell == INVERTER:
             sweeps += section(f"{cell}", cell, records, choices[cell])
             continue
-        for stage, title in (("stack", "stack stage"), ("output", "output stage"),
-                             ("other", "best outputs at the other stacks"),
+        first = first_stage(cell)
+        for stage, title in ((first, f"{first} stage"), ("output", "output stage"),
+                             ("other", f"best outputs at the other {first}s"),
                              ("before", "sizes before")):
             sweeps += section(f"{cell}, {title}", cell, [record for record in records if record["stage"] == stage],
                               choices[cell])
 
     departures = [departure(cell, by_cell[cell], choices[cell]) for cell in elements]
+    mutex = MUTEX in cells
+    core_labels = [f"For {MUTEX}, Li, Lf and Lb are the lengths of the NAND pair, the filter and the first "
+                   "inverter of each grant buffer, and its core stage stands in for the stack stage.", ""] if mutex else []
+    mutex_lengths = [f"The NAND, filter and buffer devices of {MUTEX} drive only gates inside the cell too, so the "
+                     "same holds for them.", ""] if mutex else []
     return "\n".join([
         f"This file is generated by `{COMMAND} report` from build/sweep/results.json, which `{COMMAND}` writes.",
         "",
@@ -1049,6 +1197,7 @@ def report(results):
         "drives only gates of the stack, so the stack stage sweeps its length with the stack's, and the later "
         "stages keep it with the stack.",
         "",
+        *core_labels,
         "| Cell | Stage | Sizes (um) | Points |",
         "| --- | --- | --- | --- |",
         *grid_rows(results),
@@ -1097,6 +1246,7 @@ def report(results):
         "wording on purpose, for leakage, because they drive only gates inside the cell. We compare each chosen "
         f"point with the best qualifying point of the same cell whose lengths are all at most {NEAR_MINIMUM:.2f} um.",
         "",
+        *mutex_lengths,
         *itertools.chain.from_iterable((text, "") for text in departures),
         "## RN pulse width",
         "",
@@ -1105,6 +1255,7 @@ def report(results):
         "",
         *pulse_lines,
         "",
+        *mutex_text(results, by_cell.get(MUTEX, []), choices.get(MUTEX)),
         "## Not tried",
         "",
         *not_tried(results),

@@ -41,6 +41,17 @@ def c_element(stack=0.60, nmos=0.30, pmos=0.30, output=(0.60, 0.50, 0.90)):
     return sizing.with_output(sizes, output)
 
 
+def grants(g1=(0.9e-9, 0.5e-9), g2=(0.9e-9, 0.5e-9)):
+    return {"G1": {"rise": g1[0], "fall": g1[1]}, "G2": {"rise": g2[0], "fall": g2[1]}}
+
+
+def mutex(point="a", ff=1000.0, tt=1.0, sites=29, g1=(0.9e-9, 0.5e-9), g2=(0.9e-9, 0.5e-9), sizes=None,
+          stage="core"):
+    found = record(point, ff=ff, tt=tt, sites=sites, cell=sizing.MUTEX, limit=29, sizes=sizes or SIZES[sizing.MUTEX],
+                   stage=stage, rise=max(g1[0], g2[0]), fall=max(g1[1], g2[1]))
+    return dict(found, outputs=grants(g1, g2))
+
+
 # Grid
 
 def test_inverter_grid_is_the_release_1_grid():
@@ -88,6 +99,30 @@ def test_gated_stack_grid_sweeps_the_enable_inverter_with_the_stack():
     assert all("Le" not in point for point in sizing.stack_grid("ocx_c2t_x1"))
 
 
+def test_mutex_core_grid_holds_the_output_and_the_buffer_widths():
+    grid = sizing.core_grid()
+    assert len(grid) == len(sizing.MUTEX_INPUT_LENGTHS) * len(sizing.MUTEX_FILTER_LENGTHS) * \
+        len(sizing.MUTEX_BUFFER_LENGTHS) * len(sizing.MUTEX_WIDTHS)
+    for point, sizes in grid.items():
+        assert sizing.output_of(sizes) == sizing.STACK_STAGE_OUTPUT
+        assert (sizes["width"]["buffer_nmos"], sizes["width"]["buffer_pmos"]) == sizing.MUTEX_BUFFER_WIDTHS
+        assert point == sizing.name(sizing.MUTEX, sizes) and point.startswith("Li")
+        sizes_table.check(sizing.MUTEX, sizes)
+    hand = SIZES[sizing.MUTEX]
+    core = sizing.with_output(hand, sizing.STACK_STAGE_OUTPUT)
+    assert grid[sizing.name(sizing.MUTEX, core)] == core
+    assert {sizes["length"]["filter"] for sizes in grid.values()} == set(sizing.MUTEX_FILTER_LENGTHS)
+    assert {sizes["length"]["buffer"] for sizes in grid.values()} == set(sizing.MUTEX_BUFFER_LENGTHS)
+
+
+def test_mutex_output_grid_keeps_the_core():
+    core = next(iter(sizing.core_grid().values()))
+    grid = sizing.output_grid(sizing.MUTEX, core)
+    assert len(grid) == len(sizing.OUTPUT_LENGTHS) * len(sizing.OUTPUT_NMOS_WIDTHS) * len(sizing.OUTPUT_PMOS_WIDTHS)
+    assert {sizing.stack_of(sizes) for sizes in grid.values()} == {sizing.stack_of(core)}
+    assert all(point.startswith(sizing.stack_name(sizing.MUTEX, core) + "_Lo") for point in grid)
+
+
 def test_buffer_input_is_the_inverter():
     inverter = {"length": {"output": 0.55}, "width": {"nmos": 0.30, "pmos": 0.60}}
     for point, sizes in sizing.buffer_grid(inverter).items():
@@ -121,6 +156,23 @@ def test_point_at_the_site_limit_is_accepted():
 @pytest.mark.parametrize("limit, sites", [(None, 3), ("7", 3), (7, None), (7, 3.0)])
 def test_missing_or_garbled_site_count_is_refused(limit, sites):
     assert sizing.choose([record(sites=sites, limit=limit)]) is None
+
+
+def test_mutex_past_its_site_limit_is_refused_before_extraction(monkeypatch):
+    def extract(cell, folder):
+        raise sizing.SweepError("extracted")
+
+    monkeypatch.setattr(sizing, "extract", extract)
+    limit = sizing.reference(sizing.MUTEX)["limit"]
+    grid = sizing.core_grid()
+    wide = grid["Li0.70_Lf0.45_Lb1.00_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80"]
+    edge = SIZES[sizing.MUTEX]
+    assert sizes_table.sites(sizing.MUTEX, wide) == limit + 1 and sizes_table.sites(sizing.MUTEX, edge) == limit
+    found = sizing.sweep_point(job(sizing.MUTEX, "wide", wide, FOLDER / "limit" / "mutex_wide", limit=limit))
+    assert found["status"] == "wide" and found["reason"] == f"{limit + 1} sites, over the limit of {limit}"
+    assert sizing.choose([found]) is None
+    found = sizing.sweep_point(job(sizing.MUTEX, "edge", edge, FOLDER / "limit" / "mutex_edge", limit=limit))
+    assert found["status"] == "failed" and found["reason"] == "extracted"
 
 
 def test_point_over_the_limit_is_refused_before_extraction(monkeypatch):
@@ -180,6 +232,58 @@ def test_failed_write_is_refused(label):
 
 def test_missing_write_is_refused():
     assert sizing.choose([record(cell="ocx_c2_x1", sites=14, limit=18, writes={"hot": sizing.PASS})]) is None
+
+
+@pytest.mark.parametrize("output", ["G1", "G2"])
+@pytest.mark.parametrize("sense", [0, 1])
+def test_mutex_grant_just_past_the_limit_is_refused(output, sense):
+    slow = [0.9e-9, 0.5e-9]
+    slow[sense] = 1.0001e-9
+    edge = [0.9e-9, 0.5e-9]
+    edge[sense] = 1.0e-9
+    leaky = mutex("leaky", ff=2000.0)
+    name = ("rise", "fall")[sense]
+    assert sizing.refusal(mutex("slow", **{output.lower(): tuple(slow)})) == f"{name} of {output} 1 ns over 1 ns"
+    assert chosen([leaky, mutex("slow", ff=1000.0, **{output.lower(): tuple(slow)})]) == "leaky"
+    assert chosen([leaky, mutex("edge", ff=1000.0, **{output.lower(): tuple(edge)})]) == "edge"
+
+
+def test_mutex_least_leakage_with_both_grants_driven():
+    records = [mutex("a", ff=1200.0), mutex("b", ff=900.0, g2=(1.2e-9, 0.5e-9)), mutex("c", ff=1000.0),
+               mutex("d", ff=800.0, sites=30)]
+    assert chosen(records) == "c"
+
+
+@pytest.mark.parametrize("outputs", [None, "garbled", {"G1": {"rise": 0.9e-9, "fall": 0.5e-9}},
+                                     {"G1": {"rise": 0.9e-9, "fall": 0.5e-9}, "G2": {"rise": 0.9e-9}}])
+def test_mutex_without_the_drive_of_both_grants_is_refused(outputs):
+    found = dict(mutex(), outputs=outputs)
+    assert sizing.refusal(found).startswith("no ")
+    assert sizing.choose([found]) is None
+
+
+def edge(arc, rising, transition):
+    return drive.Edge(arc, rising, transition, 0.1e-9)
+
+
+def test_mutex_drive_is_split_by_grant():
+    found = [edge("R1 rise to G1, R2 = 0", True, 0.6e-9), edge("R2 fall to G2, R1 = 0", False, 0.4e-9),
+             edge("R1 fall to G1, R2 = 1", False, 0.5e-9), edge("R1 fall to G2, R2 = 1", True, 0.7e-9),
+             edge("R2 rise to G2, R1 = 0", True, 0.65e-9), edge("R2 fall to G1, R1 = 1", True, 0.55e-9),
+             edge("R1 fall to G1, R2 = 0", False, 0.45e-9), edge("R2 fall to G2, R1 = 1", False, 0.42e-9)]
+    expected = {"G1": {"rise": 0.6e-9, "fall": 0.5e-9}, "G2": {"rise": 0.7e-9, "fall": 0.42e-9}}
+    assert sizing.by_output(sizing.MUTEX, found) == expected
+    assert sizing.by_output(sizing.MUTEX, found[::-1]) == expected
+    assert sizing.by_output("ocx_c2_x1", found) == {}
+    with pytest.raises(sizing.SweepError, match="no rise and fall of G2"):
+        sizing.by_output(sizing.MUTEX, [one for one in found if "to G2" not in one.arc or one.rising])
+
+
+def test_mutex_bench_needs_both_grants():
+    columns = {"time": [0.0, 1e-9], "v(r1)": [0.0, 0.0], "v(r2)": [0.0, 0.0], "v(g1)": [0.0, 0.0]}
+    with pytest.raises(measure.MeasureError, match="no v\\(g2\\)"):
+        sizing.checked(columns, sizing.MUTEX)
+    assert sizing.checked(dict(columns, **{"v(g2)": [0.0, 0.0]}), sizing.MUTEX)
 
 
 def test_no_qualifying_point_gives_none():
@@ -246,7 +350,9 @@ def test_report_says_when_nothing_qualifies():
     assert "is not met" in text
     assert "## Not tried" in text and "L near 0.45 um" in text
     assert "`build/venv/bin/python -m benches.sizing --jobs 1` swept ocx_inv_x1, ocx_buf_x2, ocx_c2_x1, " \
-        "ocx_c2r_x1, ocx_c3_x1, ocx_c2t_x1 and ocx_gc2_x1. It drew 6 points and measured 6 of them" in text
+        "ocx_c2r_x1, ocx_c3_x1, ocx_c2t_x1, ocx_gc2_x1 and ocx_mutex_x1. It drew 6 points and measured 6 of them" \
+        in text
+    assert "No point of ocx_mutex_x1 qualifies, and none was measured." in text
 
 
 def test_report_gives_the_chosen_sizes_as_toml():
@@ -255,9 +361,37 @@ def test_report_gives_the_chosen_sizes_as_toml():
     assert "[ocx_inv_x1]\nlength = {output = 0.55}\nwidth = {nmos = 0.30, pmos = 0.60}\n" in text
 
 
+def test_report_gives_the_mutex_choice_with_both_grants():
+    inverter = record("L0.55_Wn0.30_Wp0.60", sizes=SIZES["ocx_inv_x1"])
+    hand_sizes = {"length": {"input": 0.60, "filter": 0.60, "buffer": 0.80, "output": 0.60},
+                  "width": {"nmos": 0.40, "pmos": 0.40, "buffer_nmos": 0.30, "buffer_pmos": 0.40,
+                            "output_nmos": 0.55, "output_pmos": 1.00}}
+    hand = mutex("before", ff=1157.0, g1=(0.652e-9, 0.512e-9), g2=(0.653e-9, 0.511e-9), sizes=hand_sizes,
+                 stage="before")
+    sizes = sizing.with_output(next(iter(sizing.core_grid().values())), (0.55, 0.40, 0.60))
+    best = mutex(sizing.name(sizing.MUTEX, sizes), ff=400.0, g1=(0.91e-9, 0.62e-9), g2=(0.92e-9, 0.61e-9),
+                 sizes=sizes, stage="output")
+    slow = mutex("slow", ff=300.0, g2=(1.05e-9, 0.6e-9), sizes=sizes, stage="core")
+    found = results([inverter, hand, best, slow], cells=["ocx_inv_x1", sizing.MUTEX])
+    found["stacks"][sizing.MUTEX] = [sizing.stack_name(sizing.MUTEX, sizes)]
+    found["outputs"][sizing.MUTEX] = ["Lo0.55_Won0.40_Wop0.60"]
+    text = sizing.report(found)
+    assert "## Mutual exclusion element" in text and "### ocx_mutex_x1, core stage" in text
+    assert "| before | Li 0.60, Lf 0.60, Lb 0.80, Wn 0.40, Wp 0.40, Lo 0.60, Won 0.55, Wop 1.00 | 29 | 1160 " \
+        "| A | 1.00 | 0.652 | 0.512 | 0.653 | 0.511 |" in text
+    assert "| after | Li 0.45, Lf 0.45, Lb 0.45, Wn 0.30, Wp 0.30, Lo 0.55, Won 0.40, Wop 0.60 | 29 | 400 " \
+        "| A | 1.00 | 0.910 | 0.620 | 0.920 | 0.610 |" in text
+    assert "refused, rise of G2 1.05 ns over 1 ns |" in text
+    assert "[ocx_mutex_x1]\nlength = {input = 0.45, filter = 0.45, buffer = 0.45, output = 0.55}\n" \
+        "width = {nmos = 0.30, pmos = 0.30, buffer_nmos = 0.30, buffer_pmos = 0.40, output_nmos = 0.40, " \
+        "output_pmos = 0.60}\n" in text
+    assert "| ocx_mutex_x1 | core | Li in 0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, Lf in 0.45, 0.60, 0.80, 1.00" in text
+
+
 def test_report_names_the_cells_it_does_not_cover():
     inverter = record("L0.55_Wn0.30_Wp0.60", sizes=SIZES["ocx_inv_x1"])
-    text = sizing.report(results([inverter], cells=sizing.SWEPT[:-2]))
+    text = sizing.report(results([inverter], cells=[cell for cell in sizing.SWEPT
+                                                    if cell not in ("ocx_c2t_x1", "ocx_gc2_x1")]))
     assert "No sweep of ocx_c2t_x1 and ocx_gc2_x1 is kept, so this report does not cover them." in text
     assert "| ocx_c2t_x1 |" not in text
 
@@ -385,6 +519,24 @@ def test_subset_sweep_keeps_the_inverter_and_runs_every_stage(sweep_folder, monk
     best = max(sizing.ENABLE_LENGTHS)
     assert {point["sizes"]["length"]["enable"] for point in stages["ocx_gc2_x1", "output"]} == {best}
     assert fresh["stacks"]["ocx_gc2_x1"][0].startswith(f"Ls1.00_Le{best:.2f}_")
+
+
+def test_mutex_sweep_runs_every_stage(sweep_folder, monkeypatch):
+    monkeypatch.setattr(sizing, "sweep_point", fake_point)
+    path = written(sweep_folder / "results.json", kept_results(sweep_folder))
+    cells = [sizing.MUTEX]
+    fresh = sizing.sweep(2, cells, sizing.kept_for(cells, path))
+    assert fresh["runs"][0]["command"].endswith("--jobs 2 --cells ocx_mutex_x1")
+    stages = {}
+    for point in fresh["points"]:
+        stages.setdefault(point["stage"], []).append(point)
+    assert len(stages["core"]) == len(sizing.core_grid())
+    assert len(stages["output"]) == len(sizing.OUTPUT_LENGTHS) * 9 - 1
+    assert len(stages["other"]) == 2 * sizing.KEPT_OUTPUTS
+    assert [point["sizes"] for point in stages["before"]] == [SIZES[sizing.MUTEX]]
+    assert fresh["stacks"][sizing.MUTEX][0] == "Li1.00_Lf1.00_Lb1.00_Wn0.30_Wp0.30"
+    joined = sizing.merged(sizing.kept_for(cells, path), fresh)
+    assert {point["cell"] for point in joined["points"]} == {"ocx_inv_x1", "ocx_c2_x1", "ocx_c2t_x1", sizing.MUTEX}
 
 
 def test_missing_results_fail(sweep_folder):
@@ -620,3 +772,24 @@ def test_point_rise_matches_a_hand_figure():
     ratio = rise / hand
     print(f"rise {rise * 1e9:.4g} ns, hand {hand * 1e9:.4g} ns from {load * 1e15:.4g} fF, ratio {ratio:.3g}")
     assert 0.6 <= ratio <= 1.6, f"ratio {ratio:.3g}"
+
+
+# Windows of the drive bench in which each grant of the mutex moves, from its list of steps
+GRANT_WINDOWS = {("G1", True): (0, 6), ("G1", False): (2, 7), ("G2", True): (2, 4), ("G2", False): (3, 6)}
+
+
+def test_mutex_grant_figures_match_their_own_windows():
+    cell = sizing.MUTEX
+    folder = FOLDER / "mutex"
+    found = sizing.sweep_point(job(cell, "hand", SIZES[cell], folder, limit=sizing.reference(cell)["limit"]))
+    assert found["status"] == "measured", found["reason"]
+    columns = spice.read_columns(folder / "drive" / drive.WAVES)
+    vdd = spice.corners()["ss"].vdd
+    for (output, rising), windows in GRANT_WINDOWS.items():
+        wave = columns[f"v({output.lower()})"]
+        slowest = max(measure.transition(columns["time"], wave, vdd, rising, index * drive.WINDOW)
+                      for index in windows)
+        assert found["outputs"][output]["rise" if rising else "fall"] == pytest.approx(slowest, rel=1e-9), output
+    for sense in ("rise", "fall"):
+        assert found["outputs"]["G1"][sense] == pytest.approx(found["outputs"]["G2"][sense], rel=0.1)
+        assert found[sense] == max(found["outputs"][output][sense] for output in ("G1", "G2"))

@@ -31,10 +31,13 @@ A point may be at most 4 sites wider than its cell's reference, the same cell dr
 | ocx_c3_x1 | every length 0.45 um, every width 0.30 um | 16 | 20 |
 | ocx_c2t_x1 | every length 0.45 um, every width 0.30 um | 13 | 17 |
 | ocx_gc2_x1 | every length 0.45 um, every width 0.30 um | 19 | 23 |
+| ocx_mutex_x1 | every length 0.45 um, every width 0.30 um | 25 | 29 |
 
 ## Grid
 
 Ls is the length of the input and feedback devices, Lr of the reset pair, Le of the enable inverter of ocx_gc2_x1, Lo of the output stage, Wn and Wp the stack's strip widths and Won and Wop the output stage's, all in um. The C-elements are swept in three stages. The stack stage sweeps the stack at one output size. We rank its points that failed nothing but drive by worst-state leakage at ff, and keep the best 2 stacks and the best stack whose lengths are all at most 0.60 um. The output stage sweeps the output grid at the best stack, and the last stage puts the 4 best outputs found there on the other kept stacks. The enable inverter of ocx_gc2_x1 drives only gates of the stack, so the stack stage sweeps its length with the stack's, and the later stages keep it with the stack.
+
+For ocx_mutex_x1, Li, Lf and Lb are the lengths of the NAND pair, the filter and the first inverter of each grant buffer, and its core stage stands in for the stack stage.
 
 | Cell | Stage | Sizes (um) | Points |
 | --- | --- | --- | --- |
@@ -55,6 +58,9 @@ Ls is the length of the input and feedback devices, Lr of the reset pair, Le of 
 | ocx_gc2_x1 | stack | Ls in 0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, Wn and Wp at 0.30, 0.30 or 0.40, 0.60, at Lo 0.60, Won 0.55, Wop 0.80, with Le in 0.45, 0.60, 0.80 and W 0.30 for both enable inverter devices | 42 |
 | ocx_gc2_x1 | output | Lo in 0.45, 0.50, 0.55, 0.60, Won in 0.40, 0.55, 0.70, Wop in 0.60, 0.80, 1.00, at Ls0.60_Le0.80_Wn0.30_Wp0.30 | 35 |
 | ocx_gc2_x1 | other | Lo0.60_Won0.55_Wop0.80, Lo0.60_Won0.55_Wop1.00, Lo0.60_Won0.70_Wop1.00, Lo0.60_Won0.70_Wop0.80, at Ls0.60_Le0.80_Wn0.40_Wp0.60, Ls0.60_Le0.60_Wn0.30_Wp0.30 | 6 |
+| ocx_mutex_x1 | core | Li in 0.45, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, Lf in 0.45, 0.60, 0.80, 1.00, Lb in 0.45, 0.60, 0.80, 1.00, Wn and Wp at 0.30, 0.30 or 0.40, 0.40, at Lo 0.60, Won 0.55, Wop 0.80 | 224 |
+| ocx_mutex_x1 | output | Lo in 0.45, 0.50, 0.55, 0.60, Won in 0.40, 0.55, 0.70, Wop in 0.60, 0.80, 1.00, at Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40 | 35 |
+| ocx_mutex_x1 | other | Lo0.60_Won0.40_Wop0.80, Lo0.60_Won0.55_Wop0.80, Lo0.60_Won0.70_Wop0.80, Lo0.55_Won0.40_Wop0.60, at Li0.60_Lf0.60_Lb0.80_Wn0.30_Wp0.30, Li0.60_Lf0.60_Lb0.60_Wn0.30_Wp0.30 | 6 |
 
 The sizes before the study are measured as a point of their own, the release 1 choice with its output strips at the stack's widths for ocx_c2_x1 and ocx_c2r_x1, and the sizes that ocx_c3_x1, ocx_c2t_x1 and ocx_gc2_x1 were first drawn with.
 
@@ -78,6 +84,8 @@ The before rows hold the sizes before the study, and the after rows the chosen p
 | ocx_c2t_x1 | after | Ls 0.80, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.55, Wop 0.80 | 17 | 316 | 0.284 | 0.982 | 0.900 |  |
 | ocx_gc2_x1 | before | Ls 0.70, Le 0.45, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.70, Wop 1.00 | 23 | 1000 | 0.600 | 0.878 | 0.988 |  |
 | ocx_gc2_x1 | after | Ls 0.60, Le 0.80, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.55, Wop 0.80 | 22 | 590 | 0.447 | 0.980 | 0.930 |  |
+| ocx_mutex_x1 | before | Li 0.60, Lf 0.60, Lb 0.80, Wn 0.40, Wp 0.40, Lo 0.60, Won 0.55, Wop 1.00 | 29 | 1160 | 1.01 | 0.652 | 0.512 |  |
+| ocx_mutex_x1 | after | Li 0.60, Lf 0.60, Lb 0.80, Wn 0.40, Wp 0.40, Lo 0.60, Won 0.40, Wop 0.80 | 29 | 1080 | 0.952 | 0.781 | 0.616 |  |
 
 The sizes before the study of ocx_c2_x1 do not qualify: rise 1.003 ns over 1 ns.
 
@@ -115,6 +123,10 @@ width = {nmos = 0.30, pmos = 0.30, output_nmos = 0.55, output_pmos = 0.80}
 [ocx_gc2_x1]
 length = {input = 0.60, feedback = 0.60, output = 0.60, enable = 0.80}
 width = {nmos = 0.30, pmos = 0.30, output_nmos = 0.55, output_pmos = 0.80, enable_nmos = 0.30, enable_pmos = 0.30}
+
+[ocx_mutex_x1]
+length = {input = 0.60, filter = 0.60, buffer = 0.80, output = 0.60}
+width = {nmos = 0.40, pmos = 0.40, buffer_nmos = 0.30, buffer_pmos = 0.40, output_nmos = 0.40, output_pmos = 0.80}
 ```
 
 ## Leakage of the storing cells
@@ -135,6 +147,8 @@ The worst storing cell leaks 590 pW in its worst state at ff 125 C after the stu
 
 The specification describes the devices as having L near 0.45 um. The output stages stay within 0.45 to 0.60 um. Stack, feedback, reset and enable inverter devices longer than the output's depart from that wording on purpose, for leakage, because they drive only gates inside the cell. We compare each chosen point with the best qualifying point of the same cell whose lengths are all at most 0.60 um.
 
+The NAND, filter and buffer devices of ocx_mutex_x1 drive only gates inside the cell too, so the same holds for them.
+
 The chosen ocx_c2_x1 has devices up to 0.80 um long and leaks 316 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.80, leaks 475 pW, so the longer devices save 159 pW (33.5 %).
 
 The chosen ocx_c2r_x1 has devices up to 0.80 um long and leaks 413 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Lr0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80, leaks 689 pW, so the longer devices save 276 pW (40.1 %).
@@ -144,6 +158,8 @@ The chosen ocx_c3_x1 has devices up to 0.70 um long and leaks 387 pW in its wors
 The chosen ocx_c2t_x1 has devices up to 0.80 um long and leaks 316 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80, leaks 488 pW, so the longer devices save 172 pW (35.3 %).
 
 The chosen ocx_gc2_x1 has devices up to 0.80 um long and leaks 590 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Ls0.60_Le0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80, leaks 689 pW, so the longer devices save 98.6 pW (14.3 %).
+
+The chosen ocx_mutex_x1 has devices up to 0.80 um long and leaks 1080 pW in its worst state at ff 125 C. The best qualifying point of this run with every length at most 0.60 um, Li0.60_Lf0.60_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.80, leaks 1170 pW, so the longer devices save 89.6 pW (7.66 %).
 
 ## RN pulse width
 
@@ -183,6 +199,17 @@ RN min_pulse_width of every qualifying point of ocx_c2r_x1, at ss into 64 fF, by
 | Ls0.45_Lr0.45_Wn0.40_Wp0.60_Lo0.60_Won0.55_Wop0.80 | Ls 0.45, Lr 0.45, Wn 0.40, Wp 0.60, Lo 0.60, Won 0.55, Wop 0.80 | 1600 | 1.96 |
 | Ls0.45_Lr0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | Ls 0.45, Lr 0.45, Wn 0.30, Wp 0.30, Lo 0.60, Won 0.55, Wop 0.80 | 1780 | 1.93 |
 
+## Mutual exclusion element
+
+ocx_mutex_x1 is swept in the same three stages as a C-element, with its core in place of the stack. The core holds the cross-coupled NAND pair (Li), the metastability filter (Lf) and the first inverter of each grant buffer (Lb), whose devices drive only gates inside the cell. The NAND and filter devices sit on the same strips, whose widths are Wn and Wp. The grant inverters are the output stage, on strips of their own. The first inverter of each buffer stays at W 0.30 um (NMOS) and 0.40 um (PMOS), the widths that the cell was first drawn with.
+
+Each grant drives its own x1 load of four ocx_inv_x1 inputs and 5 fF. The drive bench steps both requests so that each grant rises and falls from both, and a point qualifies only when the slowest rise and the slowest fall of G1 and of G2 are each at most 1.0 ns. The cell has no write bench. The sizes before the study are the ones that the cell was first drawn with.
+
+| Study | Sizes (um) | Sites | ff worst (pW) | ff worst state | tt worst (pW) | G1 rise at ss (ns) | G1 fall at ss (ns) | G2 rise at ss (ns) | G2 fall at ss (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| before | Li 0.60, Lf 0.60, Lb 0.80, Wn 0.40, Wp 0.40, Lo 0.60, Won 0.55, Wop 1.00 | 29 | 1160 | !R1 & !R2 & !G1 & !G2 | 1.01 | 0.652 | 0.512 | 0.652 | 0.512 |
+| after | Li 0.60, Lf 0.60, Lb 0.80, Wn 0.40, Wp 0.40, Lo 0.60, Won 0.40, Wop 0.80 | 29 | 1080 | !R1 & !R2 & !G1 & !G2 | 0.952 | 0.781 | 0.616 | 0.781 | 0.616 |
+
 ## Not tried
 
 The input and feedback devices of a C-element always had one length, Ls, so a feedback length apart from the inputs' was not tried. The stack widths, Wn and Wp, took only the pairs 0.30, 0.30 or 0.40, 0.60.
@@ -192,6 +219,8 @@ The stack stage drew every stack with its output at Lo 0.60, Won 0.55, Wop 0.80.
 The reset devices of ocx_c2r_x1 stayed at W 0.30 um, and their length was the stack's or 0.60 um, no other. The input stage of ocx_buf_x2 was held at the chosen inverter's sizes. Points over the site limit were drawn and counted but neither extracted nor measured. ocx_tie was not swept.
 
 The enable inverter of ocx_gc2_x1, which makes !E inside the cell, stayed at W 0.30 um for both devices, and its length was one of 0.45, 0.60 and 0.80 um, swept with the stack. The choice does not weigh the E min_pulse_width or the setup and hold of A and B against E, which the sweep does not measure.
+
+The core of ocx_mutex_x1 was drawn with its output at Lo 0.60, Won 0.55, Wop 0.80, and its output grid was swept in full only at Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40. The NAND and filter devices share their strips, so the filter's widths were never apart from the NAND's. The first inverter of each grant buffer stayed at W 0.30 um (NMOS) and 0.40 um (PMOS). The choice does not weigh how fast the NAND pair resolves at equal request times, nor the glitch, grant count and filter level of the sign-off's mutex rows, which the sweep does not measure.
 
 ## Points
 
@@ -768,10 +797,247 @@ The point was measured and qualifies.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | before | 0.70 | 0.45 | 0.30 | 0.30 | 0.60 | 0.70 | 1.00 | 23 | 1000 | !A & !B & !E & Q | 936 | 0.600 | 0.878 | 0.988 | pass | pass | qualifies |
 
+### ocx_mutex_x1, core stage
+
+Of the 224 points, 96 were measured, 128 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 96 qualify.
+
+128 points were over the limit of 29 sites and were not extracted. By their lengths in um, they took these sites.
+
+| Li | Lf | Lb | Lo | Sites |
+| --- | --- | --- | --- | --- |
+| 0.45 | 1.00 | 1.00 | 0.60 | 30 |
+| 0.50 | 0.80 | 1.00 | 0.60 | 30 |
+| 0.50 | 1.00 | 0.80 | 0.60 | 30 |
+| 0.50 | 1.00 | 1.00 | 0.60 | 30 |
+| 0.60 | 0.60 | 1.00 | 0.60 | 30 |
+| 0.60 | 0.80 | 0.80 | 0.60 | 30 |
+| 0.60 | 0.80 | 1.00 | 0.60 | 30 |
+| 0.60 | 1.00 | 0.60 | 0.60 | 30 |
+| 0.60 | 1.00 | 0.80 | 0.60 | 30 |
+| 0.60 | 1.00 | 1.00 | 0.60 | 31 |
+| 0.70 | 0.45 | 1.00 | 0.60 | 30 |
+| 0.70 | 0.60 | 0.80 | 0.60 | 30 |
+| 0.70 | 0.60 | 1.00 | 0.60 | 30 |
+| 0.70 | 0.80 | 0.60 | 0.60 | 30 |
+| 0.70 | 0.80 | 0.80 | 0.60 | 30 |
+| 0.70 | 0.80 | 1.00 | 0.60 | 31 |
+| 0.70 | 1.00 | 0.45 | 0.60 | 30 |
+| 0.70 | 1.00 | 0.60 | 0.60 | 30 |
+| 0.70 | 1.00 | 0.80 | 0.60 | 31 |
+| 0.70 | 1.00 | 1.00 | 0.60 | 32 |
+| 0.80 | 0.45 | 0.80 | 0.60 | 30 |
+| 0.80 | 0.45 | 1.00 | 0.60 | 31 |
+| 0.80 | 0.60 | 0.60 | 0.60 | 30 |
+| 0.80 | 0.60 | 0.80 | 0.60 | 30 |
+| 0.80 | 0.60 | 1.00 | 0.60 | 31 |
+| 0.80 | 0.80 | 0.45 | 0.60 | 30 |
+| 0.80 | 0.80 | 0.60 | 0.60 | 30 |
+| 0.80 | 0.80 | 0.80 | 0.60 | 31 |
+| 0.80 | 0.80 | 1.00 | 0.60 | 32 |
+| 0.80 | 1.00 | 0.45 | 0.60 | 31 |
+| 0.80 | 1.00 | 0.60 | 0.60 | 31 |
+| 0.80 | 1.00 | 0.80 | 0.60 | 32 |
+| 0.80 | 1.00 | 1.00 | 0.60 | 33 |
+| 0.90 | 0.45 | 0.60 | 0.60 | 30 |
+| 0.90 | 0.45 | 0.80 | 0.60 | 31 |
+| 0.90 | 0.45 | 1.00 | 0.60 | 31 |
+| 0.90 | 0.60 | 0.45 | 0.60 | 30 |
+| 0.90 | 0.60 | 0.60 | 0.60 | 30 |
+| 0.90 | 0.60 | 0.80 | 0.60 | 31 |
+| 0.90 | 0.60 | 1.00 | 0.60 | 32 |
+| 0.90 | 0.80 | 0.45 | 0.60 | 31 |
+| 0.90 | 0.80 | 0.60 | 0.60 | 31 |
+| 0.90 | 0.80 | 0.80 | 0.60 | 32 |
+| 0.90 | 0.80 | 1.00 | 0.60 | 33 |
+| 0.90 | 1.00 | 0.45 | 0.60 | 31 |
+| 0.90 | 1.00 | 0.60 | 0.60 | 32 |
+| 0.90 | 1.00 | 0.80 | 0.60 | 33 |
+| 0.90 | 1.00 | 1.00 | 0.60 | 34 |
+| 1.00 | 0.45 | 0.45 | 0.60 | 30 |
+| 1.00 | 0.45 | 0.60 | 0.60 | 31 |
+| 1.00 | 0.45 | 0.80 | 0.60 | 31 |
+| 1.00 | 0.45 | 1.00 | 0.60 | 32 |
+| 1.00 | 0.60 | 0.45 | 0.60 | 31 |
+| 1.00 | 0.60 | 0.60 | 0.60 | 31 |
+| 1.00 | 0.60 | 0.80 | 0.60 | 32 |
+| 1.00 | 0.60 | 1.00 | 0.60 | 33 |
+| 1.00 | 0.80 | 0.45 | 0.60 | 31 |
+| 1.00 | 0.80 | 0.60 | 0.60 | 32 |
+| 1.00 | 0.80 | 0.80 | 0.60 | 33 |
+| 1.00 | 0.80 | 1.00 | 0.60 | 34 |
+| 1.00 | 1.00 | 0.45 | 0.60 | 32 |
+| 1.00 | 1.00 | 0.60 | 0.60 | 33 |
+| 1.00 | 1.00 | 0.80 | 0.60 | 34 |
+| 1.00 | 1.00 | 1.00 | 0.60 | 35 |
+
+| Point | Li | Lf | Lb | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | G1 rise (ns) | G1 fall (ns) | G2 rise (ns) | G2 fall (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Li0.45_Lf0.45_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 25 | 3830 | R1 & R2 & G1 & !G2 | 3610 | 1.64 | 0.768 | 0.446 | 0.768 | 0.446 | qualifies |
+| Li0.45_Lf0.45_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 25 | 3520 | R1 & R2 & G1 & !G2 | 3340 | 1.70 | 0.768 | 0.445 | 0.768 | 0.445 | qualifies |
+| Li0.45_Lf0.45_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 26 | 3000 | R1 & R2 & G1 & !G2 | 2730 | 1.42 | 0.774 | 0.469 | 0.774 | 0.469 | qualifies |
+| Li0.45_Lf0.45_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 26 | 2680 | R1 & R2 & G1 & !G2 | 2460 | 1.48 | 0.773 | 0.469 | 0.773 | 0.469 | qualifies |
+| Li0.45_Lf0.45_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2870 | R1 & R2 & G1 & !G2 | 2610 | 1.37 | 0.784 | 0.504 | 0.784 | 0.504 | qualifies |
+| Li0.45_Lf0.45_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 2560 | R1 & R2 & G1 & !G2 | 2340 | 1.44 | 0.782 | 0.504 | 0.782 | 0.504 | qualifies |
+| Li0.45_Lf0.45_Lb1.00_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 1.00 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2830 | R1 & R2 & G1 & !G2 | 2570 | 1.36 | 0.795 | 0.540 | 0.795 | 0.540 | qualifies |
+| Li0.45_Lf0.45_Lb1.00_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.45 | 1.00 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 2520 | R1 & R2 & G1 & !G2 | 2310 | 1.42 | 0.792 | 0.540 | 0.792 | 0.540 | qualifies |
+| Li0.45_Lf0.60_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 26 | 3290 | R1 & R2 & !G1 & G2 | 3030 | 1.52 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.45_Lf0.60_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 26 | 3060 | R1 & R2 & G1 & !G2 | 2860 | 1.57 | 0.768 | 0.446 | 0.768 | 0.446 | qualifies |
+| Li0.45_Lf0.60_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2450 | R1 & R2 & G1 & !G2 | 2150 | 1.30 | 0.775 | 0.470 | 0.775 | 0.470 | qualifies |
+| Li0.45_Lf0.60_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 2220 | R1 & R2 & G1 & !G2 | 1980 | 1.34 | 0.774 | 0.469 | 0.774 | 0.469 | qualifies |
+| Li0.45_Lf0.60_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2320 | R1 & R2 & G1 & !G2 | 2030 | 1.25 | 0.786 | 0.504 | 0.786 | 0.504 | qualifies |
+| Li0.45_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 2100 | R1 & R2 & G1 & !G2 | 1860 | 1.30 | 0.783 | 0.504 | 0.783 | 0.504 | qualifies |
+| Li0.45_Lf0.60_Lb1.00_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 1.00 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2290 | R1 & R2 & G1 & !G2 | 1990 | 1.24 | 0.797 | 0.541 | 0.797 | 0.541 | qualifies |
+| Li0.45_Lf0.60_Lb1.00_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.60 | 1.00 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 2060 | R1 & R2 & G1 & !G2 | 1820 | 1.29 | 0.794 | 0.540 | 0.794 | 0.540 | qualifies |
+| Li0.45_Lf0.80_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 3250 | R1 & R2 & G1 & !G2 | 2960 | 1.51 | 0.770 | 0.447 | 0.770 | 0.447 | qualifies |
+| Li0.45_Lf0.80_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 3020 | R1 & R2 & G1 & !G2 | 2790 | 1.56 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.45_Lf0.80_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2410 | R1 & R2 & G1 & !G2 | 2070 | 1.29 | 0.777 | 0.471 | 0.777 | 0.471 | qualifies |
+| Li0.45_Lf0.80_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 2190 | R1 & R2 & !G1 & G2 | 1910 | 1.34 | 0.775 | 0.470 | 0.775 | 0.470 | qualifies |
+| Li0.45_Lf0.80_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2280 | R1 & R2 & G1 & !G2 | 1960 | 1.25 | 0.788 | 0.505 | 0.788 | 0.505 | qualifies |
+| Li0.45_Lf0.80_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 2060 | R1 & R2 & G1 & !G2 | 1790 | 1.29 | 0.785 | 0.505 | 0.785 | 0.505 | qualifies |
+| Li0.45_Lf0.80_Lb1.00_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 1.00 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 2250 | R1 & R2 & G1 & !G2 | 1920 | 1.23 | 0.801 | 0.542 | 0.801 | 0.542 | qualifies |
+| Li0.45_Lf0.80_Lb1.00_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 0.80 | 1.00 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 2020 | R1 & R2 & G1 & !G2 | 1760 | 1.28 | 0.797 | 0.541 | 0.797 | 0.541 | qualifies |
+| Li0.45_Lf1.00_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 1.00 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 3240 | R1 & R2 & G1 & !G2 | 2940 | 1.51 | 0.772 | 0.448 | 0.772 | 0.448 | qualifies |
+| Li0.45_Lf1.00_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 1.00 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 3010 | R1 & R2 & G1 & !G2 | 2780 | 1.56 | 0.770 | 0.447 | 0.770 | 0.447 | qualifies |
+| Li0.45_Lf1.00_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 1.00 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2400 | R1 & R2 & !G1 & G2 | 2050 | 1.29 | 0.779 | 0.472 | 0.779 | 0.472 | qualifies |
+| Li0.45_Lf1.00_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 1.00 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 2180 | R1 & R2 & G1 & !G2 | 1890 | 1.33 | 0.777 | 0.471 | 0.777 | 0.471 | qualifies |
+| Li0.45_Lf1.00_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.45 | 1.00 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 2280 | R1 & R2 & G1 & !G2 | 1940 | 1.25 | 0.791 | 0.506 | 0.791 | 0.506 | qualifies |
+| Li0.45_Lf1.00_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.45 | 1.00 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 2050 | R1 & R2 & G1 & !G2 | 1770 | 1.29 | 0.788 | 0.505 | 0.788 | 0.505 | qualifies |
+| Li0.50_Lf0.45_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 26 | 3210 | !R1 & !R2 & !G1 & !G2 | 3000 | 1.43 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.50_Lf0.45_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 26 | 3030 | !R1 & !R2 & !G1 & !G2 | 2850 | 1.50 | 0.768 | 0.445 | 0.768 | 0.445 | qualifies |
+| Li0.50_Lf0.45_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 26 | 2210 | R1 & R2 & G1 & !G2 | 2120 | 1.20 | 0.774 | 0.469 | 0.774 | 0.469 | qualifies |
+| Li0.50_Lf0.45_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 26 | 2050 | R1 & R2 & G1 & !G2 | 1960 | 1.28 | 0.773 | 0.469 | 0.773 | 0.469 | qualifies |
+| Li0.50_Lf0.45_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2080 | R1 & R2 & !G1 & G2 | 2000 | 1.17 | 0.784 | 0.504 | 0.784 | 0.504 | qualifies |
+| Li0.50_Lf0.45_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 1920 | R1 & R2 & G1 & !G2 | 1840 | 1.23 | 0.782 | 0.503 | 0.782 | 0.503 | qualifies |
+| Li0.50_Lf0.45_Lb1.00_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 1.00 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2040 | R1 & R2 & G1 & !G2 | 1970 | 1.17 | 0.795 | 0.540 | 0.795 | 0.540 | qualifies |
+| Li0.50_Lf0.45_Lb1.00_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.45 | 1.00 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 1880 | R1 & R2 & G1 & !G2 | 1810 | 1.22 | 0.793 | 0.540 | 0.793 | 0.540 | qualifies |
+| Li0.50_Lf0.60_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 26 | 2500 | R1 & R2 & G1 & !G2 | 2420 | 1.30 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.50_Lf0.60_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 26 | 2450 | !R1 & !R2 & !G1 & !G2 | 2360 | 1.36 | 0.768 | 0.446 | 0.768 | 0.446 | qualifies |
+| Li0.50_Lf0.60_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 1660 | R1 & R2 & G1 & !G2 | 1540 | 1.08 | 0.775 | 0.470 | 0.775 | 0.470 | qualifies |
+| Li0.50_Lf0.60_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 1590 | R1 & R2 & G1 & !G2 | 1480 | 1.14 | 0.774 | 0.470 | 0.774 | 0.470 | qualifies |
+| Li0.50_Lf0.60_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 1530 | R1 & R2 & G1 & !G2 | 1420 | 1.04 | 0.786 | 0.504 | 0.786 | 0.504 | qualifies |
+| Li0.50_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 1460 | R1 & R2 & G1 & !G2 | 1360 | 1.10 | 0.784 | 0.504 | 0.784 | 0.504 | qualifies |
+| Li0.50_Lf0.60_Lb1.00_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 1.00 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1500 | R1 & R2 & G1 & !G2 | 1390 | 1.02 | 0.797 | 0.541 | 0.798 | 0.541 | qualifies |
+| Li0.50_Lf0.60_Lb1.00_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.60 | 1.00 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1420 | R1 & R2 & G1 & !G2 | 1330 | 1.08 | 0.795 | 0.541 | 0.795 | 0.541 | qualifies |
+| Li0.50_Lf0.80_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.80 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2460 | R1 & R2 & G1 & !G2 | 2350 | 1.30 | 0.771 | 0.447 | 0.771 | 0.447 | qualifies |
+| Li0.50_Lf0.80_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.80 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 2380 | R1 & R2 & G1 & !G2 | 2300 | 1.35 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.50_Lf0.80_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.80 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 1620 | R1 & R2 & G1 & !G2 | 1470 | 1.07 | 0.777 | 0.471 | 0.777 | 0.471 | qualifies |
+| Li0.50_Lf0.80_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.80 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 1550 | R1 & R2 & G1 & !G2 | 1410 | 1.13 | 0.775 | 0.470 | 0.775 | 0.470 | qualifies |
+| Li0.50_Lf0.80_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.80 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1490 | R1 & R2 & G1 & !G2 | 1350 | 1.03 | 0.789 | 0.505 | 0.789 | 0.505 | qualifies |
+| Li0.50_Lf0.80_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 0.80 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1420 | R1 & R2 & G1 & !G2 | 1300 | 1.09 | 0.786 | 0.505 | 0.786 | 0.505 | qualifies |
+| Li0.50_Lf1.00_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 1.00 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2450 | R1 & R2 & G1 & !G2 | 2330 | 1.29 | 0.772 | 0.448 | 0.772 | 0.448 | qualifies |
+| Li0.50_Lf1.00_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 1.00 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 2380 | R1 & R2 & G1 & !G2 | 2280 | 1.35 | 0.770 | 0.447 | 0.770 | 0.447 | qualifies |
+| Li0.50_Lf1.00_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.50 | 1.00 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1610 | R1 & R2 & G1 & !G2 | 1450 | 1.07 | 0.779 | 0.472 | 0.779 | 0.472 | qualifies |
+| Li0.50_Lf1.00_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.50 | 1.00 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1540 | R1 & R2 & G1 & !G2 | 1400 | 1.13 | 0.777 | 0.471 | 0.777 | 0.471 | qualifies |
+| Li0.60_Lf0.45_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2980 | !R1 & !R2 & !G1 & !G2 | 2620 | 1.38 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.60_Lf0.45_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 2830 | !R1 & !R2 & !G1 & !G2 | 2530 | 1.38 | 0.768 | 0.446 | 0.768 | 0.445 | qualifies |
+| Li0.60_Lf0.45_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 1890 | !R1 & !R2 & !G1 & !G2 | 1740 | 1.14 | 0.775 | 0.469 | 0.775 | 0.469 | qualifies |
+| Li0.60_Lf0.45_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 1740 | !R1 & !R2 & !G1 & !G2 | 1640 | 1.14 | 0.774 | 0.469 | 0.774 | 0.469 | qualifies |
+| Li0.60_Lf0.45_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 1810 | !R1 & !R2 & !G1 & !G2 | 1620 | 1.12 | 0.785 | 0.504 | 0.785 | 0.504 | qualifies |
+| Li0.60_Lf0.45_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 1660 | !R1 & !R2 & !G1 & !G2 | 1520 | 1.12 | 0.783 | 0.504 | 0.783 | 0.504 | qualifies |
+| Li0.60_Lf0.45_Lb1.00_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 1.00 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1800 | !R1 & !R2 & !G1 & !G2 | 1590 | 1.12 | 0.796 | 0.540 | 0.796 | 0.540 | qualifies |
+| Li0.60_Lf0.45_Lb1.00_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.45 | 1.00 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1640 | !R1 & !R2 & !G1 & !G2 | 1490 | 1.12 | 0.794 | 0.540 | 0.794 | 0.540 | qualifies |
+| Li0.60_Lf0.60_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2250 | !R1 & !R2 & !G1 & !G2 | 2040 | 1.16 | 0.770 | 0.446 | 0.770 | 0.446 | qualifies |
+| Li0.60_Lf0.60_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 2250 | !R1 & !R2 & !G1 & !G2 | 2040 | 1.23 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.60_Lf0.60_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 1180 | R1 & R2 & G1 & !G2 | 1160 | 0.936 | 0.776 | 0.470 | 0.776 | 0.470 | qualifies |
+| Li0.60_Lf0.60_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 1190 | R1 & R2 & G1 & !G2 | 1160 | 1.00 | 0.775 | 0.470 | 0.775 | 0.470 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1090 | !R1 & !R2 & !G1 & !G2 | 1040 | 0.893 | 0.787 | 0.505 | 0.787 | 0.504 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1080 | !R1 & !R2 & !G1 & !G2 | 1040 | 0.961 | 0.785 | 0.504 | 0.785 | 0.504 | qualifies |
+| Li0.60_Lf0.80_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2060 | !R1 & !R2 & !G1 & !G2 | 1970 | 1.15 | 0.771 | 0.447 | 0.771 | 0.447 | qualifies |
+| Li0.60_Lf0.80_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 2070 | !R1 & !R2 & !G1 & !G2 | 1980 | 1.22 | 0.770 | 0.447 | 0.770 | 0.447 | qualifies |
+| Li0.60_Lf0.80_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1140 | R1 & R2 & G1 & !G2 | 1090 | 0.929 | 0.778 | 0.471 | 0.778 | 0.471 | qualifies |
+| Li0.60_Lf0.80_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 0.80 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1150 | R1 & R2 & G1 & !G2 | 1090 | 0.996 | 0.776 | 0.470 | 0.776 | 0.470 | qualifies |
+| Li0.60_Lf1.00_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.60 | 1.00 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1990 | !R1 & !R2 & !G1 & !G2 | 1950 | 1.15 | 0.772 | 0.448 | 0.772 | 0.448 | qualifies |
+| Li0.60_Lf1.00_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.60 | 1.00 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 2010 | !R1 & !R2 & !G1 & !G2 | 1960 | 1.22 | 0.771 | 0.448 | 0.771 | 0.448 | qualifies |
+| Li0.70_Lf0.45_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.45 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 27 | 2930 | !R1 & !R2 & !G1 & !G2 | 2490 | 1.37 | 0.769 | 0.446 | 0.770 | 0.446 | qualifies |
+| Li0.70_Lf0.45_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.45 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 27 | 2780 | !R1 & !R2 & !G1 & !G2 | 2410 | 1.37 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.70_Lf0.45_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.45 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 1850 | !R1 & !R2 & !G1 & !G2 | 1610 | 1.13 | 0.776 | 0.470 | 0.776 | 0.470 | qualifies |
+| Li0.70_Lf0.45_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.45 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 1700 | !R1 & !R2 & !G1 & !G2 | 1530 | 1.12 | 0.774 | 0.469 | 0.774 | 0.469 | qualifies |
+| Li0.70_Lf0.45_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.45 | 0.80 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1770 | !R1 & !R2 & !G1 & !G2 | 1490 | 1.11 | 0.786 | 0.504 | 0.786 | 0.504 | qualifies |
+| Li0.70_Lf0.45_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.45 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1620 | !R1 & !R2 & !G1 & !G2 | 1410 | 1.11 | 0.784 | 0.504 | 0.784 | 0.504 | qualifies |
+| Li0.70_Lf0.60_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.60 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2210 | !R1 & !R2 & !G1 & !G2 | 1910 | 1.13 | 0.770 | 0.447 | 0.770 | 0.446 | qualifies |
+| Li0.70_Lf0.60_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.60 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 2200 | !R1 & !R2 & !G1 & !G2 | 1930 | 1.17 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.70_Lf0.60_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1120 | !R1 & !R2 & !G1 & !G2 | 1030 | 0.888 | 0.777 | 0.470 | 0.777 | 0.470 | qualifies |
+| Li0.70_Lf0.60_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.60 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1120 | !R1 & !R2 & !G1 & !G2 | 1050 | 0.951 | 0.775 | 0.470 | 0.775 | 0.470 | qualifies |
+| Li0.70_Lf0.80_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.80 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 2010 | !R1 & !R2 & !G1 & !G2 | 1840 | 1.10 | 0.772 | 0.448 | 0.772 | 0.448 | qualifies |
+| Li0.70_Lf0.80_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.70 | 0.80 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 2030 | !R1 & !R2 & !G1 & !G2 | 1860 | 1.17 | 0.770 | 0.447 | 0.770 | 0.447 | qualifies |
+| Li0.80_Lf0.45_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.80 | 0.45 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 28 | 2920 | !R1 & !R2 & !G1 & !G2 | 2430 | 1.37 | 0.770 | 0.446 | 0.770 | 0.446 | qualifies |
+| Li0.80_Lf0.45_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.80 | 0.45 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 28 | 2770 | !R1 & !R2 & !G1 & !G2 | 2360 | 1.36 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+| Li0.80_Lf0.45_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.80 | 0.45 | 0.60 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 1830 | !R1 & !R2 & !G1 & !G2 | 1550 | 1.13 | 0.777 | 0.470 | 0.777 | 0.470 | qualifies |
+| Li0.80_Lf0.45_Lb0.60_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.80 | 0.45 | 0.60 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 1680 | !R1 & !R2 & !G1 & !G2 | 1470 | 1.12 | 0.775 | 0.470 | 0.775 | 0.470 | qualifies |
+| Li0.80_Lf0.60_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.80 | 0.60 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 2190 | !R1 & !R2 & !G1 & !G2 | 1850 | 1.13 | 0.771 | 0.447 | 0.771 | 0.447 | qualifies |
+| Li0.80_Lf0.60_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.80 | 0.60 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 2190 | !R1 & !R2 & !G1 & !G2 | 1870 | 1.16 | 0.770 | 0.446 | 0.770 | 0.446 | qualifies |
+| Li0.90_Lf0.45_Lb0.45_Wn0.30_Wp0.30_Lo0.60_Won0.55_Wop0.80 | 0.90 | 0.45 | 0.45 | 0.30 | 0.30 | 0.60 | 0.55 | 0.80 | 29 | 2910 | !R1 & !R2 & !G1 & !G2 | 2400 | 1.37 | 0.771 | 0.446 | 0.770 | 0.446 | qualifies |
+| Li0.90_Lf0.45_Lb0.45_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.80 | 0.90 | 0.45 | 0.45 | 0.40 | 0.40 | 0.60 | 0.55 | 0.80 | 29 | 2760 | !R1 & !R2 & !G1 & !G2 | 2320 | 1.36 | 0.769 | 0.446 | 0.769 | 0.446 | qualifies |
+
+### ocx_mutex_x1, output stage
+
+Of the 35 points, 35 were measured, 0 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 32 qualify.
+
+| Point | Li | Lf | Lb | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | G1 rise (ns) | G1 fall (ns) | G2 rise (ns) | G2 fall (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.40_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.40 | 0.60 | 28 | 1730 | R1 & R2 & G1 & !G2 | 1670 | 1.14 | 0.767 | 0.466 | 0.767 | 0.466 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.40_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.40 | 0.80 | 28 | 1770 | R1 & R2 & G1 & !G2 | 1720 | 1.19 | 0.599 | 0.471 | 0.599 | 0.471 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.40_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.40 | 1.00 | 28 | 1830 | R1 & R2 & G1 & !G2 | 1780 | 1.25 | 0.499 | 0.477 | 0.499 | 0.477 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.55_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.55 | 0.60 | 28 | 1740 | R1 & R2 & G1 & !G2 | 1680 | 1.19 | 0.770 | 0.385 | 0.770 | 0.385 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.55 | 0.80 | 28 | 1780 | R1 & R2 & G1 & !G2 | 1730 | 1.24 | 0.602 | 0.390 | 0.602 | 0.390 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.55_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.55 | 1.00 | 28 | 1840 | R1 & R2 & G1 & !G2 | 1790 | 1.30 | 0.502 | 0.396 | 0.502 | 0.396 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.70_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.70 | 0.60 | 28 | 1800 | R1 & R2 & !G1 & G2 | 1720 | 1.24 | 0.774 | 0.338 | 0.774 | 0.338 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.70_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.70 | 0.80 | 28 | 1840 | R1 & R2 & G1 & !G2 | 1770 | 1.30 | 0.605 | 0.344 | 0.605 | 0.344 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.45_Won0.70_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.45 | 0.70 | 1.00 | 28 | 1900 | R1 & R2 & G1 & !G2 | 1840 | 1.35 | 0.505 | 0.349 | 0.505 | 0.349 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.40_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.40 | 0.60 | 28 | 1270 | R1 & R2 & G1 & !G2 | 1240 | 0.992 | 0.849 | 0.516 | 0.849 | 0.516 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.40_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.40 | 0.80 | 28 | 1340 | !R1 & !R2 & !G1 & !G2 | 1290 | 1.04 | 0.663 | 0.522 | 0.663 | 0.522 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.40_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.40 | 1.00 | 28 | 1440 | !R1 & !R2 & !G1 & !G2 | 1350 | 1.13 | 0.552 | 0.528 | 0.552 | 0.528 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.55_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.55 | 0.60 | 28 | 1280 | R1 & R2 & G1 & !G2 | 1260 | 1.01 | 0.853 | 0.424 | 0.853 | 0.424 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.55 | 0.80 | 28 | 1340 | !R1 & !R2 & !G1 & !G2 | 1310 | 1.06 | 0.666 | 0.430 | 0.666 | 0.430 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.55_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.55 | 1.00 | 28 | 1440 | !R1 & !R2 & !G1 & !G2 | 1360 | 1.13 | 0.554 | 0.436 | 0.554 | 0.436 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.70_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.70 | 0.60 | 28 | 1310 | R1 & R2 & G1 & !G2 | 1280 | 1.04 | 0.857 | 0.371 | 0.857 | 0.371 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.70_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.70 | 0.80 | 28 | 1350 | R1 & R2 & G1 & !G2 | 1330 | 1.09 | 0.669 | 0.377 | 0.669 | 0.377 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.50_Won0.70_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.50 | 0.70 | 1.00 | 28 | 1440 | !R1 & !R2 & !G1 & !G2 | 1390 | 1.14 | 0.557 | 0.383 | 0.557 | 0.384 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.40_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.40 | 0.60 | 28 | 1110 | !R1 & !R2 & !G1 & !G2 | 1080 | 0.936 | 0.925 | 0.563 | 0.925 | 0.563 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.40_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.40 | 0.80 | 28 | 1180 | !R1 & !R2 & !G1 & !G2 | 1120 | 0.983 | 0.721 | 0.570 | 0.721 | 0.570 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.40_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.40 | 1.00 | 28 | 1270 | !R1 & !R2 & !G1 & !G2 | 1170 | 1.06 | 0.600 | 0.576 | 0.600 | 0.576 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.55_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.55 | 0.60 | 28 | 1110 | R1 & R2 & G1 & !G2 | 1090 | 0.949 | 0.929 | 0.461 | 0.929 | 0.461 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.55_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.55 | 0.80 | 28 | 1180 | !R1 & !R2 & !G1 & !G2 | 1130 | 0.996 | 0.725 | 0.467 | 0.725 | 0.467 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.55_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.55 | 1.00 | 28 | 1270 | !R1 & !R2 & !G1 & !G2 | 1180 | 1.06 | 0.603 | 0.474 | 0.603 | 0.474 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.70_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.70 | 0.60 | 28 | 1130 | R1 & R2 & G1 & !G2 | 1110 | 0.962 | 0.933 | 0.402 | 0.933 | 0.402 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.70_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.70 | 0.80 | 28 | 1180 | !R1 & !R2 & !G1 & !G2 | 1150 | 1.01 | 0.728 | 0.409 | 0.728 | 0.409 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.55_Won0.70_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.55 | 0.70 | 1.00 | 28 | 1270 | !R1 & !R2 & !G1 & !G2 | 1200 | 1.06 | 0.606 | 0.416 | 0.606 | 0.416 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.40_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.40 | 0.60 | 29 | 1010 | !R1 & !R2 & !G1 & !G2 | 989 | 0.907 | 1.00 | 0.609 | 1.00 | 0.609 | refused, rise of G1 1.002 ns over 1 ns; rise of G2 1.002 ns over 1 ns |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.40_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.40 | 0.80 | 29 | 1080 | !R1 & !R2 & !G1 & !G2 | 1030 | 0.952 | 0.781 | 0.616 | 0.781 | 0.616 | chosen |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.40_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.40 | 1.00 | 29 | 1160 | !R1 & !R2 & !G1 & !G2 | 1080 | 1.01 | 0.649 | 0.623 | 0.649 | 0.623 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 0.60 | 29 | 1020 | R1 & R2 & G1 & !G2 | 1000 | 0.916 | 1.01 | 0.497 | 1.01 | 0.497 | refused, rise of G1 1.006 ns over 1 ns; rise of G2 1.006 ns over 1 ns |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.55_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 1.00 | 29 | 1160 | !R1 & !R2 & !G1 & !G2 | 1090 | 1.01 | 0.652 | 0.512 | 0.652 | 0.512 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.70_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.70 | 0.60 | 29 | 1040 | R1 & R2 & G1 & !G2 | 1010 | 0.926 | 1.01 | 0.433 | 1.01 | 0.433 | refused, rise of G1 1.011 ns over 1 ns; rise of G2 1.011 ns over 1 ns |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.70_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.70 | 0.80 | 29 | 1080 | !R1 & !R2 & !G1 & !G2 | 1050 | 0.971 | 0.788 | 0.440 | 0.788 | 0.440 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.40_Wp0.40_Lo0.60_Won0.70_Wop1.00 | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.70 | 1.00 | 29 | 1160 | !R1 & !R2 & !G1 & !G2 | 1100 | 1.02 | 0.656 | 0.448 | 0.656 | 0.448 | qualifies |
+
+### ocx_mutex_x1, best outputs at the other cores
+
+Of the 6 points, 6 were measured, 0 were over the site limit, 0 failed in a tool or a result and 0 could not be drawn. 6 qualify.
+
+| Point | Li | Lf | Lb | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | G1 rise (ns) | G1 fall (ns) | G2 rise (ns) | G2 fall (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Li0.60_Lf0.60_Lb0.60_Wn0.30_Wp0.30_Lo0.55_Won0.40_Wop0.60 | 0.60 | 0.60 | 0.60 | 0.30 | 0.30 | 0.55 | 0.40 | 0.60 | 28 | 1220 | R1 & R2 & G1 & !G2 | 1200 | 0.911 | 0.919 | 0.536 | 0.919 | 0.536 | qualifies |
+| Li0.60_Lf0.60_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.80 | 0.60 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.40 | 0.80 | 28 | 1170 | R1 & R2 & G1 & !G2 | 1150 | 0.926 | 0.773 | 0.586 | 0.773 | 0.586 | qualifies |
+| Li0.60_Lf0.60_Lb0.60_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop0.80 | 0.60 | 0.60 | 0.60 | 0.30 | 0.30 | 0.60 | 0.70 | 0.80 | 28 | 1200 | R1 & R2 & G1 & !G2 | 1170 | 0.945 | 0.780 | 0.404 | 0.780 | 0.404 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.30_Wp0.30_Lo0.55_Won0.40_Wop0.60 | 0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.55 | 0.40 | 0.60 | 28 | 1110 | !R1 & !R2 & !G1 & !G2 | 1080 | 0.868 | 0.927 | 0.564 | 0.927 | 0.564 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.40_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.40 | 0.80 | 29 | 1090 | !R1 & !R2 & !G1 & !G2 | 1030 | 0.883 | 0.784 | 0.617 | 0.784 | 0.617 | qualifies |
+| Li0.60_Lf0.60_Lb0.80_Wn0.30_Wp0.30_Lo0.60_Won0.70_Wop0.80 | 0.60 | 0.60 | 0.80 | 0.30 | 0.30 | 0.60 | 0.70 | 0.80 | 29 | 1090 | !R1 & !R2 & !G1 & !G2 | 1050 | 0.903 | 0.791 | 0.440 | 0.791 | 0.441 | qualifies |
+
+### ocx_mutex_x1, sizes before
+
+The point was measured and qualifies.
+
+| Point | Li | Lf | Lb | Wn | Wp | Lo | Won | Wop | Sites | ff worst (pW) | ff worst state | ff mean (pW) | tt worst (pW) | G1 rise (ns) | G1 fall (ns) | G2 rise (ns) | G2 fall (ns) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| before | 0.60 | 0.60 | 0.80 | 0.40 | 0.40 | 0.60 | 0.55 | 1.00 | 29 | 1160 | !R1 & !R2 & !G1 & !G2 | 1090 | 1.01 | 0.652 | 0.512 | 0.652 | 0.512 | qualifies |
+
 ## Run
 
 `build/venv/bin/python -m benches.sizing --jobs 6` swept ocx_inv_x1, ocx_buf_x2, ocx_c2_x1, ocx_c2r_x1 and ocx_c3_x1. It drew 276 points and measured 258 of them in 1126 s on 6 cores.
 
 `build/venv/bin/python -m benches.sizing --jobs 8 --cells ocx_c2t_x1 ocx_gc2_x1` swept ocx_c2t_x1 and ocx_gc2_x1. It drew 140 points and measured 114 of them in 659 s on 8 cores.
+
+`build/venv/bin/python -m benches.sizing --jobs 3 --cells ocx_mutex_x1` swept ocx_mutex_x1. It drew 266 points and measured 138 of them in 420 s on 3 cores.
 
 `build/venv/bin/python -m benches.sizing report` wrote this file.
