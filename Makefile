@@ -7,15 +7,15 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CELLS := ocx_inv_x1 ocx_buf_x2 ocx_tap ocx_tie ocx_fill_x1 ocx_fill_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1 \
-	ocx_c2t_x1 ocx_gc2_x1
+	ocx_c2t_x1 ocx_gc2_x1 ocx_mutex_x1
 VIEW_WRITERS := ocelx/lef.py ocelx/verilog.py ocelx/libertyfile.py ocelx/datasheet.py
 GENERATOR := $(filter-out $(VIEW_WRITERS),$(wildcard ocelx/*.py ocelx/cells/*.py)) ocelx/rules.toml ocelx/sizes.toml
 WRITER := ocelx/characterise/liberty.py ocelx/characterise/loadlimit.py
 CHARACTERISER := $(filter-out $(WRITER),$(wildcard ocelx/characterise/*.py))
-TIMED := ocx_inv_x1 ocx_buf_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1 ocx_c2t_x1 ocx_gc2_x1
+TIMED := ocx_inv_x1 ocx_buf_x2 ocx_c2_x1 ocx_c2r_x1 ocx_c3_x1 ocx_c2t_x1 ocx_gc2_x1 ocx_mutex_x1
 TABLES := ocx_inv_x1.A ocx_buf_x2.A ocx_c2_x1.A ocx_c2_x1.B ocx_c2r_x1.A ocx_c2r_x1.B ocx_c2r_x1.RN \
 	ocx_c3_x1.A ocx_c3_x1.B ocx_c3_x1.C ocx_c2t_x1.A ocx_c2t_x1.BN ocx_c2t_x1.BP \
-	ocx_gc2_x1.A ocx_gc2_x1.B ocx_gc2_x1.E
+	ocx_gc2_x1.A ocx_gc2_x1.B ocx_gc2_x1.E ocx_mutex_x1.R1 ocx_mutex_x1.R2
 CONSTRAINTS := ocx_c2r_x1.recovery_A ocx_c2r_x1.removal_A ocx_c2r_x1.recovery_B ocx_c2r_x1.removal_B \
 	ocx_gc2_x1.setup_A ocx_gc2_x1.hold_A ocx_gc2_x1.setup_B ocx_gc2_x1.hold_B
 PULSES := ocx_c2r_x1.pulse_RN ocx_gc2_x1.pulse_E
@@ -82,11 +82,14 @@ verilog: build/verilog/ocelx.v
 build/verilog/ocelx.v: build/liberty/ocelx_tt_3p30V_25C.lib ocelx/verilog.py ocelx/libertyfile.py
 	$(PYTHON) -m ocelx.verilog $< --out $@
 
-# Datasheets, from Liberty, LEF, CDL and the layouts
+# Datasheets, from Liberty, LEF, CDL and the layouts, and the mutex's metastability from its report
+RESOLUTION := doc/reports/mutex_resolution.toml
+
 datasheets: build/datasheets/done
 
-build/datasheets/done: $(LIBERTY) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.cdl) ocelx/datasheet.py
-	$(PYTHON) -m ocelx.datasheet --out build/datasheets
+build/datasheets/done: $(LIBERTY) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.cdl) \
+		ocelx/datasheet.py $(RESOLUTION)
+	$(PYTHON) -m ocelx.datasheet --out build/datasheets --resolution $(RESOLUTION)
 	touch $@
 
 # Routed block. The stream depends on the cell layouts, and the place and route on the
@@ -115,8 +118,9 @@ $(BLOCK)/6_final.def $(BLOCK)/6_final.odb &: block/flow.tcl block/checks.tcl $(N
 $(BLOCK)/6_final.gds: $(BLOCK)/6_final.def block/stream.py lef/ocelx.lef $(CELLS:%=build/gds/%.gds)
 	$(KLAYOUT_PYTHON) block/stream.py $(BLOCK)/6_final.def $@
 
-# Leakage report beside the kit's inverter
-reports: doc/reports/leakage.md doc/reports/kit_comparison.md
+# Leakage report beside the kit's inverter, and the mutex's metastability, which takes minutes
+# of two cores
+reports: doc/reports/leakage.md doc/reports/kit_comparison.md doc/reports/mutex_resolution.md
 
 # Sizing sweep for standby leakage. It takes every core for minutes, so neither
 # `all` nor `check` runs it.
@@ -129,6 +133,12 @@ build/extracted/sg13g2_inv_1.spice:
 
 doc/reports/leakage.md: benches/leakage.py benches/leakage_report.py build/extracted/ocx_inv_x1.spice build/extracted/sg13g2_inv_1.spice | $(VENV)/done
 	$(PYTHON) -m benches.leakage_report
+
+# The bench writes the TOML summary beside its report. Only the report has a rule, so that the
+# datasheets, which read the summary, never run the bench from `make`.
+doc/reports/mutex_resolution.md: benches/resolution.py benches/drive.py $(CHARACTERISER) \
+		build/extracted/ocx_mutex_x1.spice build/extracted/ocx_inv_x1.spice | $(VENV)/done
+	$(PYTHON) -m benches.resolution
 
 doc/reports/kit_comparison.md: benches/kit_comparison.py benches/leakage.py benches/leakage_report.py build/extracted/ocx_inv_x1.spice build/extracted/sg13g2_inv_1.spice lef/ocx_inv_x1.lef | $(VENV)/done
 	$(PYTHON) -m benches.kit_comparison

@@ -1,8 +1,8 @@
 """Output transitions at ss into four ocx_inv_x1 inputs and 5 fF of wire (x1) or twice that (x2).
 
 Each cell runs through a fixed list of input steps in one transient, one step per window.
-The output must sit at its expected rail at the start and end of every window, and each
-step that switches it gives one edge, measured 10 to 90 % and 50 % from input to output.
+Each output must sit at its expected rail at the start and end of every window, and each
+step that switches one gives an edge, measured 10 to 90 % and 50 % from input to output.
 """
 
 import math
@@ -40,11 +40,19 @@ class DriveError(measure.MeasureError):
 
 @dataclass(frozen=True)
 class Cell:
-    output: str
+    output: str | tuple      # one output, or a tuple of several whose levels then go in tuples too
     start: dict
-    first: int
+    first: int | tuple
     steps: tuple
     drive: int = 1
+
+    @property
+    def outputs(self):
+        return (self.output,) if isinstance(self.output, str) else self.output
+
+    def levels(self, level):
+        """Output levels by pin, from the level of the one output or a tuple of them."""
+        return dict(zip(self.outputs, (level,) if isinstance(self.output, str) else level))
 
 
 @dataclass(frozen=True)
@@ -89,6 +97,13 @@ GC2 = (
     ("E", 0, 0), ("A", 1, 0), ("B", 1, 0), ("E", 1, 1), ("E", 0, 1), ("A", 0, 1), ("B", 0, 1), ("E", 1, 0),
 )
 
+# Each request wins with the other low and waits while the other holds, and each grant
+# passes when its holder's request falls, so both outputs rise and fall from both requests
+MUTEX = (
+    ("R1", 1, (1, 0)), ("R2", 1, (1, 0)), ("R1", 0, (0, 1)), ("R2", 0, (0, 0)),
+    ("R2", 1, (0, 1)), ("R1", 1, (0, 1)), ("R2", 0, (1, 0)), ("R1", 0, (0, 0)),
+)
+
 CELLS = {
     "ocx_inv_x1": Cell("Y", {"A": 0}, 1, (("A", 1, 0), ("A", 0, 1))),
     "ocx_c2_x1": Cell("Q", {"A": 0, "B": 0}, 0, C_ELEMENT),
@@ -97,6 +112,7 @@ CELLS = {
     "ocx_c3_x1": Cell("Q", {"A": 0, "B": 0, "C": 0}, 0, C3_ELEMENT),
     "ocx_c2t_x1": Cell("Q", {"A": 0, "BN": 0, "BP": 0}, 0, C2T),
     "ocx_gc2_x1": Cell("Q", {"A": 0, "B": 0, "E": 1}, 0, GC2),
+    "ocx_mutex_x1": Cell(("G1", "G2"), {"R1": 0, "R2": 0}, (0, 0), MUTEX),
 }
 
 
@@ -129,7 +145,6 @@ def deck(name, corner, temp=None, netlist=None, load=None):
     cell = CELLS[name]
     path, load = Path(netlist or spice.extracted(name)), Path(load or spice.extracted(LOAD))
     netlists = [path] if path == load else [path, load]
-    output = cell.output.lower()
     fanout, wire = LOADS[cell.drive]
     lines = [f"* {name} stepped through its arcs", spice.header(corner, temp, netlists)]
 
@@ -139,14 +154,18 @@ def deck(name, corner, temp=None, netlist=None, load=None):
         corners = " ".join(f"{time:.6g} {level * corner.vdd:.6g}" for time, level in points)
         lines.append(f"V{pin.lower()} {pin.lower()} 0 PWL({corners})")
 
-    # cell and load
-    nets = {pin: pin.lower() for pin in [*cell.start, cell.output]}
+    # cell and load, each output's own where there are several
+    nets = {pin: pin.lower() for pin in [*cell.start, *cell.outputs]}
     lines.append(instance("cell", path, dict(nets, VDD="vdd", VSS="0")))
-    for index in range(fanout):
-        lines.append(instance(f"load{index}", load, {"A": output, "Y": f"fan{index}", "VDD": "vdd", "VSS": "0"}))
-    lines.append(f"Cwire {output} 0 {wire}")
+    for pin in cell.outputs:
+        output = pin.lower()
+        suffix = f"_{output}" if len(cell.outputs) > 1 else ""
+        for index in range(fanout):
+            lines.append(instance(f"load{suffix}{index}", load,
+                                  {"A": output, "Y": f"fan{suffix}{index}", "VDD": "vdd", "VSS": "0"}))
+        lines.append(f"Cwire{suffix} {output} 0 {wire}")
 
-    vectors = " ".join(f"v({pin.lower()})" for pin in [*cell.start, cell.output])
+    vectors = " ".join(f"v({pin.lower()})" for pin in [*cell.start, *cell.outputs])
     lines += [
         ".control",
         "set num_threads=1",
@@ -174,29 +193,35 @@ def column(columns, name):
     return values
 
 
-def arc(cell, pin, new, levels):
+def arc(cell, pin, new, levels, output=""):
+    """The step as text, naming the output it moves where the cell has several."""
     others = [f"{other} = {levels[other]}" for other in cell.start if other != pin]
-    return ", ".join([f"{pin} {'rise' if new else 'fall'}", *others])
+    moved = f" to {output}" if output else ""
+    return ", ".join([f"{pin} {'rise' if new else 'fall'}{moved}", *others])
 
 
 def edges(columns, name, vdd):
-    """Edges of every switching step, after checking the output at both ends of each window."""
+    """Edges of every switching step, after checking each output at both ends of each window."""
     cell = CELLS[name]
     times = column(columns, "time")
-    output = column(columns, f"v({cell.output.lower()})")
-    levels, level = dict(cell.start), cell.first
+    waves = {pin: column(columns, f"v({pin.lower()})") for pin in cell.outputs}
+    levels, state = dict(cell.start), cell.first
     found = []
     for index, (pin, new, after) in enumerate(cell.steps):
         begin, end = index * WINDOW, (index + 1) * WINDOW
-        measure.settled(times, output, begin, level * vdd, TOLERANCE * vdd)
-        measure.settled(times, output, end, after * vdd, TOLERANCE * vdd)
-        if after != level:
-            rising = after > level
-            source = column(columns, f"v({pin.lower()})")
-            transition = measure.transition(times, output, vdd, rising, begin)
-            delay = measure.delay(times, source, output, vdd, new > levels[pin], rising, begin)
-            found.append(Edge(arc(cell, pin, new, levels), rising, transition, delay))
-        levels[pin], level = new, after
+        before, following = cell.levels(state), cell.levels(after)
+        for output, wave in waves.items():
+            measure.settled(times, wave, begin, before[output] * vdd, TOLERANCE * vdd)
+            measure.settled(times, wave, end, following[output] * vdd, TOLERANCE * vdd)
+        for output, wave in waves.items():
+            if following[output] != before[output]:
+                rising = following[output] > before[output]
+                source = column(columns, f"v({pin.lower()})")
+                transition = measure.transition(times, wave, vdd, rising, begin)
+                delay = measure.delay(times, source, wave, vdd, new > levels[pin], rising, begin)
+                named = output if len(waves) > 1 else ""
+                found.append(Edge(arc(cell, pin, new, levels, named), rising, transition, delay))
+        levels[pin], state = new, after
     return found
 
 

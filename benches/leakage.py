@@ -1,8 +1,8 @@
 """DC leakage of each legal state of the cells, from ngspice operating points.
 
 Every state of a cell gets its own instance, supply and input sources in one deck, so one
-.op solves them all. Stored states are set with .nodeset on Q and x, and each output is
-checked afterwards against the state that was meant.
+.op solves them all. Stored states are set with .nodeset on each held output and the node
+that inverts it, and each output is checked afterwards against the state that was meant.
 """
 
 import itertools
@@ -50,6 +50,15 @@ GC2_ELEMENT = [
     if not e or a != b or q == a
 ]
 
+# With both requests high the grant stays with the request that rose first, so either grant can be held
+MUTEX = [
+    {"R1": 0, "R2": 0, "G1": 0, "G2": 0},
+    {"R1": 1, "R2": 0, "G1": 1, "G2": 0},
+    {"R1": 0, "R2": 1, "G1": 0, "G2": 1},
+    {"R1": 1, "R2": 1, "G1": 1, "G2": 0},
+    {"R1": 1, "R2": 1, "G1": 0, "G2": 1},
+]
+
 STATES = {
     "ocx_inv_x1": [{"A": 0}, {"A": 1}],
     "ocx_buf_x2": [{"A": 0}, {"A": 1}],
@@ -64,10 +73,14 @@ STATES = {
     "ocx_c3_x1": C3_ELEMENT,
     "ocx_c2t_x1": C2T_ELEMENT,
     "ocx_gc2_x1": GC2_ELEMENT,
+    "ocx_mutex_x1": MUTEX,
 }
 
 # Internal nodes that invert an input, set with the stored state so that the .op finds the held Q
 INVERTED = {"ocx_gc2_x1": {"ne": "E"}}
+
+# Outputs that hold a state, each with the internal node that inverts it, where not Q and x
+HELD = {"ocx_mutex_x1": {"G1": "n1", "G2": "n2"}}
 
 # Output levels that each state must settle to
 OUTPUTS = {
@@ -80,6 +93,7 @@ OUTPUTS = {
     "ocx_c3_x1": lambda state: {"Q": state["Q"]},
     "ocx_c2t_x1": lambda state: {"Q": state["Q"]},
     "ocx_gc2_x1": lambda state: {"Q": state["Q"]},
+    "ocx_mutex_x1": lambda state: {"G1": state["G1"], "G2": state["G2"]},
 }
 
 LITERAL = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
@@ -94,15 +108,19 @@ def key(state):
     return tuple(sorted(state.items()))
 
 
+def held(cell):
+    return HELD.get(cell, {"Q": "x"})
+
+
 def inputs(cell):
-    return sorted({name for state in STATES[cell] for name in state} - {"Q"})
+    return sorted({name for state in STATES[cell] for name in state} - set(held(cell)))
 
 
 def parse_when(text, cell):
-    """The one state that a Liberty `when` names: every input and Q, each possibly negated."""
+    """The one state that a Liberty `when` names: every input and held output, each possibly negated."""
     if cell not in STATES:
         raise BenchError(f"{cell}: no legal states in the bench")
-    names = set(inputs(cell)) | ({"Q"} if any("Q" in state for state in STATES[cell]) else set())
+    names = {name for state in STATES[cell] for name in state}
     state = {}
     terms = [term.strip() for term in text.split("&")] if text.strip() else []
     for term in terms:
@@ -111,7 +129,7 @@ def parse_when(text, cell):
             raise BenchError(f"{cell}: cannot read {term!r} in when {text!r}")
         negated, name = match.groups()
         if name not in names:
-            raise BenchError(f"{cell}: when {text!r} names {name}, which is no input nor Q")
+            raise BenchError(f"{cell}: when {text!r} names {name}, which is no input nor held output")
         if name in state:
             raise BenchError(f"{cell}: when {text!r} names {name} twice")
         state[name] = 0 if negated else 1
@@ -163,14 +181,17 @@ def instance(number, cell, netlist, state, vdd):
     net["VSS"] = "0"
     lines = [f"x{number} " + " ".join(net[port] for port in names) + f" {cell}", f"vvdd_{number} {net['VDD']} 0 {vdd:g}"]
     power = [f"{vdd:g} * i(vvdd_{number})"]
+    nodeset = []
     for pin, level in state.items():
-        if pin == "Q":
-            inverted = "".join(f" v(x{number}.{node})={(1 - state[source]) * vdd:g}"
-                               for node, source in INVERTED.get(cell, {}).items())
-            lines.append(f".nodeset v({net['Q']})={level * vdd:g} v(x{number}.x)={(1 - level) * vdd:g}{inverted}")
+        if pin in held(cell):
+            nodeset += [f"v({net[pin]})={level * vdd:g}", f"v(x{number}.{held(cell)[pin]})={(1 - level) * vdd:g}"]
         else:
             lines.append(f"v{pin.lower()}_{number} {net[pin]} 0 {level * vdd:g}")
             power.append(f"{level * vdd:g} * i(v{pin.lower()}_{number})")
+    if nodeset:
+        nodeset += [f"v(x{number}.{node})={(1 - state[source]) * vdd:g}"
+                    for node, source in INVERTED.get(cell, {}).items()]
+        lines.append(".nodeset " + " ".join(nodeset))
     outputs = {pin: net[pin] for pin in OUTPUTS[cell](state)}
     return lines, "-(" + " + ".join(power) + ")", outputs
 

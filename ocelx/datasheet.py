@@ -9,6 +9,7 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -20,7 +21,8 @@ from ocelx.primitives import LAYERS, TEMPLATE
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {"tt": "ocelx_tt_3p30V_25C.lib", "ss": "ocelx_ss_3p00V_125C.lib"}
 CELLS = ("ocx_inv_x1", "ocx_buf_x2", "ocx_tie", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c2t_x1", "ocx_c3_x1", "ocx_gc2_x1",
-         "ocx_tap", "ocx_fill_x1", "ocx_fill_x2")
+         "ocx_mutex_x1", "ocx_tap", "ocx_fill_x1", "ocx_fill_x2")
+RESOLUTION = ROOT / "doc" / "reports" / "mutex_resolution.toml"
 SUMMARY = {
     "ocx_inv_x1": "Inverter, drive x1.",
     "ocx_buf_x2": "Buffer, drive x2. Its first stage is the size of ocx_inv_x1, so A loads a net like one x1 input.",
@@ -32,13 +34,21 @@ SUMMARY = {
     "ocx_c3_x1": "Three-input Muller C-element, drive x1. Q follows A, B and C when all three agree and holds otherwise.",
     "ocx_gc2_x1": "Clock-gated C-element, drive x1. While E is high Q follows A and B when they agree, and while E is "
                   "low it holds, so with A and B tied it is a latch that is transparent while E is high.",
+    "ocx_mutex_x1": "Mutual exclusion element, drive x1. The first of R1 and R2 to rise is granted on G1 or G2, the "
+                    "other waits, and the grant passes to it when the first request falls. A request must fall only "
+                    "after its grant has risen.",
     "ocx_tap": "NWell and substrate tie, also the end cap of every row. It has no logic.",
     "ocx_fill_x1": "Fill for a one-site gap in a row. It has no devices.",
     "ocx_fill_x2": "Fill for a two-site gap in a row. It has no devices.",
 }
 PICTURE_LAYERS = ("NWell", "Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 SCALE = 60
-MARKS = {"L": "0", "H": "1", "-": "any", "N": "holds"}
+MARKS = {"L": "0", "H": "1", "-": "any", "N": "holds", "X": "unknown"}
+
+# Keys of the metastability report and their types
+RESOLUTION_KEYS = {"tau_ps": "number", "fit_from_fs": "number", "fit_to_fs": "number", "corner": "string",
+                   "points": "whole number", "command": "string"}
+KINDS = {"number": (int, float), "whole number": (int,), "string": (str,)}
 
 
 class DatasheetError(ValueError):
@@ -95,14 +105,26 @@ def middle_index(group):
 # Sections
 
 def function(cell):
-    """Truth or state table of a cell from its Liberty group."""
+    """Truth or state table of a cell from its Liberty group.
+
+    A statetable of one node gives Q from the inputs. One of several nodes names each node by its
+    output, before and after.
+    """
     table = cell.children("statetable")
     if table:
         inputs = table[0].arguments[0].split()
-        lines = ["| " + " | ".join(inputs) + " | Q |", "|" + " --- |" * (len(inputs) + 1)]
+        nodes = table[0].arguments[1].split()
+        if len(nodes) == 1:
+            heading, shown = inputs + ["Q"], (0, 2)
+        else:
+            names = {pin.attributes.get("state_function"): pin.name for pin in cell.children("pin")}
+            outputs = [names.get(node, node) for node in nodes]
+            heading, shown = inputs + [f"{name} before" for name in outputs] + outputs, (0, 1, 2)
+        lines = ["| " + " | ".join(heading) + " |", "|" + " --- |" * len(heading)]
         for row in table[0].attributes["table"].split(","):
-            pattern, _, result = (part.split() for part in row.split(":"))
-            lines.append("| " + " | ".join(MARKS[mark] for mark in pattern) + f" | {MARKS[result[0]]} |")
+            parts = [part.split() for part in row.split(":")]
+            marks = [mark for index in shown for mark in parts[index]]
+            lines.append("| " + " | ".join(MARKS[mark] for mark in marks) + " |")
         return lines
     outputs = [pin for pin in cell.children("pin") if pin.attributes.get("direction") == "output"]
     if not outputs:
@@ -228,6 +250,40 @@ def constraints(cells):
             "| Constraint | tt (ns) | ss (ns) |", "| --- | --- | --- |", *rows]
 
 
+def resolution(path):
+    """The metastability fit of the mutex, from the report that benches/resolution.py writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no metastability report, which benches/resolution.py writes")
+    try:
+        found = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: unreadable ({error})") from None
+    for key, kind in RESOLUTION_KEYS.items():
+        if key not in found:
+            raise DatasheetError(f"{path}: no {key}")
+        if isinstance(found[key], bool) or not isinstance(found[key], KINDS[kind]):
+            raise DatasheetError(f"{path}: {key} = {found[key]!r} is not a {kind}")
+    if not (found["tau_ps"] > 0 and 0 < found["fit_from_fs"] < found["fit_to_fs"] and found["points"] >= 2):
+        raise DatasheetError(f"{path}: tau_ps, the fit's range and its points do not describe a fit")
+    return found
+
+
+def metastability(path):
+    found = resolution(path)
+    try:
+        shown = Path(path).resolve().relative_to(ROOT)
+    except ValueError:
+        shown = path
+    return ["When the requests rise close together, the cross-coupled pair can hang near its balance point "
+            "before one grant rises, and the grant's delay then grows by τ for every factor of e by which the "
+            "skew between the requests shrinks. The filter keeps both grants low meanwhile.", "",
+            "| Figure | Value |", "| --- | --- |",
+            f"| τ at {found['corner']} | {found['tau_ps']:.3g} ps |",
+            f"| Skews of the fit | {found['fit_from_fs']:g} fs to {found['fit_to_fs']:g} fs, {found['points']} points |",
+            "", f"The fit is from {shown}, which `{found['command']}` wrote."]
+
+
 def picture(name, gds, out, palette):
     """The cell's layout as SVG, with the pictured layers in the kit's colours."""
     if not gds.is_file():
@@ -246,7 +302,7 @@ def picture(name, gds, out, palette):
     out.write_text(re.sub(r' id="0x[0-9a-f]+"', "", out.read_text()))
 
 
-def datasheet(name, libraries, palette, builds):
+def datasheet(name, libraries, palette, builds, report=RESOLUTION):
     cells = {corner: library.child("cell", name) for corner, library in libraries.items()}
     width, height = size(builds["lef"] / f"{name}.lef")
     parts = [f"<!-- Generated by ocelx/datasheet.py from Liberty, LEF, CDL and GDS. Edit the generator. -->",
@@ -270,6 +326,8 @@ def datasheet(name, libraries, palette, builds):
     power = energy(cells)
     if power:
         parts += ["## Internal energy", "", *power, ""]
+    if name == "ocx_mutex_x1":
+        parts += ["## Metastability", "", *metastability(report), ""]
     parts += ["## Leakage", "", *leakage(cells["tt"]), "",
               "## Sources", "",
               "Timing, capacitance and leakage are from lib/ocelx_tt_3p30V_25C.lib and lib/ocelx_ss_3p00V_125C.lib, "
@@ -279,12 +337,12 @@ def datasheet(name, libraries, palette, builds):
     return "\n".join(parts)
 
 
-def write(out, liberty_folder, lef_folder, gds_folder):
+def write(out, liberty_folder, lef_folder, gds_folder, report=RESOLUTION):
     libraries = {}
     for corner, file in CORNERS.items():
         libraries[corner] = libertyfile.read(liberty_folder / file)
     palette = colours()
-    pages = {name: datasheet(name, libraries, palette, {"lef": lef_folder}) for name in CELLS}
+    pages = {name: datasheet(name, libraries, palette, {"lef": lef_folder}, report) for name in CELLS}
     out.mkdir(parents=True, exist_ok=True)
     for name, text in pages.items():
         picture(name, gds_folder / f"{name}.gds", out / f"{name}.svg", palette)
@@ -297,9 +355,10 @@ def main(arguments=None):
     parser.add_argument("--liberty", type=Path, default=Path("build/liberty"))
     parser.add_argument("--lef", type=Path, default=Path("build/lef"))
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
+    parser.add_argument("--resolution", type=Path, default=RESOLUTION, help="metastability report of the mutex")
     options = parser.parse_args(arguments)
     try:
-        write(options.out, options.liberty, options.lef, options.gds)
+        write(options.out, options.liberty, options.lef, options.gds, options.resolution)
     except (DatasheetError, libertyfile.LibertyError, KeyError, OSError) as error:
         print(f"python -m ocelx.datasheet: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,10 @@
 
 Plain cells get a gate from the output's function, and cells with a statetable
 an always block that sets, resets or holds, starting at X and going to X when a
-timing check fails. Every timing group becomes its own path, a conditional one
-under its sdf_cond, and delays and timing checks come from the middle entry of
+timing check fails. A statetable of two internal nodes must be a mutual exclusion
+element, which grants the first request and gives X on both grants for requests
+that rise at the same time. Every timing group becomes its own path, a conditional
+one under its sdf_cond, and delays and timing checks come from the middle entry of
 the Liberty tables. A cell that does not fit these forms fails.
 """
 
@@ -169,7 +171,89 @@ def state_block(cell, inputs):
         "  always @(notifier)",
         "    state = 1'bx;",
     ]
-    return lines, statetable.arguments[1], forcing, edges
+    return lines, {statetable.arguments[1]: "state"}, forcing, {statetable.arguments[1]: edges}
+
+
+def exclusion(levels, state):
+    """Next grants of a mutual exclusion element, None for the unknown outcome of a tie."""
+    if levels == (1, 1):
+        return state if state in ((1, 0), (0, 1)) else None
+    return levels
+
+
+def exclusion_block(cell, inputs):
+    """The always block of a two-node statetable, which must be a mutual exclusion element.
+
+    Each request's rise time is kept, so that requests rising at the same simulation time give X
+    on both grants in either order of their events. The first of two such events grants for no
+    time at all, which the path delays absorb.
+    """
+    statetable = cell.child("statetable")
+    names = [argument.split() for argument in statetable.arguments]
+    if [len(group) for group in names] != [2, 2] or not set(names[0]) <= set(inputs):
+        raise VerilogError(f"{cell.name}: statetable {statetable.arguments} is not translated")
+    pins, nodes = names
+
+    # Rows as input levels, present state and next state
+    rows = []
+    for row in attribute(statetable, "table").split(","):
+        fields = [field.split() for field in row.split(":")]
+        if len(fields) != 3 or any(len(marks) != 2 for marks in fields) or not set(fields[0]) <= {"L", "H", "-"} \
+                or not set(fields[1]) <= {"L", "H", "-"} or not set(fields[2]) <= {"L", "H", "N", "X"}:
+            raise VerilogError(f"{cell.name}: statetable row {row.strip()!r} is not translated")
+        rows.append(fields)
+
+    # The table must be the mutual exclusion of its two pins
+    moves = {node: {} for node in nodes}
+    for levels in itertools.product((0, 1), repeat=2):
+        for state in itertools.product((0, 1), repeat=2):
+            following = table_state(rows, levels, state)
+            if following is False:
+                raise VerilogError(f"{cell.name}: no statetable row for {levels} from {state}")
+            if following != exclusion(levels, state):
+                raise VerilogError(f"{cell.name}: a statetable of two nodes is translated only as a mutual "
+                                   f"exclusion element, and {levels} from {state} gives {following}")
+            if following != state:
+                continue
+            for index, pin in enumerate(pins):
+                flipped = tuple(1 - level if place == index else level for place, level in enumerate(levels))
+                after = exclusion(flipped, state)
+                for node, old, new in zip(nodes, state, after or state):
+                    if new != old:
+                        moves[node].setdefault(pin, set()).add("rise" if new else "fall")
+
+    first, second = pins
+    lines = [
+        "  reg state1, state2, next1, last1, last2;",
+        "  realtime rise1, rise2;",
+        f"  always @({first} or {second}) begin",
+        f"    if ({first} === 1'b1 && last1 !== 1'b1)",
+        "      rise1 = $realtime;",
+        f"    if ({second} === 1'b1 && last2 !== 1'b1)",
+        "      rise2 = $realtime;",
+        f"    last1 = {first};",
+        f"    last2 = {second};",
+        f"    if ({first} === 1'b1 && {second} === 1'b1 && rise1 == rise2) begin",
+        "      state1 = 1'bx;",
+        "      state2 = 1'bx;",
+        "    end else begin",
+        f"      next1 = {first} & (~{second} | state1 & ~state2);",
+        f"      state2 = {second} & (~{first} | state2 & ~state1);",
+        "      state1 = next1;",
+        "    end",
+        "  end",
+    ]
+    return lines, dict(zip(nodes, ("state1", "state2"))), {}, moves
+
+
+def table_state(rows, levels, state):
+    """Next state of the first row that matches, None for X, False where no row does."""
+    for pattern, present, following in rows:
+        if all(mark == "-" or (mark == "H") == bool(level) for mark, level in zip(pattern + present, levels + state)):
+            if "X" in following:
+                return None
+            return tuple(old if mark == "N" else int(mark == "H") for old, mark in zip(state, following))
+    return False
 
 
 def next_state(levels, state, setting, resetting, forcing):
@@ -357,26 +441,29 @@ def module(cell):
         lines.append(f"  output {', '.join(pin.name for pin in outputs)};")
 
     # Logic
-    node = None
+    nodes = {}
     forcing = {}
-    moves = None
+    moves = {}
     if cell.children("statetable"):
-        block, node, forcing, moves = state_block(cell, inputs)
+        arguments = cell.child("statetable").arguments
+        two = len(arguments) == 2 and len(arguments[1].split()) == 2
+        block, nodes, forcing, moves = (exclusion_block if two else state_block)(cell, inputs)
         lines += block
     for pin in outputs:
         if ("function" in pin.attributes) == ("state_function" in pin.attributes):
             raise VerilogError(f"{cell.name}: pin {pin.name} needs one function or state_function")
         if "function" in pin.attributes:
             lines.append(gate(pin.name, pin.attributes["function"], inputs))
-        elif node is None or pin.attributes["state_function"] != node:
-            raise VerilogError(f"{cell.name}: state_function of {pin.name} is not the statetable's node")
+        elif pin.attributes["state_function"] not in nodes:
+            raise VerilogError(f"{cell.name}: state_function of {pin.name} is not a node of the statetable")
         else:
-            lines.append(f"  buf ({pin.name}, state);")
+            lines.append(f"  buf ({pin.name}, {nodes[pin.attributes['state_function']]});")
 
     # Timing
-    timing = [line for pin in outputs for line in paths(pin, inputs, forcing, moves)]
+    timing = [line for pin in outputs
+              for line in paths(pin, inputs, forcing, moves.get(pin.attributes.get("state_function")))]
     constraints = checks(inputs)
-    if constraints and node is None:
+    if constraints and not nodes:
         raise VerilogError(f"{cell.name}: timing checks on a cell without state")
     if timing or constraints:
         lines += ["  specify", *timing, *constraints, "  endspecify"]

@@ -216,8 +216,18 @@ def test_legal_states_of_the_c_elements():
     assert len(CELLS["ocx_c3_x1"].legal_states()) == 14
     assert len(CELLS["ocx_c2t_x1"].legal_states()) == 12
     assert len(CELLS["ocx_gc2_x1"].legal_states()) == 14
-    assert leakage.condition({"A": 1, "B": 0}, 1, True) == "A & !B & Q"
-    assert leakage.condition({"A": 1, "B": 0, "C": 1}, 0, True) == "A & !B & C & !Q"
+    assert leakage.condition({"A": 1, "B": 0}, {"Q": 1}) == "A & !B & Q"
+    assert leakage.condition({"A": 1, "B": 0, "C": 1}, {"Q": 0}) == "A & !B & C & !Q"
+    assert leakage.condition({"A": 1}, {}) == "A"
+
+
+def test_legal_states_of_the_mutex_exclude_a_tie():
+    cell = CELLS["ocx_mutex_x1"]
+    assert [(levels["R1"], levels["R2"], state) for levels, state in cell.legal_states()] == [
+        (0, 0, (0, 0)), (0, 1, (0, 1)), (1, 0, (1, 0)), (1, 1, (0, 1)), (1, 1, (1, 0))]
+    assert cell.next_state({"R1": 1, "R2": 1}, (0, 0)) is None
+    assert cell.next_state({"R1": 0, "R2": 1}, (1, 0)) == (0, 1)
+    assert leakage.condition({"R1": 1, "R2": 1}, cell.state_levels((0, 1))) == "R1 & R2 & !G1 & G2"
 
 
 def test_three_input_c_element_sets_only_when_all_agree():
@@ -249,20 +259,22 @@ def test_every_measured_edge_moves_the_output(cell, name):
     description = CELLS[cell]
     sequence = description.tables[name]
     levels = dict(sequence.start)
-    state = description.output(levels, 0)
+    state = description.output(levels, description.states()[0])
     outputs, inputs = set(), set()
     for edge in sequence.edges:
         before = state
         levels[edge.pin] = edge.level
         state = description.output(levels, state)
+        assert state is not None, (edge, levels)
         if edge.measured:
             assert edge.pin == name
             assert (state == before) == edge.quiet, (edge, levels)
             inputs.add(edge.level)
-            if not edge.quiet:
-                outputs.add("rise" if state else "fall")
+            old, new = description.levels(before), description.levels(state)
+            outputs |= {(pin, "rise" if new[pin] else "fall") for pin in new if new[pin] != old[pin]}
     assert inputs == {0, 1}
-    assert outputs == {output for arc in description.arcs.get(name, (Arc(),)) for output in arc.outputs}
+    assert outputs == {(arc.to or description.outputs[0], output)
+                       for arc in description.arcs.get(name, (Arc(),)) for output in arc.outputs}
 
 
 def test_c3_arcs_have_the_other_inputs_at_the_new_level():
@@ -303,18 +315,19 @@ def canned_table(cell, name, slew, load, vdd, flip=None):
     times.append(table.finish(stop))
     columns = {"time": times, "i(vdd)": [0.0] * len(times)}
     levels = dict(description.tables[name].start)
-    state = description.output(levels, 0)
+    state = description.output(levels, description.states()[0])
     waves = {pin: [(0.0, level)] for pin, level in levels.items()}
-    output = [(0.0, state)]
+    waves.update({pin: [(0.0, level)] for pin, level in description.levels(state).items()})
     for index, (start, ramp, edge) in enumerate(edges):
         waves[edge.pin] += [(start, levels[edge.pin]), (start + ramp, edge.level)]
         levels[edge.pin] = edge.level
         after = description.output(levels, state)
         if index == flip:
             after = 1 - after
-        output += [(start + ramp, state), (start + ramp + 0.5e-9, after)]
+        for pin, level in description.levels(after).items():
+            waves[pin] += [(start + ramp, description.levels(state)[pin]), (start + ramp + 0.5e-9, level)]
         state = after
-    for pin, points in [*waves.items(), ("Q", output)]:
+    for pin, points in waves.items():
         xs, ys = [x for x, _ in points] + [times[-1]], [y * vdd for _, y in points] + [points[-1][1] * vdd]
         columns[f"v({pin.lower()})"] = [measure.value_at(xs, ys, time) for time in times]
     for pin in description.inputs:
@@ -338,6 +351,63 @@ def test_quiet_edge_that_moves_the_output_fails(monkeypatch):
     monkeypatch.setitem(CELLS["ocx_c2t_x1"].tables, "BP", dataclasses.replace(sequence, edges=tuple(edges)))
     with pytest.raises(measure.MeasureError, match="quiet edge 1 on BP moves the output"):
         table.measure_point("ocx_c2t_x1", "BP", corner, 0.4, 0.008, canned_table("ocx_c2t_x1", "BP", 0.4, 0.008, 3.3))
+
+
+def test_passing_grant_gives_an_edge_of_each_output_and_shares_its_energy():
+    corner = spice.Corner("tt", "mos_tt", 3.3, 25.0)
+    columns = canned_table("ocx_mutex_x1", "R1", 0.4, 0.008, 3.3)
+
+    # The supply gives 0.2 pJ for every measured edge, and 0.5 pJ more where the grant passes
+    edges, _ = table.schedule(CELLS["ocx_mutex_x1"].tables["R1"], 0.4, 0.008)
+    passing = edges[6][0]
+    columns["i(vdd)"] = [-(0.2e-12 + (0.5e-12 if passing <= time < edges[7][0] else 0)) / 3.3 / 1e-9
+                         if any(start <= time < start + 1e-9 for start, _, _ in edges) else 0.0
+                         for time in columns["time"]]
+    found = table.measure_point("ocx_mutex_x1", "R1", corner, 0.4, 0.008, columns)
+    assert [(edge["to"], edge["input"], edge["output"], edge["side"]["R2"]) for edge in found] == [
+        ("G1", "rise", "rise", 0), ("G1", "fall", "fall", 0), ("G1", "fall", "fall", 1), ("G2", "fall", "rise", 1)]
+    alone, first, second = found[1], found[2], found[3]
+    assert first["internal"] == alone["internal"]
+    assert first["internal"] + second["internal"] == pytest.approx(first["energy"] - 0.008 * 3.3 ** 2)
+    assert second["delay"] == pytest.approx(first["delay"])
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
+def test_shared_energy_takes_the_greatest_figure_alone(order):
+    alone = [{"pin": "R1", "input": "fall", "to": "G1", "output": "fall", "internal": value} for value in order]
+    entries = [{"pin": "R1", "input": "fall", "to": "G1", "output": "fall", "internal": 1.0},
+               {"pin": "R1", "input": "fall", "to": "G2", "output": "rise", "internal": 1.0}]
+    table.share(entries, alone, "case")
+    assert [entry["internal"] for entry in entries] == pytest.approx([0.3, 0.7])
+
+
+def test_shared_energy_without_a_single_remainder_fails():
+    entries = [{"pin": "R1", "input": "fall", "to": "G1", "output": "fall", "internal": 1.0},
+               {"pin": "R1", "input": "fall", "to": "G2", "output": "rise", "internal": 1.0}]
+    with pytest.raises(measure.MeasureError, match="2 outputs of one R1 edge"):
+        table.share(entries, [], "case")
+    both = [dict(entry) for entry in entries]
+    with pytest.raises(measure.MeasureError, match="0 outputs of one R1 edge"):
+        table.share(entries, both, "case")
+
+
+def test_liberty_grid_keeps_to_its_output_pin():
+    points = {f"p{i}_{j}": {"edges": [{"pin": "R1", "output": "rise", "to": "G1", "delay": 0.8},
+                                       {"pin": "R1", "output": "rise", "to": "G2", "delay": 1.2}]}
+              for i in range(len(table.SLEWS)) for j in range(len(table.LOADS))}
+    result = {"cell": "ocx_mutex_x1", "points": points}
+    assert {value for row in liberty.grid(result, "R1", "rise", "delay", "G1") for value in row} == {0.8}
+    assert {value for row in liberty.grid(result, "R1", "rise", "delay", "G2") for value in row} == {1.2}
+    with pytest.raises(spice.SpiceError, match="no fall edge of G2"):
+        liberty.grid(result, "R1", "fall", "delay", "G2")
+
+
+def test_mutex_arcs_end_on_their_own_grant():
+    cell = CELLS["ocx_mutex_x1"]
+    assert [(arc.outputs, arc.when, arc.sense) for arc in liberty.arcs_to(cell, "R1", "G2")] == [
+        (("rise",), "R2", "negative_unate")]
+    assert [arc.outputs for arc in liberty.arcs_to(cell, "R1", "G1")] == [("rise", "fall")]
+    assert liberty.arcs_to(CELLS["ocx_c2_x1"], "A", "Q") == [Arc()]
 
 
 def test_output_against_the_logic_fails_at_the_end_of_its_window():

@@ -7,6 +7,7 @@ import pytest
 from ocelx import datasheet, libertyfile
 
 ROOT = datasheet.ROOT
+CASES = ROOT / "tests" / "cases" / "datasheet"
 TABLE = """library (case) {
   cell (case) {
     pin (Q) {
@@ -32,7 +33,7 @@ def test_middle_takes_the_centre_entry():
 @pytest.fixture(scope="module")
 def pages(tmp_path_factory):
     out = tmp_path_factory.mktemp("datasheets")
-    datasheet.write(out, ROOT / "lib", ROOT / "lef", ROOT / "build" / "gds")
+    datasheet.write(out, ROOT / "lib", ROOT / "lef", ROOT / "build" / "gds", CASES / "mutex_resolution.toml")
     return out
 
 
@@ -146,3 +147,55 @@ def test_setup_of_each_data_edge_and_a_high_pulse():
         "| least high pulse on E, at the largest table load | 1.500 | 2.500 |",
     ]
     assert datasheet.function(cells["tt"])[2:4] == ["| any | any | 0 | holds |", "| 0 | 0 | 1 | 0 |"]
+
+
+def test_mutex_function_names_each_grant_before_and_after():
+    library = libertyfile.parse("""library (case) {
+  cell (ocx_mutex_x1) {
+    statetable ("R1 R2", "IQ1 IQ2") { table : "L L : - - : L L, H H : H L : N N, H H : L L : X X"; }
+    pin (G1) { direction : output; state_function : "IQ1"; }
+    pin (G2) { direction : output; state_function : "IQ2"; }
+  }
+}""")
+    assert datasheet.function(library.child("cell")) == [
+        "| R1 | R2 | G1 before | G2 before | G1 | G2 |", "| --- | --- | --- | --- | --- | --- |",
+        "| 0 | 0 | any | any | 0 | 0 |", "| 1 | 1 | 1 | 0 | holds | holds |",
+        "| 1 | 1 | 0 | 0 | unknown | unknown |",
+    ]
+
+
+def test_metastability_figures_are_those_of_the_report(pages):
+    text = (pages / "ocx_mutex_x1.md").read_text()
+    assert "| τ at tt | 12.5 ps |" in text
+    assert "| Skews of the fit | 2 fs to 500 fs, 9 points |" in text
+    assert "tests/cases/datasheet/mutex_resolution.toml, which `python -m benches.resolution` wrote" in text
+    assert "## Metastability" not in (pages / "ocx_c2_x1.md").read_text()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.toml", "no metastability report"),
+    ("mutex_resolution_garbled.toml", "unreadable"),
+    ("mutex_resolution_no_tau.toml", "no tau_ps"),
+])
+def test_missing_or_garbled_resolution_report_stops(name, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.resolution(CASES / name)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("points = 9", 'points = "9"', "points = '9' is not a whole number"),
+    ("tau_ps = 12.5", "tau_ps = true", "tau_ps = True is not a number"),
+    ("fit_to_fs = 500.0", "fit_to_fs = 1.5", "do not describe a fit"),
+    ("tau_ps = 12.5", "tau_ps = 0.0", "do not describe a fit"),
+])
+def test_resolution_report_with_a_wrong_value_stops(tmp_path, old, new, message):
+    text = (CASES / "mutex_resolution.toml").read_text()
+    assert old in text
+    (tmp_path / "report.toml").write_text(text.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.resolution(tmp_path / "report.toml")
+
+
+def test_missing_resolution_report_stops_the_writer(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no metastability report"):
+        datasheet.write(tmp_path / "out", ROOT / "lib", ROOT / "lef", ROOT / "build" / "gds", CASES / "absent.toml")

@@ -1,5 +1,6 @@
 """Drive of the outputs at ss, and the drive bench's own judging."""
 
+import dataclasses
 import functools
 import math
 
@@ -13,17 +14,20 @@ VDD = 3.0
 
 
 def canned(name, ramp=1.25e-9, stuck=False):
-    """Ideal waveforms of a cell's steps, the output switching in a straight ramp of the given length."""
+    """Ideal waveforms of a cell's steps, each output switching in a straight ramp of the given length."""
     cell = drive.CELLS[name]
     points = drive.waveforms(cell)
-    output, level = [(0.0, cell.first)], cell.first
-    for index, (_, _, after) in enumerate(cell.steps):
-        if after != level and not stuck:
-            begin = index * drive.WINDOW + drive.LEAD + drive.EDGE / 2
-            output += [(begin, level), (begin + ramp, after)]
-            level = after
-    points[cell.output] = output
-    end = max(drive.stop(cell), output[-1][0])
+    for pin in cell.outputs:
+        level = cell.levels(cell.first)[pin]
+        output = [(0.0, level)]
+        for index, (_, _, after) in enumerate(cell.steps):
+            following = cell.levels(after)[pin]
+            if following != level and not stuck:
+                begin = index * drive.WINDOW + drive.LEAD + drive.EDGE / 2
+                output += [(begin, level), (begin + ramp, following)]
+                level = following
+        points[pin] = output
+    end = max(drive.stop(cell), *(points[pin][-1][0] for pin in cell.outputs))
 
     times = sorted({time for corners in points.values() for time, _ in corners} | {end})
     columns = {"time": times}
@@ -58,6 +62,8 @@ def measured(name):
     ("ocx_c2t_x1", False),
     ("ocx_gc2_x1", True),
     ("ocx_gc2_x1", False),
+    ("ocx_mutex_x1", True),
+    ("ocx_mutex_x1", False),
 ])
 def test_x1_output_meets_drive_at_ss(name, rising):
     assert drive.CELLS[name].drive == 1
@@ -73,7 +79,7 @@ def test_x2_output_meets_drive_at_ss(rising):
 def test_every_switching_step_gives_an_edge():
     assert {name: len(measured(name)) for name in drive.CELLS} == {
         "ocx_inv_x1": 2, "ocx_c2_x1": 4, "ocx_c2r_x1": 10, "ocx_buf_x2": 2, "ocx_c3_x1": 6,
-        "ocx_c2t_x1": 8, "ocx_gc2_x1": 6,
+        "ocx_c2t_x1": 8, "ocx_gc2_x1": 6, "ocx_mutex_x1": 8,
     }
 
 
@@ -93,9 +99,17 @@ def test_x2_deck_has_twice_the_load():
     assert "Xcell a y vdd 0 ocx_buf_x2" in text
 
 
+def test_mutex_deck_loads_both_grants():
+    text = drive.deck("ocx_mutex_x1", spice.corners()["ss"])
+    assert text.count(" ocx_inv_x1\n") == 2 * drive.FANOUT
+    assert "Xload_g10 g1 fan_g10 vdd 0 ocx_inv_x1" in text and "Xload_g23 g2 fan_g23 vdd 0 ocx_inv_x1" in text
+    assert "Cwire_g1 g1 0 5e-15\n" in text and "Cwire_g2 g2 0 5e-15\n" in text
+    assert "Xcell r1 r2 g1 g2 vdd 0 ocx_mutex_x1" in text
+
+
 # Judging
 
-@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1"])
+@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1", "ocx_mutex_x1"])
 def test_transition_just_past_limit_fails(name):
     columns = canned(name, ramp=1.001e-9 / 0.8)
     for rising in (True, False):
@@ -103,7 +117,7 @@ def test_transition_just_past_limit_fails(name):
             drive.check(drive.edges(columns, name, VDD), rising)
 
 
-@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1"])
+@pytest.mark.parametrize("name", ["ocx_inv_x1", "ocx_buf_x2", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1", "ocx_mutex_x1"])
 def test_transition_just_under_limit_passes(name):
     columns = canned(name, ramp=0.999e-9 / 0.8)
     for rising in (True, False):
@@ -142,6 +156,27 @@ def test_every_arc_of_the_gated_c_element_and_its_hold():
              for time, value in zip(held["time"], held["v(q)"])]
     with pytest.raises(measure.MeasureError):
         drive.edges(dict(held, **{"v(q)": stuck}), "ocx_gc2_x1", VDD)
+
+
+def test_both_grants_of_the_mutex_rise_and_fall_from_both_requests():
+    found = drive.edges(canned("ocx_mutex_x1"), "ocx_mutex_x1", VDD)
+    assert [(item.arc, item.rising) for item in found] == [
+        ("R1 rise to G1, R2 = 0", True), ("R1 fall to G1, R2 = 1", False), ("R1 fall to G2, R2 = 1", True),
+        ("R2 fall to G2, R1 = 0", False), ("R2 rise to G2, R1 = 0", True), ("R2 fall to G1, R1 = 1", True),
+        ("R2 fall to G2, R1 = 1", False), ("R1 fall to G1, R2 = 0", False),
+    ]
+
+
+
+def test_mutex_that_grants_a_waiting_request_fails(monkeypatch):
+    cell = drive.CELLS["ocx_mutex_x1"]
+    steps = list(cell.steps)
+    steps[1] = ("R2", 1, (1, 1))
+    monkeypatch.setitem(drive.CELLS, "ocx_mutex_x1", dataclasses.replace(cell, steps=tuple(steps)))
+    both = canned("ocx_mutex_x1")
+    monkeypatch.setitem(drive.CELLS, "ocx_mutex_x1", cell)
+    with pytest.raises(measure.MeasureError, match="expected 0 V"):
+        drive.edges(both, "ocx_mutex_x1", VDD)
 
 
 def test_every_arc_of_the_c_element_is_measured():

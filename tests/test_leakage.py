@@ -45,8 +45,9 @@ def test_characteriser_leakage_matches_bench(corner, cell):
 
 @pytest.mark.parametrize("cell", CHARACTERISED)
 def test_bench_states_are_the_characteriser_states(cell):
-    legal = sorted(key(dict(levels, Q=q) if CHARACTERISED[cell].statetable else levels)
-                   for levels, q in CHARACTERISED[cell].legal_states())
+    description = CHARACTERISED[cell]
+    legal = sorted(key(dict(levels, **description.state_levels(q)) if description.statetable else levels)
+                   for levels, q in description.legal_states())
     assert sorted(key(state) for state in leakage.STATES[cell]) == legal
 
 
@@ -105,6 +106,7 @@ def test_when_names_one_state():
     assert parse_when("!A & BN & BP & Q", "ocx_c2t_x1") == {"A": 0, "BN": 1, "BP": 1, "Q": 1}
     assert parse_when("A & !B & !E & Q", "ocx_gc2_x1") == {"A": 1, "B": 0, "E": 0, "Q": 1}
     assert parse_when("", "ocx_tie") == {}
+    assert parse_when("R1 & R2 & !G1 & G2", "ocx_mutex_x1") == {"R1": 1, "R2": 1, "G1": 0, "G2": 1}
 
 
 @pytest.mark.parametrize("cell, text", [
@@ -117,6 +119,8 @@ def test_when_names_one_state():
     ("ocx_c3_x1", "A & B & Q"),
     ("ocx_c2t_x1", "A & BN & Q"),
     ("ocx_gc2_x1", "A & B & C & E & Q"),
+    ("ocx_mutex_x1", "R1 & R2 & G1"),
+    ("ocx_mutex_x1", "R1 & R2 & Q & !G2"),
     ("ocx_buf_x2", "A & Y"),
     ("ocx_inv_x1", "A & Y"),
     ("ocx_inv_x1", ""),
@@ -199,6 +203,16 @@ def test_deck_sets_the_enable_inverter_of_the_gated_cell():
     assert ".nodeset v(q_1)=0 v(x1.x)=3.3 v(x1.ne)=0" in text
 
 
+def test_deck_sets_both_grants_of_the_mutex():
+    corner = spice.Corner("tt", "mos_tt", 3.3, 25.0)
+    case = ("ocx_mutex_x1", spice.ROOT / "cells" / "ocx_mutex_x1.cdl", {"R1": 1, "R2": 1, "G1": 0, "G2": 1}, 3.3)
+    text = leakage.deck(corner, [case])
+    assert ".nodeset v(g1_0)=0 v(x0.n1)=3.3 v(g2_0)=3.3 v(x0.n2)=0" in text
+    assert "vr1_0 r1_0 0 3.3" in text and "vr2_0 r2_0 0 3.3" in text
+    assert "let power_0 = -(3.3 * i(vvdd_0) + 3.3 * i(vr1_0) + 3.3 * i(vr2_0))" in text
+    assert "print level_0_g1" in text and "print level_0_g2" in text
+
+
 KIT_NAMES = ["sg13g2_stdcell_typ_1p50V_25C.lib", "sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"]
 
 
@@ -232,7 +246,8 @@ def test_reading_follows_the_ratios(ratios, text):
 
 # gmin
 
-GMIN_CELLS = ["ocx_inv_x1", "ocx_buf_x2", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1"]
+GMIN_CELLS = ["ocx_inv_x1", "ocx_buf_x2", "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1",
+              "ocx_mutex_x1"]
 
 
 @pytest.mark.parametrize("corner", [spice.STANDBY, "tt"], ids=["ff", "tt"])
@@ -251,6 +266,7 @@ STANDBY_GOAL = 500.0
 @pytest.mark.parametrize("cell", [
     "ocx_c2_x1", "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1",
     pytest.param("ocx_gc2_x1", marks=pytest.mark.xfail(strict=True, reason="listed miss plan:miss:standby_leakage")),
+    pytest.param("ocx_mutex_x1", marks=pytest.mark.xfail(strict=True, reason="listed miss plan:miss:standby_leakage")),
 ])
 def test_storing_cells_meet_the_standby_goal(cell):
     worst = max(leakage.measure(cell, spice.STANDBY).values())

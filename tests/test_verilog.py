@@ -231,6 +231,77 @@ module bench;
 endmodule
 """
 
+# The mutex grants the first request, passes the grant when the holder's request falls, and gives X
+# on both grants for a tie, whether the requests rise in one process or in two
+MUTEX_BENCH = """`timescale 1ns / 1ps
+module bench;
+  reg R1, R2, tie;
+  wire G1, G2;
+  ocx_mutex_x1 mutex (.R1(R1), .R2(R2), .G1(G1), .G2(G2));
+
+  task step(input r1, input r2, input g1, input g2, input [8*40-1:0] name);
+    begin
+      R1 = r1; R2 = r2;
+      #5;
+      if (G1 === g1 && G2 === g2) $display("PASS %0s", name);
+      else $display("FAIL %0s G1=%b G2=%b", name, G1, G2);
+    end
+  endtask
+
+  // Both grants are never high together, and neither rises during a tie
+  always @(G1 or G2) begin
+    if (G1 === 1'b1 && G2 === 1'b1) $display("FAIL both grants at %t", $realtime);
+    if (tie && (G1 === 1'b1 || G2 === 1'b1)) $display("FAIL a grant during a tie at %t", $realtime);
+  end
+
+  initial begin
+    tie = 1'b0;
+    step(0, 0, 0, 0, "idle");
+    step(1, 0, 1, 0, "R1 granted");
+    step(1, 1, 1, 0, "R2 waits");
+    step(0, 1, 0, 1, "passed to R2");
+    step(1, 1, 0, 1, "R1 waits");
+    step(1, 0, 1, 0, "passed to R1");
+    step(0, 0, 0, 0, "R1 released");
+    step(0, 1, 0, 1, "R2 granted");
+    step(0, 0, 0, 0, "R2 released");
+
+    // Delays of the first grant and of a grant that passes
+    R1 = 1;
+    #1.505 if (G1 !== 1'b0) $display("FAIL G1 before its delay");
+    #0.01 if (G1 !== 1'b1) $display("FAIL G1 after its delay");
+    #5 R2 = 1;
+    #5 R1 = 0;
+    #1.575 if (G2 !== 1'b0) $display("FAIL G2 before its delay");
+    #0.01 if (G2 !== 1'b1) $display("FAIL G2 after its delay");
+    #5 R2 = 0;
+    #5;
+
+    // A tie in one process, then one in two
+    tie = 1'b1;
+    step(1, 1, 1'bx, 1'bx, "tie");
+    tie = 1'b0;
+    step(0, 1, 0, 1, "tie resolved by R1 falling");
+    step(0, 0, 0, 0, "released after a tie");
+    tie = 1'b1;
+    fork
+      R1 = 1;
+      #0 R2 = 1;
+    join
+    #5 if (G1 === 1'bx && G2 === 1'bx) $display("PASS tie from two processes");
+    else $display("FAIL tie from two processes G1=%b G2=%b", G1, G2);
+    tie = 1'b0;
+    step(1, 0, 1, 0, "tie resolved by R2 falling");
+    step(0, 0, 0, 0, "idle again");
+    step(0, 1, 0, 1, "R2 granted after a tie");
+    step(1, 1, 0, 1, "R1 waits after a tie");
+    step(1, 0, 1, 0, "passed to R1 after a tie");
+    step(0, 0, 0, 0, "idle at the end");
+    $display("DONE");
+  end
+endmodule
+"""
+
 
 def written(tmp_path, replacements=()):
     text = CASE.read_text()
@@ -282,6 +353,14 @@ def test_models_and_middle_entries(tmp_path):
         "$setuphold(negedge E, posedge B, 1.35, 1.37, notifier);",
         "$setuphold(negedge E, negedge B, 1.36, 1.38, notifier);",
         "$width(posedge E, 1.39, 0, notifier);",
+        "always @(R1 or R2) begin",
+        "if (R1 === 1'b1 && R2 === 1'b1 && rise1 == rise2) begin",
+        "buf (G1, state1);",
+        "buf (G2, state2);",
+        "(R1 => G1) = (1.51, 1.52);",
+        "if (R1 == 1'b1) (negedge R2 => (G1 : 1'b1)) = 1.57;",
+        "(R2 => G2) = (1.54, 1.55);",
+        "if (R2 == 1'b1) (negedge R1 => (G2 : 1'b1)) = 1.58;",
     ]:
         assert line in lines
     assert "module ocx_tap ();" in lines
@@ -340,6 +419,12 @@ def test_recovery_alone(tmp_path):
     ("timing_type : hold_falling", "timing_type : hold_on_opening"),
     ('related_pin : "E";\n        timing_type : setup_falling', 'related_pin : "A";\n        timing_type : setup_falling'),
     ('"A == 1\'b0 && B == 1\'b0";\n        cell_fall', '"A == 1\'b0 && B == 1\'b0";\n        cell_rise'),
+    ("H H : L L : X X", "H H : L L : H L"),
+    ("H H : H L : N N", "H H : H L : L H"),
+    ("H H : H H : X X", "H H : H H : X"),
+    ('"R1 R2", "IQ1 IQ2"', '"R1 R2", "IQ1 IQ2 IQ3"'),
+    ('state_function : "IQ2"', 'state_function : "IQ3"'),
+    ('state_function : "IQ2"', 'state_function : "IQ1"'),
 ])
 def test_untranslatable_liberty_fails(tmp_path, old, new):
     with pytest.raises(verilog.VerilogError):
@@ -502,6 +587,13 @@ def test_models_show_unknown_state(tmp_path, bench):
     assert "DONE" in lines and not any(line.startswith("FAIL") for line in lines), lines
     calls = [line for line in bench.splitlines() if line.strip().startswith("check(")]
     assert len([line for line in lines if line.startswith("PASS")]) == len(calls), lines
+
+
+def test_mutex_grants_waits_passes_and_ties(tmp_path):
+    lines = simulate(tmp_path, MUTEX_BENCH)
+    assert "DONE" in lines and not any(line.startswith("FAIL") for line in lines), lines
+    calls = [line for line in MUTEX_BENCH.splitlines() if line.strip().startswith("step(")]
+    assert len([line for line in lines if line.startswith("PASS")]) == len(calls) + 1, lines
 
 
 def test_split_and_gated_models_hold(tmp_path):

@@ -123,3 +123,34 @@ module ocx_gc2_x1 (A, B, E, Q);
     $setuphold(negedge E, negedge B, 0.73768, -0.47033, notifier);
   endspecify
 endmodule
+
+module ocx_mutex_x1 (R1, R2, G1, G2);
+  input R1, R2;
+  output G1, G2;
+  reg state1, state2, next1, last1, last2;
+  realtime rise1, rise2;
+  always @(R1 or R2) begin
+    if (R1 === 1'b1 && last1 !== 1'b1)
+      rise1 = $realtime;
+    if (R2 === 1'b1 && last2 !== 1'b1)
+      rise2 = $realtime;
+    last1 = R1;
+    last2 = R2;
+    if (R1 === 1'b1 && R2 === 1'b1 && rise1 == rise2) begin
+      state1 = 1'bx;
+      state2 = 1'bx;
+    end else begin
+      next1 = R1 & (~R2 | state1 & ~state2);
+      state2 = R2 & (~R1 | state2 & ~state1);
+      state1 = next1;
+    end
+  end
+  buf (G1, state1);
+  buf (G2, state2);
+  specify
+    (R1 => G1) = (0.78766, 0.82899);
+    if (R1 == 1'b1) (negedge R2 => (G1 : 1'b1)) = 1.19676;
+    if (R2 == 1'b1) (negedge R1 => (G2 : 1'b1)) = 1.19613;
+    (R2 => G2) = (0.78816, 0.82955);
+  endspecify
+endmodule

@@ -30,6 +30,7 @@ class Arc:
     timing_type: str = ""
     when: str = ""
     sense: str = ""      # the cell's sense unless given
+    to: str = ""         # output pin, the cell's first unless given
 
 
 @dataclass(frozen=True)
@@ -47,26 +48,68 @@ class Constraint:
         return f"{self.kind}_{data}"
 
 
+def matches(marks, levels):
+    return all(mark == "-" or int(mark == "H") == level for mark, level in zip(marks, levels))
+
+
 @dataclass
 class Cell:
+    """A cell's pins, logic and tables.
+
+    The state of a cell with one output is the level of that output, and of a cell with more,
+    a tuple of their levels in order. A statetable row of two fields holds the inputs and the next
+    state of a single output. A row of three adds the present state, a mark for each output.
+    """
     name: str
     inputs: tuple
     outputs: tuple
     function: dict = field(default_factory=dict)     # output -> Liberty function
-    statetable: tuple = ()                           # rows of (inputs, next state)
+    statetable: tuple = ()                           # rows of (inputs, next state) or (inputs, present, next)
     tables: dict = field(default_factory=dict)       # table name -> Sequence
     sense: str = "positive_unate"
     arcs: dict = field(default_factory=dict)         # table name -> Liberty timing groups, if not one
     constraints: tuple = ()
     pulses: tuple = ()                               # pins with a least pulse width
     inverted: dict = field(default_factory=dict)     # internal node -> the input it inverts
+    held: dict = field(default_factory=lambda: {"x": "Q"})   # internal node -> the output it inverts
+
+    @property
+    def nodes(self):
+        """Internal nodes of the statetable, one an output."""
+        if len(self.outputs) == 1:
+            return ("IQ",)
+        return tuple(f"IQ{index}" for index in range(1, len(self.outputs) + 1))
+
+    def rows(self):
+        """Statetable rows as (inputs, present, next), each a tuple of marks."""
+        return tuple((row[0], ("-",) * len(self.outputs), tuple(row[1])) if len(row) == 2 else row
+                     for row in self.statetable)
+
+    def levels(self, state):
+        """Output levels of a state by pin."""
+        return dict(zip(self.outputs, state if len(self.outputs) > 1 else (state,)))
+
+    def state_levels(self, state):
+        """Output levels of a state by name, the one output of a cell as Q."""
+        return {"Q": state} if len(self.outputs) == 1 else self.levels(state)
+
+    def states(self):
+        """Every state the outputs can take together."""
+        if len(self.outputs) == 1:
+            return (0, 1)
+        return tuple(itertools.product((0, 1), repeat=len(self.outputs)))
 
     def next_state(self, levels, state):
-        """Q after the inputs settle at levels, from the state before."""
-        for pattern, result in self.statetable:
-            if all(mark == "-" or int(mark == "H") == levels[pin] for pin, mark in zip(self.inputs, pattern)):
-                return state if result == "N" else int(result == "H")
-        raise ValueError(f"{self.name}: no statetable row for {levels}")
+        """The state after the inputs settle at levels, from the state before, or None where
+        the statetable gives X."""
+        present = state if len(self.outputs) > 1 else (state,)
+        for pattern, before, after in self.rows():
+            if matches(pattern, [levels[pin] for pin in self.inputs]) and matches(before, present):
+                if "X" in after:
+                    return None
+                following = tuple(old if mark == "N" else int(mark == "H") for old, mark in zip(present, after))
+                return following if len(self.outputs) > 1 else following[0]
+        raise ValueError(f"{self.name}: no statetable row for {levels} from {state}")
 
     def output(self, levels, state):
         if self.statetable:
@@ -79,12 +122,12 @@ class Cell:
         raise ValueError(f"{self.name}: cannot evaluate {expression}")
 
     def legal_states(self):
-        """Every input combination with each Q it can hold, as (levels, Q)."""
+        """Every input combination with each state it can hold, as (levels, state)."""
         states = []
         for number in range(2 ** len(self.inputs)):
             levels = {pin: (number >> (len(self.inputs) - 1 - index)) & 1 for index, pin in enumerate(self.inputs)}
-            reachable = sorted({self.output(levels, state) for state in (0, 1)})
-            states += [(levels, q) for q in reachable]
+            reachable = {self.output(levels, state) for state in self.states()} - {None}
+            states += [(levels, q) for q in sorted(reachable)]
         return states
 
 
@@ -145,14 +188,34 @@ GC2_E = edge_walk({"A": 0, "B": 0, "E": 1}, (
     ("E", 0, "quiet"), ("A", 0, ""), ("B", 0, ""), ("E", 1, "measured"),
 ))
 
+# R1 raises G1 with R2 low and lowers it at both levels of R2, and with R2 high its fall passes the
+# grant to G2. The requests never move together, because the winner of a tie is not fixed.
+def mutex_sequence(pin, other):
+    return edge_walk({pin: 0, other: 0}, (
+        (pin, 1, "measured"), (pin, 0, "measured"), (other, 1, ""), (pin, 1, ""),
+        (other, 0, ""), (other, 1, ""), (pin, 0, "measured"), (other, 0, ""),
+    ))
+
+
 C2_TABLE = (("L L", "L"), ("H H", "H"), ("L H", "N"), ("H L", "N"))
 C2R_TABLE = (("- - L", "L"), ("L L H", "L"), ("H H H", "H"), ("L H H", "N"), ("H L H", "N"))
 C2T_TABLE = (("H H -", "H"), ("L - L", "L"), ("H L -", "N"), ("L - H", "N"))
 GC2_TABLE = (("- - L", "N"), ("L L H", "L"), ("H H H", "H"), ("L H H", "N"), ("H L H", "N"))
 
 
+# Each request grants its own output alone. With both high the grant holds, and a tie is unknown.
+MUTEX_TABLE = (
+    ("L L", "- -", "L L"), ("H L", "- -", "H L"), ("L H", "- -", "L H"),
+    ("H H", "H L", "N N"), ("H H", "L H", "N N"), ("H H", "L L", "X X"), ("H H", "H H", "X X"),
+)
+
+
 def rows(table):
     return tuple((tuple(row.split()), result) for row, result in table)
+
+
+def state_rows(table):
+    return tuple(tuple(tuple(marks.split()) for marks in row) for row in table)
 
 
 CELLS = {
@@ -215,6 +278,16 @@ CELLS = {
                           for pin in ("A", "B") for kind in ("setup", "hold")),
         pulses=("E",),
         inverted={"ne": "E"},
+    ),
+    "ocx_mutex_x1": Cell(
+        "ocx_mutex_x1", ("R1", "R2"), ("G1", "G2"),
+        statetable=state_rows(MUTEX_TABLE),
+        tables={"R1": mutex_sequence("R1", "R2"), "R2": mutex_sequence("R2", "R1")},
+        arcs={
+            "R1": (Arc(to="G1"), Arc(("rise",), when="R2", sense="negative_unate", to="G2")),
+            "R2": (Arc(to="G2"), Arc(("rise",), when="R1", sense="negative_unate", to="G1")),
+        },
+        held={"n1": "G1", "n2": "G2"},
     ),
 }
 

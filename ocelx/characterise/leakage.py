@@ -7,7 +7,7 @@ from ocelx.characterise import spice
 from ocelx.characterise.arcs import CELLS, CONSTANTS
 
 FLOOR = 1e-16
-RESULT = re.compile(r"^state(\d+) (\S+) (\S+)$")
+RESULT = re.compile(r"^state(\d+)((?: \S+)+)$")
 
 
 def states(cell):
@@ -16,51 +16,69 @@ def states(cell):
     return CELLS[cell].legal_states()
 
 
-def condition(levels, q, statetable):
-    """Liberty when string of one state, naming pins and Q only."""
-    terms = [pin if level else f"!{pin}" for pin, level in levels.items()]
-    if statetable:
-        terms.append("Q" if q else "!Q")
+def condition(levels, stored):
+    """Liberty when string of one state, naming pins only: the inputs, then the stored outputs."""
+    terms = [pin if level else f"!{pin}" for pin, level in {**levels, **stored}.items()]
     return " & ".join(terms)
 
 
+def probes(cell):
+    """What each state reads back: every output of a timed cell, or the tie's two outputs apart."""
+    if cell in CELLS:
+        return [f"v({output.lower()})" for output in CELLS[cell].outputs]
+    return ["v(hi) - v(lo)"]
+
+
 def deck(cell, corner, netlist):
-    inputs = CELLS[cell].inputs if cell in CELLS else ()
-    output = CELLS[cell].outputs[0].lower() if cell in CELLS else None
-    stored = bool(CELLS[cell].statetable) if cell in CELLS else False
-    inverted = CELLS[cell].inverted if cell in CELLS else {}
+    description = CELLS.get(cell)
+    inputs = description.inputs if description else ()
+    stored = description.outputs if description and description.statetable else ()
+    held = description.held if stored else {}
+    inverted = description.inverted if stored else {}
     lines = [f"* {cell} leakage at {corner.name}", spice.header(corner, netlists=[netlist])]
-    lines.append(f".param vdd={corner.vdd} " + " ".join(f"level_{pin.lower()}=0" for pin in inputs) + " stored=0")
+    lines.append(f".param vdd={corner.vdd} " + " ".join(
+        [f"level_{pin.lower()}=0" for pin in inputs] + [f"stored_{output.lower()}=0" for output in stored]))
     lines += ["VDD vdd 0 {vdd}", "VSS vss 0 0"]
     lines += [f"V{pin} {pin.lower()} 0 {{level_{pin.lower()}}}" for pin in inputs]
     lines.append(f"X1 {' '.join(port.lower() for port in spice.ports(netlist, cell))} {cell}")
 
     # An internal inverter of an input is set too, or at tt the solver can settle a held Q wrongly
     if stored:
-        lines.append(f".nodeset v({output})={{stored}} v(x1.x)={{vdd - stored}}"
-                     + "".join(f" v(x1.{node})={{vdd - level_{pin.lower()}}}" for node, pin in inverted.items()))
+        terms = []
+        for output in stored:
+            terms.append(f"v({output.lower()})={{stored_{output.lower()}}}")
+            terms += [f"v(x1.{node})={{vdd - stored_{output.lower()}}}" for node, pin in held.items() if pin == output]
+        terms += [f"v(x1.{node})={{vdd - level_{pin.lower()}}}" for node, pin in inverted.items()]
+        lines.append(".nodeset " + " ".join(terms))
     power = " + ".join(["i(vdd) * v(vdd)"] + [f"i(v{pin.lower()}) * v({pin.lower()})" for pin in inputs])
-    probe = f"v({output})" if output else "v(hi) - v(lo)"
+    read = probes(cell)
     lines += [".control", "set num_threads=1"]
     for index, (levels, q) in enumerate(states(cell)):
         for pin, level in levels.items():
             lines.append(f"alterparam level_{pin.lower()}={corner.vdd if level else 0}")
-        if stored:
-            lines.append(f"alterparam stored={corner.vdd if q else 0}")
-        lines += ["reset", "op", f"let power = -({power})", f"let level = {probe}",
-                  f"echo state{index} $&power $&level >> leakage.txt", "destroy all"]
+        for output, level in (description.levels(q).items() if stored else ()):
+            lines.append(f"alterparam stored_{output.lower()}={corner.vdd if level else 0}")
+        lines += ["reset", "op", f"let power = -({power})"]
+        lines += [f"let level{number} = {probe}" for number, probe in enumerate(read)]
+        echoed = " ".join(f"$&level{number}" for number in range(len(read)))
+        lines += [f"echo state{index} $&power {echoed} >> leakage.txt", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def readings(text, count, cell):
-    """Power and output level of each state, from the echo lines of the deck."""
+def readings(text, count, cell, levels=1):
+    """Power and output levels of each state, from the echo lines of the deck."""
     found = {}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
-        if not match:
+        fields = match.group(2).split() if match else []
+        try:
+            values = tuple(float(field) for field in fields)
+        except ValueError:
+            values = ()
+        if len(values) != 1 + levels:
             raise spice.SpiceError(f"{cell}: unreadable leakage line {line!r}")
-        found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+        found[int(match.group(1))] = values
     missing = sorted(set(range(count)) - set(found))
     if missing:
         raise spice.SpiceError(f"{cell}: states {missing} missing")
@@ -82,17 +100,21 @@ def characterise(cell, corner_name, folder, corner=None, netlist=None):
 
     if not result_file.is_file():
         raise spice.SpiceError(f"{result_file}: the operating points wrote nothing")
-    found = readings(result_file.read_text(), len(states(cell)), cell)
-    statetable = bool(CELLS[cell].statetable) if cell in CELLS else False
+    found = readings(result_file.read_text(), len(states(cell)), cell, len(probes(cell)))
+    description = CELLS.get(cell)
+    stored = bool(description.statetable) if description else False
     results = []
     for index, (levels, q) in enumerate(states(cell)):
-        power, output = found[index]
-        expected = CELLS[cell].output(levels, q) * corner.vdd if cell in CELLS else corner.vdd
-        if not abs(output - expected) <= 0.1 * corner.vdd:
-            raise spice.SpiceError(f"{cell} state {index}: output at {output:.3g} V, expected {expected:.3g} V")
+        power, *read = found[index]
+        expected = list(description.levels(description.output(levels, q)).values()) if description else [1]
+        for output, level in zip(read, expected):
+            if not abs(output - level * corner.vdd) <= 0.1 * corner.vdd:
+                raise spice.SpiceError(f"{cell} state {index}: output at {output:.3g} V, "
+                                       f"expected {level * corner.vdd:.3g} V")
 
         # The tie has no path from VDD to VSS but junctions at zero bias, so its figure is solver noise
         if power < -FLOOR:
             raise spice.SpiceError(f"{cell} state {index}: leakage of {power:.3g} W is not positive")
-        results.append({"when": condition(levels, q, statetable), "power": max(power, 0.0) * 1e12})
+        when = condition(levels, description.state_levels(q) if stored else {})
+        results.append({"when": when, "power": max(power, 0.0) * 1e12})
     return {"cell": cell, "corner": corner_name, "states": results}

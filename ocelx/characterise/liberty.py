@@ -10,7 +10,7 @@ from ocelx.characterise.arcs import CELLS, CONSTANTS, NO_LOGIC, Arc
 from ocelx.characterise.spice import SpiceError
 
 ORDER = ("ocx_inv_x1", "ocx_buf_x2", "ocx_tie", "ocx_tap", "ocx_fill_x1", "ocx_fill_x2",
-         "ocx_c2_x1", "ocx_c2r_x1", "ocx_c2t_x1", "ocx_c3_x1", "ocx_gc2_x1")
+         "ocx_c2_x1", "ocx_c2r_x1", "ocx_c2t_x1", "ocx_c3_x1", "ocx_gc2_x1", "ocx_mutex_x1")
 
 
 def numbers(values, digits=5):
@@ -40,16 +40,16 @@ def load(folder, name):
     return json.loads(path.read_text())
 
 
-def grid(result, pin, output, field):
-    """Worst value over side states at every grid point, as rows by slew."""
+def grid(result, pin, output, field, to=None):
+    """Worst value over side states at every grid point, as rows by slew, of the output pin to if given."""
     rows = []
     for i in range(len(table.SLEWS)):
         row = []
         for j in range(len(table.LOADS)):
             edges = [edge for edge in result["points"][f"p{i}_{j}"]["edges"]
-                     if edge["pin"] == pin and edge["output"] == output]
+                     if edge["pin"] == pin and edge["output"] == output and to in (None, edge.get("to"))]
             if not edges:
-                raise SpiceError(f"{result['cell']} {pin}: no {output} edge at p{i}_{j}")
+                raise SpiceError(f"{result['cell']} {pin}: no {output} edge{f' of {to}' if to else ''} at p{i}_{j}")
             row.append(max(edge[field] for edge in edges))
         rows.append(row)
     return rows
@@ -151,7 +151,7 @@ def sdf_condition(when):
     return " && ".join(f"{pin} == 1'b{level}" for pin, level in levels.items())
 
 
-def timing_group(result, pin, sense, arc):
+def timing_group(result, pin, sense, arc, to=None):
     text = f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_sense : {arc.sense or sense};\n"
     if arc.timing_type:
         text += f"        timing_type : {arc.timing_type};\n"
@@ -159,14 +159,14 @@ def timing_group(result, pin, sense, arc):
         text += f"        when : \"{arc.when}\";\n        sdf_cond : \"{sdf_condition(arc.when)}\";\n"
     for output in arc.outputs:
         for kind, field in ((f"cell_{output}", "delay"), (f"{output}_transition", "transition")):
-            text += lookup(kind, "delay_7x7", grid(result, pin, output, field), 8, table.SLEWS, table.LOADS)
+            text += lookup(kind, "delay_7x7", grid(result, pin, output, field, to), 8, table.SLEWS, table.LOADS)
     return text + "      }\n"
 
 
-def power_group(result, pin, outputs):
+def power_group(result, pin, outputs, to=None):
     text = f"      internal_power () {{\n        related_pin : \"{pin}\";\n"
     for output in outputs:
-        text += lookup(f"{output}_power", "energy_7x7", grid(result, pin, output, "internal"), 8,
+        text += lookup(f"{output}_power", "energy_7x7", grid(result, pin, output, "internal", to), 8,
                        table.SLEWS, table.LOADS)
     return text + "      }\n"
 
@@ -204,14 +204,22 @@ def constraint_groups(cell, pin, folder):
     return text
 
 
-def output_limit(cell, results):
-    """max_capacitance of the output over every corner's transition tables, in pF."""
+def arcs_to(description, name, output):
+    """The timing groups of a table that end on an output pin."""
+    return [arc for arc in description.arcs.get(name, (Arc(),)) if (arc.to or description.outputs[0]) == output]
+
+
+def output_limit(cell, results, output=None):
+    """max_capacitance of an output, the first unless named, over every corner's transition tables, in pF."""
+    description = CELLS[cell]
+    output = output or description.outputs[0]
+    to = output if len(description.outputs) > 1 else None
     curves = []
     for corner in sorted(results):
         for name, result in results[corner].items():
-            for arc in CELLS[cell].arcs.get(name, (Arc(),)):
-                for output in arc.outputs:
-                    rows = grid(result, name, output, "transition")
+            for arc in arcs_to(description, name, output):
+                for edge in arc.outputs:
+                    rows = grid(result, name, edge, "transition", to)
                     curves += [[round(value, 5) for value in row] for row in rows]
     try:
         return loadlimit.max_capacitance(curves, table.LOADS, max(table.SLEWS))
@@ -229,9 +237,9 @@ def logic_cell(cell, corner, results_root, lef_folder):
     text = f"  cell ({cell}) {{\n    area : {area(cell, lef_folder):.4f};\n{POWER_PINS}"
     text += leakage_groups(load(folder, f"{cell}.leakage")["states"])
     if description.statetable:
-        rows = ", \\\n               ".join(f"{' '.join(pattern)} : - : {result}"
-                                          for pattern, result in description.statetable)
-        text += f"    statetable (\"{' '.join(description.inputs)}\", \"IQ\") {{\n      table : \"{rows}\";\n    }}\n"
+        rows = ", \\\n               ".join(" : ".join(" ".join(marks) for marks in row) for row in description.rows())
+        text += (f"    statetable (\"{' '.join(description.inputs)}\", \"{' '.join(description.nodes)}\") {{\n"
+                 f"      table : \"{rows}\";\n    }}\n")
 
     # Inputs, with their pulse widths and their constraints against a falling pin
     for pin in description.inputs:
@@ -243,21 +251,24 @@ def logic_cell(cell, corner, results_root, lef_folder):
                  f"      rise_capacitance : {rise:.6f};\n      fall_capacitance : {fall:.6f};\n")
         text += pulse_group(cell, pin, folder) + constraint_groups(cell, pin, folder) + "    }\n"
 
-    # Output, with one arc per input
-    output = description.outputs[0]
-    text += (f"    pin ({output}) {{\n      direction : output;\n{RAILS}"
-             f"      max_capacitance : {output_limit(cell, every_corner):.5f};\n")
-    if description.statetable:
-        text += "      state_function : \"IQ\";\n"
-    else:
-        text += f"      function : \"{description.function[output]}\";\n"
-    for name, result in results.items():
-        arcs = description.arcs.get(name, (Arc(),))
-        for arc in arcs:
-            text += timing_group(result, name, description.sense, arc)
-        outputs = [edge for edge in ("rise", "fall") if any(edge in arc.outputs for arc in arcs)]
-        text += power_group(result, name, outputs)
-    return text + "    }\n  }\n"
+    # Outputs, with the arcs that end on each
+    for output, node in zip(description.outputs, description.nodes):
+        to = output if len(description.outputs) > 1 else None
+        text += (f"    pin ({output}) {{\n      direction : output;\n{RAILS}"
+                 f"      max_capacitance : {output_limit(cell, every_corner, output):.5f};\n")
+        if description.statetable:
+            text += f"      state_function : \"{node}\";\n"
+        else:
+            text += f"      function : \"{description.function[output]}\";\n"
+        for name, result in results.items():
+            arcs = arcs_to(description, name, output)
+            for arc in arcs:
+                text += timing_group(result, name, description.sense, arc, to)
+            outputs = [edge for edge in ("rise", "fall") if any(edge in arc.outputs for arc in arcs)]
+            if outputs:
+                text += power_group(result, name, outputs, to)
+        text += "    }\n"
+    return text + "  }\n"
 
 
 def constant_cell(cell, folder, lef_folder):

@@ -46,7 +46,6 @@ def schedule(sequence, slew, load):
 def deck(cell, table, corner, points, netlist, max_step=MAX_STEP):
     description = CELLS[cell]
     sequence = description.tables[table]
-    output = description.outputs[0]
     lines = [f"* {cell} table {table} at {corner.name}", spice.header(corner, netlists=[netlist])]
     lines.append(f".param vdd={corner.vdd} cload=1f")
     parameters = []
@@ -66,8 +65,9 @@ def deck(cell, table, corner, points, netlist, max_step=MAX_STEP):
             wave += f" {{t{index}}} {before} {{t{index}+r{index}}} {after}"
         lines.append(f"V{pin} {pin.lower()} 0 PWL({wave})")
     lines.append(f"X1 {' '.join(port.lower() for port in spice.ports(netlist, cell))} {cell}")
-    lines.append(f"CL {output.lower()} 0 {{cload}}")
-    vectors = " ".join([f"v({pin.lower()})" for pin in description.inputs] + [f"v({output.lower()})", "i(vdd)"]
+    lines += [f"CL_{output.lower()} {output.lower()} 0 {{cload}}" for output in description.outputs]
+    vectors = " ".join([f"v({pin.lower()})" for pin in description.inputs]
+                       + [f"v({output.lower()})" for output in description.outputs] + ["i(vdd)"]
                        + [f"i(v{pin.lower()})" for pin in description.inputs])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name, (slew, load) in points.items():
@@ -86,50 +86,90 @@ def point_names(slews=SLEWS, loads=LOADS):
 
 
 def measure_point(cell, table, corner, slew, load, columns):
-    """Every measured edge of one point, with the output checked after each window."""
+    """Every measured edge of one point, with the outputs checked after each window.
+
+    An edge that moves several outputs gives an entry for each. Their supply energy is shared, so
+    an output that this input edge also moves alone elsewhere in the sequence is given that
+    edge's internal energy, and the one output left takes the rest.
+    """
     description = CELLS[cell]
     sequence = description.tables[table]
     vdd = corner.vdd
-    output = f"v({description.outputs[0].lower()})"
     times = columns["time"]
     edges, stop = schedule(sequence, slew, load)
     levels = dict(sequence.start)
-    state = description.output(levels, 0)
-    found = []
+    state = description.output(levels, description.states()[0])
+    found, alone, shared = [], [], []
     for index, (start, ramp, edge) in enumerate(edges):
         end = edges[index + 1][0] if index + 1 < len(edges) else stop
         before = state
         side = {pin: level for pin, level in levels.items() if pin != edge.pin}
         levels[edge.pin] = edge.level
         state = description.output(levels, state)
-        measure.settled(times, columns[output], end, state * vdd, SETTLE_TOLERANCE * vdd)
+        if state is None:
+            raise measure.MeasureError(f"{cell} {table}: edge {index} on {edge.pin} leaves the state unknown")
+        old, new = description.levels(before), description.levels(state)
+        for output, level in new.items():
+            measure.settled(times, columns[f"v({output.lower()})"], end, level * vdd, SETTLE_TOLERANCE * vdd)
         if not edge.measured:
             continue
-        rising_in, rising_out = bool(edge.level), bool(state)
+        rising_in = bool(edge.level)
         charge = -measure.integral(times, columns[f"i(v{edge.pin.lower()})"], start, end)
+        context = {**side, **description.state_levels(before)}
         if edge.quiet:
             if state != before:
                 raise measure.MeasureError(f"{cell} {table}: quiet edge {index} on {edge.pin} moves the output")
             found.append({"pin": edge.pin, "input": "rise" if rising_in else "fall", "output": None,
-                          "side": {**side, "Q": before}, "capacitance": abs(charge) / vdd * 1e12})
+                          "side": context, "capacitance": abs(charge) / vdd * 1e12})
             continue
-        if state == before:
+        moved = [output for output in new if new[output] != old[output]]
+        if not moved:
             raise measure.MeasureError(f"{cell} {table}: edge {index} on {edge.pin} moves no output")
         source = columns[f"v({edge.pin.lower()})"]
         supply = [-current * vdd for current in columns["i(vdd)"]]
         energy = measure.integral(times, supply, start, end)
-        found.append({
-            "pin": edge.pin,
-            "input": "rise" if rising_in else "fall",
-            "output": "rise" if rising_out else "fall",
-            "side": {**side, "Q": before},
-            "delay": measure.delay(times, source, columns[output], vdd, rising_in, rising_out, start) * 1e9,
-            "transition": measure.transition(times, columns[output], vdd, rising_out, start) * 1e9,
-            "energy": energy * 1e12,
-            "internal": (energy - (load * 1e-12 * vdd * vdd if rising_out else 0.0)) * 1e12,
-            "capacitance": abs(charge) / vdd * 1e12,
-        })
+        internal = energy - sum(load * 1e-12 * vdd * vdd for output in moved if new[output])
+        entries = []
+        for output in moved:
+            rising_out = bool(new[output])
+            waveform = columns[f"v({output.lower()})"]
+            entries.append({
+                "pin": edge.pin,
+                "input": "rise" if rising_in else "fall",
+                "output": "rise" if rising_out else "fall",
+                "to": output,
+                "side": context,
+                "delay": measure.delay(times, source, waveform, vdd, rising_in, rising_out, start) * 1e9,
+                "transition": measure.transition(times, waveform, vdd, rising_out, start) * 1e9,
+                "energy": energy * 1e12,
+                "internal": internal * 1e12,
+                "capacitance": abs(charge) / vdd * 1e12,
+            })
+        found += entries
+        if len(entries) > 1:
+            shared.append(entries)
+        else:
+            alone += entries
+    for entries in shared:
+        share(entries, alone, f"{cell} {table}")
     return found
+
+
+def share(entries, alone, label):
+    """Split the internal energy of an edge that moves several outputs, as measure_point describes."""
+    total = entries[0]["internal"]
+    left = []
+    for entry in entries:
+        same = [other["internal"] for other in alone
+                if all(other.get(key) == entry[key] for key in ("pin", "input", "to", "output"))]
+        if same:
+            entry["internal"] = max(same)
+        else:
+            left.append(entry)
+    if len(left) != 1:
+        raise measure.MeasureError(f"{label}: {len(left)} outputs of one {entries[0]['pin']} edge "
+                                   "have no energy of their own, where one takes the rest")
+    left[0]["internal"] = total - sum(entry["internal"] for entry in entries if entry is not left[0])
 
 
 def characterise(cell, table, corner_name, folder, points=None, max_step=MAX_STEP):

@@ -421,4 +421,79 @@ library (ocelx_case) {
       }
     }
   }
+  cell (ocx_mutex_x1) {
+    statetable ("R1 R2", "IQ1 IQ2") {
+      table : "L L : - - : L L, \
+               H L : - - : H L, \
+               L H : - - : L H, \
+               H H : H L : N N, \
+               H H : L H : N N, \
+               H H : L L : X X, \
+               H H : H H : X X";
+    }
+    pin (R1) {
+      direction : input;
+    }
+    pin (R2) {
+      direction : input;
+    }
+    pin (G1) {
+      direction : output;
+      state_function : "IQ1";
+      timing () {
+        related_pin : "R1";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.40, 1.41, 1.42", "1.50, 1.51, 1.52", "1.60, 1.61, 1.62");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.41, 1.42, 1.43", "1.51, 1.52, 1.53", "1.61, 1.62, 1.63");
+        }
+      }
+      timing () {
+        related_pin : "R2";
+        timing_sense : negative_unate;
+        when : "R1";
+        sdf_cond : "R1 == 1'b1";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.46, 1.47, 1.48", "1.56, 1.57, 1.58", "1.66, 1.67, 1.68");
+        }
+      }
+    }
+    pin (G2) {
+      direction : output;
+      state_function : "IQ2";
+      timing () {
+        related_pin : "R2";
+        timing_sense : positive_unate;
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.43, 1.44, 1.45", "1.53, 1.54, 1.55", "1.63, 1.64, 1.65");
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.44, 1.45, 1.46", "1.54, 1.55, 1.56", "1.64, 1.65, 1.66");
+        }
+      }
+      timing () {
+        related_pin : "R1";
+        timing_sense : negative_unate;
+        when : "R2";
+        sdf_cond : "R2 == 1'b1";
+        cell_rise (delay_3x3) {
+          index_1 ("0.1, 0.4, 1.6");
+          index_2 ("0.002, 0.008, 0.032");
+          values ("1.47, 1.48, 1.49", "1.57, 1.58, 1.59", "1.67, 1.68, 1.69");
+        }
+      }
+    }
+  }
 }

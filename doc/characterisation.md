@@ -36,8 +36,11 @@ A table runs one transient per grid point. The transient walks through a fixed s
 | ocx_c2t_x1 | BP | Q falls with A low, at both levels of BN |
 | ocx_gc2_x1 | A, B | as ocx_c2_x1, with E high |
 | ocx_gc2_x1 | E | E rises with A = B = 1 over Q = 0, so Q rises, and with A = B = 0 over Q = 1, so Q falls |
+| ocx_mutex_x1 | R1, R2 | the request's own grant rises with the other request low, and falls with the other request low and with it high, where the other grant then rises |
 
 Where an arc has several side states, every table point takes the slowest delay and the slowest slew among them. For example the clear arc of ocx_c2r_x1 takes the worst of A = 1, B = 0 and A = 0, B = 1 and A = B = 1.
+
+One edge can move two outputs. When R1 of ocx_mutex_x1 falls while R2 waits, G1 falls and G2 rises, and the table gives an edge of each, both timed from the same crossing of R1. The fall of G1 is then the slower of its two side states, R2 low and R2 high. The requests never move together in a sequence, because the winner of a tie is not fixed.
 
 BN, BP and E move Q on one edge only. Their other edge is still taken at the point's slew, for its input charge alone, and its window must end with Q where it was. That edge gives the pin's rise or fall capacitance and no arc: BN falling with A = 0, BP rising with A = 0, and E falling with A = B = Q at both levels.
 
@@ -45,9 +48,9 @@ BN, BP and E move Q on one edge only. Their other edge is still taken at the poi
 
 C-elements are described by a statetable on their inputs with the internal node IQ, and Q has `state_function : "IQ"`. Arcs from A and B are positive-unate. On ocx_c2r_x1, RN has a `clear` arc for Q falling and a second arc with `when : "A & B"` for Q rising on release. Recovery and removal of RN are `recovery_falling` and `removal_falling` against A and against B.
 
-ocx_c2t_x1 has its statetable on A, BN and BP, and ocx_gc2_x1 on A, B and E, whose row `- - L : - : N` holds Q while E is low. The arc from A of ocx_c2t_x1 has both edges. BN has a rising arc alone with `when : "A"`, and BP a falling arc alone with `when : "!A"`. On ocx_gc2_x1 the arcs from A and B are positive-unate with both edges, and E has two arcs, a positive-unate rise with `when : "A & B"` and a negative-unate fall with `when : "!A & !B"`. The writer derives each `sdf_cond` from its `when`. A and B of ocx_gc2_x1 carry `setup_falling` and `hold_falling` against E, each with a `rise_constraint` for the data rising and a `fall_constraint` for the data falling, and E carries a `min_pulse_width` with a `rise_constraint`, for a high pulse. ocx_tie has the constant functions 1 and 0. ocx_tap and the fill cells have only their area and power pins, with `dont_use`, because they have no logic.
+ocx_c2t_x1 has its statetable on A, BN and BP, and ocx_gc2_x1 on A, B and E, whose row `- - L : - : N` holds Q while E is low. The arc from A of ocx_c2t_x1 has both edges. BN has a rising arc alone with `when : "A"`, and BP a falling arc alone with `when : "!A"`. On ocx_gc2_x1 the arcs from A and B are positive-unate with both edges, and E has two arcs, a positive-unate rise with `when : "A & B"` and a negative-unate fall with `when : "!A & !B"`. The writer derives each `sdf_cond` from its `when`. A and B of ocx_gc2_x1 carry `setup_falling` and `hold_falling` against E, each with a `rise_constraint` for the data rising and a `fall_constraint` for the data falling, and E carries a `min_pulse_width` with a `rise_constraint`, for a high pulse. ocx_mutex_x1 has a statetable on R1 and R2 with two internal nodes, IQ1 and IQ2, and G1 and G2 take them as their `state_function`. With both requests high the grant holds, and the two states that only a tie can reach, both grants low or both high, give X. R1 has a positive-unate arc to G1 with both edges, and a negative-unate arc to G2 with a rise alone and `when : "R2"`, for the grant that passes. R2 mirrors it. OpenSTA 3.1.0 reads the statetable with no warning and lists IQ1 and IQ2 as internal pins. ocx_tie has the constant functions 1 and 0. ocx_tap and the fill cells have only their area and power pins, with `dont_use`, because they have no logic.
 
-Each output pin carries `internal_power` per related pin, taken from the supply energy of the same transients. For a rising output we subtract the load's C·V², and for a falling output the supply energy is all internal. Leakage over a window is at most a few aJ and is not subtracted. The falling edge of the inverter comes out slightly negative at input slews up to about 0.8 ns (31 of the 49 entries at tt), because with a fast input little short-circuit current flows and the rising input pushes charge back into VDD through the PMOS gate overlap and the wiring. Rise plus fall is positive at every point, and that sum is what the sign-off compares. The datasheet gives the same count.
+Each output pin carries `internal_power` per related pin, taken from the supply energy of the same transients. For a rising output we subtract the load's C·V², and for a falling output the supply energy is all internal. Leakage over a window is at most a few aJ and is not subtracted. Where one edge moves two outputs, their supply energy is shared. The output that the same input edge also moves alone keeps the internal energy of that edge, and the other output takes the rest. On ocx_mutex_x1 G1 falling from R1 keeps the figure of R2 low, and G2 rising from R1 takes what the passing grant adds, so a timer that adds the two arcs gets the energy of the whole edge. The falling edge of the inverter comes out slightly negative at input slews up to about 0.8 ns (31 of the 49 entries at tt), because with a fast input little short-circuit current flows and the rising input pushes charge back into VDD through the PMOS gate overlap and the wiring. Rise plus fall is positive at every point, and that sum is what the sign-off compares. The datasheet gives the same count.
 
 Input pin capacitance is the charge that the input source delivers over its edge, divided by VDD, at the middle table point. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and `capacitance` the greater of the two.
 
@@ -64,6 +67,7 @@ Every input pin of a timed cell has `max_transition` equal to the largest slew i
 | ocx_c3_x1/Q | 64.00 fF | the load axis, with the slowest transition 2.51 ns (rise from B at ss) |
 | ocx_c2t_x1/Q | 64.00 fF | the load axis, with the slowest transition 3.02 ns (rise from BN at ss) |
 | ocx_gc2_x1/Q | 64.00 fF | the load axis, with the slowest transition 3.02 ns (rise from E at ss) |
+| ocx_mutex_x1/G1, G2 | 64.00 fF | the load axis, with the slowest transition 2.83 ns (rise at ss) |
 
 These are the figures of `make liberty`. `python -m ocelx.characterise.loadlimit FILE...` checks a Liberty file against the rule and lists every pin that breaks it. As a second simulation, tests/test_loadlimit.py runs one transient of the extracted ocx_inv_x1 at ss with a 3.2 ns input into its limit of 53.47 fF. It gave a 3.189 ns rise, against the 3.2 ns that the tables interpolate.
 
@@ -112,7 +116,7 @@ Writing a 0 takes longer because x rises through the three PMOS in series. Both 
 
 ## Leakage
 
-Leakage is the total power that all sources deliver at a DC operating point, at every legal combination of inputs and stored state. The stored state is set with `.nodeset` on Q and on the internal node x. After each point the output must sit within 10 % of VDD of its intended rail, and a point where ngspice falls back to a transient operating point fails. `when` names only pins and Q, never IQ. `cell_leakage_power` is the mean over the states.
+Leakage is the total power that all sources deliver at a DC operating point, at every legal combination of inputs and stored state. The stored state is set with `.nodeset` on Q and on the internal node x, and on ocx_mutex_x1 on G1 and G2 and on the NAND outputs n1 and n2 that invert them. After each point the output must sit within 10 % of VDD of its intended rail, and a point where ngspice falls back to a transient operating point fails. `when` names only pins, the inputs and the held outputs (Q, or G1 and G2), never an internal node. `cell_leakage_power` is the mean over the states.
 
 | Cell | States |
 |---|---|
@@ -122,6 +126,7 @@ Leakage is the total power that all sources deliver at a DC operating point, at 
 | ocx_c2r_x1 | 10 (the six of ocx_c2_x1 with RN high, and RN low with Q = 0 for each A, B) |
 | ocx_c2t_x1 | 12 (Q = 1 when A = BN = 1, Q = 0 when A = BP = 0, and either Q in the four other input states) |
 | ocx_gc2_x1 | 14 (either Q while E is low, and with E high as ocx_c2_x1) |
+| ocx_mutex_x1 | 5 (both requests low, one request high with its grant, and both high with either grant) |
 
 ocx_gc2_x1 makes the inverted E on its own node ne, which the `.nodeset` sets too, at the complement of E. Without it, at tt the operating point of the states that hold Q = 0 settled with Q high.
 
@@ -148,6 +153,9 @@ From `make liberty` at the commit that adds ocx_c2t_x1 and ocx_gc2_x1, read from
 | ocx_c3_x1 | A 6.14 fF, B 6.33 fF, C 6.19 fF | 0.696 ns (A), 0.683 ns (B), 0.666 ns (C) | 1.322 ns (A), 1.346 ns (B), 1.317 ns (C) | A & B & !C & !Q | 0.334 pW |
 | ocx_c2t_x1 | A 6.77 fF, BN 3.13 fF, BP 3.36 fF | 0.656 ns (A), 0.596 ns (BN) | 1.104 ns (A), 1.033 ns (BP) | !A & BN & BP & !Q | 0.284 pW |
 | ocx_gc2_x1 | A 5.35 fF, B 5.44 fF, E 7.51 fF | 0.619 ns (A), 0.590 ns (B), 0.591 ns (E) | 1.115 ns (A), 1.084 ns (B), 1.198 ns (E) | A & !B & E & Q | 0.447 pW |
+| ocx_mutex_x1 | R1 3.13 fF, R2 3.16 fF | G1 0.787 ns (R1), 1.196 ns (R2 falling) | G1 0.827 ns (R1) | !R1 & !R2 & !G1 & !G2 | 1.009 pW |
+
+The ocx_mutex_x1 row is from `make liberty` at the change that adds the cell. G2 mirrors G1 within 1 ps.
 
 
 
