@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. Rows 37 and 38 came up while the release 2 C-elements were built. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. Rows 37 and 38 came up while the release 2 C-elements were built, and row 39 while ocx_mutex_x1 was. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The plan went through one design review before any layout. A second set of cases
      - blocking
      - Straight from the filter a grant of ocx_mutex_x1 rises in 1.87 ns at ss into four ocx_inv_x1 inputs plus 5 fF, so drive x1 needs a buffer on each grant. With the filter replaced by a plain inverter ahead of the same buffer, the inverter hangs at 0.93 to 1.15 V during metastability, under the buffer's trip point of about 1.5 V, so both mutex rows pass with the filter fault in (schematic runs of the reviewer).
      - The filter outputs carry labels in the layout, the mutex bench prints the highest level of the losing side's filter output, and the locked row mutex_filter holds it at most 10 % of VDD. The filter fault keeps the buffers and expects that row.
-     - Not built yet. ocx_mutex_x1, its bench and the fault stand in ``signoff/pending`` as ocelx:spec:mutex_filter, plan:cell:ocx_mutex_x1 and plan:fault:mutex_filter_removed.
+     - The mutex bench ``benches/mutex.sp``, which ``signoff run`` runs for the rows mutex_glitch, mutex_filter and mutex_grants, and the fault mutex_filter_removed in the faults check. Without the filter the losing grant stays below 0.02 % of VDD, as the reviewer found, and mutex_filter catches the fault in two of the 120 runs at tt (10.51 % of VDD at most). The margin is thin, and ``doc/cells/ocx_mutex_x1.md`` gives the figures.
    * - 25
      - minor
      - The release 2 budget left out the co-simulated benches and their faults, and counted five new timed cells where release 2 adds six. A ring of 16 extracted ocx_c2_x1 and 16 ocx_inv_x1 took 393 s of one thread for 1 us at ss with a 20 ps step.
@@ -202,6 +202,11 @@ The plan went through one design review before any layout. A second set of cases
      - At tt the DC operating point of ocx_gc2_x1 settled 7 of its 8 held Q = 0 states with Q high, so its leakage came from the wrong states.
      - The .nodeset of the characteriser and of benches/leakage.py also sets ne, the inverted E, to the complement of E.
      - ``tests/test_leakage.py``, with the deck test for ne, and the characteriser's figures of both new cells within 2 % of the bench at tt and ss.
+   * - 39
+     - minor
+     - The first drawing of ocx_mutex_x1 favoured R2 by 4.8 ps at the pins. Its requests ran on the track next to n1's wire on one side and two tracks from n2's on the other, so the extracted cell coupled R2 into n1 with 0.46 fF and R1 into n2 with 0.33 fF.
+     - The two NAND outputs now cross on the tracks just below and just above the requests, so each request runs under the other half's output alike (0.45 fF each).
+     - The balance point of ``benches/resolution.py``, now 0.72 ps in favour of R1, in ``doc/reports/mutex_resolution.md``.
 
 The reviewer of rows 21 to 23 also ran cases that held. The reset pull-up at 0.30 um still lifts x in 0.43 ns at ss, charge sharing after a reset release moved Q by at most 0.023 V, writes have no ratio to lose because the pull-up and pull-down networks are complementary, and the ss −40 °C corner is faster than ss 125 °C. Three concerns rested on facts that the reviewer did not have. ocx_tie has no off device, because both of its devices are on, so its leakage is below the solver's resolution. The PMOS strip keeps its contacts clear of the wiring track just as the NMOS strip does. The RN pulse with A = B = 1 counts as working when Q passes 10 % of VDD and then returns to 1, so its search does converge.
 

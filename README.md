@@ -41,11 +41,12 @@ Only a `signoff run signoff/ocelx.toml` whose last line reads `SIGNOFF PASS` is 
 | [ocx_c3_x1](doc/datasheets/ocx_c3_x1.md) | Q = C(A, B, C) | 20 | 16 | 48.38 um2 |
 | [ocx_c2t_x1](doc/datasheets/ocx_c2t_x1.md) | Q rises when A = BN = 1, falls when A = BP = 0 | 17 | 12 | 41.13 um2 |
 | [ocx_gc2_x1](doc/datasheets/ocx_gc2_x1.md) | Q = C(A, B) while E = 1, held while E = 0 | 22 | 18 | 53.22 um2 |
+| [ocx_mutex_x1](doc/datasheets/ocx_mutex_x1.md) | grants one of R1 and R2, on G1 or G2 | 29 | 20 | 70.16 um2 |
 | [ocx_tap](doc/datasheets/ocx_tap.md) | NWell and substrate ties, also the row end cap | 4 | 0 | 9.68 um2 |
 | [ocx_fill_x1](doc/datasheets/ocx_fill_x1.md) | fill for a one-site gap | 1 | 0 | 2.42 um2 |
 | [ocx_fill_x2](doc/datasheets/ocx_fill_x2.md) | fill for a two-site gap | 2 | 0 | 4.84 um2 |
 
-Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`. The reset of ocx_c2r_x1, our reading of the three-terminal ocx_c2t_x1, and the latch made from ocx_gc2_x1 are described in doc/cells.
+Areas and device counts are the lvs figures of `signoff run signoff/ocelx.toml`. The reset of ocx_c2r_x1, our reading of the three-terminal ocx_c2t_x1, the latch made from ocx_gc2_x1, and the filter and the simultaneous-request bench of ocx_mutex_x1 are described in doc/cells.
 
 ## Views
 
@@ -71,9 +72,9 @@ Simulate verilog/ocelx.v with `iverilog -gspecify`, since without it Icarus drop
 
 ## Device sizes
 
-Every device size comes from ocelx/sizes.toml, by cell and role, and the CDL carries the same values. The output inverter of every C-element sits on diffusion strips of its own, so its length and widths are sized apart from the stack's. `make sizing` sweeps the gate lengths and strip widths of every sized cell on its extracted layout, and chooses the least worst-state leakage at ff 3.6 V 125 °C that still meets the cell's drive and write, within four sites of the cell drawn at the least sizes. A whole sweep took 1126 s on 6 cores. `build/venv/bin/python -m benches.sizing --cells CELL ...` sweeps some cells again and keeps the other cells' records, with the chosen inverter as their load, which for ocx_c2t_x1 and ocx_gc2_x1 took 659 s on 8 cores. doc/reports/sizing.md keeps the sweeps and the choice.
+Every device size comes from ocelx/sizes.toml, by cell and role, and the CDL carries the same values. The output inverter of every C-element sits on diffusion strips of its own, so its length and widths are sized apart from the stack's. `make sizing` sweeps the gate lengths and strip widths of every sized cell on its extracted layout, and chooses the least worst-state leakage at ff 3.6 V 125 °C that still meets the cell's drive and write, within four sites of the cell drawn at the least sizes. A whole sweep took 1126 s on 6 cores. `build/venv/bin/python -m benches.sizing --cells CELL ...` sweeps some cells again and keeps the other cells' records, with the chosen inverter as their load, which for ocx_c2t_x1 and ocx_gc2_x1 took 659 s on 8 cores and for ocx_mutex_x1 420 s on 3 cores (`--jobs 3`). doc/reports/sizing.md keeps the sweeps and the choice.
 
-The specification describes the devices as having L near 0.45 um. Output stages stay at 0.55 to 0.60 um, but the stack, feedback and reset devices of the C-elements and the enable inverter of ocx_gc2_x1 are 0.60 to 0.80 um long. They depart from that wording on purpose, for standby leakage. In the same sweep, against the best points whose lengths are all at most 0.60 um, the longer devices save 159 pW on ocx_c2_x1, 276 pW on ocx_c2r_x1, 105 pW on ocx_c3_x1, 172 pW on ocx_c2t_x1 and 99 pW on ocx_gc2_x1 in the worst state at ff 125 °C.
+The specification describes the devices as having L near 0.45 um. Output stages stay at 0.55 to 0.60 um, but the stack, feedback and reset devices of the C-elements, the enable inverter of ocx_gc2_x1 and the first inverter of each grant buffer of ocx_mutex_x1 are 0.60 to 0.80 um long. They depart from that wording on purpose, for standby leakage. In the same sweep, against the best points whose lengths are all at most 0.60 um, the longer devices save 159 pW on ocx_c2_x1, 276 pW on ocx_c2r_x1, 105 pW on ocx_c3_x1, 172 pW on ocx_c2t_x1 and 99 pW on ocx_gc2_x1 in the worst state at ff 125 °C.
 
 ## Routed block
 
