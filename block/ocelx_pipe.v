@@ -1,15 +1,17 @@
 // Release 2 block: a four-phase Muller pipeline with a three-way fork and join, a data latch,
-// and spare cells.
+// a mutex between two requesters, and spare cells.
 //
 // s1 takes requests on rin and acknowledges them on ain. Its output is buffered onto the three
 // stages s2a, s2b and s2c, whose outputs meet in the three-input join j, and s3 passes the request
 // on to rout. Every stage but the join resets to 0 through rn, and the join needs no reset
 // because all its inputs are then 0. The latch holds din on dout from the moment the first stage
-// takes a request until it acknowledges the return to zero, and is transparent in between.
+// takes a request until it acknowledges the return to zero, and is transparent in between. The
+// mutex passes r1 to g1 and r2 to g2, one grant at a time, and each grant acknowledges its own
+// request.
 
-module ocelx_pipe (rn, rin, ain, rout, aout, din, dout);
-  input rn, rin, aout, din;
-  output ain, rout, dout;
+module ocelx_pipe (rn, rin, ain, rout, aout, din, dout, r1, g1, r2, g2);
+  input rn, rin, aout, din, r1, r2;
+  output ain, rout, dout, g1, g2;
 
   wire s1, s1_fork, s2a, s2b, s2c, j, j_n, s3_n, aout_n, open;
   wire hi, lo;
@@ -33,6 +35,9 @@ module ocelx_pipe (rn, rin, ain, rout, aout, din, dout);
   // Data latch, open while the first stage is empty
   ocx_inv_x1 u_open (.A(s1_fork), .Y(open));
   ocx_gc2_x1 u_latch (.A(din), .B(din), .E(open), .Q(dout));
+
+  // Arbiter between two requesters
+  ocx_mutex_x1 u_mutex (.R1(r1), .R2(r2), .G1(g1), .G2(g2));
 
   // Spare cells for later fixes, with their inputs held by the tie
   ocx_tie u_tie (.HI(hi), .LO(lo));

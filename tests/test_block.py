@@ -56,7 +56,7 @@ def test_stream_places_every_cell(cells, tmp_path):
     result = stream(cells, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     for cell in ("ocx_inv_x1", "ocx_buf_x2", "ocx_tap", "ocx_tie", "ocx_fill_x1", "ocx_fill_x2", "ocx_c2_x1",
-                 "ocx_c2r_x1", "ocx_c3_x1"):
+                 "ocx_c2r_x1", "ocx_c3_x1", "ocx_c2t_x1", "ocx_gc2_x1", "ocx_mutex_x1"):
         assert cell in result.stdout
 
 

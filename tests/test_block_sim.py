@@ -1,4 +1,4 @@
-"""Gate-level simulation of the release 1 block."""
+"""Gate-level simulation of the routed block."""
 
 import shutil
 import subprocess
@@ -32,7 +32,27 @@ def test_pipeline_passes(tmp_path):
     code, lines = simulate(tmp_path)
     assert code == 0, lines
     assert "handshakes left=16 right=16 expected=16" in lines, lines
+    assert "grants g1=16 g2=16 expected=16" in lines, lines
     assert "PASS" in lines and "FAIL" not in lines, lines
+
+
+def test_requests_a_picosecond_apart_pass(tmp_path):
+    code, lines = simulate(tmp_path, parameters=[("DELAY2", 1.701)])
+    assert code == 0, lines
+    assert "grants g1=16 g2=16 expected=16" in lines, lines
+    assert "PASS" in lines and "FAIL" not in lines, lines
+
+
+@pytest.mark.parametrize("parameters, message", [
+    # Both requesters start together after reset, so equal delays make the first requests rise at once
+    ([("DELAY2", 1.7)], "violation: r1 and r2 rose together"),
+    # With one grant each, r1 rises first and never waits behind g2
+    ([("GRANTS", 1)], "waits behind the other grant r1=0"),
+])
+def test_mutex_requesters_fail(tmp_path, parameters, message):
+    code, lines = simulate(tmp_path, parameters=parameters)
+    assert code == 0 and "FAIL" in lines and "PASS" not in lines, lines
+    assert any(line.startswith(message) for line in lines), lines
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -45,6 +65,12 @@ def test_pipeline_passes(tmp_path):
     ("u_s1 (.A(rin), .B(j_n), .RN(rn)", "u_s1 (.A(rin), .B(j_n), .RN(hi)", "violation: ain=x rout=0 in reset"),
     # A latch that never closes passes the data change through to dout
     ("u_latch (.A(din), .B(din), .E(open)", "u_latch (.A(din), .B(din), .E(hi)", "violation: dout="),
+    # Requests passed straight through overlap as soon as one requester waits behind the other
+    ("ocx_mutex_x1 u_mutex (.R1(r1), .R2(r2), .G1(g1), .G2(g2));", "assign g1 = r1;\n  assign g2 = r2;",
+     "violation: g1=1 and g2=1 together"),
+    ("u_mutex (.R1(r1), .R2(r2), .G1(g1), .G2(g2))", "u_mutex (.R1(r1), .R2(r2), .G1(g2), .G2(g1))",
+     "violation: g2=1 with r2=0"),
+    ("u_mutex (.R1(r1), .R2(r2)", "u_mutex (.R1(r1), .R2(lo)", "timeout waiting for g2=1"),
 ])
 def test_mutated_netlist_fails(tmp_path, old, new, message):
     text = NETLIST.read_text()
@@ -57,9 +83,14 @@ def test_mutated_netlist_fails(tmp_path, old, new, message):
     assert any(line.startswith(message) for line in lines), lines
 
 
-def test_tokens_past_run_bound_fail(tmp_path):
-    # 122 is the least count whose right-side delays alone, 2 * 4.1 ns each, exceed the 1000 ns run.
-    code, lines = simulate(tmp_path, parameters=[("TOKENS", 122)])
+@pytest.mark.parametrize("name, count", [
+    # 122 is the least count whose right-side delays alone, 2 * 4.1 ns each, exceed the 1000 ns run,
+    # and 173 the least whose second requester's delays, 2 * 2.9 ns each, do.
+    ("TOKENS", 122),
+    ("GRANTS", 173),
+])
+def test_counts_past_run_bound_fail(tmp_path, name, count):
+    code, lines = simulate(tmp_path, parameters=[(name, count)])
     assert code == 0 and "FAIL" in lines and "PASS" not in lines, lines
     assert any(line.startswith("timeout: run not finished") for line in lines), lines
 
