@@ -30,7 +30,7 @@ MP3 x Q p1 VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
 MP4 p1 A VDD VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
 MP5 p1 BN VDD VDD sg13_hv_pmos m=1 w=0.30u l=0.80u ng=1
 * output inverter
-MN6 Q x VSS VSS sg13_hv_nmos m=1 w=0.40u l=0.60u ng=1
+MN6 Q x VSS VSS sg13_hv_nmos m=1 w=0.55u l=0.60u ng=1
 MP6 Q x VDD VDD sg13_hv_pmos m=1 w=0.80u l=0.60u ng=1
 .ENDS
 ```
