@@ -61,6 +61,7 @@ class Edge:
     rising: bool
     transition: float
     delay: float
+    output: str = ""
 
 
 # Input, new level, output level after
@@ -220,7 +221,7 @@ def edges(columns, name, vdd):
                 transition = measure.transition(times, wave, vdd, rising, begin)
                 delay = measure.delay(times, source, wave, vdd, new > levels[pin], rising, begin)
                 named = output if len(waves) > 1 else ""
-                found.append(Edge(arc(cell, pin, new, levels, named), rising, transition, delay))
+                found.append(Edge(arc(cell, pin, new, levels, named), rising, transition, delay, output))
         levels[pin], state = new, after
     return found
 

@@ -9,12 +9,12 @@ cross-coupled pair at its trip point gives a second figure for tau.
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from benches.drive import column, instance
+from ocelx import datasheet
 from ocelx.characterise import measure, spice
 
 COMMAND = "build/venv/bin/python -m benches.resolution"
@@ -44,7 +44,7 @@ MINBREAK = 1e-19
 TOLERANCE = 0.1
 
 # Fit over the longest run of at least LEAST points whose residuals stay within LINEARITY of tau
-LEAST = 4
+LEAST = datasheet.FIT_POINTS
 LINEARITY = 0.01
 
 # Small-signal reading: trip point search range and step in V, and the frequency of the AC reading
@@ -640,30 +640,6 @@ def summary_text(result, corner):
         f'command = "{COMMAND}"',
         "",
     ])
-
-
-SUMMARY_KEYS = {"tau_ps": float, "fit_from_fs": float, "fit_to_fs": float, "corner": str, "points": int,
-                "command": str}
-
-
-def summary(path=SUMMARY):
-    """The figures of mutex_resolution.toml, after checking its keys and types."""
-    path = Path(path)
-    if not path.is_file():
-        raise ResolutionError(f"{path}: no summary, run {COMMAND}")
-    try:
-        with open(path, "rb") as handle:
-            values = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise ResolutionError(f"{path}: {error}") from None
-    if set(values) != set(SUMMARY_KEYS):
-        raise ResolutionError(f"{path}: keys {sorted(values)}, expected {sorted(SUMMARY_KEYS)}")
-    for key, kind in SUMMARY_KEYS.items():
-        if type(values[key]) is not kind:
-            raise ResolutionError(f"{path}: {key} is not a {kind.__name__}")
-    if not (values["tau_ps"] > 0 and 0 < values["fit_from_fs"] < values["fit_to_fs"] and values["points"] >= LEAST):
-        raise ResolutionError(f"{path}: the figures do not describe a fit")
-    return values
 
 
 def main():

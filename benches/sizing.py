@@ -361,11 +361,11 @@ def outputs_of(cell):
 
 
 def by_output(cell, found):
-    """Slowest rise and fall of each output of a cell with several, from the output that each
-    edge's arc names. An output without both senses raises, so the point fails."""
+    """Slowest rise and fall of each output of a cell with several. An output without both
+    senses raises, so the point fails."""
     figures = {}
     for output in outputs_of(cell):
-        edges = [edge for edge in found if re.search(rf" to {output}\b", edge.arc)]
+        edges = [edge for edge in found if edge.output == output]
         if {edge.rising for edge in edges} != {True, False}:
             raise SweepError(f"the drive bench gave no rise and fall of {output}")
         figures[output] = {"rise": drive.worst(edges, True).transition, "fall": drive.worst(edges, False).transition}

@@ -46,9 +46,12 @@ SCALE = 60
 MARKS = {"L": "0", "H": "1", "-": "any", "N": "holds", "X": "unknown"}
 
 # Keys of the metastability report and their types
-RESOLUTION_KEYS = {"tau_ps": "number", "fit_from_fs": "number", "fit_to_fs": "number", "corner": "string",
+RESOLUTION_KEYS = {"tau_ps": "float", "fit_from_fs": "float", "fit_to_fs": "float", "corner": "string",
                    "points": "whole number", "command": "string"}
-KINDS = {"number": (int, float), "whole number": (int,), "string": (str,)}
+KINDS = {"float": float, "whole number": int, "string": str}
+
+# Least points of a fit of tau, which benches/resolution.py also keeps to
+FIT_POINTS = 4
 
 
 class DatasheetError(ValueError):
@@ -259,12 +262,15 @@ def resolution(path):
         found = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DatasheetError(f"{path}: unreadable ({error})") from None
+    unknown = sorted(set(found) - set(RESOLUTION_KEYS))
+    if unknown:
+        raise DatasheetError(f"{path}: keys {unknown} are not those of the report")
     for key, kind in RESOLUTION_KEYS.items():
         if key not in found:
             raise DatasheetError(f"{path}: no {key}")
-        if isinstance(found[key], bool) or not isinstance(found[key], KINDS[kind]):
+        if type(found[key]) is not KINDS[kind]:
             raise DatasheetError(f"{path}: {key} = {found[key]!r} is not a {kind}")
-    if not (found["tau_ps"] > 0 and 0 < found["fit_from_fs"] < found["fit_to_fs"] and found["points"] >= 2):
+    if not (found["tau_ps"] > 0 and 0 < found["fit_from_fs"] < found["fit_to_fs"] and found["points"] >= FIT_POINTS):
         raise DatasheetError(f"{path}: tau_ps, the fit's range and its points do not describe a fit")
     return found
 

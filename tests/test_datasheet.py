@@ -184,7 +184,8 @@ def test_missing_or_garbled_resolution_report_stops(name, message):
 
 @pytest.mark.parametrize("old, new, message", [
     ("points = 9", 'points = "9"', "points = '9' is not a whole number"),
-    ("tau_ps = 12.5", "tau_ps = true", "tau_ps = True is not a number"),
+    ("tau_ps = 12.5", "tau_ps = true", "tau_ps = True is not a float"),
+    ("points = 9", "points = 3", "do not describe a fit"),
     ("fit_to_fs = 500.0", "fit_to_fs = 1.5", "do not describe a fit"),
     ("tau_ps = 12.5", "tau_ps = 0.0", "do not describe a fit"),
 ])
@@ -199,3 +200,9 @@ def test_resolution_report_with_a_wrong_value_stops(tmp_path, old, new, message)
 def test_missing_resolution_report_stops_the_writer(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no metastability report"):
         datasheet.write(tmp_path / "out", ROOT / "lib", ROOT / "lef", ROOT / "build" / "gds", CASES / "absent.toml")
+
+
+def test_resolution_report_with_the_least_points_of_a_fit_is_read(tmp_path):
+    text = (CASES / "mutex_resolution.toml").read_text()
+    (tmp_path / "report.toml").write_text(text.replace("points = 9", f"points = {datasheet.FIT_POINTS}"))
+    assert datasheet.resolution(tmp_path / "report.toml")["points"] == datasheet.FIT_POINTS

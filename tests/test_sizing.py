@@ -263,7 +263,8 @@ def test_mutex_without_the_drive_of_both_grants_is_refused(outputs):
 
 
 def edge(arc, rising, transition):
-    return drive.Edge(arc, rising, transition, 0.1e-9)
+    """A drive edge of the mutex, whose output is the grant that its arc names."""
+    return drive.Edge(arc, rising, transition, 0.1e-9, arc.split(",")[0].split()[-1])
 
 
 def test_mutex_drive_is_split_by_grant():
@@ -276,7 +277,7 @@ def test_mutex_drive_is_split_by_grant():
     assert sizing.by_output(sizing.MUTEX, found[::-1]) == expected
     assert sizing.by_output("ocx_c2_x1", found) == {}
     with pytest.raises(sizing.SweepError, match="no rise and fall of G2"):
-        sizing.by_output(sizing.MUTEX, [one for one in found if "to G2" not in one.arc or one.rising])
+        sizing.by_output(sizing.MUTEX, [one for one in found if one.output != "G2" or one.rising])
 
 
 def test_mutex_bench_needs_both_grants():
