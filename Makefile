@@ -3,6 +3,10 @@
 
 MAKEFLAGS += --jobs=$(shell nproc)
 
+# numpy's BLAS starts a thread a core when it is imported, which costs every short job CPU time
+# although nothing here uses it
+export OPENBLAS_NUM_THREADS := 1
+
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -24,7 +28,7 @@ LEAKAGE := $(TIMED:%=%.leakage) ocx_tie.leakage
 CORNERS := tt ss
 LIBERTY := build/liberty/ocelx_tt_3p30V_25C.lib build/liberty/ocelx_ss_3p00V_125C.lib
 
-.PHONY: all gds lef extracted liberty verilog datasheets block reports sizing views check tests signoff-run clean
+.PHONY: all gds lef extracted liberty verilog datasheets block reports sizing views check tests signoff-run cost clean
 
 all: gds lef extracted liberty verilog datasheets block build/hsctl_env.vvp
 
@@ -57,8 +61,13 @@ extracted: $(TIMED:%=build/extracted/%.spice) build/extracted/ocx_tie.spice buil
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/ocelx.toml $*
 
-# Characterisation, one ngspice process a table
-JOBS := $(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE) $(PULSES),build/char/$(corner)/$(job).json))
+# Characterisation, one ngspice process a job. The walk of ocx_hsctl_x1 is the longest table, so
+# two jobs share its slew rows and a third joins them. The longest jobs are listed first, so that
+# make starts them first.
+SPLIT := ocx_hsctl_x1.walk
+SPLIT_ROWS := rows0-3 rows4-6
+PARTS := $(foreach job,$(SPLIT),$(SPLIT_ROWS:%=$(job).%))
+JOBS := $(foreach job,$(PARTS) $(CONSTRAINTS) $(PULSES) $(TABLES) $(LEAKAGE),$(foreach corner,$(CORNERS),build/char/$(corner)/$(job).json))
 
 define corner_rules
 build/char/$(1)/%.json: $$(CHARACTERISER) signoff/ocelx.limits.toml | $$(VENV)/done
@@ -66,7 +75,17 @@ build/char/$(1)/%.json: $$(CHARACTERISER) signoff/ocelx.limits.toml | $$(VENV)/d
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
-$(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(CONSTRAINTS) $(LEAKAGE) $(PULSES),$(eval build/char/$(corner)/$(job).json: build/extracted/$(firstword $(subst ., ,$(job))).spice)))
+define split_rules
+build/char/$(1)/$(2).json: $(SPLIT_ROWS:%=build/char/$(1)/$(2).%.json)
+	$$(PYTHON) -m ocelx.characterise join $(2) $(1) $(SPLIT_ROWS)
+endef
+$(foreach corner,$(CORNERS),$(foreach job,$(SPLIT),$(eval $(call split_rules,$(corner),$(job)))))
+
+$(foreach corner,$(CORNERS),$(foreach job,$(TABLES) $(PARTS) $(CONSTRAINTS) $(LEAKAGE) $(PULSES),$(eval build/char/$(corner)/$(job).json: build/extracted/$(firstword $(subst ., ,$(job))).spice)))
+
+# CPU time of every characterisation job, largest first
+cost:
+	$(PYTHON) -m ocelx.characterise cost
 
 liberty: $(LIBERTY)
 

@@ -47,7 +47,7 @@ def deck(corner, width, spec=pulse.RESET):
     """Every state at the largest load, once 10 % longer and once 10 % shorter than width (ns)."""
     load = pulse.PULSE_LOADS[-1]
     lines = pulse.circuit(corner, spice.extracted(spec.cell), spec=spec)
-    trial = pulse.trial(corner)
+    trial = pulse.trial(load)
     for case, name in zip(spec.cases, names(spec)):
         lines += pulse.set_case(corner, case, load)
         for label, factor in (("longer", 1 + MARGIN), ("shorter", 1 - MARGIN)):

@@ -185,7 +185,7 @@ def test_rising_output_energy_against_load_cv2(inverter_point):
     rising = [found for found in inverter_point if found["output"] == "rise"]
     assert len(rising) == 1
     assert 1.0 < rising[0]["energy"] * 1e-12 / load < 1.15
-    assert rising[0]["internal"] == pytest.approx(rising[0]["energy"] - load * 1e12)
+    assert rising[0]["internal"] == pytest.approx(rising[0]["energy"] - load * 1e12, abs=0.01 * load * 1e12)
 
 
 # Maximum step
@@ -483,26 +483,27 @@ def latch_waves(folder, kind, edge):
     netlist = folder / "ocx_gc2_x1.spice"
     netlist.write_text(".subckt ocx_gc2_x1 A B E Q VDD VSS\n.ends\n")
     check = next(check for check in CELLS["ocx_gc2_x1"].constraints if check.kind == kind and check.pin == "A")
-    deck = constraint.latch_deck("ocx_gc2_x1", check, edge, spice.Corner("tt", "mos_tt", 3.3, 25.0), netlist)
+    deck = constraint.deck("ocx_gc2_x1", check, spice.Corner("tt", "mos_tt", 3.3, 25.0), netlist, edge=edge)
     return {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}, deck
 
 
 def test_setup_deck_moves_the_data_ahead_of_the_falling_enable(tmp_path):
-    fall, stop = constraint.latch_timing(constraint.SLEWS, constraint.LOAD)
     waves, deck = latch_waves(tmp_path, "setup", "rise")
-    assert waves["VA"] == f"VA a 0 PWL(0 0 {{{fall:.10g} - shift - rpin/2}} 0 {{{fall:.10g} - shift + rpin/2}} {{vdd}})"
-    assert waves["VB"] == "VB b 0 PWL(0 0 1n 0 1.125e-09 {vdd})"
-    assert waves["VE"] == f"VE e 0 PWL(0 {{vdd}} {{{fall:.10g} - rrelated/2}} {{vdd}} {{{fall:.10g} + rrelated/2}} 0)"
-    assert "let works = qend gt 0.9 * swing" in deck
-    assert deck.count("repeat 12") == 9 and deck.count("repeat 9") == 8
-    assert deck.count("let column1 = high") == 3 and "let low = column0 - 4e-10" in deck
+    assert waves["VA"] == "VA a 0 PWL(0 0 {fall - lead - rpin/2} 0 {fall - lead + rpin/2} {vdd})"
+    assert waves["VB"] == "VB b 0 PWL(0 0 1e-10 0 2.25e-10 {vdd})"
+    assert waves["VE"] == "VE e 0 PWL(0 {vdd} {fall - rrelated/2} {vdd} {fall + rrelated/2} 0)"
+    assert "let works = qend gt 0.9 * swing" in deck and "let lead = 1 * ($&low)" in deck
+    assert deck.count(">> result.txt") == 9 and deck.count("let low = -4e-09\nlet high = 4e-09") == 1
+    assert "let low = answer00 - 6.25e-11" in deck
+    assert "let low = (answer01 + answer10 - answer00) - 7.8125e-12" in deck
 
 
 def test_hold_deck_keeps_the_old_level(tmp_path):
     waves, deck = latch_waves(tmp_path, "hold", "fall")
-    assert " + shift - rpin/2} {vdd} " in waves["VA"] and waves["VA"].endswith("} 0)")
-    assert waves["VB"] == "VB b 0 PWL(0 {vdd} 1n {vdd} 1.125e-09 0)"
+    assert waves["VA"] == "VA a 0 PWL(0 {vdd} {fall - lead - rpin/2} {vdd} {fall - lead + rpin/2} 0)"
+    assert waves["VB"] == "VB b 0 PWL(0 {vdd} 1e-10 {vdd} 2.25e-10 0)"
     assert "meas tran qedge min v(q)" in deck and "let works = qedge gt 0.9 * swing" in deck
+    assert "let lead = -1 * ($&low)" in deck
     assert "cload=1e-15 " in deck and "cload=8e-15 " in latch_waves(tmp_path, "setup", "fall")[1]
 
 
@@ -512,12 +513,22 @@ def test_recovery_has_no_falling_table():
         constraint.deck("ocx_c2r_x1", check, spice.corners()["tt"], spice.ROOT / "cells" / "ocx_c2r_x1.cdl", edge="fall")
 
 
-def test_latch_bracket_leaves_room_on_both_sides():
-    fall, stop = constraint.latch_timing(constraint.SLEWS, constraint.LOAD)
-    ramp = table.RAMP * max(constraint.SLEWS) * 1e-9
-    earliest = fall - max(-constraint.LATCH_BRACKET[0], constraint.LATCH_BRACKET[1]) - ramp / 2
-    assert earliest > 1e-9 + table.RAMP * table.SETUP_SLEW * 1e-9 + 1e-9
-    assert stop > fall + constraint.LATCH_BRACKET[1] + ramp + table.window(max(constraint.SLEWS), constraint.LOAD)
+@pytest.mark.parametrize("value", [1.2e-9, -1.2e-9])
+@pytest.mark.parametrize("level", [0.0, 1.5])
+def test_searched_edges_start_once_the_set_up_edges_have_settled(tmp_path, value, level):
+    # Q stands at the level given, so a trial at 1.5 V is not yet decided and runs to the ceiling
+    start, load = 3.5e-9, 0.008
+    trial = constraint.trial_lines(1, start, load, ["echo $&edge $&stop $&lead > timing.txt"], "q")
+    lines = ["* timing", ".param lead=0 fall=10n", f"VQ q 0 {level}", "R1 q 0 1k", ".control", "let swing = 3.3",
+             *constraint.TIMING, *trial(f"{value:.10g}", 0.4, 1.6), ".endc", ".end", ""]
+    spice.run("\n".join(lines), tmp_path, "timing")
+    edge, stop, lead = (float(field) for field in (tmp_path / "timing.txt").read_text().split())
+    half_pin, half_related = table.RAMP * 0.4e-9 / 2, table.RAMP * 1.6e-9 / 2
+    assert lead == pytest.approx(value)
+    assert min(edge - lead - half_pin, edge - half_related) == pytest.approx(start, abs=2e-14)
+    later = max(edge + half_related, edge - lead + half_pin)
+    after = table.window(1.6, load) if level else table.response(load)
+    assert stop == pytest.approx(later + after + table.TAIL, abs=1e-13)
 
 
 def constraint_result(values):

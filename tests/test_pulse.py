@@ -60,10 +60,10 @@ def test_enable_deck_pulses_e_high_after_writing_the_old_state(tmp_path):
     netlist = tmp_path / "ocx_gc2_x1.spice"
     netlist.write_text(".subckt ocx_gc2_x1 A B E Q VDD VSS\n.ends\n")
     text = pulse.deck(spice.Corner("tt", "mos_tt", 3.3, 25.0), netlist, spec=pulse.ENABLE)
-    _, start, _ = pulse.timing()
-    ramp = pulse.RAMP * pulse.SLEW * 1e-9
-    assert (f"VE e 0 PWL(0 {{vdd}} 1n {{vdd}} 1.125e-09 0 {start - ramp / 2:.10g} 0 {start + ramp / 2:.10g} {{vdd}}"
-            in text)
+    assert ("VE e 0 PWL(0 {vdd} 1e-10 {vdd} 2.25e-10 0 {start - ramp/2} 0 {start + ramp/2} {vdd}"
+            " {start - ramp/2 + width} {vdd} {start + ramp/2 + width} 0)" in text)
+    for load in pulse.PULSE_LOADS:
+        assert f"alterparam start={pulse.timing(load)[1]:.10g}" in text
     assert "X1 a b e q vdd vss ocx_gc2_x1" in text
     assert text.count("let target = 1") == 2 and text.count("let target = 0") == 1 + 2
     assert "alterparam start_a=0.0" in text and "alterparam start_a=3.3" in text

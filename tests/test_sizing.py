@@ -675,8 +675,8 @@ def writing(text):
 
 
 def test_pulse_is_the_widest_state(monkeypatch):
-    monkeypatch.setattr(spice, "run", writing("a1b0_load0 0 1 1.0e-09 1.1e-09\na0b1_load0 0 1 1.0e-09 1.05e-09\n"
-                                              "a1b1_load0 0 1 1.9e-09 1.95e-09\n"))
+    monkeypatch.setattr(spice, "run", writing("a1b0_load0 0 1 1.0995e-09 1.1e-09\na0b1_load0 0 1 1.0495e-09 1.05e-09\n"
+                                              "a1b1_load0 0 1 1.9495e-09 1.95e-09\n"))
     found = sizing.pulse_width(pulse_folder("good"))
     assert found["pulse_error"] is None
     assert found["pulse"] == pytest.approx(1.95)
@@ -685,10 +685,10 @@ def test_pulse_is_the_widest_state(monkeypatch):
 
 @pytest.mark.parametrize("name, text, reason", [
     ("none", None, "the bisection wrote nothing"),
-    ("garbled", "a1b0_load0 0 1 1.0e-09 1.1.e-09\n", "unreadable bisection line"),
-    ("missing", "a1b0_load0 0 1 1.0e-09 1.1e-09\n", "missing"),
-    ("unbracketed", "a1b0_load0 1 1 1.0e-09 1.1e-09\na0b1_load0 0 1 1.0e-09 1.05e-09\n"
-                    "a1b1_load0 0 1 1.9e-09 1.95e-09\n", "does not hold the boundary"),
+    ("garbled", "a1b0_load0 0 1 1.0995e-09 1.1.e-09\n", "unreadable bisection line"),
+    ("missing", "a1b0_load0 0 1 1.0995e-09 1.1e-09\n", "missing"),
+    ("unbracketed", "a1b0_load0 1 1 1.0995e-09 1.1e-09\na0b1_load0 0 1 1.0495e-09 1.05e-09\n"
+                    "a1b1_load0 0 1 1.9495e-09 1.95e-09\n", "does not hold the boundary"),
 ])
 def test_missing_or_garbled_pulse_result_fails(name, text, reason, monkeypatch):
     monkeypatch.setattr(spice, "run", writing(text))

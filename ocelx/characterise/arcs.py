@@ -22,7 +22,7 @@ class Edge:
 class Sequence:
     start: dict
     edges: tuple
-    least: float = 0.0       # shortest window in s, where an output waits for another to move
+    least: float = 0.0       # least ceiling of a window in s, where an output waits for another to move
 
 
 @dataclass(frozen=True)
@@ -199,8 +199,8 @@ def mutex_sequence(pin, other):
     ))
 
 
-# Rin falling with Aout high moves Ain, then Rout, then En, so no window of the controller is
-# shorter than this
+# Rin falling with Aout high moves Ain, then Rout, then En, so the ceiling of a controller window is
+# never shorter than this
 HSCTL_WINDOW = 7e-9
 
 # The latch controller is one walk, which starts in reset, so that the operating point empties the

@@ -1,9 +1,18 @@
-"""Delay, slew, energy and pin capacitance tables, one ngspice process per table."""
+"""Delay, slew, energy and pin capacitance tables.
+
+A table runs one slew row at a time, each edge in a window that ends a margin after the edge has
+settled. The first row's windows come from a survey at a coarse step with every window at the
+ceiling, and each later row's from where its edges settled in the row before, lengthened by the
+longer ramp of its measured edges. A point with an edge that has not settled at the end of its
+window runs again, first with that edge at the ceiling and then with every edge there, and one
+that has not settled even there is an error.
+"""
 
 import json
+import math
 from pathlib import Path
 
-from ocelx.characterise import measure, spice
+from ocelx.characterise import measure, settle, spice
 from ocelx.characterise.arcs import CELLS
 
 # Grid in ns and pF, the middle point is (0.4 ns, 0.008 pF)
@@ -13,37 +22,144 @@ SETUP_SLEW = 0.1
 MAX_STEP = 20e-12
 SETTLE_TOLERANCE = 0.05
 
+# The survey runs at a coarse step, and a window ends a margin after its edge settled, which also
+# covers what the survey misses of that time
+SURVEY_STEP = 200e-12
+MARGIN = 0.2e-9
+TAIL = 0.1e-9
+
+# Before a measured edge the cell rests this much longer than it takes to settle, because an
+# internal node such as the keeper input of ocx_c3_x1 relaxes for a while after the outputs have
+# settled, and the next delay moves with it. The same nodes relax faster at tt.
+REST = {"tt": 1.25e-9, "ss": 2e-9}
+
+# A search's trial is first judged this long after its last edge, and 0.1 ns per fF of load more,
+# and again at the ceiling where the output is still between 10 and 90 % of VDD
+RESPONSE = 2e-9
+RESPONSE_PER_LOAD = 0.1e-9
+
 # ngspice 45 aborts with "Timestep too small" when the time from one breakpoint to the next is a
 # whole number of maximum steps, so every window is this much longer than a whole picosecond.
 OFFSET = 0.37e-12
-FIRST_EDGE = 1e-9 + OFFSET
+
+# A transient starts from its operating point, so the first edge need not wait long for it
+FIRST = 0.1e-9
+FIRST_EDGE = FIRST + OFFSET
 
 # Full ramp of a straight edge whose 10 to 90 % time is the slew
 RAMP = 1 / 0.8
 
 
 def window(slew, load):
-    """Time from one edge to the next, long enough for the slowest output at the largest load."""
+    """Ceiling of the time from one edge to the next, long enough for the slowest output at the largest load."""
     span = 3e-9 + 2 * RAMP * slew * 1e-9 + 0.2e-9 * load * 1e3
     return round(span, 12) + OFFSET
 
 
+def ceiling(sequence, slew, load):
+    """Longest window of an edge of the sequence at one point."""
+    return max(window(slew, load), sequence.least + OFFSET)
+
+
+def trimmed(span, limit):
+    """A window of at least span, in whole picoseconds and the offset, and at most the ceiling."""
+    return min(math.ceil(round(span * 1e12, 6)) * 1e-12 + OFFSET, limit)
+
+
+def rest(corner):
+    """Time that the cell rests before a measured edge at a corner."""
+    if corner.name not in REST:
+        raise spice.SpiceError(f"no rest time before a measured edge at corner {corner.name}")
+    return REST[corner.name]
+
+
+def response(load):
+    """Time after the last edge of a search's trial at which it is first judged."""
+    return RESPONSE + RESPONSE_PER_LOAD * load * 1e3
+
+
 def finish(time):
-    """Stop time of a transient, 1 ns after the last window."""
-    return time + 1e-9
+    """Stop time of a transient, a little after the last window."""
+    return time + TAIL
 
 
-def schedule(sequence, slew, load):
-    """Edge start times and ramps of one point."""
-    span = max(window(slew, load), sequence.least + OFFSET)
-    edges = []
+def schedule(sequence, slew, load, windows=None):
+    """Edge start times and ramps of one point, and the end of the last window.
+
+    windows gives each edge's window, and without it every edge has the ceiling.
+    """
+    windows = windows or [ceiling(sequence, slew, load)] * len(sequence.edges)
+    if len(windows) != len(sequence.edges):
+        raise ValueError(f"{len(windows)} windows for {len(sequence.edges)} edges")
+    edges, time = [], FIRST_EDGE
+    for span, edge in zip(windows, sequence.edges):
+        edges.append((time, RAMP * (slew if edge.measured else SETUP_SLEW) * 1e-9, edge))
+        time += span
+    return edges, time
+
+
+def steps(cell, table):
+    """Each edge of a table's sequence with the input levels and the state before and after it."""
+    description = CELLS[cell]
+    sequence = description.tables[table]
+    levels = dict(sequence.start)
+    state = description.output(levels, description.states()[0])
     for index, edge in enumerate(sequence.edges):
-        ramp = RAMP * (slew if edge.measured else SETUP_SLEW) * 1e-9
-        edges.append((FIRST_EDGE + index * span, ramp, edge))
-    return edges, FIRST_EDGE + len(sequence.edges) * span
+        before, old = state, dict(levels)
+        levels[edge.pin] = edge.level
+        state = description.output(levels, state)
+        if state is None:
+            raise measure.MeasureError(f"{cell} {table}: edge {index} on {edge.pin} leaves the state unknown")
+        yield index, edge, old, before, state
 
 
-def deck(cell, table, corner, points, netlist, max_step=MAX_STEP):
+def settling(cell, table, corner, slew, load, columns, windows=None):
+    """Per edge, where it settled in its window (None if it did not) and whether it holds at the end."""
+    description = CELLS[cell]
+    vdd = corner.vdd
+    edges, stop = schedule(description.tables[table], slew, load, windows)
+    waveforms = settle.Waveforms(columns)
+    found = []
+    for index, edge, _, _, state in steps(cell, table):
+        start, ramp, _ = edges[index]
+        end = edges[index + 1][0] if index + 1 < len(edges) else stop
+        finals = {f"v({output.lower()})": level * vdd for output, level in description.levels(state).items()}
+        # A measured edge waits for the supply against its own peak and the one before, and any
+        # other edge against every peak so far, because its energy is not kept
+        previous = edges[index - 1][0] if index and edge.measured else edges[0][0]
+        currents = {"i(vdd)": previous, f"i(v{edge.pin.lower()})": start}
+        found.append((settle.settled_at(waveforms, start, end, start + ramp, finals, currents, vdd),
+                      settle.holds_at(waveforms, start, end, start + ramp, finals, currents, vdd)))
+    return edges, found
+
+
+def windows_after(cell, table, corner, slew, load, offsets, earlier=None):
+    """Each edge's window at one point, from the times after their start at which its edges settled.
+
+    offsets come from a run at the slew earlier, or from a survey at this slew, and an edge
+    that did not settle there (None) takes the ceiling.
+    """
+    sequence = CELLS[cell].tables[table]
+    limit = ceiling(sequence, slew, load)
+    earlier = slew if earlier is None else earlier
+    windows = []
+    for index, (edge, offset) in enumerate(zip(sequence.edges, offsets)):
+        longer = RAMP * (slew - earlier) * 1e-9 if edge.measured else 0.0
+        before_measured = index + 1 < len(sequence.edges) and sequence.edges[index + 1].measured
+        wait = offset + longer + MARGIN + (rest(corner) if before_measured else 0.0) if offset is not None else limit
+        windows.append(trimmed(wait, limit))
+    return windows
+
+
+def offsets(cell, table, corner, slew, load, columns, windows=None):
+    """Time from each edge's start to where it settled, None where it did not."""
+    edges, found = settling(cell, table, corner, slew, load, columns, windows)
+    return [None if at is None else at - start for (start, _, _), (at, _) in zip(edges, found)]
+
+
+def deck(cell, table, corner, points, netlist, max_step=MAX_STEP, windows=None):
+    """Deck of the given points. windows maps a point to its edges' windows, the ceiling by default."""
+    windows = windows or {}
     description = CELLS[cell]
     sequence = description.tables[table]
     lines = [f"* {cell} table {table} at {corner.name}", spice.header(corner, netlists=[netlist])]
@@ -71,12 +187,13 @@ def deck(cell, table, corner, points, netlist, max_step=MAX_STEP):
                        + [f"i(v{pin.lower()})" for pin in description.inputs])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name, (slew, load) in points.items():
-        edges, stop = schedule(sequence, slew, load)
+        edges, stop = schedule(sequence, slew, load, windows.get(name))
         lines.append(f"alterparam cload={load * 1e-12:.6g}")
         for index, (start, ramp, _) in enumerate(edges):
             lines.append(f"alterparam t{index}={start:.15g}")
             lines.append(f"alterparam r{index}={ramp:.15g}")
-        lines += ["reset", f"tran 10p {finish(stop):.15g} 0 {max_step:.3g}", f"wrdata {name}.txt {vectors}", "destroy all"]
+        lines += ["reset", f"tran 10p {finish(stop):.15g} 0 {max_step:.3g}", f"wrdata {name}.txt {vectors}",
+                  "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -85,7 +202,7 @@ def point_names(slews=SLEWS, loads=LOADS):
     return {f"p{i}_{j}": (slew, load) for i, slew in enumerate(slews) for j, load in enumerate(loads)}
 
 
-def measure_point(cell, table, corner, slew, load, columns):
+def measure_point(cell, table, corner, slew, load, columns, windows=None):
     """Every measured edge of one point, with the outputs checked after each window.
 
     An edge that moves several outputs gives an entry for each. Their supply energy is shared, so
@@ -96,18 +213,12 @@ def measure_point(cell, table, corner, slew, load, columns):
     sequence = description.tables[table]
     vdd = corner.vdd
     times = columns["time"]
-    edges, stop = schedule(sequence, slew, load)
-    levels = dict(sequence.start)
-    state = description.output(levels, description.states()[0])
+    edges, stop = schedule(sequence, slew, load, windows)
     found, alone, shared = [], [], []
-    for index, (start, ramp, edge) in enumerate(edges):
+    for index, edge, levels, before, state in steps(cell, table):
+        start, ramp, _ = edges[index]
         end = edges[index + 1][0] if index + 1 < len(edges) else stop
-        before = state
         side = {pin: level for pin, level in levels.items() if pin != edge.pin}
-        levels[edge.pin] = edge.level
-        state = description.output(levels, state)
-        if state is None:
-            raise measure.MeasureError(f"{cell} {table}: edge {index} on {edge.pin} leaves the state unknown")
         old, new = description.levels(before), description.levels(state)
         for output, level in new.items():
             measure.settled(times, columns[f"v({output.lower()})"], end, level * vdd, SETTLE_TOLERANCE * vdd)
@@ -128,7 +239,12 @@ def measure_point(cell, table, corner, slew, load, columns):
         source = columns[f"v({edge.pin.lower()})"]
         supply = [-current * vdd for current in columns["i(vdd)"]]
         energy = measure.integral(times, supply, start, end)
-        internal = energy - sum(load * 1e-12 * vdd * vdd for output in moved if new[output])
+
+        # A load takes C VDD dV from the supply for the rise it made in this window, so the last
+        # part of a rise that finishes after its own window is never counted as internal energy
+        charged = sum(max(0.0, measure.value_at(times, columns[f"v({output.lower()})"], end)
+                          - measure.value_at(times, columns[f"v({output.lower()})"], start)) for output in new)
+        internal = energy - load * 1e-12 * vdd * charged
         entries = []
         for output in moved:
             rising_out = bool(new[output])
@@ -176,23 +292,122 @@ def share(entries, alone, label):
     left[0]["internal"] = total - sum(entry["internal"] for entry in entries if entry is not left[0])
 
 
-def characterise(cell, table, corner_name, folder, points=None, max_step=MAX_STEP):
-    corner = spice.corners()[corner_name]
-    points = points or point_names()
-    netlist = spice.extracted(cell)
-    text = deck(cell, table, corner, points, netlist, max_step)
+def run_points(cell, table, corner, points, folder, max_step, windows=None):
+    """Simulate the points in one ngspice process and read each one's waveforms."""
     folder = Path(folder)
     for stale in folder.glob("p*_*.txt"):
         stale.unlink()
-    spice.run(text, folder, "table")
-    results = {}
+    spice.run(deck(cell, table, corner, points, spice.extracted(cell), max_step, windows), folder, "table")
+    return {name: spice.read_columns(folder / f"{name}.txt") for name in points}
+
+
+def unsettled(cell, table, corner, slew, load, columns, windows=None):
+    """Indices of the edges that have not settled at the end of their window."""
+    _, found = settling(cell, table, corner, slew, load, columns, windows)
+    return [index for index, (_, holds) in enumerate(found) if not holds]
+
+
+def repaired(cell, table, corner, slew, load, columns, windows):
+    """Windows for a second run of a late point: an edge that settled keeps the time it took, and one
+    that did not takes the ceiling."""
+    edges, found = settling(cell, table, corner, slew, load, columns, windows)
+    taken = [at - start if holds else None for (start, _, _), (at, holds) in zip(edges, found)]
+    return windows_after(cell, table, corner, slew, load, taken)
+
+
+def measure_row(cell, table, corner, points, folder, max_step, windows):
+    """Simulate one row and give its waveforms, the windows they had and the points that ran again.
+
+    A point with an edge that has not settled runs again, first with repaired windows and then with
+    every window at the ceiling.
+    """
+    measured = run_points(cell, table, corner, points, folder, max_step, windows)
+    late = [name for name, (slew, load) in points.items()
+            if unsettled(cell, table, corner, slew, load, measured[name], windows.get(name))]
+    again = list(late)
+    for attempt in ("repaired", "ceiling"):
+        if not late or not windows:
+            break
+        if attempt == "repaired":
+            windows = dict(windows)
+            for name in late:
+                windows[name] = repaired(cell, table, corner, *points[name], measured[name], windows[name])
+        else:
+            windows = {name: found for name, found in windows.items() if name not in late}
+        measured.update(run_points(cell, table, corner, {name: points[name] for name in late}, Path(folder) / attempt,
+                                   max_step, windows))
+        late = [name for name in late if unsettled(cell, table, corner, *points[name], measured[name], windows.get(name))]
+    edges = CELLS[cell].tables[table].edges
+    for name in late:
+        slew, load = points[name]
+        for index in unsettled(cell, table, corner, slew, load, measured[name]):
+            raise measure.MeasureError(f"{cell} table {table} at {corner.name}, point {name} ({slew} ns, {load} pF): "
+                                       f"edge {index} on {edges[index].pin} has not settled by the ceiling")
+    return measured, windows, again
+
+
+def characterise(cell, table, corner_name, folder, points=None, max_step=MAX_STEP, settled=True):
+    """Measure a table. Without settled windows every window is the ceiling, as a reference."""
+    corner = spice.corners()[corner_name]
+    points = points or point_names()
+    folder = Path(folder)
+    rows = {}
     for name, (slew, load) in points.items():
-        columns = spice.read_columns(folder / f"{name}.txt")
-        results[name] = {
-            "slew": slew, "load": load,
-            "edges": measure_point(cell, table, corner, slew, load, columns),
-        }
-    return {"cell": cell, "table": table, "corner": corner_name, "points": results}
+        rows.setdefault(slew, {})[name] = (slew, load)
+
+    results, late, before = {}, [], {}
+    for number, slew in enumerate(sorted(rows)):
+        row = rows[slew]
+        windows = {}
+        if settled and all(load in before for _, load in row.values()):
+            windows = {name: windows_after(cell, table, corner, slew, load, before[load][1], before[load][0])
+                       for name, (_, load) in row.items()}
+        elif settled:
+            seen = run_points(cell, table, corner, row, folder / f"row{number}" / "survey", SURVEY_STEP)
+            windows = {name: windows_after(cell, table, corner, slew, load,
+                                           offsets(cell, table, corner, slew, load, seen[name]))
+                       for name, (_, load) in row.items()}
+        measured, windows, again = measure_row(cell, table, corner, row, folder / f"row{number}", max_step, windows)
+        late += again
+        for name, (_, load) in row.items():
+            before[load] = (slew, offsets(cell, table, corner, slew, load, measured[name], windows.get(name)))
+            results[name] = {
+                "slew": slew, "load": load,
+                "edges": measure_point(cell, table, corner, slew, load, measured[name], windows.get(name)),
+            }
+    return {"cell": cell, "table": table, "corner": corner_name, "points": results, "again": sorted(late)}
+
+
+def rows_of(text, slews=SLEWS, loads=LOADS):
+    """The points of the slew rows in a part's name, such as rows4-6."""
+    first, _, last = text.removeprefix("rows").partition("-")
+    if not (first.isdigit() and last.isdigit() and int(first) <= int(last) < len(slews)):
+        raise ValueError(f"{text}: not a range of slew rows")
+    return {name: point for name, point in point_names(slews, loads).items()
+            if int(first) <= slews.index(point[0]) <= int(last)}
+
+
+def join(parts, points=None):
+    """One table from the results of parts that each measured some of its rows."""
+    points = points or point_names()
+    joined = None
+    for part in parts:
+        if joined is None:
+            joined = {key: part[key] for key in ("cell", "table", "corner")} | {"points": {}, "again": []}
+        elif any(part[key] != joined[key] for key in ("cell", "table", "corner")):
+            raise ValueError(f"parts of {joined['cell']} {joined['table']} at {joined['corner']} disagree")
+        twice = sorted(set(part["points"]) & set(joined["points"]))
+        if twice:
+            raise ValueError(f"{joined['cell']} {joined['table']}: points {twice} measured twice")
+        joined["points"].update(part["points"])
+        joined["again"] += part["again"]
+    if joined is None:
+        raise ValueError("no parts to join")
+    missing = sorted(set(points) - set(joined["points"]))
+    if missing:
+        raise ValueError(f"{joined['cell']} {joined['table']}: points {missing} not measured")
+    joined["again"].sort()
+    return joined
 
 
 def write(result, path):

@@ -11,7 +11,7 @@ make          # draws every cell, characterises it and writes every view under b
 make check    # runs the tests and the whole sign-off side by side
 ```
 
-`make` creates a Python virtual environment in build/venv with gdstk and pytest from PyPI, and runs as many jobs as the machine has cores. CI runs `.ci/run`, which installs the system packages it needs and then calls `make check`.
+`make` creates a Python virtual environment in build/venv with gdstk, numpy and pytest from PyPI, and runs as many jobs as the machine has cores. CI runs `.ci/run`, which installs the system packages it needs and then calls `make check`.
 
 ## Needed tools
 
@@ -102,4 +102,4 @@ A site is 0.48 um wide and a row 5.04 um high. The flow places taps and end caps
 | tests/ | pytest, with cases/ written here and faults/ for the sign-off |
 | doc/ | the row template, characterisation, the design review table, cell notes and reports |
 
-After a change to the generator or the characteriser, run `make views` to copy the rebuilt LEF, Liberty, Verilog and datasheets over the committed files. The sign-off fails while they differ.
+After a change to the generator or the characteriser, run `make views` to copy the rebuilt LEF, Liberty, Verilog and datasheets over the committed files. The sign-off fails while they differ. `make cost` prints the CPU time that each characterisation job recorded, largest first, with the sum of each corner.

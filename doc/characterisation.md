@@ -7,7 +7,7 @@ Every timed cell is simulated on the netlist that `signoff extract` writes (buil
 | tt | mos_tt | 3.3 V | 25 °C | lib/ocelx_tt_3p30V_25C.lib |
 | ss | mos_ss | 3.0 V | 125 °C | lib/ocelx_ss_3p00V_125C.lib |
 
-`make liberty` runs it, with one job per core. Each table is one make target and one ngspice process on one thread, in its own folder under build/char/CORNER/, and writes a JSON file beside that folder. `python -m ocelx.characterise liberty CORNER` then collects the files of a corner into one Liberty file, and `make views` copies both files into lib/. The sign-off compares lib/ with build/liberty/ on every run.
+`make liberty` runs it, with one job per core. Each table, constraint and pulse search is one make target and runs ngspice on one thread, in its own folder under build/char/CORNER/, and writes a JSON file beside that folder. The walk of ocx_hsctl_x1 is the longest table, so two jobs share its slew rows (rows0-3 and rows4-6) and a third joins their results. Every job also writes its CPU time, its own and that of the ngspice runs it waited for, to a .cost file beside its JSON, and `make cost` prints them all, largest first, with the sum of each corner. `python -m ocelx.characterise liberty CORNER` then collects the files of a corner into one Liberty file, and `make views` copies both files into lib/. The sign-off compares lib/ with build/liberty/ on every run.
 
 ## Tables
 
@@ -21,7 +21,11 @@ Delay and slew tables are 7 x 7, indexed by input slew and output load. The axes
 
 Delay runs from 50 % of the input to 50 % of the output, and slew is the 10 to 90 % time. The input is a straight ramp whose 10 to 90 % time is the slew, so it takes 1.25 times the slew from rail to rail. This is also the sign-off's default driver, so both see the same edge.
 
-A table runs one transient per grid point. The transient walks through a fixed sequence of input edges. Set-up edges have a 0.1 ns slew, and the measured edges take the point's slew. Each edge is followed by a window of 3 ns plus twice the ramp plus 0.2 ns per fF of load, and at the end of every window the output must be within 5 % of VDD of the level that the cell's logic gives. A sequence that leaves the cell in the wrong state therefore stops the table rather than measuring the wrong edge.
+A table runs one transient per grid point. The transient walks through a fixed sequence of input edges. Set-up edges have a 0.1 ns slew, and the measured edges take the point's slew. At the end of every window the output must be within 5 % of VDD of the level that the cell's logic gives, so a sequence that leaves the cell in the wrong state stops the table rather than measuring the wrong edge.
+
+Each edge's window ends once the edge has settled. That is when every output has stayed within 1 % of VDD of its final level, and the supply current and the current of the edge's own input, each averaged over 0.2 ns, have fallen under 3 % of their peaks. The average is needed because the trapezoidal method rings on the ideal sources by a few microamperes from one step to the next. A measured edge takes its supply peak from its own window and the one before, because the last percent of a large load's rise still draws current after its own window. Any other edge takes it from every window so far, since its energy is not kept. The window then runs 0.2 ns more, and before a measured edge 2 ns more again at ss and 1.25 ns at tt, because some internal nodes relax for a while after the outputs have settled and move the next delay. They relax faster at tt. The keeper input of ocx_c3_x1 is one, and the rise of Q after RN of ocx_c2r_x1 is another.
+
+The ceiling of a window is 3 ns plus twice the ramp plus 0.2 ns per fF of load (7 ns at least for ocx_hsctl_x1). A table runs one slew row at a time, in its own ngspice process. The first row starts with a survey at a 200 ps maximum step, where every window is the ceiling, and takes the times at which its edges settled there. Each later row takes the times from the row before, at the same load, and adds the longer ramp of its measured edges. A point with an edge that has not settled at the end of its window runs again, first with that edge at the ceiling and then with every edge there. A point that has not settled even at the ceiling stops the table with the cell, table, point and edge named. The JSON file lists the points that ran again.
 
 | Cell | Table | Measured edges |
 |---|---|---|
@@ -41,7 +45,7 @@ A table runs one transient per grid point. The transient walks through a fixed s
 
 Where an arc has several side states, every table point takes the slowest delay and the slowest slew among them. For example the clear arc of ocx_c2r_x1 takes the worst of A = 1, B = 0 and A = 0, B = 1 and A = B = 1.
 
-The latch controller has one table for all three inputs, because each of its edges needs the others at the levels that the protocol leaves them, and a separate walk per input would repeat most of the set-up edges. Its windows are never shorter than 7 ns, because Rin falling with Aout high moves Ain, then Rout, then En, which takes 4.7 ns at ss for a 0.4 ns input and 8 fF on the schematic.
+The latch controller has one table for all three inputs, because each of its edges needs the others at the levels that the protocol leaves them, and a separate walk per input would repeat most of the set-up edges. The ceiling of its windows is never shorter than 7 ns, because Rin falling with Aout high moves Ain, then Rout, then En, which takes 4.7 ns at ss for a 0.4 ns input and 8 fF on the schematic.
 
 One edge can move two outputs. When R1 of ocx_mutex_x1 falls while R2 waits, G1 falls and G2 rises, and the table gives an edge of each, both timed from the same crossing of R1. The fall of G1 is then the slower of its two side states, R2 low and R2 high. The requests never move together in a sequence, because the winner of a tie is not fixed.
 
@@ -53,7 +57,7 @@ C-elements are described by a statetable on their inputs with the internal node 
 
 ocx_c2t_x1 has its statetable on A, BN and BP, and ocx_gc2_x1 on A, B and E, whose row `- - L : - : N` holds Q while E is low. The arc from A of ocx_c2t_x1 has both edges. BN has a rising arc alone with `when : "A"`, and BP a falling arc alone with `when : "!A"`. On ocx_gc2_x1 the arcs from A and B are positive-unate with both edges, and E has two arcs, a positive-unate rise with `when : "A & B"` and a negative-unate fall with `when : "!A & !B"`. The writer derives each `sdf_cond` from its `when`. A and B of ocx_gc2_x1 carry `setup_falling` and `hold_falling` against E, each with a `rise_constraint` for the data rising and a `fall_constraint` for the data falling, and E carries a `min_pulse_width` with a `rise_constraint`, for a high pulse. ocx_mutex_x1 has a statetable on R1 and R2 with two internal nodes, IQ1 and IQ2, and G1 and G2 take them as their `state_function`. With both requests high the grant holds, and the two states that only a tie can reach, both grants low or both high, give X. R1 has a positive-unate arc to G1 with both edges, and a negative-unate arc to G2 with a rise alone and `when : "R2"`, for the grant that passes. R2 mirrors it. OpenSTA 3.1.0 reads the statetable with no warning and lists IQ1 and IQ2 as internal pins. ocx_hsctl_x1 has a statetable on Rin, Aout and RN with three internal nodes, A, B and En, which Ain, Rout and En take as their `state_function`. Each row gives the state that a step settles to, so a token that arrives at an idle stage is taken and passed on in one row, and reading the table again gives the same state. Rin has positive-unate arcs to Ain and Rout and a negative-unate arc to En, each with both edges. Aout has a negative-unate arc to Rout with both edges, a positive-unate arc to Ain with both edges (a full stage that drains with Rin high refills, and an accepted token passed on with Rin low lets A fall), and a positive-unate rise alone to En. RN has `clear` arcs to Ain and Rout, a `preset` arc to En, and release arcs with `when : "Rin"` to Ain and En and `when : "Rin & !Aout"` to Rout. ocx_tie has the constant functions 1 and 0. ocx_tap and the fill cells have only their area and power pins, with `dont_use`, because they have no logic.
 
-Each output pin carries `internal_power` per related pin, taken from the supply energy of the same transients. For a rising output we subtract the load's C·V², and for a falling output the supply energy is all internal. Leakage over a window is at most a few aJ and is not subtracted. Where one edge moves two outputs, their supply energy is shared. The output that the same input edge also moves alone keeps the internal energy of that edge, and the other output takes the rest. Where several outputs are never moved alone, as on ocx_hsctl_x1, whose Rin rising moves Ain and En and often Rout too, the first of them in the cell's order of outputs takes the rest and the others get none. On ocx_mutex_x1 G1 falling from R1 keeps the figure of R2 low, and G2 rising from R1 takes what the passing grant adds, so a timer that adds the two arcs gets the energy of the whole edge. The falling edge of the inverter comes out slightly negative at input slews up to about 0.8 ns (31 of the 49 entries at tt), because with a fast input little short-circuit current flows and the rising input pushes charge back into VDD through the PMOS gate overlap and the wiring. Rise plus fall is positive at every point, and that sum is what the sign-off compares. The datasheet gives the same count.
+Each output pin carries `internal_power` per related pin, taken from the supply energy of the same transients. We subtract C·VDD times the rise that each output made in the window, which is the load's C·V² for a whole rising edge, and for a falling output the supply energy is all internal. The last part of a rise that finishes after its own window is therefore never counted as internal energy of the next. Leakage over a window is at most a few aJ and is not subtracted. Where one edge moves two outputs, their supply energy is shared. The output that the same input edge also moves alone keeps the internal energy of that edge, and the other output takes the rest. Where several outputs are never moved alone, as on ocx_hsctl_x1, whose Rin rising moves Ain and En and often Rout too, the first of them in the cell's order of outputs takes the rest and the others get none. On ocx_mutex_x1 G1 falling from R1 keeps the figure of R2 low, and G2 rising from R1 takes what the passing grant adds, so a timer that adds the two arcs gets the energy of the whole edge. The falling edge of the inverter comes out slightly negative at input slews up to about 0.8 ns (31 of the 49 entries at tt), because with a fast input little short-circuit current flows and the rising input pushes charge back into VDD through the PMOS gate overlap and the wiring. Rise plus fall is positive at every point, and that sum is what the sign-off compares. The datasheet gives the same count.
 
 Input pin capacitance is the charge that the input source delivers over its edge, divided by VDD, at the middle table point. `rise_capacitance` and `fall_capacitance` take the greatest over the side states, and `capacitance` the greater of the two.
 
@@ -76,11 +80,15 @@ These are the figures of `make liberty`. `python -m ocelx.characterise.loadlimit
 
 ## Constraints
 
-Recovery and removal are found by bisection inside one ngspice process per table. RN is held low with A = B = 1, so Q = 0. RN is then released while A (or B) falls, and the unknown is the time between their 50 % crossings. Released well before the fall, Q rises and stays high. Released well after it, Q stays low. Recovery is the least lead of RN for which Q ends above 90 % of VDD, and removal the least lag for which Q never passes 10 %. The bracket is ±2 ns, and both ends are simulated first, so that a bracket that does not hold the boundary fails the table. Eleven halvings give a resolution of 2 ps. Each search after the first of a table starts from a bracket of ±0.4 ns about the answer of its neighbour, the point above it in its column or, in the first row, the point to its left, and halves that bracket to the same resolution. Only where the narrow bracket does not hold the boundary does the search take the full one. Neighbouring answers in the setup and hold tables of ocx_gc2_x1 at ss differ by 0.3 ns at most, and the narrow start saves two transients of each recovery and removal search and three of each setup and hold search. The output load is 8 fF, the middle of the delay table.
+Recovery and removal are found by bisection inside one ngspice process per table. RN is held low with A = B = 1, so Q = 0. RN is then released while A (or B) falls, and the unknown is the time between their 50 % crossings. Released well before the fall, Q rises and stays high. Released well after it, Q stays low. Recovery is the least lead of RN for which Q ends above 90 % of VDD, and removal the least lag for which Q never passes 10 %. The output load is 8 fF, the middle of the delay table.
+
+Every search, here and below, first proves its bracket. Both ends are simulated, and while both work (or both fail) the bracket moves down (or up) by its width and the width doubles, inside limits of ±2 ns. A bracket that cannot be proven inside the limits fails the table. The bracket is then halved until it is no wider than 0.98 ps (4 ns over 4096, the resolution of the searches before they started near a neighbour). The first search of a table starts from the limits. A search in the first row or column starts 62.5 ps either side of the answer before it in that row or column, and any other 7.8 ps either side of the plane through its neighbours above, to the left and diagonally. In the Liberty files of commit f57aff1 that plane came within 7.8 ps of 63 of the 96 inner setup, hold, recovery and removal values, and the other searches move their bracket. Both half widths are whole multiples of the resolution.
+
+Before the searches, a transient of the set-up edges alone finds where they settle, by the rule of the tables, and the searched edges start no earlier than a measured edge of a table would after them. Each trial is judged 2 ns plus 0.1 ns per fF after its later edge has finished. Where Q is then still between 10 and 90 % of VDD, the trial runs again to the ceiling window of its slower edge.
 
 Removal comes out negative (about −0.45 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
 
-Setup and hold of A and B on ocx_gc2_x1 are found the same way, against the falling edge of E. E is high, the data pin is at its old level and the other input already at the new one, so the data edge alone decides Q. Q starts at the old level. E then falls, and the unknown is the time between the 50 % crossings of the data and of E. Setup is the least lead of the data for which Q is captured, ending within 10 % of VDD of the new level, and hold is the least lag for which Q never moves more than 10 % of VDD from the old level. The data rising gives the `rise_constraint` and the data falling the `fall_constraint`, each from its own ngspice process. The bracket is ±4 ns, because the setup of A falling came to 2.16 ns at ss with 1.6 ns edges at the sizes that the cell was first drawn with (1.66 ns at the chosen sizes), and twelve halvings give 2 ps, with the same narrow start as recovery. Setup is taken at 8 fF like recovery, and hold at 1 fF, the least table load, because a light Q follows a glitch on x furthest. With the data at 0.4 ns and E at 0.1 ns at tt, the point where the sign-off's arcs check takes recovery, and at the sizes that the cell was first drawn with, the hold of A came out 24 ps (rising) and 27 ps (falling) greater at 1 fF than at 8 fF.
+Setup and hold of A and B on ocx_gc2_x1 are found the same way, against the falling edge of E. E is high, the data pin is at its old level and the other input already at the new one, so the data edge alone decides Q. Q starts at the old level. E then falls, and the unknown is the time between the 50 % crossings of the data and of E. Setup is the least lead of the data for which Q is captured, ending within 10 % of VDD of the new level, and hold is the least lag for which Q never moves more than 10 % of VDD from the old level. The data rising gives the `rise_constraint` and the data falling the `fall_constraint`, each from its own ngspice process. The limits are ±4 ns, because the setup of A falling came to 2.16 ns at ss with 1.6 ns edges at the sizes that the cell was first drawn with (1.66 ns at the chosen sizes). Setup is taken at 8 fF like recovery, and hold at 1 fF, the least table load, because a light Q follows a glitch on x furthest. With the data at 0.4 ns and E at 0.1 ns at tt, the point where the sign-off's arcs check takes recovery, and at the sizes that the cell was first drawn with, the hold of A came out 24 ps (rising) and 27 ps (falling) greater at 1 fF than at 8 fF.
 
 | Corner | Constraint, middle point | A rising | A falling | B rising | B falling |
 |---|---|---|---|---|---|
@@ -93,7 +101,7 @@ Hold is negative, so the data may change a little before E falls and still leave
 
 ## Pulse widths
 
-The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ngspice process per corner, from each of the three states with Q = 1, at the smallest and the largest table load. RN has 0.1 ns edges, and the width runs between their 50 % crossings. A pulse works only if Q passes 10 % of VDD and then settles as the function says, at 0 when A and B differ and back at 1 when both are high. The bracket is 0.15 to 5 ns and twelve halvings give about 1 ps.
+The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ngspice process per corner, from each of the three states with Q = 1, at the smallest and the largest table load. RN has 0.1 ns edges, and the width runs between their 50 % crossings. A pulse works only if Q passes 10 % of VDD and then settles as the function says, at 0 when A and B differ and back at 1 when both are high. The limits are 0.15 to 5 ns, and the search follows the rules of the constraints. The first search starts from the limits, and every other 62.5 ps either side of the last answer at its load, or for the first case at the other load. A transient of each case without the pulse finds where the written state and then the inputs settle, and the pulse starts as long after the second as a measured edge of a table would. Each trial is judged 2 ns plus 0.1 ns per fF after the pulse, and again at the ceiling where Q is still between the thresholds.
 
 | Corner | State before the pulse | 1 fF | 64 fF |
 |---|---|---|---|
@@ -141,7 +149,7 @@ A separate bench, benches/leakage.py, keeps its own list of states, solves them 
 
 The tables run with a 20 ps maximum step, not the 50 ps that Ocelx architecture budgets in its section Characterisation. At the middle point of ocx_c2_x1 at tt, at the release 2 sizes, 50 ps moves the rise and fall delays by 0.91 and 0.45 ps and the slews by 3.6 and 3.1 ps from a 10 ps step, and before the first sizing study a 50 ps table missed the sign-off's 5 % on one slew at 50 ps and 4 fF. With 20 ps the delays stay within 0.13 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
 
-ngspice 45 stops with "Timestep too small" when the time from one breakpoint to the next is a whole number of maximum steps. Every window and the first edge are therefore 0.37 ps longer than a whole picosecond, and the constraint bracket is offset by the same amount.
+ngspice 45 stops with "Timestep too small" when the time from one breakpoint to the next is a whole number of maximum steps. Every window of a table and the first edge are therefore 0.37 ps longer than a whole picosecond.
 
 ## Results at tt
 
