@@ -7,7 +7,7 @@ module ocx_inv_x1 (A, Y);
   output Y;
   not (Y, A);
   specify
-    (A => Y) = (0.25994, 0.20018);
+    (A => Y) = (0.25995, 0.20018);
   endspecify
 endmodule
 
@@ -45,8 +45,8 @@ module ocx_c2_x1 (A, B, Q);
     state = 1'bx;
   buf (Q, state);
   specify
-    (A => Q) = (0.60688, 1.12742);
-    (B => Q) = (0.56132, 1.07035);
+    (A => Q) = (0.60695, 1.12743);
+    (B => Q) = (0.56126, 1.06997);
   endspecify
 endmodule
 
@@ -60,13 +60,13 @@ module ocx_c2r_x1 (A, B, RN, Q);
     state = 1'bx;
   buf (Q, state);
   specify
-    (A => Q) = (0.88074, 1.37874);
-    (B => Q) = (0.84105, 1.31388);
-    (negedge RN => (Q : 1'b0)) = 0.65232;
-    if (A == 1'b1 && B == 1'b1) (posedge RN => (Q : 1'b1)) = 0.75577;
-    $width(negedge RN, 1.18171, 0, notifier);
-    $recrem(posedge RN, negedge A, 0.51756, -0.44494, notifier);
-    $recrem(posedge RN, negedge B, 0.49646, -0.41916, notifier);
+    (A => Q) = (0.88109, 1.37874);
+    (B => Q) = (0.84117, 1.31339);
+    (negedge RN => (Q : 1'b0)) = 0.65216;
+    if (A == 1'b1 && B == 1'b1) (posedge RN => (Q : 1'b1)) = 0.75578;
+    $width(negedge RN, 1.18188, 0, notifier);
+    $recrem(posedge RN, negedge A, 0.5166, -0.44629, notifier);
+    $recrem(posedge RN, negedge B, 0.49609, -0.41992, notifier);
   endspecify
 endmodule
 
@@ -80,9 +80,9 @@ module ocx_c2t_x1 (A, BN, BP, Q);
     state = 1'bx;
   buf (Q, state);
   specify
-    (A => Q) = (0.65588, 1.10448);
-    if (A == 1'b1) (posedge BN => (Q : 1'b1)) = 0.59584;
-    if (A == 1'b0) (negedge BP => (Q : 1'b0)) = 1.03288;
+    (A => Q) = (0.65598, 1.10449);
+    if (A == 1'b1) (posedge BN => (Q : 1'b1)) = 0.59588;
+    if (A == 1'b0) (negedge BP => (Q : 1'b0)) = 1.03247;
   endspecify
 endmodule
 
@@ -96,9 +96,9 @@ module ocx_c3_x1 (A, B, C, Q);
     state = 1'bx;
   buf (Q, state);
   specify
-    (A => Q) = (0.69639, 1.32212);
-    (B => Q) = (0.68286, 1.3464);
-    (C => Q) = (0.66568, 1.3174);
+    (A => Q) = (0.69652, 1.32216);
+    (B => Q) = (0.68329, 1.34604);
+    (C => Q) = (0.66576, 1.31528);
   endspecify
 endmodule
 
@@ -112,15 +112,15 @@ module ocx_gc2_x1 (A, B, E, Q);
     state = 1'bx;
   buf (Q, state);
   specify
-    (A => Q) = (0.61922, 1.11507);
-    (B => Q) = (0.59013, 1.0843);
-    if (A == 1'b1 && B == 1'b1) (posedge E => (Q : 1'b1)) = 0.59086;
-    if (A == 1'b0 && B == 1'b0) (posedge E => (Q : 1'b0)) = 1.19838;
-    $width(posedge E, 1.30959, 0, notifier);
-    $setuphold(negedge E, posedge A, 0.39217, -0.32424, notifier);
-    $setuphold(negedge E, negedge A, 0.76873, -0.5008, notifier);
-    $setuphold(negedge E, posedge B, 0.36443, -0.29846, notifier);
-    $setuphold(negedge E, negedge B, 0.73826, -0.47033, notifier);
+    (A => Q) = (0.61923, 1.11507);
+    (B => Q) = (0.59006, 1.08405);
+    if (A == 1'b1 && B == 1'b1) (posedge E => (Q : 1'b1)) = 0.59077;
+    if (A == 1'b0 && B == 1'b0) (posedge E => (Q : 1'b0)) = 1.19713;
+    $width(posedge E, 1.30674, 0, notifier);
+    $setuphold(negedge E, posedge A, 0.39258, -0.32519, notifier);
+    $setuphold(negedge E, negedge A, 0.76855, -0.50195, notifier);
+    $setuphold(negedge E, posedge B, 0.36426, -0.29785, notifier);
+    $setuphold(negedge E, negedge B, 0.7373, -0.4707, notifier);
   endspecify
 endmodule
 
@@ -170,16 +170,16 @@ module ocx_hsctl_x1 (Rin, Aout, RN, Ain, Rout, En);
   buf (Rout, b);
   buf (En, enable);
   specify
-    (Rin => Ain) = (0.69417, 1.00437);
-    (Aout => Ain) = (2.35846, 2.11466);
+    (Rin => Ain) = (0.69417, 1.00435);
+    (Aout => Ain) = (2.35775, 2.11233);
     (negedge RN => (Ain : 1'b0)) = 0.52623;
     if (Rin == 1'b1) (posedge RN => (Ain : 1'b1)) = 0.64566;
-    (Rin => Rout) = (1.66901, 2.349);
-    (Aout => Rout) = (1.43729, 1.48799);
-    (negedge RN => (Rout : 1'b0)) = 0.7373;
+    (Rin => Rout) = (1.66668, 2.34887);
+    (Aout => Rout) = (1.43502, 1.48796);
+    (negedge RN => (Rout : 1'b0)) = 0.73729;
     if (Rin == 1'b1 && Aout == 1'b0) (posedge RN => (Rout : 1'b1)) = 1.5849;
-    (Rin => En) = (2.58353, 0.87744);
-    (posedge Aout => (En : 1'b1)) = 1.72281;
+    (Rin => En) = (2.5834, 0.87744);
+    (posedge Aout => (En : 1'b1)) = 1.72272;
     (negedge RN => (En : 1'b1)) = 0.96089;
     if (Rin == 1'b1) (posedge RN => (En : 1'b0)) = 0.83072;
   endspecify

@@ -90,12 +90,14 @@ Removal comes out negative (about −0.45 ns at tt), so RN may be released short
 
 Setup and hold of A and B on ocx_gc2_x1 are found the same way, against the falling edge of E. E is high, the data pin is at its old level and the other input already at the new one, so the data edge alone decides Q. Q starts at the old level. E then falls, and the unknown is the time between the 50 % crossings of the data and of E. Setup is the least lead of the data for which Q is captured, ending within 10 % of VDD of the new level, and hold is the least lag for which Q never moves more than 10 % of VDD from the old level. The data rising gives the `rise_constraint` and the data falling the `fall_constraint`, each from its own ngspice process. The limits are ±4 ns, because the setup of A falling came to 2.16 ns at ss with 1.6 ns edges at the sizes that the cell was first drawn with (1.66 ns at the chosen sizes). Setup is taken at 8 fF like recovery, and hold at 1 fF, the least table load, because a light Q follows a glitch on x furthest. With the data at 0.4 ns and E at 0.1 ns at tt, the point where the sign-off's arcs check takes recovery, and at the sizes that the cell was first drawn with, the hold of A came out 24 ps (rising) and 27 ps (falling) greater at 1 fF than at 8 fF.
 
+The constraint and pulse width figures below come from `make liberty` at the commit that put the searches in settled windows.
+
 | Corner | Constraint, middle point | A rising | A falling | B rising | B falling |
 |---|---|---|---|---|---|
-| tt | setup | 0.392 ns | 0.769 ns | 0.365 ns | 0.738 ns |
-| tt | hold | −0.325 ns | −0.502 ns | −0.298 ns | −0.470 ns |
-| ss | setup | 0.579 ns | 1.352 ns | 0.547 ns | 1.309 ns |
-| ss | hold | −0.465 ns | −0.929 ns | −0.434 ns | −0.885 ns |
+| tt | setup | 0.393 ns | 0.769 ns | 0.364 ns | 0.737 ns |
+| tt | hold | −0.325 ns | −0.502 ns | −0.298 ns | −0.471 ns |
+| ss | setup | 0.579 ns | 1.353 ns | 0.547 ns | 1.309 ns |
+| ss | hold | −0.466 ns | −0.929 ns | −0.434 ns | −0.885 ns |
 
 Hold is negative, so the data may change a little before E falls and still leave Q as it was. The data falling needs the longest setup, because x must rise through three PMOS in series, one of them gated by the inverted E that the cell makes inside. The window from setup to hold is 0.07 ns for A rising and 0.27 ns for A falling at tt.
 
@@ -106,10 +108,10 @@ The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ng
 | Corner | State before the pulse | 1 fF | 64 fF |
 |---|---|---|---|
 | tt | A = 1, B = 0 | 0.457 ns | 0.765 ns |
-| tt | A = 0, B = 1 | 0.455 ns | 0.761 ns |
+| tt | A = 0, B = 1 | 0.454 ns | 0.761 ns |
 | tt | A = 1, B = 1 | 0.488 ns | 1.182 ns |
-| ss | A = 1, B = 0 | 0.753 ns | 1.255 ns |
-| ss | A = 0, B = 1 | 0.746 ns | 1.249 ns |
+| ss | A = 1, B = 0 | 0.752 ns | 1.255 ns |
+| ss | A = 0, B = 1 | 0.745 ns | 1.248 ns |
 | ss | A = 1, B = 1 | 0.808 ns | 1.942 ns |
 
 The width grows with the load, and Liberty's min_pulse_width has no load index. Both Liberty files therefore carry the greatest width at the largest load, 1.182 ns at tt and 1.942 ns at ss, in a `min_pulse_width` timing group on RN. The sign-off's arcs check simulates the pulse at a lighter load, where a shorter pulse already resets, so the figure is listed under `models.differs` with this basis. benches/pulse.py holds it instead. At 64 fF a pulse 10 % longer than the figure must reset from every state and one 10 % shorter must fail in at least one, at both corners, on the extracted netlist. tests/test_pulse.py runs it in CI.
@@ -118,12 +120,12 @@ The least high pulse on E that writes ocx_gc2_x1 is found the same way, in every
 
 | Corner | State during the pulse | 1 fF | 64 fF |
 |---|---|---|---|
-| tt | A = B = 1, Q rises | 0.311 ns | 0.587 ns |
-| tt | A = B = 0, Q falls | 0.819 ns | 1.310 ns |
-| ss | A = B = 1, Q rises | 0.487 ns | 0.912 ns |
-| ss | A = B = 0, Q falls | 1.379 ns | 2.170 ns |
+| tt | A = B = 1, Q rises | 0.312 ns | 0.587 ns |
+| tt | A = B = 0, Q falls | 0.817 ns | 1.307 ns |
+| ss | A = B = 1, Q rises | 0.486 ns | 0.911 ns |
+| ss | A = B = 0, Q falls | 1.376 ns | 2.166 ns |
 
-Writing a 0 takes longer because x rises through the three PMOS in series. Both Liberty files carry the width at 64 fF, 1.310 ns at tt and 2.170 ns at ss, in a `min_pulse_width` group on E with a `rise_constraint`, on the same basis as RN. benches/pulse.py holds it the same way, and at both corners a pulse 10 % longer wrote both states while one 10 % shorter failed to write A = B = 0.
+Writing a 0 takes longer because x rises through the three PMOS in series. Both Liberty files carry the width at 64 fF, 1.307 ns at tt and 2.166 ns at ss, in a `min_pulse_width` group on E with a `rise_constraint`, on the same basis as RN. benches/pulse.py holds it the same way, and at both corners a pulse 10 % longer wrote both states while one 10 % shorter failed to write A = B = 0.
 
 ## Leakage
 

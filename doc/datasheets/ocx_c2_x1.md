@@ -17,7 +17,7 @@ Two-input Muller C-element, drive x1. Q follows A and B when they agree and hold
 
 | Pin | Direction | Capacitance at tt | Limit |
 | --- | --- | --- | --- |
-| A | input | 6.82 fF | transition at most 3.2 ns |
+| A | input | 6.83 fF | transition at most 3.2 ns |
 | B | input | 6.79 fF | transition at most 3.2 ns |
 | Q | output |  | load at most 64.00 fF |
 | VDD | supply | | |
@@ -71,10 +71,10 @@ Internal energy per output edge at the middle point of the tables, without the l
 
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
-| A to Q | rise | 53.7 | 44.0 |
-| A to Q | fall | 122.9 | 99.6 |
-| B to Q | rise | 45.9 | 37.7 |
-| B to Q | fall | 126.1 | 101.6 |
+| A to Q | rise | 53.6 | 43.9 |
+| A to Q | fall | 122.8 | 99.3 |
+| B to Q | rise | 45.8 | 37.7 |
+| B to Q | fall | 126.1 | 101.4 |
 
 ## Leakage
 

@@ -18,8 +18,8 @@ Two-input Muller C-element with an active-low reset, drive x1. RN low forces Q t
 
 | Pin | Direction | Capacitance at tt | Limit |
 | --- | --- | --- | --- |
-| A | input | 7.00 fF | transition at most 3.2 ns |
-| B | input | 6.95 fF | transition at most 3.2 ns |
+| A | input | 7.01 fF | transition at most 3.2 ns |
+| B | input | 6.96 fF | transition at most 3.2 ns |
 | RN | input | 3.65 fF | transition at most 3.2 ns |
 | Q | output |  | load at most 64.00 fF |
 | VDD | supply | | |
@@ -64,10 +64,10 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 
 | Arc | Output | tt delay (ns) | tt transition (ns) | ss delay (ns) | ss transition (ns) |
 | --- | --- | --- | --- | --- | --- |
-| A to Q | rise | 0.881 | 0.415 | 1.393 | 0.661 |
+| A to Q | rise | 0.881 | 0.415 | 1.394 | 0.661 |
 | A to Q | fall | 1.379 | 0.504 | 2.310 | 0.809 |
-| B to Q | rise | 0.841 | 0.415 | 1.338 | 0.660 |
-| B to Q | fall | 1.314 | 0.504 | 2.213 | 0.809 |
+| B to Q | rise | 0.841 | 0.415 | 1.339 | 0.660 |
+| B to Q | fall | 1.313 | 0.504 | 2.212 | 0.809 |
 | RN to Q, clear | fall | 0.652 | 0.303 | 1.028 | 0.492 |
 | RN to Q, when A & B | rise | 0.756 | 0.415 | 1.171 | 0.660 |
 
@@ -78,10 +78,10 @@ Constraints at the middle point of their tables (0.4 ns on both pins), and pulse
 | Constraint | tt (ns) | ss (ns) |
 | --- | --- | --- |
 | least low pulse on RN, at the largest table load | 1.182 | 1.942 |
-| recovery of RN rising against A falling | 0.518 | 0.761 |
-| removal of RN rising against A falling | -0.445 | -0.636 |
+| recovery of RN rising against A falling | 0.517 | 0.762 |
+| removal of RN rising against A falling | -0.446 | -0.636 |
 | recovery of RN rising against B falling | 0.496 | 0.743 |
-| removal of RN rising against B falling | -0.419 | -0.612 |
+| removal of RN rising against B falling | -0.420 | -0.613 |
 
 ## Internal energy
 
@@ -89,12 +89,12 @@ Internal energy per output edge at the middle point of the tables, without the l
 
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
-| A to Q | rise | 75.6 | 61.2 |
-| A to Q | fall | 182.9 | 146.3 |
-| B to Q | rise | 68.2 | 55.3 |
-| B to Q | fall | 185.3 | 147.7 |
-| RN to Q | rise | 82.1 | 66.0 |
-| RN to Q | fall | 110.4 | 88.5 |
+| A to Q | rise | 75.6 | 61.1 |
+| A to Q | fall | 182.4 | 145.6 |
+| B to Q | rise | 68.1 | 55.2 |
+| B to Q | fall | 184.9 | 147.1 |
+| RN to Q | rise | 82.1 | 65.9 |
+| RN to Q | fall | 110.3 | 88.1 |
 
 ## Leakage
 

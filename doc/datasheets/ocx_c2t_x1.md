@@ -18,7 +18,7 @@ Input-split C-element, drive x1. Q rises when A and BN are high, falls when A an
 | Pin | Direction | Capacitance at tt | Limit |
 | --- | --- | --- | --- |
 | A | input | 6.77 fF | transition at most 3.2 ns |
-| BN | input | 3.13 fF | transition at most 3.2 ns |
+| BN | input | 3.14 fF | transition at most 3.2 ns |
 | BP | input | 3.36 fF | transition at most 3.2 ns |
 | Q | output |  | load at most 64.00 fF |
 | VDD | supply | | |
@@ -64,7 +64,7 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 | A to Q | rise | 0.656 | 0.404 | 1.005 | 0.643 |
 | A to Q | fall | 1.104 | 0.430 | 1.830 | 0.691 |
 | BN to Q, when A | rise | 0.596 | 0.404 | 0.928 | 0.643 |
-| BP to Q, when !A | fall | 1.033 | 0.430 | 1.715 | 0.691 |
+| BP to Q, when !A | fall | 1.032 | 0.430 | 1.715 | 0.691 |
 
 ## Internal energy
 
@@ -73,7 +73,7 @@ Internal energy per output edge at the middle point of the tables, without the l
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
 | A to Q | rise | 54.6 | 44.5 |
-| A to Q | fall | 137.3 | 110.8 |
+| A to Q | fall | 137.2 | 110.6 |
 | BN to Q | rise | 61.2 | 49.5 |
 | BP to Q | fall | 122.1 | 97.8 |
 

@@ -22,8 +22,8 @@ Three-input Muller C-element, drive x1. Q follows A, B and C when all three agre
 | Pin | Direction | Capacitance at tt | Limit |
 | --- | --- | --- | --- |
 | A | input | 6.14 fF | transition at most 3.2 ns |
-| B | input | 6.33 fF | transition at most 3.2 ns |
-| C | input | 6.19 fF | transition at most 3.2 ns |
+| B | input | 6.34 fF | transition at most 3.2 ns |
+| C | input | 6.20 fF | transition at most 3.2 ns |
 | Q | output |  | load at most 64.00 fF |
 | VDD | supply | | |
 | VSS | ground | | |
@@ -69,12 +69,12 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 
 | Arc | Output | tt delay (ns) | tt transition (ns) | ss delay (ns) | ss transition (ns) |
 | --- | --- | --- | --- | --- | --- |
-| A to Q | rise | 0.696 | 0.375 | 1.073 | 0.595 |
+| A to Q | rise | 0.697 | 0.375 | 1.074 | 0.595 |
 | A to Q | fall | 1.322 | 0.484 | 2.226 | 0.776 |
-| B to Q | rise | 0.683 | 0.376 | 1.052 | 0.596 |
-| B to Q | fall | 1.346 | 0.484 | 2.247 | 0.776 |
+| B to Q | rise | 0.683 | 0.376 | 1.053 | 0.596 |
+| B to Q | fall | 1.346 | 0.484 | 2.246 | 0.776 |
 | C to Q | rise | 0.666 | 0.375 | 1.052 | 0.595 |
-| C to Q | fall | 1.317 | 0.483 | 2.229 | 0.776 |
+| C to Q | fall | 1.315 | 0.483 | 2.226 | 0.776 |
 
 ## Internal energy
 
@@ -82,12 +82,12 @@ Internal energy per output edge at the middle point of the tables, without the l
 
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
-| A to Q | rise | 69.7 | 56.2 |
-| A to Q | fall | 154.4 | 123.8 |
-| B to Q | rise | 67.4 | 53.2 |
-| B to Q | fall | 158.9 | 126.3 |
-| C to Q | rise | 61.3 | 49.5 |
-| C to Q | fall | 165.5 | 132.2 |
+| A to Q | rise | 69.6 | 56.1 |
+| A to Q | fall | 154.3 | 123.5 |
+| B to Q | rise | 67.3 | 53.1 |
+| B to Q | fall | 158.8 | 125.9 |
+| C to Q | rise | 61.2 | 49.4 |
+| C to Q | fall | 165.4 | 131.9 |
 
 ## Leakage
 

@@ -19,8 +19,8 @@ Clock-gated C-element, drive x1. While E is high Q follows A and B when they agr
 | Pin | Direction | Capacitance at tt | Limit |
 | --- | --- | --- | --- |
 | A | input | 5.35 fF | transition at most 3.2 ns |
-| B | input | 5.44 fF | transition at most 3.2 ns |
-| E | input | 7.51 fF | transition at most 3.2 ns |
+| B | input | 5.45 fF | transition at most 3.2 ns |
+| E | input | 7.52 fF | transition at most 3.2 ns |
 | Q | output |  | load at most 64.00 fF |
 | VDD | supply | | |
 | VSS | ground | | |
@@ -71,9 +71,9 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 | A to Q | rise | 0.619 | 0.402 | 0.949 | 0.640 |
 | A to Q | fall | 1.115 | 0.446 | 1.859 | 0.721 |
 | B to Q | rise | 0.590 | 0.403 | 0.916 | 0.640 |
-| B to Q | fall | 1.084 | 0.447 | 1.816 | 0.721 |
+| B to Q | fall | 1.084 | 0.447 | 1.815 | 0.721 |
 | E to Q, when A & B | rise | 0.591 | 0.403 | 0.935 | 0.640 |
-| E to Q, when !A & !B | fall | 1.198 | 0.446 | 2.003 | 0.721 |
+| E to Q, when !A & !B | fall | 1.197 | 0.446 | 2.001 | 0.721 |
 
 ## Constraints
 
@@ -81,15 +81,15 @@ Constraints at the middle point of their tables (0.4 ns on both pins), and pulse
 
 | Constraint | tt (ns) | ss (ns) |
 | --- | --- | --- |
-| setup of A rising against E falling | 0.392 | 0.579 |
-| setup of A falling against E falling | 0.769 | 1.352 |
-| hold of A rising against E falling | -0.324 | -0.465 |
-| hold of A falling against E falling | -0.501 | -0.928 |
+| setup of A rising against E falling | 0.393 | 0.579 |
+| setup of A falling against E falling | 0.769 | 1.353 |
+| hold of A rising against E falling | -0.325 | -0.466 |
+| hold of A falling against E falling | -0.502 | -0.929 |
 | setup of B rising against E falling | 0.364 | 0.547 |
-| setup of B falling against E falling | 0.738 | 1.309 |
-| hold of B rising against E falling | -0.298 | -0.433 |
-| hold of B falling against E falling | -0.470 | -0.885 |
-| least high pulse on E, at the largest table load | 1.310 | 2.170 |
+| setup of B falling against E falling | 0.737 | 1.309 |
+| hold of B rising against E falling | -0.298 | -0.434 |
+| hold of B falling against E falling | -0.471 | -0.885 |
+| least high pulse on E, at the largest table load | 1.307 | 2.166 |
 
 ## Internal energy
 
@@ -98,11 +98,11 @@ Internal energy per output edge at the middle point of the tables, without the l
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
 | A to Q | rise | 60.2 | 48.8 |
-| A to Q | fall | 124.3 | 100.1 |
+| A to Q | fall | 124.2 | 99.9 |
 | B to Q | rise | 55.5 | 44.9 |
-| B to Q | fall | 125.4 | 100.5 |
-| E to Q | rise | 63.2 | 50.8 |
-| E to Q | fall | 87.4 | 69.3 |
+| B to Q | fall | 125.4 | 100.4 |
+| E to Q | rise | 63.1 | 50.8 |
+| E to Q | fall | 87.3 | 69.2 |
 
 ## Leakage
 

@@ -30,9 +30,9 @@ Four-phase latch controller for bundled data, drive x1. Rin and Ain are the hand
 
 | Pin | Direction | Capacitance at tt | Limit |
 | --- | --- | --- | --- |
-| Rin | input | 6.02 fF | transition at most 3.2 ns |
-| Aout | input | 3.79 fF | transition at most 3.2 ns |
-| RN | input | 6.90 fF | transition at most 3.2 ns |
+| Rin | input | 6.03 fF | transition at most 3.2 ns |
+| Aout | input | 3.80 fF | transition at most 3.2 ns |
+| RN | input | 6.91 fF | transition at most 3.2 ns |
 | Ain | output |  | load at most 64.00 fF |
 | Rout | output |  | load at most 64.00 fF |
 | En | output |  | load at most 64.00 fF |
@@ -100,17 +100,17 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 | --- | --- | --- | --- | --- | --- |
 | Rin to Ain | rise | 0.694 | 0.493 | 1.072 | 0.771 |
 | Rin to Ain | fall | 1.004 | 0.427 | 1.653 | 0.673 |
-| Aout to Ain | rise | 2.358 | 0.466 | 3.839 | 0.731 |
-| Aout to Ain | fall | 2.115 | 0.434 | 3.445 | 0.681 |
+| Aout to Ain | rise | 2.358 | 0.466 | 3.838 | 0.731 |
+| Aout to Ain | fall | 2.112 | 0.434 | 3.441 | 0.681 |
 | RN to Ain, clear | fall | 0.526 | 0.283 | 0.797 | 0.442 |
 | RN to Ain, when Rin | rise | 0.646 | 0.492 | 0.974 | 0.769 |
-| Rin to Rout | rise | 1.669 | 0.439 | 2.614 | 0.691 |
+| Rin to Rout | rise | 1.667 | 0.439 | 2.609 | 0.691 |
 | Rin to Rout | fall | 2.349 | 0.501 | 3.956 | 0.797 |
-| Aout to Rout | rise | 1.437 | 0.446 | 2.258 | 0.701 |
+| Aout to Rout | rise | 1.435 | 0.446 | 2.253 | 0.702 |
 | Aout to Rout | fall | 1.488 | 0.501 | 2.474 | 0.797 |
 | RN to Rout, clear | fall | 0.737 | 0.381 | 1.183 | 0.614 |
 | RN to Rout, when Rin & !Aout | rise | 1.585 | 0.439 | 2.455 | 0.691 |
-| Rin to En | rise | 2.584 | 0.370 | 4.318 | 0.584 |
+| Rin to En | rise | 2.583 | 0.370 | 4.318 | 0.584 |
 | Rin to En | fall | 0.877 | 0.249 | 1.368 | 0.381 |
 | Aout to En | rise | 1.723 | 0.369 | 2.836 | 0.584 |
 | RN to En, preset | rise | 0.961 | 0.362 | 1.527 | 0.571 |
@@ -122,18 +122,18 @@ Internal energy per output edge at the middle point of the tables, without the l
 
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
-| Rin to Ain | rise | 362.9 | 290.0 |
-| Rin to Ain | fall | 214.1 | 172.8 |
-| Aout to Ain | rise | 605.1 | 488.0 |
+| Rin to Ain | rise | 363.1 | 290.2 |
+| Rin to Ain | fall | 214.0 | 172.7 |
+| Aout to Ain | rise | 604.9 | 488.0 |
 | Aout to Ain | fall | 190.3 | 151.8 |
-| RN to Ain | rise | 352.8 | 280.7 |
-| RN to Ain | fall | 414.2 | 334.2 |
+| RN to Ain | rise | 352.6 | 280.3 |
+| RN to Ain | fall | 414.3 | 334.2 |
 | Rin to Rout | rise | 0.0 | 0.0 |
-| Rin to Rout | fall | 309.5 | 248.0 |
-| Aout to Rout | rise | 257.4 | 205.2 |
-| Aout to Rout | fall | 326.4 | 262.0 |
+| Rin to Rout | fall | 309.6 | 248.1 |
+| Aout to Rout | rise | 257.3 | 205.1 |
+| Aout to Rout | fall | 325.9 | 261.2 |
 | RN to Rout | rise | 0.0 | 0.0 |
-| RN to Rout | fall | 266.5 | 214.3 |
+| RN to Rout | fall | 266.5 | 214.2 |
 | Rin to En | rise | 0.0 | 0.0 |
 | Rin to En | fall | 0.0 | 0.0 |
 | Aout to En | rise | 0.0 | 0.0 |

@@ -86,11 +86,11 @@ Internal energy per output edge at the middle point of the tables, without the l
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
 | R1 to G1 | rise | 104.0 | 82.9 |
-| R1 to G1 | fall | 128.7 | 103.3 |
+| R1 to G1 | fall | 128.7 | 103.2 |
 | R2 to G1 | rise | 128.8 | 103.8 |
 | R1 to G2 | rise | 129.7 | 104.6 |
 | R2 to G2 | rise | 104.8 | 83.5 |
-| R2 to G2 | fall | 128.0 | 102.8 |
+| R2 to G2 | fall | 128.0 | 102.7 |
 
 ## Metastability
 
