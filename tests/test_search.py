@@ -4,7 +4,7 @@ import pytest
 
 from ocelx.characterise import bisect, spice
 
-LIMITS = (-2e-9, 2e-9)
+BOUNDS = (-2e-9, 2e-9)
 R = bisect.RESOLUTION
 
 
@@ -13,10 +13,10 @@ def threshold(boundary, sense="ge"):
     return lambda value: ["let trials = trials + 1", f"let works = ({value}) {sense} {boundary:.12g}"]
 
 
-def searched(tmp_path, boundary, near=None, guess=0.0, sense="ge", limits=LIMITS):
+def searched(tmp_path, boundary, near=None, guess=0.0, sense="ge", bounds=BOUNDS):
     # ngspice in batch mode exits with 1 unless some analysis ran, so an operating point ends the deck
     lines = ["* search", "V1 a 0 1", "R1 a 0 1k", ".control", *bisect.SETUP, "let trials = 0", f"let guess = {guess:.12g}"]
-    lines += bisect.search("s", limits, threshold(boundary, sense), ("guess", near) if near else None)
+    lines += bisect.search("s", bounds, threshold(boundary, sense), ("guess", near) if near else None)
     lines += ["echo trials $&trials >> trials.txt", "op", ".endc", ".end", ""]
     result = tmp_path / "result.txt"
     result.unlink(missing_ok=True)
@@ -30,7 +30,7 @@ def bracket(text):
     return float(fields[3]), float(fields[4])
 
 
-def test_search_from_the_limits_stops_at_exactly_its_resolution(tmp_path):
+def test_search_from_the_bounds_stops_at_exactly_its_resolution(tmp_path):
     text, trials = searched(tmp_path, 0.7654321e-9)
     low, high = bracket(text)
     assert high - low == pytest.approx(R, rel=0.02)
@@ -57,7 +57,7 @@ def test_bracket_with_both_ends_alike_moves_until_they_differ(tmp_path, boundary
 
 
 @pytest.mark.parametrize("boundary", [-3e-9, 3e-9])
-def test_bracket_that_cannot_be_proven_within_the_limits_fails(tmp_path, boundary):
+def test_bracket_that_cannot_be_proven_within_the_bounds_fails(tmp_path, boundary):
     text, _ = searched(tmp_path, boundary, near=64 * R, guess=0.5e-9)
     with pytest.raises(spice.SpiceError, match="does not hold the boundary"):
         bisect.boundaries(text, ["s"], "case")

@@ -66,12 +66,12 @@ def test_output_outside_its_band_at_the_end_never_settles():
 
 def test_window_after_a_survey_adds_the_margin_and_keeps_to_the_ceiling():
     sequence = table.CELLS["ocx_c2_x1"].tables["A"]
-    limit = table.ceiling(sequence, 0.4, 0.008)
+    longest = table.ceiling(sequence, 0.4, 0.008)
     offsets = [0.5e-9] * len(sequence.edges)
     offsets[0] = None
-    offsets[1] = limit
+    offsets[1] = longest
     windows = table.windows_after("ocx_c2_x1", "A", SS, 0.4, 0.008, offsets)
-    assert windows[0] == windows[1] == limit
+    assert windows[0] == windows[1] == longest
     for index, edge in enumerate(sequence.edges[2:], start=2):
         before_measured = index + 1 < len(sequence.edges) and sequence.edges[index + 1].measured
         expected = 0.5e-9 + table.MARGIN + (table.REST["ss"] if before_measured else 0.0)

@@ -1,10 +1,10 @@
 """Bisection inside one ngspice process, and the reading of what it prints.
 
 A search first proves its bracket: it simulates both ends, and while both work (or both fail)
-it moves the bracket down (or up) by its width and doubles the width, within the limits that
+it moves the bracket down (or up) by its width and doubles the width, within the bounds that
 the old wide searches used. It then halves the bracket until it is no wider than RESOLUTION and
 appends one line to result.txt, with its name, whether each end worked, and the last bracket.
-The low end must fail and the high end work. A search starts either from the limits or from a
+The low end must fail and the high end work. A search starts either from its bounds or from a
 bracket about a neighbour's answer.
 """
 
@@ -26,9 +26,9 @@ def number(value):
     return f"{value:.10g}"
 
 
-def prove(limits, trial):
-    """Lines that test both ends of [low, high] and move it until they differ or a limit stops it."""
-    floor, top = (number(value) for value in limits)
+def prove(bounds, trial):
+    """Lines that test both ends of [low, high] and move it until they differ or a bound stops it."""
+    floor, top = (number(value) for value in bounds)
     lines = trial("$&low") + ["let low_works = works", "destroy all"]
     lines += trial("$&high") + ["let high_works = works", "destroy all"]
     lines += ["let width = high - low", "let stuck = 0", "while (low_works eq high_works) and (stuck eq 0)"]
@@ -55,21 +55,21 @@ def halvings(resolution, trial):
             "let count = count - 1", "end"]
 
 
-def search(name, limits, trial, near=None, resolution=RESOLUTION):
+def search(name, bounds, trial, near=None, resolution=RESOLUTION):
     """Control lines of one search. trial(value) gives the lines that set works for a value.
 
     near is (vector, half width): the search starts from the vector's value plus and minus the
-    half width, inside the limits. The vector must be made before the first transient, as
+    half width, inside the bounds. The vector must be made before the first transient, as
     SETUP's are.
     """
-    floor, top = (number(value) for value in limits)
+    floor, top = (number(value) for value in bounds)
     if near is None:
         lines = [f"let low = {floor}", f"let high = {top}"]
     else:
         vector, width = near
         lines = [f"let low = {vector} - {number(width)}", f"let high = {vector} + {number(width)}",
                  f"if low lt {floor}", f"let low = {floor}", "end", f"if high gt {top}", f"let high = {top}", "end"]
-    lines += prove(limits, trial) + halvings(resolution, trial)
+    lines += prove(bounds, trial) + halvings(resolution, trial)
     return lines + [f"echo {name} $&low_works $&high_works $&low $&high >> result.txt"]
 
 

@@ -29,10 +29,10 @@ LOAD = 0.008
 
 # Hold is taken at the least table load, where Q follows a glitch on x furthest
 HOLD_LOAD = LOADS[0]
-LIMITS = (-2e-9, 2e-9)
+BOUNDS = (-2e-9, 2e-9)
 
 # Setup of a falling data edge passes 2 ns at ss with the slowest edges
-LATCH_LIMITS = (-4e-9, 4e-9)
+LATCH_BOUNDS = (-4e-9, 4e-9)
 
 # A search next to one earlier answer starts 62.5 ps either side of it. One with three earlier
 # answers starts 7.8 ps either side of the plane through them, which is usually that close, and
@@ -93,30 +93,30 @@ def set_up(cell, constraint, edge, corner, netlist, folder, load=None):
     output = description.outputs[0].lower()
     moving = [name for name in description.inputs if name != constraint.pin
               and (name == constraint.related) != (constraint.kind in ("setup", "hold"))]
-    limit = ceiling(load)
+    latest = ceiling(load)
     vectors = " ".join([f"v({output})", "i(vdd)"] + [f"i(v{name.lower()})" for name in moving])
     lines = circuit(cell, constraint, edge, corner, netlist, load)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam fall = 1",
-              "reset", f"tran 10p {limit + TAIL:.10g} 0 {MAX_STEP:.3g}", f"wrdata set_up.txt {vectors}",
+              "reset", f"tran 10p {latest + TAIL:.10g} 0 {MAX_STEP:.3g}", f"wrdata set_up.txt {vectors}",
               ".endc", ".end", ""]
     spice.run("\n".join(lines), folder, "set_up")
     waveforms = settle.Waveforms(spice.read_columns(Path(folder) / "set_up.txt"))
     level = round(waveforms.columns[f"v({output})"][-1] / corner.vdd) * corner.vdd
     currents = {name: FIRST for name in ["i(vdd)"] + [f"i(v{name.lower()})" for name in moving]}
-    found = settle.settled_at(waveforms, FIRST, limit, FIRST + SETUP_RAMP, {f"v({output})": level}, currents,
+    found = settle.settled_at(waveforms, FIRST, latest, FIRST + SETUP_RAMP, {f"v({output})": level}, currents,
                               corner.vdd)
     if found is None:
         raise spice.SpiceError(f"{cell} {constraint.name} {edge} at {corner.name}: the set-up edges have not "
-                               f"settled by {limit:.4g} s")
-    return FIRST + trimmed(found - FIRST + MARGIN + rest(corner), limit - FIRST)
+                               f"settled by {latest:.4g} s")
+    return FIRST + trimmed(found - FIRST + MARGIN + rest(corner), latest - FIRST)
 
 
-def grid(lines, slews, limits, trial, wide=False):
+def grid(lines, slews, bounds, trial, wide=False):
     """One search per pair of constrained and related slews, trial(value, pin slew, related slew).
 
     A search in the first row or column starts about the answer before it in that row or column,
     and any other about the plane through its neighbours above, to the left and diagonally. Each
-    answer is kept in a vector of its own. Wide searches all start from the limits.
+    answer is kept in a vector of its own. Wide searches all start from the bounds.
     """
     lines = lines + [f"let answer{i}{j} = 0" for i in range(len(slews)) for j in range(len(slews))]
     for i, pin_slew in enumerate(slews):
@@ -130,7 +130,7 @@ def grid(lines, slews, limits, trial, wide=False):
                 near = (f"answer{i - 1}{j}" if i else f"answer{i}{j - 1}", NEAR)
             lines += [f"alterparam rpin={RAMP * pin_slew * 1e-9:.10g}",
                       f"alterparam rrelated={RAMP * related_slew * 1e-9:.10g}"]
-            lines += bisect.search(f"p{i}_{j}", limits, lambda value: trial(value, pin_slew, related_slew), near)
+            lines += bisect.search(f"p{i}_{j}", bounds, lambda value: trial(value, pin_slew, related_slew), near)
             lines.append(f"let answer{i}{j} = high")
     return lines
 
@@ -186,8 +186,8 @@ def deck(cell, constraint, corner, netlist, slews=SLEWS, edge="rise", start=None
     else:
         sign, judge = -1, [f"meas tran qedge {'max' if rising else 'min'} v({output}) from={start:.10g} to=$&judge",
                            f"let works = qedge {'lt 0.1' if rising else 'gt 0.9'} * swing"]
-    limits = LATCH_LIMITS if constraint.kind in ("setup", "hold") else LIMITS
-    lines = grid(lines, slews, limits, trial_lines(sign, start, load, judge, output, wide), wide)
+    bounds = LATCH_BOUNDS if constraint.kind in ("setup", "hold") else BOUNDS
+    lines = grid(lines, slews, bounds, trial_lines(sign, start, load, judge, output, wide), wide)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

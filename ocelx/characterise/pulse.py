@@ -59,7 +59,7 @@ CELL = RESET.cell
 STATES = tuple(case.state for case in RESET.cases)
 PULSE_LOADS = (LOADS[0], LOADS[-1])
 SLEW = 0.1
-LIMITS = (0.15e-9, 5e-9)
+BOUNDS = (0.15e-9, 5e-9)
 
 # A search after the first starts 62.5 ps either side of the answer before it at its load, or at
 # the other load for the first case
@@ -142,7 +142,7 @@ def trial(load, start=None, wide=False):
     start = latest if start is None else start
     end = start + RAMP * SLEW * 1e-9 / 2
     if wide:
-        first = [f"let stop = {end + LIMITS[1] + span + 1e-9:.10g}"]
+        first = [f"let stop = {end + BOUNDS[1] + span + 1e-9:.10g}"]
     else:
         first = [f"let stop = {end + min(response(load), span) + TAIL:.10g} + ({{value}})"]
     judge = [f"meas tran qmin min v(q) from={start:.10g} to=$&judge",
@@ -187,7 +187,7 @@ def deck(corner, netlist, loads=PULSE_LOADS, spec=RESET, wide=False, times=None)
                 near = (f"answer_{done[-1][0]}", NEAR)
             state_time, start = times.get(name) or timing(load)[:2]
             lines += set_case(corner, case, load, (state_time, start))
-            lines += bisect.search(name, LIMITS, trial(load, start, wide), near)
+            lines += bisect.search(name, BOUNDS, trial(load, start, wide), near)
             lines.append(f"let answer_{name} = high")
             done.append((name, index))
     lines += [".endc", ".end", ""]

@@ -61,9 +61,9 @@ def ceiling(sequence, slew, load):
     return max(window(slew, load), sequence.least + OFFSET)
 
 
-def trimmed(span, limit):
+def trimmed(span, longest):
     """A window of at least span, in whole picoseconds and the offset, and at most the ceiling."""
-    return min(math.ceil(round(span * 1e12, 6)) * 1e-12 + OFFSET, limit)
+    return min(math.ceil(round(span * 1e12, 6)) * 1e-12 + OFFSET, longest)
 
 
 def rest(corner):
@@ -140,14 +140,14 @@ def windows_after(cell, table, corner, slew, load, offsets, earlier=None):
     that did not settle there (None) takes the ceiling.
     """
     sequence = CELLS[cell].tables[table]
-    limit = ceiling(sequence, slew, load)
+    longest = ceiling(sequence, slew, load)
     earlier = slew if earlier is None else earlier
     windows = []
     for index, (edge, offset) in enumerate(zip(sequence.edges, offsets)):
         longer = RAMP * (slew - earlier) * 1e-9 if edge.measured else 0.0
         before_measured = index + 1 < len(sequence.edges) and sequence.edges[index + 1].measured
-        wait = offset + longer + MARGIN + (rest(corner) if before_measured else 0.0) if offset is not None else limit
-        windows.append(trimmed(wait, limit))
+        wait = offset + longer + MARGIN + (rest(corner) if before_measured else 0.0) if offset is not None else longest
+        windows.append(trimmed(wait, longest))
     return windows
 
 

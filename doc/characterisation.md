@@ -82,13 +82,13 @@ These are the figures of `make liberty`. `python -m ocelx.characterise.loadlimit
 
 Recovery and removal are found by bisection inside one ngspice process per table. RN is held low with A = B = 1, so Q = 0. RN is then released while A (or B) falls, and the unknown is the time between their 50 % crossings. Released well before the fall, Q rises and stays high. Released well after it, Q stays low. Recovery is the least lead of RN for which Q ends above 90 % of VDD, and removal the least lag for which Q never passes 10 %. The output load is 8 fF, the middle of the delay table.
 
-Every search, here and below, first proves its bracket. Both ends are simulated, and while both work (or both fail) the bracket moves down (or up) by its width and the width doubles, inside limits of ±2 ns. A bracket that cannot be proven inside the limits fails the table. The bracket is then halved until it is no wider than 0.98 ps (4 ns over 4096, the resolution of the searches before they started near a neighbour). The first search of a table starts from the limits. A search in the first row or column starts 62.5 ps either side of the answer before it in that row or column, and any other 7.8 ps either side of the plane through its neighbours above, to the left and diagonally. In the Liberty files of commit f57aff1 that plane came within 7.8 ps of 63 of the 96 inner setup, hold, recovery and removal values, and the other searches move their bracket. Both half widths are whole multiples of the resolution.
+Every search, here and below, first proves its bracket. Both ends are simulated, and while both work (or both fail) the bracket moves down (or up) by its width and the width doubles, inside bounds of ±2 ns. A bracket that cannot be proven inside the bounds fails the table. The bracket is then halved until it is no wider than 0.98 ps (4 ns over 4096, the resolution of the searches before they started near a neighbour). The first search of a table starts from the bounds. A search in the first row or column starts 62.5 ps either side of the answer before it in that row or column, and any other 7.8 ps either side of the plane through its neighbours above, to the left and diagonally. In the Liberty files of commit f57aff1 that plane came within 7.8 ps of 63 of the 96 inner setup, hold, recovery and removal values, and the other searches move their bracket. Both half widths are whole multiples of the resolution.
 
 Before the searches, a transient of the set-up edges alone finds where they settle, by the rule of the tables, and the searched edges start no earlier than a measured edge of a table would after them. Each trial is judged 2 ns plus 0.1 ns per fF after its later edge has finished. Where Q is then still between 10 and 90 % of VDD, the trial runs again to the ceiling window of its slower edge.
 
 Removal comes out negative (about −0.45 ns at tt), so RN may be released shortly before the input falls and still be too late to fire Q.
 
-Setup and hold of A and B on ocx_gc2_x1 are found the same way, against the falling edge of E. E is high, the data pin is at its old level and the other input already at the new one, so the data edge alone decides Q. Q starts at the old level. E then falls, and the unknown is the time between the 50 % crossings of the data and of E. Setup is the least lead of the data for which Q is captured, ending within 10 % of VDD of the new level, and hold is the least lag for which Q never moves more than 10 % of VDD from the old level. The data rising gives the `rise_constraint` and the data falling the `fall_constraint`, each from its own ngspice process. The limits are ±4 ns, because the setup of A falling came to 2.16 ns at ss with 1.6 ns edges at the sizes that the cell was first drawn with (1.66 ns at the chosen sizes). Setup is taken at 8 fF like recovery, and hold at 1 fF, the least table load, because a light Q follows a glitch on x furthest. With the data at 0.4 ns and E at 0.1 ns at tt, the point where the sign-off's arcs check takes recovery, and at the sizes that the cell was first drawn with, the hold of A came out 24 ps (rising) and 27 ps (falling) greater at 1 fF than at 8 fF.
+Setup and hold of A and B on ocx_gc2_x1 are found the same way, against the falling edge of E. E is high, the data pin is at its old level and the other input already at the new one, so the data edge alone decides Q. Q starts at the old level. E then falls, and the unknown is the time between the 50 % crossings of the data and of E. Setup is the least lead of the data for which Q is captured, ending within 10 % of VDD of the new level, and hold is the least lag for which Q never moves more than 10 % of VDD from the old level. The data rising gives the `rise_constraint` and the data falling the `fall_constraint`, each from its own ngspice process. The bounds are ±4 ns, because the setup of A falling came to 2.16 ns at ss with 1.6 ns edges at the sizes that the cell was first drawn with (1.66 ns at the chosen sizes). Setup is taken at 8 fF like recovery, and hold at 1 fF, the least table load, because a light Q follows a glitch on x furthest. With the data at 0.4 ns and E at 0.1 ns at tt, the point where the sign-off's arcs check takes recovery, and at the sizes that the cell was first drawn with, the hold of A came out 24 ps (rising) and 27 ps (falling) greater at 1 fF than at 8 fF.
 
 The constraint and pulse width figures below come from `make liberty` at the commit that put the searches in settled windows.
 
@@ -103,7 +103,7 @@ Hold is negative, so the data may change a little before E falls and still leave
 
 ## Pulse widths
 
-The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ngspice process per corner, from each of the three states with Q = 1, at the smallest and the largest table load. RN has 0.1 ns edges, and the width runs between their 50 % crossings. A pulse works only if Q passes 10 % of VDD and then settles as the function says, at 0 when A and B differ and back at 1 when both are high. The limits are 0.15 to 5 ns, and the search follows the rules of the constraints. The first search starts from the limits, and every other 62.5 ps either side of the last answer at its load, or for the first case at the other load. A transient of each case without the pulse finds where the written state and then the inputs settle, and the pulse starts as long after the second as a measured edge of a table would. Each trial is judged 2 ns plus 0.1 ns per fF after the pulse, and again at the ceiling where Q is still between the thresholds.
+The least low pulse on RN that resets ocx_c2r_x1 is found by bisection in one ngspice process per corner, from each of the three states with Q = 1, at the smallest and the largest table load. RN has 0.1 ns edges, and the width runs between their 50 % crossings. A pulse works only if Q passes 10 % of VDD and then settles as the function says, at 0 when A and B differ and back at 1 when both are high. The bounds are 0.15 to 5 ns, and the search follows the rules of the constraints. The first search starts from the bounds, and every other 62.5 ps either side of the last answer at its load, or for the first case at the other load. A transient of each case without the pulse finds where the written state and then the inputs settle, and the pulse starts as long after the second as a measured edge of a table would. Each trial is judged 2 ns plus 0.1 ns per fF after the pulse, and again at the ceiling where Q is still between the thresholds.
 
 | Corner | State before the pulse | 1 fF | 64 fF |
 |---|---|---|---|
