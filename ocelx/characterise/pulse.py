@@ -121,8 +121,9 @@ def circuit(corner, netlist, spec=RESET):
                  f" width=1n state=10n start=20n ramp={RAMP * SLEW * 1e-9:.10g}")
     lines += ["VDD vdd 0 {vdd}", "VSS vss 0 0"]
     for pin in ("a", "b"):
-        lines.append(f"V{pin.upper()} {pin} 0 PWL(0 {{start_{pin}}} {FIRST:.10g} {{start_{pin}}} {FIRST + setup:.10g} {{write_{pin}}}"
-                     f" {{state}} {{write_{pin}}} {{state + {setup:.10g}}} {{level_{pin}}})")
+        lines.append(f"V{pin.upper()} {pin} 0 PWL(0 {{start_{pin}}} {FIRST:.10g} {{start_{pin}}}"
+                     f" {FIRST + setup:.10g} {{write_{pin}}} {{state}} {{write_{pin}}}"
+                     f" {{state + {setup:.10g}}} {{level_{pin}}})")
     lines.append(f"V{spec.pin} {spec.pin.lower()} 0 PWL(0 {first} {FIRST:.10g} {first} {FIRST + setup:.10g} {idle}"
                  f" {{start - ramp/2}} {idle} {{start + ramp/2}} {active}"
                  f" {{start - ramp/2 + width}} {active} {{start + ramp/2 + width}} {idle})")
