@@ -55,8 +55,10 @@ build/lef/%.lef: build/gds/%.gds cells/%.cdl ocelx/lef.py
 build/lef/ocelx.lef: build/lef/ocelx_site.lef $(CELLS:%=build/lef/%.lef)
 	$(PYTHON) -m ocelx library --out build/lef
 
-# Extracted netlists, which the characteriser simulates, and the kit's inverter for comparison
-extracted: $(TIMED:%=build/extracted/%.spice) build/extracted/ocx_tie.spice build/extracted/sg13g2_inv_1.spice
+# Extracted netlists, which the characteriser simulates, and the kit's inverter for comparison. The
+# controller comes first, so that the jobs of its walk, the longest, can start first.
+extracted: build/extracted/ocx_hsctl_x1.spice $(TIMED:%=build/extracted/%.spice) build/extracted/ocx_tie.spice \
+	build/extracted/sg13g2_inv_1.spice
 
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/ocelx.toml $*
