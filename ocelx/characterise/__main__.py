@@ -20,7 +20,8 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("table", "constraint", "leakage", "pulse"):
         command = commands.add_parser(name)
-        command.add_argument("job", help="CELL.TABLE, CELL.KIND_PIN, CELL.leakage or CELL.pulse_PIN")
+        command.add_argument("job", help="CELL.TABLE (CELL.TABLE.rowsA-B for some slew rows), CELL.KIND_PIN, "
+                                         "CELL.leakage or CELL.pulse_PIN")
         command.add_argument("corner")
         command.add_argument("--out", type=Path, default=Path("build/char"))
     command = commands.add_parser("join", help="one table from the parts of its rows")

@@ -58,9 +58,8 @@ def quiet(waveforms, when, start, end, quiet_from, finals, currents, vdd):
 
     finals maps each output's column to its final level in volts, and currents maps the source
     columns whose mean must fall under FRACTION of their peak to the time from which the peak is
-    taken. The means are taken over HOLD,
-    because the trapezoidal method rings on the ideal sources by a few microamperes from one
-    step to the next.
+    taken. The means are taken over HOLD, because the trapezoidal method rings on the ideal
+    sources by a few microamperes from one step to the next.
     """
     when = numpy.asarray(when, dtype=float)
     band_from = max(waveforms.last_outside(name, level, RAIL * vdd, start, end) for name, level in finals.items())
