@@ -16,7 +16,7 @@ The same script took 8 min 55 s at commit 2d752b9 (release 1), 18 min 22 s at f7
 
 ## Characterisation
 
-Every characterisation job records its CPU time beside its result, and `make cost` prints them. After the run above, `make cost` in its clone printed the table below, 1814 s of CPU time in all. For comparison, characterisation alone took 2052 s of wall time on two cores at 38858c3, before the mutex (see Steps). The later commits of the same change, up to e0af9cc, renamed and reordered but left the characterisation as it was. A clean clone of e0af9cc ran `.ci/run` on all eight cores in 13 min 25 s (make 362 s, make check 443 s), and its sign-off found the rebuilt Liberty the same as the committed files.
+Every characterisation job records its CPU time beside its result, and `make cost` prints them. After the run above, `make cost` in its clone printed the table below, 1814 s of CPU time in all. For comparison, characterisation alone took 2052 s of wall time on two cores at 38858c3, before the mutex (see Steps). The later commits of the same change, up to e0af9cc, renamed and reordered but left the characterisation as it was. A clean clone of e0af9cc ran `.ci/run` on all eight cores in 13 min 25 s (make 362 s, make check 443 s), and the Liberty files that it built were byte for byte the committed ones, as were those of the two-core run.
 
 ```
 corner  job                           CPU s
