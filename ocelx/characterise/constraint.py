@@ -53,7 +53,7 @@ def load_of(constraint):
     return HOLD_LOAD if constraint.kind == "hold" else LOAD
 
 
-def ceiling(load):
+def latest_start(load):
     """Latest time at which the set-up edges count as settled."""
     return FIRST + SETUP_RAMP + window(SETUP_SLEW, load)
 
@@ -93,7 +93,7 @@ def set_up(cell, constraint, edge, corner, netlist, folder, load=None):
     output = description.outputs[0].lower()
     moving = [name for name in description.inputs if name != constraint.pin
               and (name == constraint.related) != (constraint.kind in ("setup", "hold"))]
-    latest = ceiling(load)
+    latest = latest_start(load)
     vectors = " ".join([f"v({output})", "i(vdd)"] + [f"i(v{name.lower()})" for name in moving])
     lines = circuit(cell, constraint, edge, corner, netlist, load)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam fall = 1",
@@ -122,15 +122,14 @@ def grid(lines, slews, bounds, trial, wide=False):
     for i, pin_slew in enumerate(slews):
         for j, related_slew in enumerate(slews):
             near = None
-            if wide:
-                pass
-            elif i and j:
+            if i and j:
                 near = (f"(answer{i - 1}{j} + answer{i}{j - 1} - answer{i - 1}{j - 1})", PLANE)
             elif i or j:
                 near = (f"answer{i - 1}{j}" if i else f"answer{i}{j - 1}", NEAR)
             lines += [f"alterparam rpin={RAMP * pin_slew * 1e-9:.10g}",
                       f"alterparam rrelated={RAMP * related_slew * 1e-9:.10g}"]
-            lines += bisect.search(f"p{i}_{j}", bounds, lambda value: trial(value, pin_slew, related_slew), near)
+            lines += bisect.search(f"p{i}_{j}", bounds, lambda value: trial(value, pin_slew, related_slew),
+                                   None if wide else near)
             lines.append(f"let answer{i}{j} = high")
     return lines
 
@@ -168,7 +167,7 @@ def deck(cell, constraint, corner, netlist, slews=SLEWS, edge="rise", start=None
     if constraint.kind in ("recovery", "removal") and edge != "rise":
         raise ValueError(f"{cell}: {constraint.kind} is taken on the rising edge of {constraint.pin} alone")
     load = load_of(constraint)
-    start = ceiling(load) if start is None else start
+    start = latest_start(load) if start is None else start
     output = CELLS[cell].outputs[0].lower()
     rising = edge == "rise"
     lines = circuit(cell, constraint, edge, corner, netlist, load)
