@@ -7,7 +7,7 @@ import tomllib
 import pytest
 
 from ocelx import libertyfile, sizing
-from ocelx.characterise import arcs, bisect, constraint, leakage, liberty, measure, spice, table
+from ocelx.characterise import arcs, bisect, constraint, leakage, liberty, measure, settle, spice, table
 from ocelx.characterise.arcs import CELLS, Arc
 
 VDD = 3.3
@@ -185,7 +185,10 @@ def test_rising_output_energy_against_load_cv2(inverter_point):
     rising = [found for found in inverter_point if found["output"] == "rise"]
     assert len(rising) == 1
     assert 1.0 < rising[0]["energy"] * 1e-12 / load < 1.15
-    assert rising[0]["internal"] == pytest.approx(rising[0]["energy"] - load * 1e12, abs=0.01 * load * 1e12)
+
+    # The window ends once Y is within RAIL of VDD, so the rise it made is short of VDD by that at most
+    short = rising[0]["internal"] - (rising[0]["energy"] - load * 1e12)
+    assert -1e-3 * load * 1e12 <= short <= settle.RAIL * load * 1e12
 
 
 # Maximum step
@@ -354,6 +357,23 @@ def test_quiet_edge_that_moves_the_output_fails(monkeypatch):
     monkeypatch.setitem(CELLS["ocx_c2t_x1"].tables, "BP", dataclasses.replace(sequence, edges=tuple(edges)))
     with pytest.raises(measure.MeasureError, match="quiet edge 1 on BP moves the output"):
         table.measure_point("ocx_c2t_x1", "BP", corner, 0.4, 0.008, canned_table("ocx_c2t_x1", "BP", 0.4, 0.008, 3.3))
+
+
+def test_internal_energy_takes_off_the_rise_that_the_output_made():
+    corner = spice.Corner("tt", "mos_tt", 3.3, 25.0)
+    columns = canned_table("ocx_inv_x1", "A", 0.4, 0.008, 3.3)
+
+    # Y rises to 97 % of VDD only, and the supply gives a steady 10 uA
+    columns["v(y)"] = [min(value, 0.97 * 3.3) for value in columns["v(y)"]]
+    columns["i(vdd)"] = [-10e-6] * len(columns["time"])
+    edges, stop = table.schedule(CELLS["ocx_inv_x1"].tables["A"], 0.4, 0.008)
+    found = table.measure_point("ocx_inv_x1", "A", corner, 0.4, 0.008, columns)
+    for index, edge in enumerate(found):
+        end = edges[index + 1][0] if index + 1 < len(edges) else stop
+        energy = 10e-6 * 3.3 * (end - edges[index][0]) * 1e12
+        rise = 0.97 * 3.3 if edge["output"] == "rise" else 0.0
+        assert edge["energy"] == pytest.approx(energy, rel=1e-6)
+        assert edge["internal"] == pytest.approx(energy - 0.008 * 3.3 * rise, rel=1e-6)
 
 
 def test_passing_grant_gives_an_edge_of_each_output_and_shares_its_energy():
