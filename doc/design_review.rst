@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. Rows 37 and 38 came up while the release 2 C-elements were built, row 39 while ocx_mutex_x1 was, rows 40 to 43 while ocx_hsctl_x1 was, and row 44 while the characterisation time was cut. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. Rows 37 and 38 came up while the release 2 C-elements were built, row 39 while ocx_mutex_x1 was, rows 40 to 43 while ocx_hsctl_x1 was, row 44 while the characterisation time was cut, and row 45 from a gate-level simulation of the controller's refill. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ The plan went through one design review before any layout. A second set of cases
    * - 40
      - serious
      - The first Verilog model of ocx_hsctl_x1 settled A and B in one evaluation, so a full stage that drains while Rin is high moved B down and A up at once and En never rose. In the gate-level bench of the block the entry latch then kept the previous token, and one token in 16 came out wrong.
-     - A rises on Rin and the cell's own En output, as in the circuit, so the model opens the latch for the path delay of En before it takes the next token.
+     - A rises on Rin and the cell's own En output, as in the circuit, so En rises before the model takes the next token.
      - ``tests/test_verilog.py`` counts one En pulse between the tokens of a draining stage, and ``tests/test_block_sim.py`` passes the block with the controller at its entry.
    * - 41
      - serious
@@ -232,6 +232,11 @@ The plan went through one design review before any layout. A second set of cases
      - Table windows that end as soon as the outputs and the supply current have settled moved later delays. In a first run of such windows on the A table of ocx_c3_x1 at ss, the rise of Q at 0.05 ns and 1 fF came out 26 ps (3 %) slower than with the old fixed windows, because the keeper input of the cell, pushed above VDD by the edge before, relaxes for about 2 ns after the outputs have settled.
      - Before a measured edge the cell rests 2 ns (ss) or 1.25 ns (tt) longer than its edges took to settle, and the searches and pulse widths start their searched edges as late after their set-up edges.
      - ``tests/test_reference.py``, which holds one delay and slew within 1 ps and 1 %, one internal energy within 2 %, and four holds and two pulse widths within one resolution step of the old long windows and wide brackets.
+   * - 45
+     - serious
+     - The controller's Verilog model held En high for zero time in the refill, hiding the latch miss from width checks.
+     - En reaches A one C-element delay late and falls one NOR delay after A, both from the Liberty.
+     - ``tests/test_hsctl_model.py``
 
 The reviewer of rows 21 to 23 also ran cases that held. The reset pull-up at 0.30 um still lifts x in 0.43 ns at ss, charge sharing after a reset release moved Q by at most 0.023 V, writes have no ratio to lose because the pull-up and pull-down networks are complementary, and the ss −40 °C corner is faster than ss 125 °C. Three concerns rested on facts that the reviewer did not have. ocx_tie has no off device, because both of its devices are on, so its leakage is below the solver's resolution. The PMOS strip keeps its contacts clear of the wiring track just as the NMOS strip does. The RN pulse with A = B = 1 counts as working when Q passes 10 % of VDD and then returns to 1, so its search does converge.
 

@@ -271,8 +271,9 @@ def controller_block(cell, inputs):
     The inputs are the request in, the acknowledge out and the active-low reset, and the nodes
     A, B and the latch enable !(A + B). Each evaluation runs A, B, A, B, which settles every step
     that the table allows, a token taken and passed on at once included. A rises on the request
-    and the cell's own enable output, as in the circuit, so a full stage that drains while the
-    request is high opens its latch for the enable's path delay before it takes the next token.
+    and the cell's own enable output, which reaches A one C-element delay late, and the enable
+    falls one NOR delay after A. A full stage that drains while the request is high therefore
+    holds its latch open for those two delays before it takes the next token, as the circuit does.
     """
     pins, nodes, rows = node_rows(cell, inputs, 3)
 
@@ -299,20 +300,54 @@ def controller_block(cell, inputs):
                         moves[node].setdefault(pin, set()).add("rise" if new else "fall")
 
     request, acknowledge, reset = pins
-    enable = next(pin.name for pin in cell.children("pin") if pin.attributes.get("state_function") == nodes[2])
-    step_a = f"a = {reset} & ({request} & {enable} & ~b | a & ({request} | ~b));"
+    outputs = {pin.attributes.get("state_function"): pin for pin in cell.children("pin")}
+    if not set(nodes) <= set(outputs):
+        raise VerilogError(f"{cell.name}: a latch controller needs an output for each of {', '.join(nodes)}")
+    taken, enable = outputs[nodes[0]], outputs[nodes[2]]
+
+    # A's C-element sees En one C-element delay late, the refill's Aout to Ain rise less its Aout
+    # to En rise, and En falls one NOR delay after A, the Rin to En fall less the Rin to Ain rise.
+    # The first must be shorter than the Rin to Ain rise and the second than every fall of En, so
+    # that a request that comes after En has risen keeps its path delays.
+    rise = arc_delay(taken, request, "rise", inputs)
+    element = round(arc_delay(taken, acknowledge, "rise", inputs) - arc_delay(enable, acknowledge, "rise", inputs), 5)
+    nor = round(arc_delay(enable, request, "fall", inputs) - rise, 5)
+    fall = min(middle(timing.child("cell_fall")) for timing in enable.children("timing")
+               if timing.children("cell_fall"))
+    if not 0 < element < rise:
+        raise VerilogError(f"{cell.name}: the refill's C-element delay, {element} ns, must lie between 0 and the "
+                           f"{request} to {taken.name} rise, {rise} ns")
+    if not 0 < nor < fall:
+        raise VerilogError(f"{cell.name}: the refill's NOR delay, {nor} ns, must lie between 0 and the fastest "
+                           f"fall of {enable.name}, {fall} ns")
+
+    step_a = f"a = {reset} & ({request} & en_seen & ~b | a & ({request} | ~b));"
     step_b = f"b = {reset} & (a & ~{acknowledge} | b & (a | ~{acknowledge}));"
     lines = [
         "  reg a, b;",
-        f"  always @({request} or {acknowledge} or {reset} or {enable}) begin",
+        "  wire en_seen, a_seen;",
+        f"  assign #({element!r}, 0) en_seen = {enable.name};",
+        f"  always @({request} or {acknowledge} or {reset} or en_seen) begin",
         f"    {step_a}",
         f"    {step_b}",
         f"    {step_a}",
         f"    {step_b}",
         "  end",
-        "  wire enable = ~(a | b);",
+        f"  assign #({nor!r}, 0) a_seen = a;",
+        "  wire enable = ~(a_seen | b);",
     ]
     return lines, dict(zip(nodes, ("a", "b", "enable"))), forcing, moves
+
+
+def arc_delay(output, related, edge, inputs):
+    """Middle entry of the cell_edge table of output's one unconditional timing group from related."""
+    groups = [timing for timing in output.children("timing")
+              if related_pins(timing, inputs) == [related] and "when" not in timing.attributes
+              and timing.children(f"cell_{edge}")]
+    if len(groups) != 1:
+        raise VerilogError(f"{related} => {output.name}: {len(groups)} unconditional timing groups with "
+                           f"cell_{edge}, where the controller's model needs one")
+    return middle(groups[0].child(f"cell_{edge}"))
 
 
 def table_state(rows, levels, state):

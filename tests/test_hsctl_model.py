@@ -142,7 +142,6 @@ def circuit(corner, tmp_path, step="10p"):
     return (found["down"] - found["up"]) * 1e9
 
 
-@pytest.mark.xfail(strict=True, reason="plan:miss:hsctl_model_refill")
 def test_committed_model_holds_the_latch_open(tmp_path):
     # A's C-element sees En rise after the refill's Aout to Ain less its Aout to En, and En falls
     # one NOR delay after A, the Rin to En fall less the Rin to Ain rise
@@ -157,7 +156,6 @@ def test_committed_model_holds_the_latch_open(tmp_path):
     assert width < width_check(MODELS)
 
 
-@pytest.mark.xfail(strict=True, reason="plan:miss:hsctl_model_refill")
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_refill_no_longer_than_the_circuit(corner, tmp_path):
     models = tmp_path / "ocelx.v"

@@ -666,3 +666,74 @@ def test_three_nodes_that_are_no_controller_fail(tmp_path):
     # Rin low with Aout high would empty a stage that has passed its token on
     with pytest.raises(verilog.VerilogError, match="only as a latch controller"):
         written(tmp_path, [("L H H : H H - : L L H", "L H H : H H - : H H L")])
+
+
+AOUT_TO_EN = '"1.70, 1.71, 1.72", "1.80, 1.81, 1.82", "1.90, 1.91, 1.92"'
+RIN_TO_AIN = '"1.00, 1.01, 1.02", "1.10, 1.11, 1.12", "1.20, 1.21, 1.22"'
+RN_TO_EN = '"0.95, 0.96, 0.97", "1.05, 1.06, 1.07", "1.15, 1.16, 1.17"'
+
+
+def controller_lines(text):
+    lines = [line.strip() for line in text.splitlines()]
+    start = lines.index("module ocx_hsctl_x1 (Rin, Aout, RN, Ain, Rout, En);")
+    return lines[start:lines.index("endmodule", start)]
+
+
+def test_controller_delays_of_the_refill(tmp_path):
+    # Aout to Ain rise 2.61 less Aout to En rise 1.81, and Rin to En fall 1.41 less Rin to Ain rise 1.11
+    lines = controller_lines(written(tmp_path))
+    assert "assign #(0.8, 0) en_seen = En;" in lines and "assign #(0.3, 0) a_seen = a;" in lines, lines
+
+    # Just inside the limits: C-element delays of 0.01 ns and 0.01 ns under Rin to Ain rise, and a NOR
+    # delay 0.01 ns under RN to En fall
+    lines = controller_lines(written(tmp_path, [
+        (AOUT_TO_EN, '"1.70, 1.71, 1.72", "2.59, 2.60, 2.61", "1.90, 1.91, 1.92"'),
+    ]))
+    assert "assign #(0.01, 0) en_seen = En;" in lines, lines
+    lines = controller_lines(written(tmp_path, [
+        (AOUT_TO_EN, '"1.70, 1.71, 1.72", "1.50, 1.51, 1.52", "1.90, 1.91, 1.92"'),
+    ]))
+    assert "assign #(1.1, 0) en_seen = En;" in lines, lines
+    lines = controller_lines(written(tmp_path, [
+        (AOUT_TO_EN, '"1.70, 1.71, 1.72", "2.59, 2.60, 2.61", "1.90, 1.91, 1.92"'),
+        (RIN_TO_AIN, '"1.00, 1.01, 1.02", "0.35, 0.36, 0.37", "1.20, 1.21, 1.22"'),
+    ]))
+    assert "assign #(1.05, 0) a_seen = a;" in lines, lines
+
+    # The same NOR delay of 1.2 ns passes once RN to En fall is the slower, so Rin to En fall bounds it
+    lines = controller_lines(written(tmp_path, [
+        (RN_TO_EN, '"0.95, 0.96, 0.97", "1.55, 1.56, 1.57", "1.15, 1.16, 1.17"'),
+        (RIN_TO_AIN, '"1.00, 1.01, 1.02", "0.20, 0.21, 0.22", "1.20, 1.21, 1.22"'),
+        (AOUT_TO_EN, '"1.70, 1.71, 1.72", "2.44, 2.45, 2.46", "1.90, 1.91, 1.92"'),
+    ]))
+    assert "assign #(1.2, 0) a_seen = a;" in lines and "assign #(0.16, 0) en_seen = En;" in lines, lines
+
+
+@pytest.mark.parametrize("replacements, message", [
+    # En reaches A's C-element as the refill's Ain rises
+    ([(AOUT_TO_EN, '"1.70, 1.71, 1.72", "2.60, 2.61, 2.62", "1.90, 1.91, 1.92"')], "C-element delay, 0.0 ns"),
+    # The C-element delay equals the Rin to Ain rise
+    ([(AOUT_TO_EN, '"1.70, 1.71, 1.72", "1.49, 1.50, 1.51", "1.90, 1.91, 1.92"')],
+     "C-element delay, 1.11 ns, must lie between 0 and the Rin to Ain rise, 1.11 ns"),
+    # The NOR delay equals RN to En fall, the fastest fall of En
+    ([(RIN_TO_AIN, '"1.00, 1.01, 1.02", "0.34, 0.35, 0.36", "1.20, 1.21, 1.22"'),
+      (AOUT_TO_EN, '"1.70, 1.71, 1.72", "2.59, 2.60, 2.61", "1.90, 1.91, 1.92"')],
+     "NOR delay, 1.06 ns, must lie between 0 and the fastest fall of En, 1.06 ns"),
+    # A NOR delay of 1.2 ns over RN to En fall, the faster
+    ([(RIN_TO_AIN, '"1.00, 1.01, 1.02", "0.20, 0.21, 0.22", "1.20, 1.21, 1.22"'),
+      (AOUT_TO_EN, '"1.70, 1.71, 1.72", "2.44, 2.45, 2.46", "1.90, 1.91, 1.92"')],
+     "NOR delay, 1.2 ns, must lie between 0 and the fastest fall of En, 1.06 ns"),
+    # Rin to Ain rise as slow as Rin to En fall
+    ([(RIN_TO_AIN, '"1.00, 1.01, 1.02", "1.40, 1.41, 1.42", "1.20, 1.21, 1.22"')], "NOR delay, 0.0 ns"),
+    # Aout to En rise conditional, so no unconditional group gives the refill
+    ([('related_pin : "Aout";\n        timing_sense : positive_unate;\n        cell_rise (delay_3x3) {\n'
+       '          index_1 ("0.1, 0.4, 1.6");\n          index_2 ("0.002, 0.008, 0.032");\n          values ('
+       + AOUT_TO_EN,
+       'related_pin : "Aout";\n        timing_sense : positive_unate;\n        when : "Rin";\n'
+       '        sdf_cond : "Rin == 1\'b1";\n        cell_rise (delay_3x3) {\n'
+       '          index_1 ("0.1, 0.4, 1.6");\n          index_2 ("0.002, 0.008, 0.032");\n          values ('
+       + AOUT_TO_EN)], "Aout => En: 0 unconditional timing groups"),
+])
+def test_controller_delays_out_of_range_fail(tmp_path, replacements, message):
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        written(tmp_path, replacements)

@@ -159,13 +159,16 @@ module ocx_hsctl_x1 (Rin, Aout, RN, Ain, Rout, En);
   input Rin, Aout, RN;
   output Ain, Rout, En;
   reg a, b;
-  always @(Rin or Aout or RN or En) begin
-    a = RN & (Rin & En & ~b | a & (Rin | ~b));
+  wire en_seen, a_seen;
+  assign #(0.63503, 0) en_seen = En;
+  always @(Rin or Aout or RN or en_seen) begin
+    a = RN & (Rin & en_seen & ~b | a & (Rin | ~b));
     b = RN & (a & ~Aout | b & (a | ~Aout));
-    a = RN & (Rin & En & ~b | a & (Rin | ~b));
+    a = RN & (Rin & en_seen & ~b | a & (Rin | ~b));
     b = RN & (a & ~Aout | b & (a | ~Aout));
   end
-  wire enable = ~(a | b);
+  assign #(0.18327, 0) a_seen = a;
+  wire enable = ~(a_seen | b);
   buf (Ain, a);
   buf (Rout, b);
   buf (En, enable);

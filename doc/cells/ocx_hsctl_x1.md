@@ -136,7 +136,14 @@ The table shows the steps that move the outputs. A token that arrives while the 
 
 The sign-off's logic check walks the characteriser's sequence, which signoff/ocelx.toml gives as the cell's vectors, and passes. Its arcs check times only the arcs that this walk shows, the RN arcs, Rin to Ain falling and Aout to Rout rising, and notes ten arcs and energies that it did not simulate. tests/test_drive.py therefore holds all 17 delays of the drive bench at ss to the ss Liberty within 10 %, and tests/test_margins.py the first token's delays in the hsctl bench at tt. The arcs check also holds the internal power of En from RN to the whole energy of each RN edge, which our Liberty gives once, on Ain, so signoff/pending lists it as a tool row.
 
-The Verilog model settles A and B at each input change, with A rising on Rin and the cell's own En output as in the circuit. A full stage that drains while Rin is high therefore opens En for its path delay before the next token closes it, as the circuit does, and the gate-level bench of the block depends on it.
+The Verilog model settles A and B at each input change, with A rising on Rin and the cell's own En output as in the circuit. A's C-element sees En one C-element delay late, and En falls one NOR delay after A rises. ocelx/verilog.py takes the first as the Aout to Ain rise less the Aout to En rise, since Aout raises Ain only in the refill, and the second as the Rin to En fall less the Rin to Ain rise, both from the middle entries of the Liberty. The writer requires the first to be shorter than the Rin to Ain rise and the second than every path to En's fall, so a request that comes after En has risen keeps its path delays, and the two delays show in the refill, where the path delay from Aout has already passed. A full stage that drains while Rin is high therefore holds En high for both delays before the next token closes it.
+
+| Corner | En high in the refill, model | Extracted cell, 0.4 ns edges and 8 fF | Latch width check |
+|---|---|---|---|
+| tt | 0.818 ns | 0.827 ns | 1.307 ns |
+| ss | 1.298 ns | 1.312 ns | 2.166 ns |
+
+tests/test_hsctl_model.py runs both and holds the model's pulse between 90 % of the cell's and the cell's own. The pulse is shorter than the latch's width check, so a simulator that runs timing checks reports the refill miss of Bundled-data margins as a width violation. Icarus Verilog ignores timing checks and writes the latch model on the pulse all the same, so gate-level benches in Icarus, the block's among them, cannot show that miss.
 
 ## Bundled-data margins
 
