@@ -125,11 +125,8 @@ def circuit(corner, tmp_path, step="10p"):
     ramp = slew / 0.8
     settings = spice.corners()[corner]
     netlist = spice.extracted("ocx_hsctl_x1")
-    nets = {"Rin": "Rin", "Aout": "Aout", "RN": "RN", "Ain": "Ain", "Rout": "Rout", "En": "En", "VDD": "VDD",
-            "VSS": "VSS"}
     text = spice.header(settings, netlists=[netlist]) + DECK.format(
-        vdd=settings.vdd, half=settings.vdd / 2, load=f"{load}p",
-        ports=" ".join(nets[port] for port in spice.ports(netlist, "ocx_hsctl_x1")),
+        vdd=settings.vdd, half=settings.vdd / 2, load=f"{load}p", ports=" ".join(spice.ports(netlist, "ocx_hsctl_x1")),
         rn=f"{1 + ramp}n", rin_up=f"{3 + ramp}n", rin_down=f"{13 + ramp}n", rin_again=f"{23 + ramp}n",
         aout=f"{33 + ramp}n", step=step)
     log = spice.run(text, tmp_path, "refill")
@@ -146,10 +143,11 @@ def test_committed_model_holds_the_latch_open(tmp_path):
     # A's C-element sees En rise after the refill's Aout to Ain less its Aout to En, and En falls
     # one NOR delay after A, the Rin to En fall less the Rin to Ain rise
     cell = controller("tt")
-    expected = (arc(cell, "Ain", "Aout", "rise")[2] - arc(cell, "En", "Aout", "rise")[2]
+    opening = arc(cell, "En", "Aout", "rise")[2]
+    expected = (arc(cell, "Ain", "Aout", "rise")[2] - opening
                 + arc(cell, "En", "Rin", "fall")[2] - arc(cell, "Ain", "Rin", "rise")[2])
     rise, width = simulate(tmp_path, MODELS)
-    assert rise == pytest.approx(arc(cell, "En", "Aout", "rise")[2], abs=0.001)
+    assert rise == pytest.approx(opening, abs=0.001)
     assert width == pytest.approx(expected, abs=0.002)
 
     # Shorter than the latch needs, so a simulator that runs timing checks reports it
