@@ -195,14 +195,69 @@ def test_rising_output_energy_against_load_cv2(inverter_point):
 
 def middle_delays(tmp_path, step):
     point = {"p": (table.SLEWS[3], table.LOADS[3])}
-    result = table.characterise("ocx_c2_x1", "A", "tt", tmp_path / f"step{step:g}", point, max_step=step)
+    result = table.characterise("ocx_c2_x1", "A", "tt", tmp_path / f"step{step}", point, max_step=step)
     return {found["output"]: found["delay"] for found in result["points"]["p"]["edges"]}
 
 
 def test_characterisation_step_within_half_a_picosecond_of_ten(tmp_path):
-    coarse, fine = middle_delays(tmp_path, table.MAX_STEP), middle_delays(tmp_path, 10e-12)
+    coarse, fine = middle_delays(tmp_path, None), middle_delays(tmp_path, 10e-12)
     for output in ("rise", "fall"):
         assert abs(coarse[output] - fine[output]) < 0.5e-3
+
+
+def edges_of(*transitions):
+    return [{"pin": "A", "to": "Y", "output": "fall", "transition": transition} for transition in transitions] + [
+        {"pin": "A", "to": "Y", "output": None}]
+
+
+@pytest.mark.parametrize("transition, step", [
+    (0.2, 20e-12), (0.5, 20e-12), (0.04, 4e-12), (0.0399, 3e-12), (0.0459, 4e-12), (0.01, 1e-12),
+])
+def test_step_puts_ten_whole_picosecond_steps_on_an_edge(transition, step):
+    assert table.step_for(edges_of(transition)) == pytest.approx(step, abs=1e-18)
+
+
+@pytest.mark.parametrize("transitions", [(0.0459, 0.0701), (0.0701, 0.0459)])
+def test_step_follows_the_fastest_edge_in_both_orders(transitions):
+    assert table.step_for(edges_of(*transitions)) == pytest.approx(4e-12, abs=1e-18)
+
+
+def test_step_refuses_an_edge_under_ten_picoseconds():
+    with pytest.raises(measure.MeasureError, match="under 10 ps"):
+        table.step_for(edges_of(0.0099))
+
+
+def test_step_fails_without_a_transition():
+    with pytest.raises(KeyError):
+        table.step_for([{"pin": "A", "to": "Y", "output": "rise"}])
+
+
+def refined(monkeypatch, transitions):
+    """Runs of refine on one point whose fastest edge takes the next of transitions at each run."""
+    runs, left = [], list(transitions[1:])
+    monkeypatch.setattr(table, "measure_row", lambda cell, name, corner, points, folder, steps, windows: (
+        runs.append(dict(steps)) or ({"p": {}}, windows, [])))
+    monkeypatch.setattr(table, "measure_point", lambda *arguments: edges_of(left.pop(0)))
+    steps, found = {"p": 20e-12}, {"p": edges_of(transitions[0])}
+    result = table.refine("ocx_inv_x1", "A", spice.corners()["tt"], {"p": (0.05, 0.001)}, "unused", steps, {}, {},
+                          found)
+    return result, steps, runs
+
+
+def test_refine_runs_a_fast_point_again_at_its_step(monkeypatch):
+    (late, finer), steps, runs = refined(monkeypatch, (0.0497, 0.0458))
+    assert (late, finer) == ([], ["p"])
+    assert steps == {"p": pytest.approx(4e-12, abs=1e-18)} and len(runs) == 1
+
+
+def test_refine_leaves_a_point_with_ten_steps_on_its_edges(monkeypatch):
+    (late, finer), steps, runs = refined(monkeypatch, (0.2,))
+    assert (late, finer, runs) == ([], [], []) and steps == {"p": 20e-12}
+
+
+def test_refine_gives_up_after_its_attempts(monkeypatch):
+    with pytest.raises(measure.MeasureError, match="after 3 attempts"):
+        refined(monkeypatch, (0.19, 0.18, 0.17, 0.16))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss plan:miss:time_step_50ps")
@@ -629,3 +684,24 @@ def test_controller_walk_is_the_logic_checks_vectors():
     walk = CELLS["ocx_hsctl_x1"].tables["walk"]
     assert entry["vectors"] == [f"{edge.pin}={edge.level}" for edge in walk.edges]
     assert all(level == 0 for level in walk.start.values())
+
+
+def test_controller_walk_keeps_the_four_phase_protocol():
+    for _, edge, levels, before, _ in table.steps("ocx_hsctl_x1", "walk"):
+        ain, rout, _ = before
+        if edge.pin == "Rin" and levels["RN"]:
+            assert ain != edge.level, f"Rin moves to {edge.level} with Ain at {ain}"
+        if edge.pin == "Aout" and levels["RN"]:
+            assert rout == edge.level, f"Aout moves to {edge.level} with Rout at {rout}"
+        assert edge.pin == "RN" or levels["RN"], f"{edge.pin} moves in reset"
+
+
+def test_controller_walk_clears_every_state_that_holds_a_token():
+    cell = CELLS["ocx_hsctl_x1"]
+    holding = {(levels["Rin"], levels["Aout"], state) for levels, state in cell.legal_states()
+               if levels["RN"] and (state[0] or state[1])}
+    cleared = {(levels["Rin"], levels["Aout"], before)
+               for _, edge, levels, before, _ in table.steps("ocx_hsctl_x1", "walk")
+               if edge.pin == "RN" and edge.level == 0 and edge.measured}
+    assert len(holding) == 6
+    assert cleared == holding

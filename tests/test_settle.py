@@ -170,6 +170,7 @@ def test_record_holds_the_cpu_of_the_children(tmp_path):
 def part(rows, corner="ss"):
     points = table.rows_of(rows)
     return {"cell": "ocx_hsctl_x1", "table": "walk", "corner": corner, "again": [name for name in points][:1],
+            "finer": [name for name in points][-1:],
             "points": {name: {"slew": slew, "load": load, "edges": []} for name, (slew, load) in points.items()}}
 
 
@@ -184,6 +185,7 @@ def test_rows_of_a_part_name():
 def test_parts_join_into_the_whole_table():
     joined = table.join([part("rows4-6"), part("rows0-3")])
     assert len(joined["points"]) == 49 and joined["again"] == ["p0_0", "p4_0"]
+    assert joined["finer"] == ["p3_6", "p6_6"]
 
 
 @pytest.mark.parametrize("parts", [[], [part("rows0-3")], [part("rows0-3"), part("rows3-6")],

@@ -5,7 +5,6 @@ import pytest
 from ocelx import libertyfile
 from ocelx.characterise import spice
 
-MISS = pytest.mark.xfail(strict=True, reason="listed miss plan:miss:table_points")
 LIBERTY = {"tt": spice.ROOT / "lib" / "ocelx_tt_3p30V_25C.lib", "ss": spice.ROOT / "lib" / "ocelx_ss_3p00V_125C.lib"}
 FINE = 1e-12
 
@@ -65,18 +64,22 @@ def bench(cell, corner, start, edges, load, watch, rising, folder):
     lines += [f"meas tran transition trig v({watch.lower()}) val={first:.4g} td={last:.6g} {sense}=1 "
               f"targ v({watch.lower()}) val={second:.4g} td={last:.6g} {sense}=1", ".endc", ".end", ""]
     log = spice.run("\n".join(lines), folder, "bench")
+    found = measures(log, {"transition"} | {f"before_{output.lower()}" for output in outputs})
+    return found["transition"], {output: round(found[f"before_{output.lower()}"] / settings.vdd) for output in outputs}
 
+
+def measures(log, names):
+    """The named measures that ngspice printed, each a number."""
     found = {}
     for line in log.splitlines():
         fields = line.split()
-        if len(fields) >= 3 and fields[1] == "=":
+        if len(fields) >= 3 and fields[0] in names and fields[1] == "=":
             try:
                 found[fields[0]] = float(fields[2])
             except ValueError:
                 continue
-    names = {"transition"} | {f"before_{output.lower()}" for output in outputs}
     assert names <= set(found), f"measures missing from the log: {sorted(names - set(found))}"
-    return found["transition"], {output: round(found[f"before_{output.lower()}"] / settings.vdd) for output in outputs}
+    return found
 
 
 # Tolerance
@@ -93,13 +96,28 @@ def test_tolerance_is_five_percent_or_two_picoseconds(found, reference, inside):
     assert within(found, reference) == inside
 
 
+def test_measures_are_read_from_the_log():
+    log = "transition          =  3.620000e-10 targ=  3.1e-08 trig=  3.08e-08\nbefore_ain          =  3.300000e+00\n"
+    assert measures(log, {"transition", "before_ain"}) == {"transition": 3.62e-10, "before_ain": 3.3}
+
+
+@pytest.mark.parametrize("log", [
+    "before_ain          =  3.300000e+00\n",
+    "transition          =  3.62O000e-10\nbefore_ain          =  3.300000e+00\n",
+    "",
+])
+def test_missing_or_garbled_measure_fails(log):
+    with pytest.raises(AssertionError, match="transition"):
+        measures(log, {"transition", "before_ain"})
+
+
 # Fastest, lightest point of the single-stage cells
 
 @pytest.mark.parametrize("cell, input_rising, output_rising", [
-    pytest.param("ocx_inv_x1", True, False, marks=MISS),
+    ("ocx_inv_x1", True, False),
     ("ocx_inv_x1", False, True),
-    pytest.param("ocx_buf_x2", True, True, marks=MISS),
-    pytest.param("ocx_buf_x2", False, False, marks=MISS),
+    ("ocx_buf_x2", True, True),
+    ("ocx_buf_x2", False, False),
 ])
 def test_fastest_lightest_transition_against_a_fine_step(cell, input_rising, output_rising, tmp_path):
     slew, load = 0.05, 0.001
@@ -112,7 +130,6 @@ def test_fastest_lightest_transition_against_a_fine_step(cell, input_rising, out
 
 # Clear of the controller over a token that waits for the consumer
 
-@MISS
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_clear_over_a_waiting_token_against_a_fine_step(corner, tmp_path):
     slew, load = 3.2, 0.001

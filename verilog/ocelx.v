@@ -16,7 +16,7 @@ module ocx_buf_x2 (A, Y);
   output Y;
   buf (Y, A);
   specify
-    (A => Y) = (0.28325, 0.3376);
+    (A => Y) = (0.28315, 0.33755);
   endspecify
 endmodule
 
@@ -160,7 +160,7 @@ module ocx_hsctl_x1 (Rin, Aout, RN, Ain, Rout, En);
   output Ain, Rout, En;
   reg a, b;
   wire en_seen, a_seen;
-  assign #(0.63503, 0) en_seen = En;
+  assign #(0.63504, 0) en_seen = En;
   always @(Rin or Aout or RN or en_seen) begin
     a = RN & (Rin & en_seen & ~b | a & (Rin | ~b));
     b = RN & (a & ~Aout | b & (a | ~Aout));
@@ -173,16 +173,16 @@ module ocx_hsctl_x1 (Rin, Aout, RN, Ain, Rout, En);
   buf (Rout, b);
   buf (En, enable);
   specify
-    (Rin => Ain) = (0.69417, 1.00435);
-    (Aout => Ain) = (2.35775, 2.11233);
-    (negedge RN => (Ain : 1'b0)) = 0.52623;
+    (Rin => Ain) = (0.69463, 1.00434);
+    (Aout => Ain) = (2.35775, 2.11237);
+    (negedge RN => (Ain : 1'b0)) = 0.53251;
     if (Rin == 1'b1) (posedge RN => (Ain : 1'b1)) = 0.64566;
     (Rin => Rout) = (1.66668, 2.34887);
-    (Aout => Rout) = (1.43502, 1.48796);
+    (Aout => Rout) = (1.43506, 1.48797);
     (negedge RN => (Rout : 1'b0)) = 0.73729;
-    if (Rin == 1'b1 && Aout == 1'b0) (posedge RN => (Rout : 1'b1)) = 1.5849;
-    (Rin => En) = (2.5834, 0.87744);
-    (posedge Aout => (En : 1'b1)) = 1.72272;
+    if (Rin == 1'b1 && Aout == 1'b0) (posedge RN => (Rout : 1'b1)) = 1.5848;
+    (Rin => En) = (2.5834, 0.8779);
+    (posedge Aout => (En : 1'b1)) = 1.72271;
     (negedge RN => (En : 1'b1)) = 0.96089;
     if (Rin == 1'b1) (posedge RN => (En : 1'b0)) = 0.83072;
   endspecify

@@ -206,13 +206,16 @@ HSCTL_WINDOW = 7e-9
 # The latch controller is one walk, which starts in reset, so that the operating point empties the
 # stage, and keeps the four-phase protocol on both sides. Each input moves each output both ways at
 # both levels of the other input that takes part, a full stage refilling when Aout rises with Rin
-# high included, and RN clears the three states that hold a token.
+# high included, and RN clears each of the six states that hold a token. A clear leaves the stage
+# elsewhere, so some edges come round twice, and each is measured once.
 HSCTL_WALK = edge_walk({"Rin": 0, "Aout": 0, "RN": 0}, (
-    ("RN", 1, "quiet"), ("Rin", 1, "measured"), ("Aout", 1, "quiet"), ("Rin", 0, "measured"),
-    ("Rin", 1, "measured"), ("Aout", 0, "measured"), ("Rin", 0, "measured"), ("Aout", 1, "measured"),
-    ("Rin", 1, ""), ("Rin", 0, ""), ("Aout", 0, "measured"), ("Rin", 1, ""), ("Aout", 1, "measured"),
-    ("RN", 0, "measured"), ("RN", 1, "measured"), ("Aout", 0, ""), ("RN", 0, "measured"), ("RN", 1, "measured"),
-    ("Rin", 0, ""), ("RN", 0, "measured"),
+    ("RN", 1, "quiet"), ("Rin", 1, "measured"), ("Rin", 0, "measured"), ("Rin", 1, ""), ("Aout", 1, "measured"),
+    ("Rin", 0, ""), ("Aout", 0, "measured"), ("Rin", 1, ""), ("RN", 0, "measured"), ("RN", 1, "measured"),
+    ("Rin", 0, ""), ("Aout", 1, "measured"), ("Rin", 1, "measured"), ("Rin", 0, ""), ("Aout", 0, ""),
+    ("RN", 0, "measured"), ("RN", 1, ""), ("Rin", 1, ""), ("Aout", 1, "quiet"), ("Rin", 0, "measured"),
+    ("Rin", 1, ""), ("Aout", 0, "measured"), ("RN", 0, "measured"), ("RN", 1, ""), ("Aout", 1, ""),
+    ("RN", 0, "measured"), ("RN", 1, "measured"), ("RN", 0, "measured"), ("RN", 1, ""), ("Rin", 0, ""),
+    ("RN", 0, "measured"),
 ), HSCTL_WINDOW)
 
 

@@ -15,7 +15,7 @@ RAIL = 0.01
 FRACTION = 0.03
 HOLD = 0.2e-9
 
-# Candidate end times are this far apart, the table's maximum step
+# Candidate end times are this far apart, the coarsest maximum step of a table
 GRID = 20e-12
 
 

@@ -19,8 +19,15 @@ from ocelx.characterise.arcs import CELLS
 SLEWS = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2)
 LOADS = (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064)
 SETUP_SLEW = 0.1
-MAX_STEP = 20e-12
 SETTLE_TOLERANCE = 0.05
+
+# A 10 to 90 % time read from a few samples of an edge comes out long, by 8 % with four, so every
+# measured output edge must span STEPS_PER_EDGE maximum steps in whole picoseconds. A point runs
+# at MAX_STEP or at the step that the fastest edge at its load in the row before needs, and again
+# at a finer step, up to STEP_ATTEMPTS times, while its own fastest edge needs one.
+MAX_STEP = 20e-12
+STEPS_PER_EDGE = 10
+STEP_ATTEMPTS = 3
 
 # The survey runs at a coarse step, and a window ends a margin after its edge settled, which also
 # covers what the survey misses of that time
@@ -76,6 +83,20 @@ def rest(corner):
 def response(load):
     """Time after the last edge of a search's trial at which it is first judged."""
     return RESPONSE + RESPONSE_PER_LOAD * load * 1e3
+
+
+def step_for(entries):
+    """Largest maximum step, in whole picoseconds up to MAX_STEP, that puts STEPS_PER_EDGE steps on
+    every measured output edge of a point."""
+    step = MAX_STEP
+    for entry in entries:
+        if entry.get("output"):
+            whole = math.floor(round(entry["transition"] * 1e3 / STEPS_PER_EDGE, 6))
+            if whole < 1:
+                raise measure.MeasureError(f"{entry['to']} {entry['output']} from {entry['pin']} takes "
+                                           f"{entry['transition'] * 1e3:.3g} ps, under {STEPS_PER_EDGE} ps")
+            step = min(step, whole * 1e-12)
+    return step
 
 
 def finish(time):
@@ -158,7 +179,8 @@ def offsets(cell, table, corner, slew, load, columns, windows=None):
 
 
 def deck(cell, table, corner, points, netlist, max_step=MAX_STEP, windows=None):
-    """Deck of the given points. windows maps a point to its edges' windows, the ceiling by default."""
+    """Deck of the given points. max_step is one step or a step by point, and windows maps a point to
+    its edges' windows, the ceiling by default."""
     windows = windows or {}
     description = CELLS[cell]
     sequence = description.tables[table]
@@ -192,7 +214,8 @@ def deck(cell, table, corner, points, netlist, max_step=MAX_STEP, windows=None):
         for index, (start, ramp, _) in enumerate(edges):
             lines.append(f"alterparam t{index}={start:.15g}")
             lines.append(f"alterparam r{index}={ramp:.15g}")
-        lines += ["reset", f"tran 10p {finish(stop):.15g} 0 {max_step:.3g}", f"wrdata {name}.txt {vectors}",
+        step = max_step[name] if isinstance(max_step, dict) else max_step
+        lines += ["reset", f"tran 10p {finish(stop):.15g} 0 {step:.3g}", f"wrdata {name}.txt {vectors}",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -346,8 +369,40 @@ def measure_row(cell, table, corner, points, folder, max_step, windows):
     return measured, windows, again
 
 
-def characterise(cell, table, corner_name, folder, points=None, max_step=MAX_STEP, settled=True):
-    """Measure a table. Without settled windows every window is the ceiling, as a reference."""
+def refine(cell, table, corner, row, folder, steps, windows, measured, found):
+    """Run the points of a row again at a finer step while their fastest edges need one.
+
+    steps, windows, measured and found are updated in place. Gives the points that ran again because
+    they had not settled, and those that ran again at a finer step.
+    """
+    late, finer, attempt = [], [], 0
+    while True:
+        coarse = {name: step_for(found[name]) for name in row if step_for(found[name]) < steps[name]}
+        if not coarse:
+            return late, finer
+        attempt += 1
+        if attempt > STEP_ATTEMPTS:
+            name = sorted(coarse)[0]
+            raise measure.MeasureError(f"{cell} table {table} at {corner.name}, point {name}: its edges still need "
+                                       f"a step under {steps[name] * 1e12:g} ps after {STEP_ATTEMPTS} attempts")
+        finer += [name for name in coarse if name not in finer]
+        steps.update(coarse)
+        again = {name: row[name] for name in coarse}
+        rerun, rewindows, unsettled = measure_row(cell, table, corner, again, Path(folder) / f"step{attempt}", steps,
+                                                  {name: windows[name] for name in coarse if name in windows})
+        late += [name for name in unsettled if name not in late]
+        measured.update(rerun)
+        windows.update(rewindows)
+        for name, (slew, load) in again.items():
+            found[name] = measure_point(cell, table, corner, slew, load, measured[name], windows.get(name))
+
+
+def characterise(cell, table, corner_name, folder, points=None, max_step=None, settled=True):
+    """Measure a table. Without settled windows every window is the ceiling, as a reference.
+
+    Each point's maximum step follows its edges, as STEPS_PER_EDGE describes, and a given max_step
+    holds at every point instead.
+    """
     corner = spice.corners()[corner_name]
     points = points or point_names()
     folder = Path(folder)
@@ -355,7 +410,7 @@ def characterise(cell, table, corner_name, folder, points=None, max_step=MAX_STE
     for name, (slew, load) in points.items():
         rows.setdefault(slew, {})[name] = (slew, load)
 
-    results, late, before = {}, [], {}
+    results, late, finer, before, needed = {}, [], [], {}, {}
     for number, slew in enumerate(sorted(rows)):
         row = rows[slew]
         windows = {}
@@ -367,15 +422,23 @@ def characterise(cell, table, corner_name, folder, points=None, max_step=MAX_STE
             windows = {name: windows_after(cell, table, corner, slew, load,
                                            offsets(cell, table, corner, slew, load, seen[name]))
                        for name, (_, load) in row.items()}
-        measured, windows, again = measure_row(cell, table, corner, row, folder / f"row{number}", max_step, windows)
+        steps = {name: max_step or needed.get(load, MAX_STEP) for name, (_, load) in row.items()}
+        measured, windows, again = measure_row(cell, table, corner, row, folder / f"row{number}", steps, windows)
         late += again
+        found = {name: measure_point(cell, table, corner, slew, load, measured[name], windows.get(name))
+                 for name, (_, load) in row.items()}
+
+        if not max_step:
+            unsettled, ran = refine(cell, table, corner, row, folder / f"row{number}", steps, windows, measured, found)
+            late += [name for name in unsettled if name not in late]
+            finer += ran
+
         for name, (_, load) in row.items():
             before[load] = (slew, offsets(cell, table, corner, slew, load, measured[name], windows.get(name)))
-            results[name] = {
-                "slew": slew, "load": load,
-                "edges": measure_point(cell, table, corner, slew, load, measured[name], windows.get(name)),
-            }
-    return {"cell": cell, "table": table, "corner": corner_name, "points": results, "again": sorted(late)}
+            needed[load] = step_for(found[name])
+            results[name] = {"slew": slew, "load": load, "step": steps[name], "edges": found[name]}
+    return {"cell": cell, "table": table, "corner": corner_name, "points": results, "again": sorted(late),
+            "finer": sorted(finer)}
 
 
 def rows_of(text, slews=SLEWS, loads=LOADS):
@@ -393,7 +456,7 @@ def join(parts, points=None):
     joined = None
     for part in parts:
         if joined is None:
-            joined = {key: part[key] for key in ("cell", "table", "corner")} | {"points": {}, "again": []}
+            joined = {key: part[key] for key in ("cell", "table", "corner")} | {"points": {}, "again": [], "finer": []}
         elif any(part[key] != joined[key] for key in ("cell", "table", "corner")):
             raise ValueError(f"parts of {joined['cell']} {joined['table']} at {joined['corner']} disagree")
         twice = sorted(set(part["points"]) & set(joined["points"]))
@@ -401,12 +464,14 @@ def join(parts, points=None):
             raise ValueError(f"{joined['cell']} {joined['table']}: points {twice} measured twice")
         joined["points"].update(part["points"])
         joined["again"] += part["again"]
+        joined["finer"] += part["finer"]
     if joined is None:
         raise ValueError("no parts to join")
     missing = sorted(set(points) - set(joined["points"]))
     if missing:
         raise ValueError(f"{joined['cell']} {joined['table']}: points {missing} not measured")
     joined["again"].sort()
+    joined["finer"].sort()
     return joined
 
 

@@ -41,7 +41,7 @@ The ceiling of a window is 3 ns plus twice the ramp plus 0.2 ns per fF of load (
 | ocx_gc2_x1 | A, B | as ocx_c2_x1, with E high |
 | ocx_gc2_x1 | E | E rises with A = B = 1 over Q = 0, so Q rises, and with A = B = 0 over Q = 1, so Q falls |
 | ocx_mutex_x1 | R1, R2 | the request's own grant rises with the other request low, and falls with the other request low and with it high, where the other grant then rises |
-| ocx_hsctl_x1 | walk | one walk from reset that keeps the four-phase protocol on both sides: Rin rises and falls at both levels of Aout, Aout rises and falls at both levels of Rin, where a full stage refills when Rin is high, and RN clears each state that holds a token and is released with Rin high at both levels of Aout |
+| ocx_hsctl_x1 | walk | one walk from reset that keeps the four-phase protocol on both sides: Rin rises and falls at both levels of Aout, Aout rises and falls at both levels of Rin, where a full stage refills when Rin is high, and RN clears each of the six states that hold a token and is released with Rin high at both levels of Aout |
 
 Where an arc has several side states, every table point takes the slowest delay and the slowest slew among them. For example the clear arc of ocx_c2r_x1 takes the worst of A = 1, B = 0 and A = 0, B = 1 and A = B = 1.
 
@@ -149,28 +149,30 @@ A separate bench, benches/leakage.py, keeps its own list of states, solves them 
 
 ## Maximum step
 
-The tables run with a 20 ps maximum step, not the 50 ps that Ocelx architecture budgets in its section Characterisation. At the middle point of ocx_c2_x1 at tt, at the release 2 sizes, 50 ps moves the rise and fall delays by 0.91 and 0.45 ps and the slews by 3.6 and 3.1 ps from a 10 ps step, and before the first sizing study a 50 ps table missed the sign-off's 5 % on one slew at 50 ps and 4 fF. With 20 ps the delays stay within 0.13 ps of the 10 ps step. tests/test_characterise.py holds the 20 ps step to 0.5 ps, and keeps the 50 ps case as a listed miss.
+Each table point runs at a maximum step of its own, the largest whole number of picoseconds up to 20 ps that puts ten steps on every output edge that the point measures. With fewer steps on an edge, the 10 to 90 % time read from the samples comes out long. At 0.05 ns and 1 fF at tt, for example, Y of ocx_inv_x1 falls in 49.7 ps at a 20 ps step and in 45.8 ps at a 1 ps step. The first slew row of a job starts at 20 ps, and each later row at the step that the fastest edge at the same load needed in the row before. A point whose own edges need a finer step runs again at that step, at most three times, and the JSON file lists these points under `finer`. Every C-element point stays at 20 ps, except five of the RN table of ocx_c2r_x1 at tt, at 19 ps, and the fastest points of ocx_inv_x1 run at 4 ps.
+
+To check the rule, every table at tt ran once more at a 1 ps step throughout, by `table.characterise` with `max_step` set, and its 3871 measured edges were compared with the tables of `make liberty` at the commit that brought the rule in. The transitions agree within 1.3 % and 2.3 ps. The largest difference in percent is En falling from RN on ocx_hsctl_x1 at 0.05 ns and 1 fF, 141.7 ps against 139.9 ps, and the largest in picoseconds is Q falling from RN on ocx_c2r_x1 at 0.8 ns and 2 fF, 219.3 ps against 217.0 ps. The delays agree within 2.3 ps, or 0.2 %. The tables of the commit before, all at 20 ps, had 15 transitions outside the sign-off's 5 % or 2 ps, by up to 8.6 %. The comparison was not run at ss, where every edge is slower. tests/test_table_points.py holds the fastest, lightest transitions of ocx_inv_x1 and ocx_buf_x2, and the clear of ocx_hsctl_x1 over a waiting token at both corners, to benches of its own at a 1 ps step.
+
+The ceiling of 20 ps is below the 50 ps that Ocelx architecture budgets in its section Characterisation. At the middle point of ocx_c2_x1 at tt, at the release 2 sizes, 50 ps moves the rise and fall delays by 0.91 and 0.45 ps and the slews by 3.6 and 3.1 ps from a 10 ps step, and before the first sizing study a 50 ps table missed the sign-off's 5 % on one slew at 50 ps and 4 fF. tests/test_characterise.py holds the delays of that point within 0.5 ps of a 10 ps step, and keeps the 50 ps case as a listed miss. The constraint and pulse searches run at 20 ps throughout, because they judge the level of Q and read no transition.
 
 ngspice 45 stops with "Timestep too small" when the time from one breakpoint to the next is a whole number of maximum steps. Every window of a table and the first edge are therefore 0.37 ps longer than a whole picosecond.
 
 ## Results at tt
 
-From `make liberty` at the commit that adds ocx_c2t_x1 and ocx_gc2_x1, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point.
+From `make liberty` at the commit that clears every token state of ocx_hsctl_x1 and sets each table point's step by its edges, read from lib/ocelx_tt_3p30V_25C.lib. Delays are at the middle table point. ocx_hsctl_x1 has 17 arcs, which its datasheet lists.
 
 | Cell | Input capacitance | Delay, Q or Y rise | Delay, Q or Y fall | Worst leakage state | Leakage |
 |---|---|---|---|---|---|
 | ocx_inv_x1 | A 2.84 fF | 0.260 ns | 0.200 ns | A | 0.216 pW |
 | ocx_buf_x2 | A 2.86 fF | 0.283 ns | 0.338 ns | !A | 0.401 pW |
-| ocx_c2_x1 | A 6.82 fF, B 6.79 fF | 0.607 ns (A), 0.561 ns (B) | 1.127 ns (A), 1.070 ns (B) | !A & B & !Q | 0.284 pW |
-| ocx_c2r_x1 | A 7.00 fF, B 6.95 fF, RN 3.65 fF | 0.881 ns (A), 0.841 ns (B), 0.756 ns (RN) | 1.379 ns (A), 1.314 ns (B), 0.652 ns (RN) | A & !B & RN & Q | 0.378 pW |
-| ocx_c3_x1 | A 6.14 fF, B 6.33 fF, C 6.19 fF | 0.696 ns (A), 0.683 ns (B), 0.666 ns (C) | 1.322 ns (A), 1.346 ns (B), 1.317 ns (C) | A & B & !C & !Q | 0.334 pW |
-| ocx_c2t_x1 | A 6.77 fF, BN 3.13 fF, BP 3.36 fF | 0.656 ns (A), 0.596 ns (BN) | 1.104 ns (A), 1.033 ns (BP) | !A & BN & BP & !Q | 0.284 pW |
-| ocx_gc2_x1 | A 5.35 fF, B 5.44 fF, E 7.51 fF | 0.619 ns (A), 0.590 ns (B), 0.591 ns (E) | 1.115 ns (A), 1.084 ns (B), 1.198 ns (E) | A & !B & E & Q | 0.447 pW |
-| ocx_mutex_x1 | R1 3.13 fF, R2 3.16 fF | G1 0.787 ns (R1), 1.196 ns (R2 falling) | G1 0.827 ns (R1) | !R1 & !R2 & !G1 & !G2 | 1.009 pW |
+| ocx_c2_x1 | A 6.83 fF, B 6.79 fF | 0.607 ns (A), 0.561 ns (B) | 1.127 ns (A), 1.070 ns (B) | !A & B & !Q | 0.284 pW |
+| ocx_c2r_x1 | A 7.01 fF, B 6.96 fF, RN 3.65 fF | 0.881 ns (A), 0.841 ns (B), 0.756 ns (RN) | 1.379 ns (A), 1.313 ns (B), 0.652 ns (RN) | A & !B & RN & Q | 0.378 pW |
+| ocx_c3_x1 | A 6.14 fF, B 6.34 fF, C 6.20 fF | 0.697 ns (A), 0.683 ns (B), 0.666 ns (C) | 1.322 ns (A), 1.346 ns (B), 1.315 ns (C) | A & B & !C & !Q | 0.334 pW |
+| ocx_c2t_x1 | A 6.77 fF, BN 3.14 fF, BP 3.36 fF | 0.656 ns (A), 0.596 ns (BN) | 1.104 ns (A), 1.032 ns (BP) | !A & BN & BP & !Q | 0.284 pW |
+| ocx_gc2_x1 | A 5.35 fF, B 5.45 fF, E 7.52 fF | 0.619 ns (A), 0.590 ns (B), 0.591 ns (E) | 1.115 ns (A), 1.084 ns (B), 1.197 ns (E) | A & !B & E & Q | 0.447 pW |
+| ocx_mutex_x1 | R1 3.13 fF, R2 3.16 fF | G1 0.788 ns (R1), 1.197 ns (R2 falling) | G1 0.829 ns (R1) | R1 & R2 & !G1 & G2 | 0.952 pW |
 
-The ocx_mutex_x1 row is from `make liberty` at the change that adds the cell. G2 mirrors G1 within 1 ps.
-
-
+G2 of ocx_mutex_x1 mirrors G1 within 1 ps.
 
 Recovery of RN at the middle constraint point is 0.517 ns against A and 0.496 ns against B, and removal is −0.446 and −0.421 ns.
 

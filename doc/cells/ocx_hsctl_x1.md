@@ -134,7 +134,7 @@ Both sides must keep the four-phase protocol: Rin rises only while Ain is low an
 
 The table shows the steps that move the outputs. A token that arrives while the consumer is idle is taken and passed on in one step, so Rin has arcs to Ain, Rout and En. With Rin high, Aout rising drains the stage and takes the next token, so Aout has an arc to Ain too, and with Rin low, Aout falling passes on an accepted token and lets A fall. The Liberty statetable has three nodes, A, B and En, and gives the state that every step settles to.
 
-The sign-off's logic check walks the characteriser's sequence, which signoff/ocelx.toml gives as the cell's vectors, and passes. Its arcs check times only the arcs that this walk shows, the RN arcs, Rin to Ain falling and Aout to Rout rising, and notes ten arcs and energies that it did not simulate. tests/test_drive.py therefore holds all 17 delays of the drive bench at ss to the ss Liberty within 10 %, and tests/test_margins.py the first token's delays in the hsctl bench at tt. The arcs check also holds the internal power of En from RN to the whole energy of each RN edge, which our Liberty gives once, on Ain, so signoff/pending lists it as a tool row.
+The sign-off's logic check walks the characteriser's sequence, which signoff/ocelx.toml gives as the cell's vectors, and passes. Its arcs check times only the arcs that this walk shows, which are all but Aout to Ain rising, the refill of a full stage, and notes that one as not simulated. tests/test_drive.py therefore holds all 17 delays of the drive bench at ss to the ss Liberty within 10 %, and tests/test_margins.py the first token's delays in the hsctl bench at tt. The arcs check also holds the internal power of En from RN to the whole energy of each RN edge, which our Liberty gives once, on Ain, so signoff/pending lists it as a tool row.
 
 The Verilog model settles A and B at each input change, with A rising on Rin and the cell's own En output as in the circuit. A's C-element sees En one C-element delay late, and En falls one NOR delay after A rises. ocelx/verilog.py takes the first as the Aout to Ain rise less the Aout to En rise, since Aout raises Ain only in the refill, and the second as the Rin to En fall less the Rin to Ain rise, both from the middle entries of the Liberty. The writer requires the first to be shorter than the Rin to Ain rise and the second than every path to En's fall, so a request that comes after En has risen keeps its path delays, and the two delays show in the refill, where the path delay from Aout has already passed. A full stage that drains while Rin is high therefore holds En high for both delays before the next token closes it.
 
@@ -151,18 +151,18 @@ A stage's data must pass its latch before Rout tells the consumer that it is the
 
 | Figure | tt (ns) | ss (ns) |
 |---|---|---|
-| Rin rise to Ain rise | 0.694 | 1.072 |
-| Rin rise to En fall, into the latch's E pin | 0.868 | 1.349 |
-| En fall transition | 0.242 | 0.367 |
+| Rin rise to Ain rise | 0.695 | 1.074 |
+| Rin rise to En fall, into the latch's E pin | 0.869 | 1.350 |
+| En fall transition | 0.242 | 0.366 |
 | Latch hold against E falling, greatest of A and B, both edges | -0.284 | -0.430 |
-| Latch closed before the data may change | 0.110 | 0.153 |
-| Rin rise to Rout rise | 1.669 | 2.614 |
+| Latch closed before the data may change | 0.110 | 0.154 |
+| Rin rise to Rout rise | 1.667 | 2.609 |
 | Latch A or B to Q, greatest of both edges | 1.115 | 1.859 |
-| Latch output valid before Rout rises | 0.554 | 0.755 |
-| Latch setup against E falling, greatest of A and B, both edges | 0.807 | 1.359 |
-| Data set up before the latch closes | 0.062 | -0.009 |
+| Latch output valid before Rout rises | 0.552 | 0.750 |
+| Latch setup against E falling, greatest of A and B, both edges | 0.806 | 1.359 |
+| Data set up before the latch closes | 0.063 | -0.008 |
 
-The latch is closed before the data may change by 0.110 ns at tt and 0.153 ns at ss. Ain and En both follow A, and En falls after Ain rises, but the latch's hold against E falling is negative by more than that, so a producer that changes its data as soon as it sees Ain may do so. The latch's output is valid before Rout rises by 0.554 ns at tt and 0.755 ns at ss. The tighter figure is the latch's setup against En falling, which Rin reaches in one C-element and the NOR. With the data changing as late as Rin rises, it is met by 0.062 ns at tt and missed by 0.009 ns at ss, so at ss the producer must present its data a little before Rin rises, as bundled data assumes anyway, or delay Rin by a few tens of picoseconds. A heavier load on En, such as a latch many bits wide, delays En's fall, which helps the setup and eats into the hold margin, so a wide stage should buffer En and check both again.
+The latch is closed before the data may change by 0.110 ns at tt and 0.154 ns at ss. Ain and En both follow A, and En falls after Ain rises, but the latch's hold against E falling is negative by more than that, so a producer that changes its data as soon as it sees Ain may do so. The latch's output is valid before Rout rises by 0.552 ns at tt and 0.750 ns at ss. The tighter figure is the latch's setup against En falling, which Rin reaches in one C-element and the NOR. With the data changing as late as Rin rises, it is met by 0.063 ns at tt and missed by 0.008 ns at ss, so at ss the producer must present its data a little before Rin rises, as bundled data assumes anyway, or delay Rin by a few tens of picoseconds. A heavier load on En, such as a latch many bits wide, delays En's fall, which helps the setup and eats into the hold margin, so a wide stage should buffer En and check both again.
 
 The third margin is the width of En when a full stage drains while the next token waits, from B falling until A rises. The hsctl bench's shortest En pulse, which is that case, is 0.84 ns at tt and 1.33 ns at ss into one latch and 5 fF. ocx_gc2_x1 needs 0.82 ns at tt and 1.38 ns at ss to write a 0 into 1 fF, by the characteriser's pulse search, and its min_pulse_width in Liberty is 1.31 and 2.17 ns, taken at 64 fF. The pulse is therefore too short. tests/test_hsctl_refill.py holds a token with data 1, changes the data to 0, and drains the stage with the next request waiting, and at both corners Q dips to about 2.6 V and returns to 1, so the latch keeps the old token. In a FIFO that fills with neighbouring tokens different, this would lose data, although every handshake completes. signoff/pending lists it. The mend is a delay on the En input of A's C-element, so that A rises only once En has been high for the latch's min_pulse_width. A schematic sketch with two inverters of 0.30 um at 0.80 um there wrote the new token at ss, but the cell has not been drawn that way yet.
 

@@ -48,7 +48,7 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 
 | Arc | Output | tt delay (ns) | tt transition (ns) | ss delay (ns) | ss transition (ns) |
 | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 0.283 | 0.190 | 0.403 | 0.288 |
+| A to Y | rise | 0.283 | 0.189 | 0.403 | 0.288 |
 | A to Y | fall | 0.338 | 0.166 | 0.474 | 0.258 |
 
 ## Internal energy
@@ -57,7 +57,7 @@ Internal energy per output edge at the middle point of the tables, without the l
 
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
-| A to Y | rise | 39.7 | 29.8 |
+| A to Y | rise | 39.6 | 29.8 |
 | A to Y | fall | 66.3 | 51.1 |
 
 ## Leakage

@@ -98,22 +98,22 @@ At an input transition of 0.4 ns and a load of 8 fF, the middle point of the tab
 
 | Arc | Output | tt delay (ns) | tt transition (ns) | ss delay (ns) | ss transition (ns) |
 | --- | --- | --- | --- | --- | --- |
-| Rin to Ain | rise | 0.694 | 0.493 | 1.072 | 0.771 |
+| Rin to Ain | rise | 0.695 | 0.493 | 1.074 | 0.771 |
 | Rin to Ain | fall | 1.004 | 0.427 | 1.653 | 0.673 |
 | Aout to Ain | rise | 2.358 | 0.466 | 3.838 | 0.731 |
 | Aout to Ain | fall | 2.112 | 0.434 | 3.441 | 0.681 |
-| RN to Ain, clear | fall | 0.526 | 0.283 | 0.797 | 0.442 |
+| RN to Ain, clear | fall | 0.533 | 0.296 | 0.809 | 0.464 |
 | RN to Ain, when Rin | rise | 0.646 | 0.492 | 0.974 | 0.769 |
 | Rin to Rout | rise | 1.667 | 0.439 | 2.609 | 0.691 |
 | Rin to Rout | fall | 2.349 | 0.501 | 3.956 | 0.797 |
 | Aout to Rout | rise | 1.435 | 0.446 | 2.253 | 0.702 |
 | Aout to Rout | fall | 1.488 | 0.501 | 2.474 | 0.797 |
 | RN to Rout, clear | fall | 0.737 | 0.381 | 1.183 | 0.614 |
-| RN to Rout, when Rin & !Aout | rise | 1.585 | 0.439 | 2.455 | 0.691 |
+| RN to Rout, when Rin & !Aout | rise | 1.585 | 0.439 | 2.454 | 0.691 |
 | Rin to En | rise | 2.583 | 0.370 | 4.318 | 0.584 |
-| Rin to En | fall | 0.877 | 0.249 | 1.368 | 0.381 |
+| Rin to En | fall | 0.878 | 0.249 | 1.369 | 0.381 |
 | Aout to En | rise | 1.723 | 0.369 | 2.836 | 0.584 |
-| RN to En, preset | rise | 0.961 | 0.362 | 1.527 | 0.571 |
+| RN to En, preset | rise | 0.961 | 0.362 | 1.527 | 0.573 |
 | RN to En, when Rin | fall | 0.831 | 0.248 | 1.273 | 0.380 |
 
 ## Internal energy
@@ -123,17 +123,17 @@ Internal energy per output edge at the middle point of the tables, without the l
 | Arc | Output | tt (fJ) | ss (fJ) |
 | --- | --- | --- | --- |
 | Rin to Ain | rise | 363.1 | 290.2 |
-| Rin to Ain | fall | 214.0 | 172.7 |
-| Aout to Ain | rise | 604.9 | 488.0 |
+| Rin to Ain | fall | 214.1 | 172.7 |
+| Aout to Ain | rise | 605.0 | 488.2 |
 | Aout to Ain | fall | 190.3 | 151.8 |
 | RN to Ain | rise | 352.6 | 280.3 |
 | RN to Ain | fall | 414.3 | 334.2 |
 | Rin to Rout | rise | 0.0 | 0.0 |
-| Rin to Rout | fall | 309.6 | 248.1 |
+| Rin to Rout | fall | 309.1 | 247.5 |
 | Aout to Rout | rise | 257.3 | 205.1 |
-| Aout to Rout | fall | 325.9 | 261.2 |
+| Aout to Rout | fall | 326.2 | 262.0 |
 | RN to Rout | rise | 0.0 | 0.0 |
-| RN to Rout | fall | 266.5 | 214.2 |
+| RN to Rout | fall | 269.2 | 216.4 |
 | Rin to En | rise | 0.0 | 0.0 |
 | Rin to En | fall | 0.0 | 0.0 |
 | Aout to En | rise | 0.0 | 0.0 |
