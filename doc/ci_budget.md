@@ -115,7 +115,16 @@ To compare with commit cb4ace9, the last before the mutex, clean clones of cb4ac
 | cb4ace9 | 931 s | 3612 s |
 | 21a0cec | 534 s | 2037 s |
 
-21a0cec took 0.564 of the CPU time of cb4ace9, where half was the aim. The jobs that both have took 1320 s, 0.365 of cb4ace9's, and the tables of ocx_mutex_x1 and ocx_hsctl_x1, which came after cb4ace9, took 712 s, of which the controller's walk took 544 s. That miss is listed in signoff/pending as `plan:miss:char_cpu_half`. Run the same way, one job beside its cb4ace9 counterpart, the A table of ocx_c3_x1 at ss took 27.2 s against 65.1 s (0.42), and the setup of A of ocx_gc2_x1 at ss 59.0 s against 158.7 s (0.37).
+21a0cec took 0.564 of the CPU time of cb4ace9, where half was the aim. The jobs that both have took 1320 s, 0.365 of cb4ace9's, and the tables of ocx_mutex_x1 and ocx_hsctl_x1, which came after cb4ace9, took 712 s, of which the controller's walk took 544 s. Run the same way, one job beside its cb4ace9 counterpart, the A table of ocx_c3_x1 at ss took 27.2 s against 65.1 s (0.42), and the setup of A of ocx_gc2_x1 at ss 59.0 s against 158.7 s (0.37).
+
+Commit 189d1c7 lengthened the controller's walk from 20 to 31 edges, so that RN clears every state that holds a token, and gave the fastest table points finer steps (doc/characterisation.md, Maximum step). Clean clones of cb4ace9 and 189d1c7 then ran `make liberty verilog` side by side in the same way, and a second copy of 189d1c7 kept cores 4 to 7 busy until cb4ace9 had ended.
+
+| Build | Wall time | CPU time |
+|---|---|---|
+| cb4ace9 | 846 s | 3276 s |
+| 189d1c7 | 545 s | 2110 s |
+
+189d1c7 took 0.644 of the CPU time of cb4ace9. The jobs that both have took 1215 s, 0.371 of cb4ace9's, and the tables of ocx_mutex_x1 and ocx_hsctl_x1 took 886 s, of which the walk took 716 s. cb4ace9 itself took 9 % less CPU time than in the run before, so only figures from the same run are compared. The miss is listed in signoff/pending as `plan:miss:char_cpu_half`.
 
 Three changes made the difference. The windows of the tables end once each edge has settled, where they used to take a fixed span sized for the slowest output at the largest load, so most of a fast point's transient is no longer settled waveform. The searches start near their neighbours' answers and prove their bracket before halving it. The constraint and pulse searches run their set-up edges once alone and judge each trial soon after its last edge, where every trial used to run the longest transient of the table. doc/characterisation.md describes each of them.
 
