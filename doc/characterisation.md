@@ -149,7 +149,7 @@ A separate bench, benches/leakage.py, keeps its own list of states, solves them 
 
 ## Maximum step
 
-Each table point runs at a maximum step of its own, the largest whole number of picoseconds up to 20 ps that puts ten steps on every output edge that the point measures. With fewer steps on an edge, the 10 to 90 % time read from the samples comes out long. At 0.05 ns and 1 fF at tt, for example, Y of ocx_inv_x1 falls in 49.7 ps at a 20 ps step and in 45.8 ps at a 1 ps step. The first slew row of a job starts at 20 ps, and each later row at the step that the fastest edge at the same load needed in the row before. A point whose own edges need a finer step runs again at that step, at most three times, and the JSON file lists these points under `finer`. Every C-element point stays at 20 ps, except five of the RN table of ocx_c2r_x1 at tt, at 19 ps, and the fastest points of ocx_inv_x1 run at 4 ps.
+Each table point runs at a maximum step of its own, the largest whole number of picoseconds up to 20 ps that puts ten steps on every output edge that the point measures. With fewer steps on an edge, the 10 to 90 % time read from the samples comes out long. At 0.05 ns and 1 fF at tt, for example, Y of ocx_inv_x1 falls in 49.7 ps at a 20 ps step and in 45.8 ps at a 1 ps step. The first slew row of a job starts at 20 ps, and each later row at the step that the fastest edge at the same load needed in the row before. A point whose own edges need a finer step runs again at that step, at most three times, and the JSON file lists these points under `finer`. Every C-element point stays at 20 ps, except five of the RN table of ocx_c2r_x1 at tt, at 19 ps. The fastest points of ocx_inv_x1 run at 4 ps at tt and 6 ps at ss.
 
 To check the rule, every table at tt ran once more at a 1 ps step throughout, by `table.characterise` with `max_step` set, and its 3871 measured edges were compared with the tables of `make liberty` at the commit that brought the rule in. The transitions agree within 1.3 % and 2.3 ps. The largest difference in percent is En falling from RN on ocx_hsctl_x1 at 0.05 ns and 1 fF, 141.7 ps against 139.9 ps, and the largest in picoseconds is Q falling from RN on ocx_c2r_x1 at 0.8 ns and 2 fF, 219.3 ps against 217.0 ps. The delays agree within 2.3 ps, or 0.2 %. The tables of the commit before, all at 20 ps, had 15 transitions outside the sign-off's 5 % or 2 ps, by up to 8.6 %. The comparison was not run at ss, where every edge is slower. tests/test_table_points.py holds the fastest, lightest transitions of ocx_inv_x1 and ocx_buf_x2, and the clear of ocx_hsctl_x1 over a waiting token at both corners, to benches of its own at a 1 ps step.
 
