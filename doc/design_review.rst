@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. Rows 37 and 38 came up while the release 2 C-elements were built, row 39 while ocx_mutex_x1 was, rows 40 to 43 while ocx_hsctl_x1 was, row 44 while the characterisation time was cut, row 45 from a gate-level simulation of the controller's refill, and row 46 from a re-simulation of Liberty entries at a 1 ps step. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan went through one design review before any layout. A second set of cases came from a later reading of the plan, a third from a review of the plan's changes after the first landing, and rows 21 to 23 from one fresh reviewer of the sizing change, who had only the specification's section on sizing and a description of the change. Rows 24 to 26 come from one fresh reviewer of the release 2 plan, and rows 27 to 29 from one fresh reviewer of the sizing change for release 2. Rows 30 to 36 come from an audit of the release 1 views against the kit's own sg13g2_stdcell views, and from a design of its own (a six-stage Muller ring) taken through the views and the block flow as a new user would. Rows 37 and 38 came up while the release 2 C-elements were built, row 39 while ocx_mutex_x1 was, rows 40 to 43 while ocx_hsctl_x1 was, row 44 while the characterisation time was cut, row 45 from a gate-level simulation of the controller's refill, row 46 from a re-simulation of Liberty entries at a 1 ps step, and row 47 from a reading of the controller's notes beside its Liberty. This table keeps each failing case, how serious it is, what was changed, and the test or run that now covers it. Where the cover is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,11 @@ The plan went through one design review before any layout. A second set of cases
      - Transitions missed by up to 8.5 %, because the controller's walk never cleared a token waiting for the consumer and 20 ps steps stretched fast edges.
      - The walk clears every token state, and steps are a tenth of the fastest edge.
      - ``tests/test_table_points.py``
+   * - 47
+     - minor
+     - The controller's Liberty has no min_pulse_width on RN, so a timer checks no reset pulse, and its notes did not say so.
+     - Not fixed. The notes now say so.
+     - Nothing yet, ``plan:miss:hsctl_rn_pulse``.
 
 The reviewer of rows 21 to 23 also ran cases that held. The reset pull-up at 0.30 um still lifts x in 0.43 ns at ss, charge sharing after a reset release moved Q by at most 0.023 V, writes have no ratio to lose because the pull-up and pull-down networks are complementary, and the ss −40 °C corner is faster than ss 125 °C. Three concerns rested on facts that the reviewer did not have. ocx_tie has no off device, because both of its devices are on, so its leakage is below the solver's resolution. The PMOS strip keeps its contacts clear of the wiring track just as the NMOS strip does. The RN pulse with A = B = 1 counts as working when Q passes 10 % of VDD and then returns to 1, so its search does converge.
 

@@ -132,6 +132,8 @@ Both sides must keep the four-phase protocol: Rin rises only while Ain is low an
 | 1 | 1 | 1 | 0 1 | 1 0 | 0 |
 | 0 | 0 | 1 | 1 0 | 0 1 | 0 |
 
+RN has no min_pulse_width in the Liberty. A short low pulse on RN can fail to empty a stage that holds a token, and the least pulse has not been characterised.
+
 The table shows the steps that move the outputs. A token that arrives while the consumer is idle is taken and passed on in one step, so Rin has arcs to Ain, Rout and En. With Rin high, Aout rising drains the stage and takes the next token, so Aout has an arc to Ain too, and with Rin low, Aout falling passes on an accepted token and lets A fall. The Liberty statetable has three nodes, A, B and En, and gives the state that every step settles to.
 
 The sign-off's logic check walks the characteriser's sequence, which signoff/ocelx.toml gives as the cell's vectors, and passes. Its arcs check times only the arcs that this walk shows, which are all but Aout to Ain rising, the refill of a full stage, and notes that one as not simulated. tests/test_drive.py therefore holds all 17 delays of the drive bench at ss to the ss Liberty within 10 %, and tests/test_margins.py the first token's delays in the hsctl bench at tt. The arcs check also holds the internal power of En from RN to the whole energy of each RN edge, which our Liberty gives once, on Ain, so signoff/pending lists it as a tool row.
